@@ -1,0 +1,29 @@
+# firmax build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := ptat sitesel wta_cell pmirror trimdac calcmp refdist
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist one leaf cell as a plain subcircuit
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit 'set top_is_subckt 1' \
+	  --tcl 'set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1 || true
+	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# calibration logic for d_cosim
+RTL_SOURCES := $(wildcard rtl/*.sv)
+
+.PHONY: rtl
+all: rtl
+rtl: build/rtl/firmax_cal.vvp
+
+build/rtl/firmax_cal.vvp: $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s firmax_cal_cosim -o $@ $(RTL_SOURCES)
