@@ -5,7 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ptat sitesel wta_cell pmirror trimdac calcmp refdist
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists main test
 all: netlists
 
 netlists: $(NETLISTS)
@@ -27,3 +29,18 @@ rtl: build/rtl/firmax_cal.vvp
 build/rtl/firmax_cal.vvp: $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s firmax_cal_cosim -o $@ $(RTL_SOURCES)
+
+# main job: the whole circuit at the typical corner
+all: main
+main: netlists rtl
+	signoff sim signoff/firmax.toml func --corner tt
+
+# unit tests, then sign-off of every configuration
+test: netlists rtl
+	python3 -m pytest -q tests
+	@echo "signoff/pending:"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done

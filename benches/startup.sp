@@ -1,4 +1,6 @@
-ptat start-up bench
+startup: PTAT cells of the macro after a 1 us supply ramp
+.include spice/wta_core.spice
+.include spice/firmax_core.spice
 
 * ramp the supply through its source resistance
 * The DC value is the full supply, so the operating point gives the running currents
@@ -6,34 +8,48 @@ ptat start-up bench
 vramp ramp 0 dc {vdd} pwl(0 0 1u {vdd})
 rsupply ramp vdd 5
 
-* build four sites, each a cell, its wire and the next-stage stand-in
-xptat1 vdd 0 site1 ptat
-rwire1 site1 line1 200
-cwire1 line1 0 0.2p
-xpass1 line1 vdd pass1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vsite1 pass1 diode1 0
-xdiode1 diode1 diode1 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* build the macro with a sense source at each site pin of the core
+* The logic's reset state (code 16, sel_ref and sel_cmp low) is driven through
+* its kit buffers, because a d_cosim image can run only one analysis and this
+* bench needs an operating point before its transient.
+Xptat1 vdd 0 tap1 ptat
+Rwire1 tap1 line1 200
+Cwire1 line1 0 0.2p
+Vsite1 line1 site1 0
+Xptat2 vdd 0 tap2 ptat
+Rwire2 tap2 line2 200
+Cwire2 line2 0 0.2p
+Vsite2 line2 site2 0
+Xptat3 vdd 0 tap3 ptat
+Rwire3 tap3 line3 200
+Cwire3 line3 0 0.2p
+Vsite3 line3 site3 0
+Xptat4 vdd 0 tap4 ptat
+Rwire4 tap4 line4 200
+Cwire4 line4 0 0.2p
+Vsite4 line4 site4 0
 
-xptat2 vdd 0 site2 ptat
-rwire2 site2 line2 200
-cwire2 line2 0 0.2p
-xpass2 line2 vdd pass2 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vsite2 pass2 diode2 0
-xdiode2 diode2 diode2 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* reference and output load
+Iref 0 srcref 10u
+Rsrcref srcref 0 1G
+Csrcref srcref 0 0.5p
+Vsenseref srcref iref 0
+Vsenseout iout load 0
+Rload load bias 1k
+Cload load 0 2p
+Vload bias 0 0.6
 
-xptat3 vdd 0 site3 ptat
-rwire3 site3 line3 200
-cwire3 line3 0 0.2p
-xpass3 line3 vdd pass3 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vsite3 pass3 diode3 0
-xdiode3 diode3 diode3 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* logic outputs in reset
+Xb_trim0 0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+Xb_trim1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xb_trim2 0 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xb_trim3 0 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Xb_trim4 vdd 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+Xb_sel_ref 0 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
+Xb_sel_cmp 0 0 0 vdd vdd sel_cmp sky130_fd_sc_hd__buf_2
 
-xptat4 vdd 0 site4 ptat
-rwire4 site4 line4 200
-cwire4 line4 0 0.2p
-xpass4 line4 vdd pass4 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vsite4 pass4 diode4 0
-xdiode4 diode4 diode4 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp
++ hot1 hot2 hot3 hot4 firmax_core
 
 .control
 set num_threads=1
@@ -69,6 +85,8 @@ let level = threshold[3]
 set threshold4 = $&level
 
 * run the supply ramp
+* integrate with gear to step through the ramp
+option method=gear
 tran 10n 30u 0 20n
 
 * find the last rise through 95%

@@ -1,0 +1,27 @@
+"""Type out the calcmp schematic and symbol
+
+Run from the project root as: python3 cells/calcmp_gen.py cells
+"""
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schgen import schematic, symbol_ordered
+N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
+groups = [
+ ('current comparator core', [
+   ('MN1', N, 0.42, 6, 'x', 'in', 'vss', 'vss', 'standard Vt keeps the trip point above the PMOS follower drop at ss -40 C'),
+   ('MP1', PL, 2, 2, 'x', 'in', 'vdd', 'vdd', 'lvt, thresholds sum to about 1.35 V at ss -40 C'),
+   ('MN2', NL, 0.42, 0.5, 'vdd', 'x', 'in', 'in', 'follower in an isolated p-well tied to in, small Vgs at 125 C'),
+   ('MP2', PL, 0.42, 2, 'vss', 'x', 'in', 'in', 'follower, n-well tied to in, L=2 limits leakage at 125 C')]),
+ ('threshold stage, a copy of the core inverter', [
+   ('MN3', N, 0.42, 6, 'y', 'x', 'vss', 'vss', 'same as MN1, so the trip point tracks the core'),
+   ('MP3', PL, 2, 2, 'y', 'x', 'vdd', 'vdd', 'same as MP1')]),
+ ('output buffer', [
+   ('MN4', N, 0.42, 0.15, 'z', 'y', 'vss', 'vss', 'minimum inverter'),
+   ('MP4', P, 0.84, 0.15, 'z', 'y', 'vdd', 'vdd', ''),
+   ('MN5', N, 0.42, 0.15, 'cmp', 'z', 'vss', 'vss', 'minimum inverter'),
+   ('MP5', P, 0.84, 0.15, 'cmp', 'z', 'vdd', 'vdd', '')]),
+]
+ports = [('vdd', 'io'), ('vss', 'io'), ('in', 'io'), ('cmp', 'out')]
+schematic(sys.argv[1] + '/calcmp.sch', 'Calibration comparator', ports, groups, columns=4)
+symbol_ordered(sys.argv[1] + '/calcmp.sym', [('vdd', 'inout', 'top'), ('vss', 'inout', 'bottom'), ('in', 'inout', 'left'), ('cmp', 'out', 'right')])

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+# Bench post-processing
+
+import argparse
+import sys
+
+import measure
+
+
+def progress(message):
+    print(f"post: {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def load(path, names):
+    progress(f"reading {path} ({' '.join(names)})")
+    return measure.read_columns(path, names)
+
+
+# Benches
+
+def xsel(options):
+    threshold = options.vdd / 2
+    up = load(options.file, ["iswept", "hot"])
+    trip_up = measure.trip_current(up["iswept"], up["hot"], threshold)
+    progress(f"upward trip at {trip_up * 1e6:.6g} uA, held site at {options.held * 1e6:.6g} uA")
+    figure("trip_error_pct", measure.trip_error_pct(up["iswept"], up["hot"], options.held, threshold))
+    if options.down:
+        down = load(options.down, ["iswept", "hot"])
+        spread = measure.hysteresis(up["iswept"], up["hot"], down["iswept"], down["hot"], threshold)
+        progress(f"downward trip at {(trip_up - spread) * 1e6:.6g} uA")
+        figure("hysteresis_na", spread * 1e9)
+
+
+def step(options):
+    data = load(options.file, ["imax"])
+    final = measure.settled_value(data["x"], data["imax"], options.t_step)
+    progress(f"settled output {final * 1e6:.6g} uA")
+    settle = measure.settle_time(data["x"], data["imax"], options.t_step, final=final)
+    figure("settle_us", settle * 1e6)
+
+
+def allstep(options):
+    data = load(options.file, ["imax"])
+    time, output = data["x"], data["imax"]
+    final = measure.settled_value(time, output, options.t_step)
+    progress(f"settled output {final * 1e6:.6g} uA, nominal {options.final * 1e6:.6g} uA")
+
+    # Check the step against its nominal size
+    # The measured final value sets the overshoot, and the nominal one only guards against a wrong sign
+    # or a step that never happened.
+    nominal = options.final - options.initial
+    measured = final - options.initial
+    if nominal == 0 or not 0.5 <= measured / nominal <= 2:
+        raise ValueError(f"measured step {measured:g} A is not within a factor of 2 of the nominal {nominal:g} A")
+
+    figure("overshoot_pct", measure.overshoot_pct(time, output, options.t_step, options.initial, final))
+    figure("settle_us", measure.settle_time(time, output, options.t_step, final=final) * 1e6)
+
+
+def startup(options):
+    names = ["i1", "i2", "i3", "i4"]
+    running = parse_running(options.running, len(names))
+    data = load(options.file, names)
+    times, settled = [], []
+    for name, reference in zip(names, running):
+        reach = measure.rise_time_to(data["x"], data[name], 0.95, reference)
+        level = measure.settled_value(data["x"], data[name])
+        progress(f"site {name[1:]} reaches 95% of {reference * 1e6:.6g} uA at {reach * 1e6:.6g} us, "
+                 f"settles at {level * 1e6:.6g} uA")
+        times.append(reach)
+        settled.append(level)
+    figure("t95_us", max(times) * 1e6)
+    figure("site_current_min_ua", min(settled) * 1e6)
+    figure("site_current_max_ua", max(settled) * 1e6)
+
+
+def parse_running(text, count):
+    try:
+        values = [float(field) for field in text.split(",")]
+    except ValueError:
+        raise ValueError(f"--running must be {count} comma-separated currents, got {text!r}") from None
+    if len(values) != count:
+        raise ValueError(f"--running has {len(values)} currents, expected {count}")
+    return values
+
+
+def loop(options):
+    data = load(options.file, ["re", "im"])
+    figure("phase_margin_deg", measure.phase_margin_deg(data["x"], data["re"], data["im"]))
+
+
+# Command line
+
+def parser():
+    top = argparse.ArgumentParser(prog="post.py", description="Figures from ngspice wrdata files.")
+    benches = top.add_subparsers(dest="bench", required=True)
+
+    command = benches.add_parser("xsel", help="transition point and hysteresis of a DC sweep")
+    command.add_argument("file", help="upward sweep: iswept (A), hot (V)")
+    command.add_argument("--held", type=float, required=True, help="current entering the held pin (A)")
+    command.add_argument("--vdd", type=float, required=True, help="supply (V), the threshold is half")
+    command.add_argument("--down", help="downward sweep: iswept (A), hot (V)")
+    command.set_defaults(run=xsel)
+
+    command = benches.add_parser("step", help="settling after one site steps")
+    command.add_argument("file", help="imax (A)")
+    command.add_argument("--t-step", type=float, required=True, help="step time (s)")
+    command.set_defaults(run=step)
+
+    command = benches.add_parser("allstep", help="overshoot and settling after all sites step")
+    command.add_argument("file", help="imax (A)")
+    command.add_argument("--t-step", type=float, required=True, help="step time (s)")
+    command.add_argument("--initial", type=float, required=True, help="output before the step (A)")
+    command.add_argument("--final", type=float, required=True, help="nominal output after the step (A)")
+    command.set_defaults(run=allstep)
+
+    command = benches.add_parser("startup", help="start-up time of the four site currents")
+    command.add_argument("file", help="i1 i2 i3 i4 (A)")
+    command.add_argument("--running", required=True, help="running currents A1,A2,A3,A4 (A)")
+    command.set_defaults(run=startup)
+
+    command = benches.add_parser("loop", help="phase margin of a loop gain")
+    command.add_argument("file", help="re im of the return ratio, x = frequency")
+    command.set_defaults(run=loop)
+    return top
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        options.run(options)
+    except (ValueError, OSError) as error:
+        print(f"post: error: {options.bench}: {error}", file=sys.stderr, flush=True)
+        return 1
+    progress(f"{options.bench} done")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,26 @@
+* firmax core
+* The WTA core with its site selectors, trim DAC, calibration comparator and
+* reference distribution. The logic inputs arrive from kit buffers.
+.subckt firmax_core vdd vss site1 site2 site3 site4 iref iout
++ trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp hot1 hot2 hot3 hot4
+
+* site selectors
+Xsel1 vdd vss site1 ical1 in1 sel_ref sitesel
+Xsel2 vdd vss site2 ical2 in2 sel_ref sitesel
+Xsel3 vdd vss site3 ical3 in3 sel_ref sitesel
+Xsel4 vdd vss site4 ical4 in4 sel_ref sitesel
+
+* maximum operator
+Xcore vdd vss in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 wta_core
+
+* output copy and calibration
+Xdac vdd vss pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
+Xcmp vdd vss icmp cmp calcmp
+Xref vdd vss iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
+
+* estimated wire loads
+Cwire_pg pg vss 100f
+Cwire_pc pc vss 50f
+Cwire_ibias ibias vss 100f
+Cwire_icmp icmp vss 30f
+.ends

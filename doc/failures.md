@@ -1,0 +1,24 @@
+# Design failures
+
+Each failure met while building firmax, with its cause and the fix.
+
+## Collecting loop oscillated with four equal inputs
+All four sites stepped from 10 to 20 uA made I_MAX ring at about 7 MHz between 7 and 44 uA, with Miller capacitors of 0.2 to 1.8 pF and switches of L=2 or 8. The sum node carries six large lvt gates (a few pF), so its pole sits near the loop's crossover, and with four equal inputs the loop gain is four times that of one winner. A larger Miller capacitor alone would have cost the 5 to 15 uA step its settling time. The fix is a 50 kohm res_high_po in series with each 0.8 pF Miller capacitor, a zero that cancels the sum-node pole. The allstep transient then shows no overshoot at tt, ss_cold and ff_hot.
+
+## Winner passed too little current with equal copies
+With copy B the same size as copy A, a winning site at 15 uA gave an I_MAX of 14.5 uA, because the switch could not pull copy B out of triode with the gate drive left at ss_cold. Copy B is now 10% wider, so the winner always regulates through its switch, and the switch is W=2 L=2.
+
+## pfet_01v8_lvt has no model past L=20 um
+The half-LSB branch of the trim DAC at L=30 um stopped ngspice with "could not find a valid modelname". Long branches are now series stacks of one narrow unit.
+
+## DAC bits did not track over corners
+Branches sized by W/L alone (W=0.42 at lengths from 4 to 34 um) gave a step of 1.33% between codes 15 and 16 at ss_cold and 0.12% at ff_hot, because narrow devices of different lengths move apart with process and temperature. Every bit is now built from one unit (W=0.42 L=4.9) in parallel or in series, and the steps stay between 0.36% and 0.68% at all three corners.
+
+## PTAT mirror on lvt devices lost its cascode at ff_hot
+With an lvt mirror the cascode went into triode at ff_hot, where the lvt threshold is about 0.19 V. The mirror is a standard pfet_01v8 with lvt cascodes.
+
+## PTAT start-up pull-up
+A single pull-up at L=20 stopped BSIM with a non-positive Pclm at ss, -40 C. It is four L=15 devices in series. A weak pull-down let the start-up node drift with vdd and the current jump above 1.8 V at ss, so the pull-down is half of M1.
+
+## Logic unknown at time zero in d_cosim
+With rst_n high from t = 0 the logic outputs stayed unknown, the buffers sat mid-rail and a false done appeared, because d_cosim sets its inputs to 0 before Icarus starts and no falling edge of rst_n is seen. Every deck that runs the logic pulses rst_n low for its first 3 us.
