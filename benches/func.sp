@@ -5,6 +5,7 @@ func: whole circuit after calibration, site 4 hottest at 18 uA
 .model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/firmax_cal.vvp"]
 
 Vdd vdd 0 {vdd}
+.param vload=0.6
 
 * PTAT cells at sites 1 to 3 on their estimated site wires
 Xptat1 vdd 0 tap1 ptat
@@ -31,7 +32,7 @@ Vsenseref srcref iref 0
 Vsenseout iout load 0
 Rload load bias 1k
 Cload load 0 2p
-Vload bias 0 0.6
+Vload bias 0 {vload}
 
 * clock and controls through 50 ohm, 10 ns edges
 Vclk clkdrive 0 pulse(0 {vdd} 1u 10n 10n 0.99u 2u)

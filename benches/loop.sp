@@ -78,9 +78,15 @@ while index < 3
   let start = phase[0]
   echo "low-frequency phase $&start"
   let phase = phase - 360 * floor(start / 360 + 0.5)
-  meas ac crossover when magnitude=1 fall=1
-  meas ac phase_at find phase at=crossover
-  let margins[index] = 180 + phase_at
+  let peak = vecmax(magnitude)
+  if peak > 1
+    meas ac crossover when magnitude=1 fall=1
+    meas ac phase_at find phase at=crossover
+    let margins[index] = 180 + phase_at
+  else
+    echo "loop gain below 1 at every frequency, the margin is taken as 180"
+    let margins[index] = 180
+  end
   let index = index + 1
 end
 let pm_1ua_deg = margins[0]

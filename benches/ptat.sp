@@ -1,13 +1,15 @@
-ptat design bench
+ptat: site current of one PTAT cell into its selector and cell input
 
 * power the cell
 vdd vdd 0 {vdd}
 xptat vdd 0 site ptat
 
-* load the site line
+* load the site line with its selector and the WTA cell input diode
 rwire site line 200
 cwire line 0 0.2p
-xpass line vdd pass 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xselect vdd 0 line ical pass sel_ref sitesel
+xbuffer 0 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
+rical ical 0 1G
 vsite pass diode 0
 xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

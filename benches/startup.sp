@@ -30,7 +30,10 @@ Cwire4 line4 0 0.2p
 Vsite4 line4 site4 0
 
 * reference and output load
-Iref 0 srcref 10u
+* The bench reference comes up with the supply. A reference at full current
+* into an unpowered input cascode would charge iref through the 1 Gohm source
+* far past the rail.
+Iref 0 srcref pwl(0 0 1u 10u)
 Rsrcref srcref 0 1G
 Csrcref srcref 0 0.5p
 Vsenseref srcref iref 0
@@ -85,7 +88,7 @@ let level = threshold[3]
 set threshold4 = $&level
 
 * run the supply ramp
-* integrate with gear to step through the ramp
+* integrate with gear, which steps through the low-supply part of the ramp
 option method=gear
 tran 10n 30u 0 20n
 

@@ -50,7 +50,7 @@ option num_threads=1
 save i(vsenseout)
 
 * step site 1 at 1 us
-tran 2n 3u
+tran 2n 5u
 wrdata step.txt i(vsenseout)
 .endc
 .end

@@ -18,7 +18,7 @@ Isite1 0 src1 10u
 Rsrc1 src1 0 1G
 Csrc1 src1 0 0.5p
 Vsense1 src1 site1 0
-Isite2 0 src2 9u
+Isite2 0 src2 10u
 Rsrc2 src2 0 1G
 Csrc2 src2 0 0.5p
 Vsense2 src2 site2 0
@@ -49,29 +49,52 @@ set num_threads=1
 option num_threads=1
 save i(vsense1) i(vsense2) v(hot2) v(vdd)
 
-* allow Newton enough iterations at each sweep point
-option itl1=500 itl2=500
+* solve each point afresh by bisection
+* Under the sign-off's HSPICE-compatible mode every DC point restarts with gmin
+* stepping, so a sweep carries no memory and costs about 1 s a point. A downward
+* search would show no hysteresis for the same reason.
+option itl1=500
 
-* find the transition on a coarse sweep of site 2
-dc Isite2 8u 12u 200n
-let threshold = v(vdd)[0] / 2
+* check that the window holds the transition
+set low = 8e-6
+set high = 12e-6
+alter isite2 dc = $low
+op
+let threshold = v(vdd) / 2
 set threshold = "$&threshold"
-meas dc coarse when v(hot2)=$threshold rise=last
+if v(hot2) > $threshold
+  echo "error: site 2 already wins at the low end"
+  quit 1
+end
+alter isite2 dc = $high
+op
+if v(hot2) < $threshold
+  echo "error: site 2 never wins"
+  quit 1
+end
 
-* sweep finely around it, up and back down
-let start = coarse - 200n
-let stop = coarse + 200n
-set start = "$&start"
-set stop = "$&stop"
-dc Isite2 $start $stop 10n
-meas dc trip_up find i(vsense2) when v(hot2)=$threshold rise=last
-meas dc held find i(vsense1) when v(hot2)=$threshold rise=last
-let trip_error_pct = 100 * (trip_up - held) / 20u
+* halve the window eleven times, to 2 nA
+set count = 0
+while $count < 11
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter isite2 dc = $middle
+  op
+  if v(hot2) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+  let count = $count + 1
+  set count = "$&count"
+end
+
+* read the pin currents at the transition
+let middle = ($low + $high) / 2
+set middle = "$&middle"
+alter isite2 dc = $middle
+op
+let trip_error_pct = 100 * (i(vsense2) - i(vsense1)) / 20u
 print trip_error_pct
-set trip_up = "$&trip_up"
-dc Isite2 $stop $start -10n
-meas dc trip_down find i(vsense2) when v(hot2)=$threshold fall=last
-let hysteresis_na = 1e9 * ($trip_up - trip_down)
-print hysteresis_na
 .endc
 .end
