@@ -44,3 +44,13 @@ test: netlists rtl
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# design benches that no row uses, at every corner
+.PHONY: design plots
+design: netlists rtl
+	signoff sim signoff/firmax.toml loop ptat --samples 0 --out build/sim_design
+
+# datasheet curves from a fresh run at every corner
+plots: netlists rtl
+	signoff sim signoff/firmax.toml step allstep cal --samples 0 --out build/sim_plots
+	python3 scripts/plots.py build/sim_plots

@@ -11,9 +11,11 @@ PORTS = [("vdd", "inout"), ("vss", "inout"), ("pg", "in"), ("pc", "in"),
          ("trim0", "in"), ("trim1", "in"), ("trim2", "in"), ("trim3", "in"), ("trim4", "in"),
          ("sel_cmp", "in"), ("iout", "out"), ("icmp", "out")]
 
-# Bits are built from one narrow unit (W=0.42 L=4.9, about 2% of I) in
-# parallel or in series, so their ratios track over corners.
-UNIT_W, UNIT_L = 0.42, 4.9
+# Bits are built from one unit (W=2 L=20, about 2% of I) in parallel or in
+# series, so their ratios track over corners. At W=2 the unit also tracks the
+# wide mirror unit far better than a minimum-width one.
+UNIT_W, UNIT_L = 2, 20
+CASCODE_L = 1
 
 # name, parallel units, series units, reason
 BRANCHES = [
@@ -39,7 +41,8 @@ def main():
     sch.text("branches: mirror copy and cascode on pg and pc", 0, -20, 0.3)
     mos("pfet_01v8_lvt", 0, 60, 18.4, 4, "base_a", "pg", "vdd", "vdd",
         "base, 0.92 of the W=20 L=4 unit by width")
-    mos("pfet_01v8_lvt", 0, 180, 18.4, 0.5, "bus", "pc", "base_a", "vdd", "cascode, short")
+    mos("pfet_01v8_lvt", 0, 180, 18.4, CASCODE_L, "bus", "pc", "base_a", "vdd",
+        "cascode, L=1 for output resistance")
     for index, (name, parallel, series, reason) in enumerate(BRANCHES):
         x = 200 + 200 * index
         for column in range(parallel):
@@ -50,7 +53,7 @@ def main():
                 note = reason if column == 0 and part == series - 1 else ""
                 mos("pfet_01v8_lvt", x + 60 * column, y, UNIT_W, UNIT_L, drain, "pg", source, "vdd", note)
                 source = drain
-        mos("pfet_01v8_lvt", x, 180, round(UNIT_W * parallel, 2), 0.5, name, "pc", f"{name}_a", "vdd")
+        mos("pfet_01v8_lvt", x, 180, round(UNIT_W * parallel, 2), CASCODE_L, name, "pc", f"{name}_a", "vdd")
 
     # steering of the trim bits
     sch.text("steering: transmission gate to the bus, nfet dump to vss", 0, 300, 0.3)

@@ -2,10 +2,8 @@
 """Datasheet plots
 
 Draws the datasheet's curves from the run folders of a signoff sim call and
-writes them to doc/. Usage, from the project root:
-
-    signoff sim signoff/firmax.toml step allstep cal --samples 0 --out build/sim_all
-    python3 scripts/plots.py build/sim_all
+writes them to doc/. `make plots` runs the benches into build/sim_plots and
+then this script on that folder.
 """
 import sys
 from pathlib import Path

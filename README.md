@@ -1,0 +1,92 @@
+# firmax
+
+firmax is a four-site hottest-spot thermal monitor macro for SKY130 (sky130A). A PTAT current cell sits at each of four sites on the die, and a central current-mode winner-take-all core passes the largest of the four site currents to the pin `iout` as I_MAX. At enable the macro trims its own output gain against a 10 uA bench reference with a 5-bit successive-approximation search.
+
+The core is the modular current-mode maximum operator of Serrano and Linares-Barranco ("A Modular Current-Mode High-Precision Winner-Take-All Circuit", sections I to III). It solves I = sum of I_i U(I_i - I) with one input cell per site and one collecting mirror, so only devices inside each local mirror must match. Each input cell has a four-transistor current comparator with a Miller capacitor, a two-output NMOS mirror and an NMOS switch. The comparator's Miller capacitor has a resistor in series, whose zero cancels the pole of the heavily loaded sum node. That keeps the loop stable with four equal inputs while the capacitor stays small enough for fast settling.
+
+```
+ at the sites                      central core (firmax_core)
+ +------+ site1..4 +---------+ in +----------+  fb   +-----------+
+ | ptat |--------->| sitesel |--->| wta_cell |<------|  pmirror  |
+ |  x4  |  wire    |   x4    |    |    x4    |--sum->| LV cascode|
+ +------+          +---------+    +----------+       +-----------+
+                     ^ ical1..4    | hot1..4          | pg, pc
+          iref  +---------+        v                  v
+ bench ------->| refdist |--icmp sink--+        +---------+
+ 10 uA         +---------+  ibias      +------->| trimdac |----> iout
+                                       | icmp   +---------+
+                                  +--------+        ^ trim[4:0]
+                                  | calcmp |        | sel_cmp
+                                  +--------+        |
+                                      | cmp   +------------+
+             clk, rst_n, en, hold ----------->| firmax_cal |--> done
+                                              +------------+--> sel_ref
+```
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and the failures met while building are in [doc/failures.md](doc/failures.md).
+
+## Results
+
+Every figure below comes from the schematic netlists (xschem leaf cells with junction areas and estimated wire loads, SPICE levels above them), simulated in ngspice 45 at the three corners of the specification. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet, so none comes from the model. The figures are those of `signoff run signoff/firmax.toml` (the run that CI makes), read from its report on the commit that added this table. The transition rows are over 30 seeded mismatch samples at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Transition error, abs(mean) + sigma (% of 20 uA) | 2.5 | 1.44 | 1.75 | 1.17 | schematic, xsel, 30 samples |
+| Transition mean (% of 20 uA) | +-2.5 | 0.41 | 0.50 | 0.32 | schematic, xsel |
+| Transition sigma (% of 20 uA) | 2.5 | 1.04 | 1.25 | 0.85 | schematic, xsel |
+| Main function, I_MAX error with site 4 at 18 uA (% of reading) | 2 | 0.54 | 0.22 | 0.29 | schematic, func |
+| Main function at ss_cold, iout at 0 V and 1.1 V (% of reading) | 2 | | 0.01, 1.48 | | schematic, func |
+| Gain error after calibration (% of reading) | 1 | 0.11 | 0.20 | 0.68 | schematic, cal |
+| Gain error after calibration, 10 mismatch samples, worst (%) | 1 | 0.31 | | | schematic, cal |
+| Gain error untrimmed, code 16 (% of reading) | report | 0.11 | 1.80 | 1.86 | schematic, cal |
+| Calibration cycles, en to done | 12 | 10 | 10 | 10 | schematic and RTL, cal |
+| Search code against exhaustive sweep (LSB) | 1 | 0 | 1 | 1 | schematic, cal |
+| Settling, 5 to 15 uA step, to 1% (us) | 1 | 0.47 | 0.52 | 0.42 | schematic, step |
+| All sites 10 to 20 uA, overshoot (%) | 20 | 0.66 | 1.74 | 4.36 | schematic, allstep |
+| All sites 10 to 20 uA, settling to 1% (us) | 1 | 0.04 | 0.04 | 0.08 | schematic, allstep |
+| PTAT start-up after a 1 us ramp, slowest site to 95% (us) | 20 | 2.94 | 4.59 | 2.12 | schematic, startup |
+| Settled site current (uA) | 6 to 15 | 9.47 | 6.61 | 14.03 | schematic, startup |
+| Supply power after calibration (uW) | 420 | 286 | | | schematic, cal |
+| Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus, rtl |
+| Flow: setup and hold slack (ns), route violations | 0 | 1597.6, 0.21, 0 | | | OpenROAD, flow |
+| Verilog-A model against transistors (% of reading) | 1 | not built | | | |
+
+The stretch rows are printed and gate nothing. The worst transition error is 1.75% at ss_cold, against the stretch goal of 1.5%. The model's yield estimate is not built yet.
+
+## What is open
+
+`signoff run` ends in SIGNOFF OPEN: everything that fails is on the list `signoff/pending`, which CI prints. That list holds the Verilog-A model and its rows, the drawn and extracted core (`wta_core`), the extracted-core rows, the model and layout faults, and the crossing runs.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
+| ngspice 45 with XSPICE and d_cosim | Every analog bench, and the logic against the transistors |
+| xschem | Netlists of the leaf cells |
+| Icarus Verilog | The calibration logic in d_cosim and its self-checking bench |
+| OpenROAD flow scripts, Yosys | The logic through the stock sky130hd flow |
+| Python 3 with numpy, scipy and pytest | Measurement code and its tests (matplotlib for `make plots` only) |
+
+The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
+
+## Commands
+
+`make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
+
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. The whole of `.ci/run` took about 4 minutes on 8 cores, of which `signoff run` took 3 minutes and 9 seconds.
+
+`make design` runs the design benches that no row uses (loop stability and the PTAT cell) at every corner, and `make plots` redraws the datasheet's curves.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells and symbols. `trimdac`, `refdist`, `sitesel` and `calcmp` are typed out by the `*_gen.py` scripts beside them; the others are written directly. |
+| `spice/` | The hand-written levels `wta_core`, `firmax_core` and `firmax`, and the logic's bridge `firmax_logic` |
+| `rtl/` | The calibration logic `firmax_cal`, its d_cosim wrapper and the flow settings |
+| `benches/` | ngspice decks and command benches |
+| `scripts/` | Measurement code and the datasheet plots |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | The configuration, the copy of the locked limits, and the pending list |
+| `doc/` | Datasheet, design review, failures |
