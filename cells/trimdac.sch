@@ -12,149 +12,149 @@ C {lab_pin.sym} -20 60 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=base_a}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vdd}
 T {base, 0.92 of the W=20 L=4 unit by width} 40 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=M2 L=1 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=M2 L=0.5 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l5 lab=base_a}
 C {lab_pin.sym} -20 180 0 0 {name=l6 lab=pc}
 C {lab_pin.sym} 20 210 0 1 {name=l7 lab=bus}
 C {lab_pin.sym} 20 180 0 1 {name=l8 lab=vdd}
-T {cascode, L=1 for output resistance} 40 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=M3 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {cascode, short like the mirror's} 40 220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=M3 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -810 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -780 0 0 {name=l10 lab=pg}
 C {lab_pin.sym} 220 -750 0 1 {name=l11 lab=slice_c0s0}
 C {lab_pin.sym} 220 -780 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -660 0 0 {name=M4 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -660 0 0 {name=M4 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -690 0 1 {name=l13 lab=slice_c0s0}
 C {lab_pin.sym} 180 -660 0 0 {name=l14 lab=pg}
 C {lab_pin.sym} 220 -630 0 1 {name=l15 lab=slice_c0s1}
 C {lab_pin.sym} 220 -660 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -540 0 0 {name=M5 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -540 0 0 {name=M5 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -570 0 1 {name=l17 lab=slice_c0s1}
 C {lab_pin.sym} 180 -540 0 0 {name=l18 lab=pg}
 C {lab_pin.sym} 220 -510 0 1 {name=l19 lab=slice_c0s2}
 C {lab_pin.sym} 220 -540 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=M6 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -420 0 0 {name=M6 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -450 0 1 {name=l21 lab=slice_c0s2}
 C {lab_pin.sym} 180 -420 0 0 {name=l22 lab=pg}
 C {lab_pin.sym} 220 -390 0 1 {name=l23 lab=slice_c0s3}
 C {lab_pin.sym} 220 -420 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M7 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -300 0 0 {name=M7 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -330 0 1 {name=l25 lab=slice_c0s3}
 C {lab_pin.sym} 180 -300 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 220 -270 0 1 {name=l27 lab=slice_c0s4}
 C {lab_pin.sym} 220 -300 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -180 0 0 {name=M8 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -180 0 0 {name=M8 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -210 0 1 {name=l29 lab=slice_c0s4}
 C {lab_pin.sym} 180 -180 0 0 {name=l30 lab=pg}
 C {lab_pin.sym} 220 -150 0 1 {name=l31 lab=slice_c0s5}
 C {lab_pin.sym} 220 -180 0 1 {name=l32 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -60 0 0 {name=M9 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -60 0 0 {name=M9 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -90 0 1 {name=l33 lab=slice_c0s5}
 C {lab_pin.sym} 180 -60 0 0 {name=l34 lab=pg}
 C {lab_pin.sym} 220 -30 0 1 {name=l35 lab=slice_c0s6}
 C {lab_pin.sym} 220 -60 0 1 {name=l36 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 60 0 0 {name=M10 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 60 0 0 {name=M10 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 30 0 1 {name=l37 lab=slice_c0s6}
 C {lab_pin.sym} 180 60 0 0 {name=l38 lab=pg}
 C {lab_pin.sym} 220 90 0 1 {name=l39 lab=slice_a}
 C {lab_pin.sym} 220 60 0 1 {name=l40 lab=vdd}
 T {half LSB, 0.25%, dumped while sel_cmp is high} 240 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=M11 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l41 lab=slice_a}
 C {lab_pin.sym} 180 180 0 0 {name=l42 lab=pc}
 C {lab_pin.sym} 220 210 0 1 {name=l43 lab=slice}
 C {lab_pin.sym} 220 180 0 1 {name=l44 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M12 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -300 0 0 {name=M12 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l46 lab=pg}
 C {lab_pin.sym} 420 -270 0 1 {name=l47 lab=b0_c0s0}
 C {lab_pin.sym} 420 -300 0 1 {name=l48 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -180 0 0 {name=M13 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -180 0 0 {name=M13 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -210 0 1 {name=l49 lab=b0_c0s0}
 C {lab_pin.sym} 380 -180 0 0 {name=l50 lab=pg}
 C {lab_pin.sym} 420 -150 0 1 {name=l51 lab=b0_c0s1}
 C {lab_pin.sym} 420 -180 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=M14 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -60 0 0 {name=M14 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 1 {name=l53 lab=b0_c0s1}
 C {lab_pin.sym} 380 -60 0 0 {name=l54 lab=pg}
 C {lab_pin.sym} 420 -30 0 1 {name=l55 lab=b0_c0s2}
 C {lab_pin.sym} 420 -60 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 60 0 0 {name=M15 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 60 0 0 {name=M15 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l57 lab=b0_c0s2}
 C {lab_pin.sym} 380 60 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 420 90 0 1 {name=l59 lab=b0_a}
 C {lab_pin.sym} 420 60 0 1 {name=l60 lab=vdd}
 T {bit 0, 0.5%} 440 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 180 0 0 {name=M16 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 180 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 150 0 1 {name=l61 lab=b0_a}
 C {lab_pin.sym} 380 180 0 0 {name=l62 lab=pc}
 C {lab_pin.sym} 420 210 0 1 {name=l63 lab=b0}
 C {lab_pin.sym} 420 180 0 1 {name=l64 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -60 0 0 {name=M17 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -60 0 0 {name=M17 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 580 -60 0 0 {name=l66 lab=pg}
 C {lab_pin.sym} 620 -30 0 1 {name=l67 lab=b1_c0s0}
 C {lab_pin.sym} 620 -60 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 60 0 0 {name=M18 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 60 0 0 {name=M18 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l69 lab=b1_c0s0}
 C {lab_pin.sym} 580 60 0 0 {name=l70 lab=pg}
 C {lab_pin.sym} 620 90 0 1 {name=l71 lab=b1_a}
 C {lab_pin.sym} 620 60 0 1 {name=l72 lab=vdd}
 T {bit 1, 1%} 640 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=M19 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 150 0 1 {name=l73 lab=b1_a}
 C {lab_pin.sym} 580 180 0 0 {name=l74 lab=pc}
 C {lab_pin.sym} 620 210 0 1 {name=l75 lab=b1}
 C {lab_pin.sym} 620 180 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=M20 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=M20 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 780 60 0 0 {name=l78 lab=pg}
 C {lab_pin.sym} 820 90 0 1 {name=l79 lab=b2_a}
 C {lab_pin.sym} 820 60 0 1 {name=l80 lab=vdd}
 T {bit 2, 2%} 840 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 180 0 0 {name=M21 L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 180 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 150 0 1 {name=l81 lab=b2_a}
 C {lab_pin.sym} 780 180 0 0 {name=l82 lab=pc}
 C {lab_pin.sym} 820 210 0 1 {name=l83 lab=b2}
 C {lab_pin.sym} 820 180 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 60 0 0 {name=M22 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 60 0 0 {name=M22 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 980 60 0 0 {name=l86 lab=pg}
 C {lab_pin.sym} 1020 90 0 1 {name=l87 lab=b3_a}
 C {lab_pin.sym} 1020 60 0 1 {name=l88 lab=vdd}
 T {bit 3, 4%} 1040 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 60 0 0 {name=M23 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 60 0 0 {name=M23 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1080 30 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1040 60 0 0 {name=l90 lab=pg}
 C {lab_pin.sym} 1080 90 0 1 {name=l91 lab=b3_a}
 C {lab_pin.sym} 1080 60 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 180 0 0 {name=M24 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 180 0 0 {name=M24 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l93 lab=b3_a}
 C {lab_pin.sym} 980 180 0 0 {name=l94 lab=pc}
 C {lab_pin.sym} 1020 210 0 1 {name=l95 lab=b3}
 C {lab_pin.sym} 1020 180 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 60 0 0 {name=M25 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 60 0 0 {name=M25 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 1180 60 0 0 {name=l98 lab=pg}
 C {lab_pin.sym} 1220 90 0 1 {name=l99 lab=b4_a}
 C {lab_pin.sym} 1220 60 0 1 {name=l100 lab=vdd}
 T {bit 4, 8%} 1240 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 60 0 0 {name=M26 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 60 0 0 {name=M26 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 30 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 1240 60 0 0 {name=l102 lab=pg}
 C {lab_pin.sym} 1280 90 0 1 {name=l103 lab=b4_a}
 C {lab_pin.sym} 1280 60 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 60 0 0 {name=M27 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 60 0 0 {name=M27 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1340 30 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 1300 60 0 0 {name=l106 lab=pg}
 C {lab_pin.sym} 1340 90 0 1 {name=l107 lab=b4_a}
 C {lab_pin.sym} 1340 60 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 60 0 0 {name=M28 L=20 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 60 0 0 {name=M28 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1400 30 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1360 60 0 0 {name=l110 lab=pg}
 C {lab_pin.sym} 1400 90 0 1 {name=l111 lab=b4_a}
 C {lab_pin.sym} 1400 60 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=M29 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=M29 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 150 0 1 {name=l113 lab=b4_a}
 C {lab_pin.sym} 1180 180 0 0 {name=l114 lab=pc}
 C {lab_pin.sym} 1220 210 0 1 {name=l115 lab=b4}

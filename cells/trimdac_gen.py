@@ -11,11 +11,12 @@ PORTS = [("vdd", "inout"), ("vss", "inout"), ("pg", "in"), ("pc", "in"),
          ("trim0", "in"), ("trim1", "in"), ("trim2", "in"), ("trim3", "in"), ("trim4", "in"),
          ("sel_cmp", "in"), ("iout", "out"), ("icmp", "out")]
 
-# Bits are built from one unit (W=2 L=20, about 2% of I) in parallel or in
-# series, so their ratios track over corners. At W=2 the unit also tracks the
-# wide mirror unit far better than a minimum-width one.
-UNIT_W, UNIT_L = 2, 20
-CASCODE_L = 1
+# Bits are built from one unit (W=1 L=10, about 2% of I) in parallel or in
+# series, so their ratios track over corners. At W=1 the unit also tracks the
+# wide mirror unit far better than a minimum-width one, and it adds only
+# 210 um2 of gate to the heavily loaded pg line.
+UNIT_W, UNIT_L = 1, 10
+CASCODE_L = 0.5
 
 # name, parallel units, series units, reason
 BRANCHES = [
@@ -42,7 +43,7 @@ def main():
     mos("pfet_01v8_lvt", 0, 60, 18.4, 4, "base_a", "pg", "vdd", "vdd",
         "base, 0.92 of the W=20 L=4 unit by width")
     mos("pfet_01v8_lvt", 0, 180, 18.4, CASCODE_L, "bus", "pc", "base_a", "vdd",
-        "cascode, L=1 for output resistance")
+        "cascode, short like the mirror's")
     for index, (name, parallel, series, reason) in enumerate(BRANCHES):
         x = 200 + 200 * index
         for column in range(parallel):

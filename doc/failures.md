@@ -12,10 +12,10 @@ With copy B the same size as copy A, a winning site at 15 uA gave an I_MAX of 14
 The half-LSB branch of the trim DAC at L=30 um stopped ngspice with "could not find a valid modelname". Long branches are now series stacks of one narrow unit.
 
 ## DAC bits did not track over corners
-Branches sized by W/L alone (W=0.42 at lengths from 4 to 34 um) gave a step of 1.33% between codes 15 and 16 at ss_cold and 0.12% at ff_hot, because narrow devices of different lengths move apart with process and temperature. Every bit was then built from one unit (W=0.42 L=4.9) in parallel or in series. The bits tracked each other, but the minimum-width unit still moved against the wide base and mirror units, so the LSB was 0.36% of reading at ss_cold and 0.55% at ff_hot, and the search ended one code off the exhaustive sweep at both corners. A base made of the same narrow units was worse (its ratio to the mirror moved from -18% to +11% over the corners). The bit unit is now W=2 L=20, whose ratio to the wide units holds, and the LSB is between 0.48% and 0.52% at all three corners. The search then ends on the sweep's code at every corner.
+Branches sized by W/L alone (W=0.42 at lengths from 4 to 34 um) gave a step of 1.33% between codes 15 and 16 at ss_cold and 0.12% at ff_hot, because narrow devices of different lengths move apart with process and temperature. Every bit was then built from one unit (W=0.42 L=4.9) in parallel or in series. The bits tracked each other, but the minimum-width unit still moved against the wide base and mirror units, so the LSB was 0.36% of reading at ss_cold and 0.55% at ff_hot, and the search ended one code off the exhaustive sweep at both corners. A base made of the same narrow units was worse, because its ratio to the mirror moved from -18% to +11% over the corners. A bit unit of W=2 L=20 tracked well but put 840 um2 of gate on the pg line, which raised the overshoot of the four-site step from 4.4% to 14.6% at ff_hot. The bit unit is now W=1 L=10, which gives an LSB of 0.50% to 0.57% of reading and adds 210 um2 of gate.
 
 ## Calibration comparator input sits far from the pin voltage
-At ff_hot the calibration comparator holds icmp at 1.32 V while the pin sits at 0.6 V, and with L=0.5 cascodes the DAC gave 0.47% less current into icmp than into the pin. The calibration then set the gain 0.68% off. The DAC cascodes are now L=1, which halves that loss, and the gain after calibration at ff_hot is 0.24%.
+At ff_hot the calibration comparator holds icmp at 1.32 V while the pin sits at 0.6 V, and the DAC gives 0.47% less current into icmp than into the pin. With the first DAC the calibration then set the gain 0.68% off there. Longer DAC cascodes (L=1) halved that loss but raised the I_MAX error at 18 uA from 0.54% to 1.06% at tt and cut the headroom at 1.1 V, so the cascodes stay at L=0.5. With the W=1 L=10 bit unit the gain after calibration at ff_hot is 0.33%. Moving the comparator's trip point towards the pin voltage is left for the corner work.
 
 ## PTAT mirror on lvt devices lost its cascode at ff_hot
 With an lvt mirror the cascode went into triode at ff_hot, where the lvt threshold is about 0.19 V. The mirror is a standard pfet_01v8 with lvt cascodes.
