@@ -48,7 +48,7 @@ test: netlists rtl
 # design benches that no row uses, at every corner
 .PHONY: design plots
 design: netlists rtl
-	signoff sim signoff/firmax.toml loop ptat --samples 0 --out build/sim_design
+	signoff sim signoff/firmax.toml loop ptat refdist sitesel calcmp --samples 0 --out build/sim_design
 
 # datasheet curves from a fresh run at every corner
 plots: netlists rtl

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Reference distribution} 0 -520 0 0 0.4 0.4 {}
+T {Typed out by cells/refdist_gen.py. Edit that script, not this file.} 0 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -410 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -380 0 0 {name=p3 lab=iref}

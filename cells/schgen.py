@@ -11,6 +11,8 @@ def schematic(path, title, ports, groups, columns=4):
     device: (name, model, W, L, d, g, s, b, note)."""
     out = [HEAD.rstrip('\n')]
     out.append('T {%s} 0 -520 0 0 0.4 0.4 {}' % title)
+    generator = path.rsplit('/', 1)[-1].replace('.sch', '_gen.py')
+    out.append('T {Typed out by cells/%s. Edit that script, not this file.} 0 -480 0 0 0.2 0.2 {}' % generator)
     label = [0]
     def lab(x, y, net, right):
         label[0] += 1

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Site and reference select} 0 -520 0 0 0.4 0.4 {}
+T {Typed out by cells/sitesel_gen.py. Edit that script, not this file.} 0 -480 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -410 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -380 0 0 {name=p3 lab=site}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Trim DAC, output copy of I_MAX} 0 -80 0 0 0.5 0.5 {}
+T {Typed out by cells/trimdac_gen.py. Edit that script, not this file.} 0 -50 0 0 0.2 0.2 {}
 T {branches: mirror copy and cascode on pg and pc} 0 -20 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=M1 L=4 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=vdd}

@@ -30,7 +30,7 @@ BRANCHES = [
 
 
 def main():
-    sch = Schematic("Trim DAC, output copy of I_MAX")
+    sch = Schematic("Trim DAC, output copy of I_MAX", "cells/trimdac_gen.py")
     count = 0
 
     def mos(model, x, y, w, l, d, g, s, b, note=""):

@@ -15,10 +15,11 @@ HEADER = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "
 
 
 class Schematic:
-    def __init__(self, title):
+    def __init__(self, title, generator):
         self.lines = list(HEADER)
         self.labels = 0
         self.text(title, 0, -80, 0.5)
+        self.text(f"Typed out by {generator}. Edit that script, not this file.", 0, -50, 0.2)
 
     def text(self, words, x, y, size=0.15):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")

@@ -34,19 +34,20 @@ Every figure below comes from the schematic netlists (xschem leaf cells with jun
 | Transition error, abs(mean) + sigma (% of 20 uA) | 2.5 | 1.44 | 1.75 | 1.17 | schematic, xsel, 30 samples |
 | Transition mean (% of 20 uA) | +-2.5 | 0.41 | 0.50 | 0.32 | schematic, xsel |
 | Transition sigma (% of 20 uA) | 2.5 | 1.04 | 1.25 | 0.85 | schematic, xsel |
-| Main function, I_MAX error with site 4 at 18 uA (% of reading) | 2 | 0.54 | 0.22 | 0.29 | schematic, func |
-| Main function at ss_cold, iout at 0 V and 1.1 V (% of reading) | 2 | | 0.01, 1.48 | | schematic, func |
-| Gain error after calibration (% of reading) | 1 | 0.11 | 0.20 | 0.68 | schematic, cal |
-| Gain error after calibration, 10 mismatch samples, worst (%) | 1 | 0.31 | | | schematic, cal |
-| Gain error untrimmed, code 16 (% of reading) | report | 0.11 | 1.80 | 1.86 | schematic, cal |
+| Main function, I_MAX error with site 4 at 18 uA (% of reading) | 2 | 0.64 | 0.24 | 0.46 | schematic, func |
+| Main function at ss_cold, iout at 0 V and 1.1 V (% of reading) | 2 | | 0.06, 1.36 | | schematic, func |
+| Gain error after calibration (% of reading) | 1 | 0.07 | 0.22 | 0.33 | schematic, cal |
+| Gain error after calibration, 10 mismatch samples, worst (%) | 1 | 0.44 | | | schematic, cal |
+| Gain error untrimmed, code 16 (% of reading) | report | 1.06 | 0.26 | 2.08 | schematic, cal |
 | Calibration cycles, en to done | 12 | 10 | 10 | 10 | schematic and RTL, cal |
-| Search code against exhaustive sweep (LSB) | 1 | 0 | 1 | 1 | schematic, cal |
+| Search code against exhaustive sweep (LSB) | 1 | 0 | 0 | 1 | schematic, cal |
 | Settling, 5 to 15 uA step, to 1% (us) | 1 | 0.47 | 0.52 | 0.42 | schematic, step |
-| All sites 10 to 20 uA, overshoot (%) | 20 | 0.66 | 1.74 | 4.36 | schematic, allstep |
-| All sites 10 to 20 uA, settling to 1% (us) | 1 | 0.04 | 0.04 | 0.08 | schematic, allstep |
+| All sites 10 to 20 uA, overshoot (%) | 20 | 1.9 | 2.3 | 6.8 | schematic, allstep |
+| All sites 10 to 20 uA, settling to 1% (us) | 1 | 0.04 | 0.05 | 0.10 | schematic, allstep |
 | PTAT start-up after a 1 us ramp, slowest site to 95% (us) | 20 | 2.94 | 4.59 | 2.12 | schematic, startup |
 | Settled site current (uA) | 6 to 15 | 9.47 | 6.61 | 14.03 | schematic, startup |
-| Supply power after calibration (uW) | 420 | 286 | | | schematic, cal |
+| Winner flags: four equal sites, hot site, other sites | 4, 1, 0 | 4, 1, 0 | 4, 1, 0 | 4, 1, 0 | schematic, flags |
+| Supply power after calibration (uW) | 420 | 287 | | | schematic, cal |
 | Logic bench failures and unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus, rtl |
 | Flow: setup and hold slack (ns), route violations | 0 | 1597.6, 0.21, 0 | | | OpenROAD, flow |
 | Verilog-A model against transistors (% of reading) | 1 | not built | | | |
@@ -74,9 +75,9 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
 
-`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. The whole of `.ci/run` took about 4 minutes on 8 cores, of which `signoff run` took 3 minutes and 9 seconds.
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. The whole of `.ci/run` took about 4 minutes on 8 cores, of which `signoff run` took 3 minutes and 23 seconds.
 
-`make design` runs the design benches that no row uses (loop stability and the PTAT cell) at every corner, and `make plots` redraws the datasheet's curves.
+`make design` runs the design benches that no row uses (loop stability, the PTAT cell, refdist, sitesel and calcmp) at every corner, and `make plots` redraws the datasheet's curves.
 
 ## Layout of the repository
 

@@ -45,15 +45,15 @@ All figures are from the schematic netlists in ngspice 45, from the run `signoff
 | Parameter | Condition | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 mismatch samples | 1.44% | 1.75% | 1.17% | 2.5% of 20 uA |
-| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA | 0.54% | 0.22% | 0.29% | 2% |
-| I_MAX error, iout at 0 V and 1.1 V | as above | | 0.01%, 1.48% | | 2% |
-| Gain error after calibration | site 1 on the reference | 0.11% | 0.20% | 0.68% | 1% |
-| Gain error before calibration | code 16 | 0.11% | 1.80% | 1.86% | reported |
+| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA | 0.64% | 0.24% | 0.46% | 2% |
+| I_MAX error, iout at 0 V and 1.1 V | as above | | 0.06%, 1.36% | | 2% |
+| Gain error after calibration | site 1 on the reference | 0.07% | 0.22% | 0.33% | 1% |
+| Gain error before calibration | code 16 | 1.06% | 0.26% | 2.08% | reported |
 | Settling to 1% | one site 5 to 15 uA, another at 10 uA | 0.47 us | 0.52 us | 0.42 us | 1 us |
-| Overshoot | all sites 10 to 20 uA | 0.7% | 1.7% | 4.4% | 20% |
+| Overshoot | all sites 10 to 20 uA | 1.9% | 2.3% | 6.8% | 20% |
 | PTAT start-up to 95% | 1 us supply ramp | 2.9 us | 4.6 us | 2.1 us | 20 us |
 | Site current | | 9.47 uA | 6.61 uA | 14.03 uA | 6 to 15 uA |
-| Supply power after calibration | sites on their PTAT cells | 286 uW | | | 420 uW at tt |
+| Supply power after calibration | sites on their PTAT cells | 287 uW | | | 420 uW at tt |
 
 The transition and settling rows of the specification are to be met on the extracted core. The core is not drawn yet, so the figures above still carry estimated wire loads in place of extracted ones.
 
@@ -61,16 +61,16 @@ The transition and settling rows of the specification are to be met on the extra
 
 ![I_MAX after a step of one site and of all four sites](steps.png)
 
-The step responses above are from `make plots` (benches step and allstep at every corner, schematic, no mismatch). The step of one site from 5 to 15 uA settles in about 0.5 us. The pause near 12.7 uA is the winning comparator slewing across its Miller capacitor. All four sites stepped together settle in under 0.1 us.
+The step responses above are from `make plots` (benches step and allstep at every corner, schematic, no mismatch). The step of one site from 5 to 15 uA settles in about 0.5 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. All four sites stepped together settle in under 0.1 us.
 
 ![Trim DAC transfer](trim.png)
 
-The trim DAC's transfer is from the same run (the exhaustive sweep of the cal bench, site 1 on the reference). It is monotonic at every corner. Its step is 0.44% of reading at tt, 0.36% at ss_cold and 0.55% at ff_hot, so the span covers the untrimmed gain error at each corner.
+The trim DAC's transfer is from the same run (the exhaustive sweep of the cal bench, site 1 on the reference). It is monotonic at every corner. Its step is 0.54% of reading at tt, 0.50% at ss_cold and 0.57% at ff_hot, and the span covers the untrimmed gain error at each corner.
 
 ## Notes and limits
 
 - With four equal site currents the sharing between cells drifts slowly. After the sites return from the reference copies, the flags of the equal sites came back high 16 us later at ff_hot, 74 us later at tt and 172 us later at ss_cold, while I_MAX moved by only 0.02%.
 - The output holds I_MAX within 1.5% up to 1.1 V on `iout` at 1.6 V and -40 C. Above about 1.2 V the output stack leaves saturation.
-- The calibration comparator holds its input near its trip point, which is 1.32 V at ff_hot. The trim DAC then sees another drain voltage than at the pin, which costs 0.47% of gain there. The gain after calibration is still within 1% at ff_hot, but with less margin than at the other corners.
+- The calibration comparator holds its input near its trip point, which is 1.32 V at ff_hot. The trim DAC then sees another drain voltage than at the pin, which costs about 0.5% of gain there, and the search ends one code above the exhaustive sweep. The gain after calibration is still 0.33% at ff_hot.
 - The transition point is found by bisection of operating points, so no hysteresis figure is given.
-- The loop bench (`make design`) reads the loop gain with the sum node broken. It gives phase margins of 50 to 70 degrees at 1 and 10 uA. With four equal inputs at 20 uA the broken loop is no longer a simple integrator at tt and its gain stays below one at ss_cold, so the margin read there is not meaningful. The closed-loop steps at 20 uA (allstep) show no ringing at any corner.
+- The loop bench (`make design`) breaks the loop at the sum node, with four equal inputs. Its phase margin is 46, 52 and 39 degrees at 1 uA (tt, ss_cold, ff_hot), 69, 69 and 61 degrees at 10 uA, and 67 degrees at 20 uA at tt and ff_hot. At 20 uA at ss_cold the broken loop's gain stays below one at every frequency, so no margin is read there. The closed-loop steps at 20 uA (allstep) show at most 6.8% overshoot.
