@@ -75,7 +75,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
 
-`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. The whole of `.ci/run` took about 4 minutes on 8 cores, of which `signoff run` took 3 minutes and 23 seconds.
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 3 minutes and 37 seconds on 8 cores, nearly all of it in `signoff run`.
 
 `make design` runs the design benches that no row uses (loop stability, the PTAT cell, refdist, sitesel and calcmp) at every corner, and `make plots` redraws the datasheet's curves.
 
