@@ -30,8 +30,8 @@ First review
        0.2 uA load from ``ibias`` and a long-channel inverter. Four ratios are
        counted in the transition budget.
      - xsel at every corner over 30 samples; cal prints ``hot_flags_ok`` with the
-       sites on the references; the power row. The check with four equal PTAT
-       sites is not a figure yet (see the datasheet note on slow flags).
+       sites on the references; the flags bench (four equal sites give four
+       high flags, one hot site gives one) at every corner; the power row.
    * - R2
      - The bench reference's 10 Mohm shunt loses 70 nA at about 0.7 V.
      - serious
@@ -107,7 +107,7 @@ Second review
      - iout is promised up to 1.1 V but every bench loads it at 0.6 V.
      - moderate
      - The output stack was checked at 20 uA from 0 to 1.3 V. It holds I_MAX within
-       1.5% at 1.1 V at ss_cold.
+       1.4% at 1.1 V at ss_cold.
      - func at ss_cold with the load at 0 V and 1.1 V (row function_iout_range).
    * - S4
      - The two extracted-core rows would be judged on separately extracted leaf

@@ -69,8 +69,8 @@ The trim DAC's transfer is from the same run (the exhaustive sweep of the cal be
 
 ## Notes and limits
 
-- With four equal site currents the sharing between cells drifts slowly. After the sites return from the reference copies, the flags of the equal sites came back high 16 us later at ff_hot, 74 us later at tt and 172 us later at ss_cold, while I_MAX moved by only 0.02%.
-- The output holds I_MAX within 1.5% up to 1.1 V on `iout` at 1.6 V and -40 C. Above about 1.2 V the output stack leaves saturation.
+- With four equal site currents the sharing between cells drifts slowly. In the cal bench's search deck, lengthened by hand to 120 us and 250 us outside CI, the flags of the equal sites came back high 16 us after the sites returned from the reference copies at ff_hot, 74 us at tt and 172 us at ss_cold, while I_MAX moved by only 0.02%. The flags bench shows all four flags high in the settled state at every corner.
+- The output holds I_MAX within 1.4% up to 1.1 V on `iout` at 1.6 V and -40 C (func with the load at 1.1 V). Above about 1.2 V the output stack leaves saturation.
 - The calibration comparator holds its input near its trip point, which is 1.32 V at ff_hot. The trim DAC then sees another drain voltage than at the pin, which costs about 0.5% of gain there, and the search ends one code above the exhaustive sweep. The gain after calibration is still 0.33% at ff_hot.
 - The transition point is found by bisection of operating points, so no hysteresis figure is given.
 - The loop bench (`make design`) breaks the loop at the sum node, with four equal inputs. Its phase margin is 46, 52 and 39 degrees at 1 uA (tt, ss_cold, ff_hot), 69, 69 and 61 degrees at 10 uA, and 67 degrees at 20 uA at tt and ff_hot. At 20 uA at ss_cold the broken loop's gain stays below one at every frequency, so no margin is read there. The closed-loop steps at 20 uA (allstep) show at most 6.8% overshoot.
