@@ -3,7 +3,7 @@ Design review
 
 The design was reviewed on paper before design work began, and again later from a
 second reading of its plan and the specification. Each row below is a failing case
-that was shown by hand calculation, the fix that was taken, and the test or
+that was shown by calculation from the kit parameters, the fix that was taken, and the test or
 run that covers it now. A run named here is a bench of ``signoff/firmax.toml``.
 Where the covering part is not built yet, the row says so and the item stands in
 ``signoff/pending``.

@@ -69,7 +69,7 @@ The trim DAC's transfer is from the same run (the exhaustive sweep of the cal be
 
 ## Notes and limits
 
-- With four equal site currents the sharing between cells drifts slowly. In the cal bench's search deck, lengthened by hand to 120 us and 250 us outside CI, the flags of the equal sites came back high 16 us after the sites returned from the reference copies at ff_hot, 74 us at tt and 172 us at ss_cold, while I_MAX moved by only 0.02%. The flags bench shows all four flags high in the settled state at every corner.
+- With four equal site currents the sharing between cells drifts slowly. In runs of the cal bench's search deck lengthened to 120 us and 250 us outside CI, the flags of the equal sites came back high 16 us after the sites returned from the reference copies at ff_hot, 74 us at tt and 172 us at ss_cold, while I_MAX moved by only 0.02%. The flags bench shows all four flags high in the settled state at every corner.
 - The output holds I_MAX within 1.4% up to 1.1 V on `iout` at 1.6 V and -40 C (func with the load at 1.1 V). Above about 1.2 V the output stack leaves saturation.
 - The calibration comparator holds its input near its trip point, which is 1.32 V at ff_hot. The trim DAC then sees another drain voltage than at the pin, which costs about 0.5% of gain there, and the search ends one code above the exhaustive sweep. The gain after calibration is still 0.33% at ff_hot.
 - The transition point is found by bisection of operating points, so no hysteresis figure is given.
