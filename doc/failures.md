@@ -25,3 +25,33 @@ A single pull-up at L=20 stopped BSIM with a non-positive Pclm at ss, -40 C. It 
 
 ## Logic unknown at time zero in d_cosim
 With rst_n high from t = 0 the logic outputs stayed unknown, the buffers sat mid-rail and a false done appeared, because d_cosim sets its inputs to 0 before Icarus starts and no falling edge of rst_n is seen. Every deck that runs the logic pulses rst_n low for its first 3 us.
+
+## Reference cascode switched by its gate
+Turning the icmp sink on by switching its cascode gate shared charge with 1.4 pF of cascode gates. The bias line fell from 1.0 to 0.45 V, iref rose to 1.8 V and settling took 3.3 us. The cascode gates of refdist stay biased and series switches sit in the drains, so the sink settles in 0.8 us and the site-1 copy in 1.5 us.
+
+## Leakage and bias in refdist
+The pg pull-up (W=1 L=0.15) leaked 14 nA at ff_hot, 0.14% of the site-1 copy, so it is W=0.5 L=1. The first PMOS cascode bias diode (L=4) put the PMOS units in triode and the 1 uA copies came out 14% high. An L=16 diode leaves 0.44 to 0.62 V across the units.
+
+## Calibration comparator dead zone
+With an lvt core and followers on their normal bulks the dead zone did not fit the supply. At ss the internal node sat at 0.1 V and the 10 nA delays were 1.2 to 2.7 us. At ff the NMOS follower's Vgs matched the core PMOS threshold and delays were 1.0 to 1.7 us. The core NMOS is standard Vt, both followers have their bulks on the input (the NMOS one needs an isolated p-well when calcmp is drawn), and the threshold stage copies the core inverter. An lvt PMOS follower at L=0.5 leaked 180 nA at ff_hot, so it is L=2.
+
+## Site selector drop
+Transmission gates of 4 and 8 um dropped 62 mV at 20 uA at ss_cold. They are 16 and 32 um wide and drop 16 mV.
+
+## Ringing in the calibration transients
+With the trapezoidal rule the output load rang from step to step after each select change (6 uA at ss_cold). The calibration and start-up decks integrate with gear.
+
+## Exhaustive sweep on a different netlist
+A sweep built from firmax_core and the PTAT cells in another order than the macro drew its mismatch in another device order and gave 1.4% more current at the search code in one sample. The sweep now runs the same macro as the search with the logic replaced by buffers, and the bench fails if the two disagree by more than 0.1% at the search code.
+
+## Supply read too early
+Averaged 5 to 9 us after sel_ref fell, the supply read 1.7% low at tt, because the sites take more than 10 us to settle back. The supply window is now 55 to 60 us.
+
+## Transition sweep under the sign-off's simulator mode
+signoff runs ngspice in its HSPICE-compatible mode, where every point of a DC sweep restarts with gmin stepping. A sweep of 160 points took about 110 s a sample, and with the first sweep window the fine sweep could miss the transition. The xsel bench now bisects operating points (13 of them), 3 s a sample.
+
+## Start-up bench stalled at ff_hot
+With the 10 uA reference at full current from t = 0 the iref node ran far above the rail through the 1 Gohm source while the input cascode was unpowered, and the transient stopped with a time step too small near 0.2 V of supply. The bench reference now ramps with the supply, as a bench reference powered from the same rail would.
+
+## d_cosim runs one analysis only
+The start-up bench needs an operating point before its transient, and the second analysis stopped with "This VVP simulation has already run". The start-up bench drives the logic's reset state through the kit buffers instead of running the logic.
