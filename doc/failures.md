@@ -48,7 +48,7 @@ A sweep built from firmax_core and the PTAT cells in another order than the macr
 Averaged 5 to 9 us after sel_ref fell, the supply read 1.7% low at tt, because the sites take more than 10 us to settle back. The supply window is now 55 to 60 us.
 
 ## Transition sweep under the sign-off's simulator mode
-signoff runs ngspice in its HSPICE-compatible mode, where every point of a DC sweep restarts with gmin stepping. A sweep of 160 points took about 110 s a sample, and with the first sweep window the fine sweep could miss the transition. The xsel bench now bisects operating points (13 of them), 3 s a sample.
+signoff runs ngspice in its HSPICE-compatible mode, where every point of a DC sweep restarts with gmin stepping. A sweep of 160 points took about 110 s a sample, and with the first sweep window the fine sweep could miss the transition. The xsel bench now bisects operating points (14 of them), about 3 s a sample.
 
 ## Start-up bench stalled at ff_hot
 With the 10 uA reference at full current from t = 0 the iref node ran far above the rail through the 1 Gohm source while the input cascode was unpowered, and the transient stopped with a time step too small near 0.2 V of supply. The bench reference now ramps with the supply, as a bench reference powered from the same rail would.
