@@ -50,6 +50,11 @@ test: netlists rtl
 design: netlists rtl
 	signoff sim signoff/firmax.toml loop ptat refdist sitesel calcmp --samples 0 --out build/sim_design
 
+# each block's shortest bench at the crossings outside the sign-off corners
+.PHONY: crossings
+crossings: netlists rtl
+	python3 scripts/crossings.py
+
 # datasheet curves from a fresh run at every corner
 plots: netlists rtl
 	signoff sim signoff/firmax.toml step allstep cal --samples 0 --out build/sim_plots
