@@ -55,3 +55,6 @@ With the 10 uA reference at full current from t = 0 the iref node ran far above 
 
 ## d_cosim runs one analysis only
 The start-up bench needs an operating point before its transient, and the second analysis stopped with "This VVP simulation has already run". The start-up bench drives the logic's reset state through the kit buffers instead of running the logic.
+
+## Flags read from a fresh operating point
+The flags bench found four flags high with four equal sites because it solved a fresh operating point, in which every cell starts in the same state. A macro never reaches the tie that way. After site 4 fell back from 12 to 10 uA only its own flag was high 37 us later, and after a calibration only site 1's flag was high, because a losing comparator sees no input difference at a tie and keeps its state. The bench now runs one transient from the end of a calibration (sel_ref falling), through site 4 rising to 12 uA and falling back, and reads the flags 500 us after each tie and 40 us after site 4 leaves it. It also prints the time that the tied flags take to come up (69 us at tt, 109 us at ss_cold, 25 us at ff_hot_lowvdd on the first-cut core).
