@@ -45,10 +45,11 @@ test: netlists rtl
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-# design benches that no row uses, at every corner
+# design benches that no row uses, and the all-four step on the schematic core, at every corner
 .PHONY: design plots
 design: netlists rtl
-	signoff sim signoff/firmax.toml loop ptat refdist sitesel calcmp --samples 0 --out build/sim_design
+	signoff sim signoff/firmax.toml ptat refdist sitesel calcmp --samples 0 --out build/sim_design
+	signoff sim signoff/firmax.toml allstep --schematic --samples 0 --out build/sim_design_schematic
 
 # each block's shortest bench at the crossings outside the sign-off corners
 .PHONY: crossings
