@@ -10,7 +10,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all netlists main test
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/wta_core.spice
+
+# schematic view of the drawn core, compared by LVS
+build/netlist/wta_core.spice: build/netlist/wta_cell.spice build/netlist/pmirror.spice spice/wta_core.spice
+	cat $^ > $@
 
 # netlist one leaf cell as a plain subcircuit
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -30,13 +34,26 @@ build/rtl/firmax_cal.vvp: $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s firmax_cal_cosim -o $@ $(RTL_SOURCES)
 
+# drawn core
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+all: layout
+layout: build/layout/wta_core.gds
+
+build/layout/wta_core.gds: layout/wta_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta_core.tcl > build/layout/wta_core.log 2>&1
+	@grep '^wta_core:' build/layout/wta_core.log
+	@test -s $@
+
 # main job: the whole circuit at the typical corner
 all: main
 main: netlists rtl
 	signoff sim signoff/firmax.toml func --corner tt
 
 # unit tests, then sign-off of every configuration
-test: netlists rtl
+test: netlists rtl layout
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,458 @@
+# WTA core layout
+
+# Device sizes (W and L in um) from cells/wta_cell.sch
+set cell_size {
+    M1  {6 3}
+    M2  {6 3}
+    M3  {6.6 3}
+    M4  {2 2}
+    M5  {1 1}
+    M6  {1 1}
+    M7  {2 0.5}
+    M8  {2 0.5}
+    M9  {2 2}
+    M10 {0.42 8}
+    M11 {0.42 4}
+    M12 {0.42 4}
+    C1  {20 20}
+    R1  {0.35 45}
+}
+
+# Device sizes (W and L in um) from cells/pmirror.sch
+set mirror_size {
+    M1  {20 4}
+    M2  {20 0.5}
+    M3  {20 4}
+    M4  {20 0.5}
+    M5  {20 4}
+    M6  {20 0.5}
+    M7  {20 4}
+    M8  {20 0.5}
+    M9  {20 4}
+    M10 {20 0.5}
+    M11 {2 8}
+    M12 {2 4}
+    M13 {2 4}
+    M14 {0.6 8}
+    R1  {1 1}
+}
+
+# Matched devices are drawn as two halves, the zero resistor as two segments
+set halves 2
+set resistor_segments 2
+
+# Track and spine pitch, wire widths
+set pitch 0.9
+set track_width 0.3
+set stub_width 0.23
+set device_gap 1.0
+
+set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc size_of {table name} {
+    return [dict get $table $name]
+}
+
+proc half {table name} {
+    global halves
+    lassign [dict get $table $name] width length
+    return [list [expr {double($width) / $halves}] $length]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc via {layer x y} {
+    set half_size [dict get {via1 0.13 via2 0.15 via3 0.16} $layer]
+    box values [um [expr {$x - $half_size}]] [um [expr {$y - $half_size}]] \
+        [um [expr {$x + $half_size}]] [um [expr {$y + $half_size}]]
+    sky130::${layer}_draw
+}
+
+# Place one kit device with the centre of its diffusion or body at (x, y).
+# The generator centres its bounding box instead, which moves a transistor
+# drawn with one gate contact by part of a contact pitch.
+proc place {device x y args} {
+    global cells
+    set key [list $device {*}$args]
+    if {![info exists cells($key)]} {
+        set name [magic::gencell_makecell sky130::$device {*}$args]
+        set offset {0 0}
+        if {[regexp {_(n|p)fet_} $device -> type]} {
+            load $name
+            select top cell
+            select area ${type}diff
+            lassign [select bbox] x1 y1 x2 y2
+            set offset [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+            select clear
+        }
+        set cells($key) [list $name {*}$offset]
+        load wta_core
+    }
+    lassign $cells($key) name dx dy
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
+}
+
+# Record a terminal and run its stub to the track of its net
+proc connect {zone net x y layer} {
+    global tracks stub_width
+    set track_y [dict get $tracks($zone) $net]
+    set half_width [expr {$layer eq "m1" ? $stub_width / 2.0 : 0.15}]
+    rect $layer [expr {$x - $half_width}] [expr {min($y, $track_y)}] \
+        [expr {$x + $half_width}] [expr {max($y, $track_y)}]
+    switch $layer {
+        m1 {via via1 $x $track_y}
+        m3 {via via2 $x $track_y}
+        m4 {via via3 $x $track_y; via via2 $x $track_y}
+    }
+    global reach
+    lappend reach($zone,$net) $x
+}
+
+# Open a zone of horizontal tracks, one for each net, from y upward
+proc zone {name region nets y} {
+    global tracks pitch zones
+    set tracks($name) [dict create]
+    set track_y [expr {$y + 0.6}]
+    foreach net $nets {
+        dict set tracks($name) $net $track_y
+        set track_y [expr {$track_y + $pitch}]
+    }
+    lappend zones($region) $name
+    return [expr {$track_y - $pitch + 0.6}]
+}
+
+proc unique {items} {
+    set result {}
+    foreach item $items {
+        if {$item ni $result} {lappend result $item}
+    }
+    return $result
+}
+
+# Draw one row of devices between a gate zone below and a drain zone above.
+# A device is {model drain gate source width length}, or {res_m1 top bottom
+# width length}. Returns the top of the drain zone.
+proc row {region name x y well devices} {
+    global device_gap row_right
+
+    # Collect the nets of each zone
+    set gate_nets {}
+    set drain_nets {}
+    foreach device $devices {
+        if {[lindex $device 0] eq "res_m1"} {
+            lappend drain_nets [lindex $device 1]
+            lappend gate_nets [lindex $device 2]
+        } else {
+            lassign $device model drain gate source
+            lappend drain_nets $drain $source
+            lappend gate_nets $gate
+        }
+    }
+    set ring_net [expr {$well eq "n" ? "vdd" : "vss"}]
+    set gate_nets [unique $gate_nets]
+    set drain_nets [unique [concat $ring_net $drain_nets]]
+
+    # Gate zone and the bottom of the devices
+    set gate_top [zone ${name}_gate $region $gate_nets $y]
+    set ring_bottom [expr {$gate_top + 0.4}]
+    set gate_line [expr {$ring_bottom + 0.65}]
+
+    # Place devices from left to right, bottoms aligned
+    set cursor [expr {$x + 0.6}]
+    set tallest 0
+    set placed {}
+    foreach device $devices {
+        set model [lindex $device 0]
+        lassign [lrange $device end-1 end] width length
+        set tallest [expr {max($tallest, $width)}]
+        if {$model eq "res_m1"} {
+            set center_x [expr {$cursor + $width / 2.0 + 0.3}]
+            set cursor [expr {$center_x + $width / 2.0 + 0.3 + $device_gap}]
+        } else {
+            set center_x [expr {$cursor + $length / 2.0 + 0.29}]
+            set cursor [expr {$center_x + $length / 2.0 + 0.29 + $device_gap}]
+        }
+        lappend placed [list $center_x $device]
+    }
+    set ring_left $x
+    set ring_right [expr {$cursor - $device_gap + 0.6}]
+    set body_bottom [expr {$gate_line + 0.32}]
+    set ring_top [expr {$body_bottom + $tallest + 0.65}]
+
+    # Drain zone above the row
+    set drain_top [zone ${name}_drain $region $drain_nets [expr {$ring_top + 0.2}]]
+
+    foreach item $placed {
+        lassign $item center_x device
+        set model [lindex $device 0]
+        lassign [lrange $device end-1 end] width length
+        if {$model eq "res_m1"} {
+            lassign $device model top bottom
+            set center_y [expr {$body_bottom + $length / 2.0}]
+            place sky130_fd_pr__res_generic_m1 $center_x $center_y w $width l $length
+            connect ${name}_drain $top $center_x [expr {$center_y + $length / 2.0 + 0.14}] m1
+            connect ${name}_gate $bottom $center_x [expr {$center_y - $length / 2.0 - 0.14}] m1
+            continue
+        }
+        lassign $device model drain gate source
+        set poly_gap [expr {[string match pfet* $model] ? 0.32 : 0.275}]
+        set center_y [expr {$gate_line + $poly_gap + $width / 2.0}]
+        place sky130_fd_pr__$model $center_x $center_y w $width l $length nf 1 \
+            guard 0 topc 0 botc 1
+        set side [expr {$length / 2.0 + 0.145}]
+        connect ${name}_drain $drain [expr {$center_x - $side}] $center_y m1
+        connect ${name}_drain $source [expr {$center_x + $side}] $center_y m1
+        connect ${name}_gate $gate $center_x $gate_line m1
+    }
+
+    # Tap ring around the row, tied at its top left corner
+    box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
+    if {$well eq "n"} {
+        sky130::nwell_draw
+    } else {
+        sky130::subconn_guard_draw
+    }
+    via_mcon $ring_left $ring_top
+    connect ${name}_drain $ring_net $ring_left $ring_top m1
+
+    set row_right($region) [expr {max([get_or row_right($region) 0], $ring_right)}]
+    return $drain_top
+}
+
+proc via_mcon {x y} {
+    box values [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] \
+        [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+    sky130::mcon_draw vert
+}
+
+proc get_or {name default} {
+    upvar 1 $name value
+    return [expr {[info exists value] ? $value : $default}]
+}
+
+# Miller capacitor and zero resistor beside a cell, terminals down
+proc passives {region name x y out zero fb} {
+    global cell_size resistor_segments
+    lassign [size_of $cell_size R1] res_width res_length
+    lassign [size_of $cell_size C1] cap_width cap_length
+    set segment [expr {double($res_length) / $resistor_segments}]
+
+    set top [zone ${name}_gate $region [list $out $zero $fb] $y]
+    set bottom [expr {$top + 0.6}]
+
+    # Resistor segments in series, joined alternately at the top and bottom
+    set res_y [expr {$bottom + $segment / 2.0 + 2.1}]
+    set pad [expr {$segment / 2.0 + 1.0}]
+    for {set i 0} {$i < $resistor_segments} {incr i} {
+        set res_x [expr {$x + 1.0 + 2.5 * $i}]
+        place sky130_fd_pr__res_high_po_0p35 $res_x $res_y w $res_width l $segment guard 0
+        if {$i == 0} {
+            connect ${name}_gate $out $res_x [expr {$res_y - $pad}] m1
+        }
+        if {$i == $resistor_segments - 1} {
+            set end_y [expr {$i % 2 ? $res_y - $pad : $res_y + $pad}]
+            connect ${name}_gate $zero $res_x $end_y m1
+        } else {
+            set join_y [expr {$i % 2 ? $res_y - $pad : $res_y + $pad}]
+            rect m1 [expr {$res_x - 0.125}] [expr {$join_y - 0.15}] \
+                [expr {$res_x + 2.5 + 0.125}] [expr {$join_y + 0.15}]
+        }
+    }
+
+    # MIM capacitor, top plate on fb
+    set cap_x [expr {$x + 2.5 * $resistor_segments + 1.5 + $cap_width / 2.0 + 0.95}]
+    set cap_y [expr {$bottom + $cap_length / 2.0 + 0.2}]
+    place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_width l $cap_length
+    connect ${name}_gate $zero [expr {$cap_x + $cap_width / 4.0}] \
+        [expr {$cap_y - $cap_length / 2.0 - 0.1}] m3
+    connect ${name}_gate $fb [expr {$cap_x - $cap_width / 4.0}] \
+        [expr {$cap_y - $cap_length / 2.0 + 0.3}] m4
+
+    global row_right
+    set row_right($region) [expr {max([get_or row_right($region) 0], $cap_x + $cap_width / 2.0 + 1)}]
+    return [expr {$cap_y + $cap_length / 2.0 + 0.2}]
+}
+
+# One wta_cell: matched input mirror, comparator and switch rows, passives
+proc wta_cell {index x} {
+    global cell_size pitch spines
+    set region cell$index
+    foreach net {src out det zero} {set n($net) c${index}_$net}
+    foreach net {in fb hot} {set n($net) $net$index}
+    set spines($region) [list $x vss vdd $n(in) $n(fb) $n(src) sum $n(out) $n(det) $n(hot) \
+        $n(zero) ibias]
+    set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
+
+    # Input diode M1 and its copies M2 (copy A) and M3 (copy B)
+    set order [list [list $n(src) $n(in) vss] [list $n(in) $n(in) vss] [list $n(fb) $n(in) vss]]
+    set units {}
+    foreach item $order name {M3 M1 M2} {
+        lappend units [concat nfet_01v8 $item [half $cell_size $name]]
+    }
+    set dummy [concat nfet_01v8 vss vss vss [half $cell_size M1]]
+    set devices [concat [list $dummy] $units [lreverse $units] [list $dummy]]
+    set y [row $region c${index}_mirror $start 0 p $devices]
+
+    # Switch, comparator NMOS and detector
+    set y [row $region c${index}_nmos $start $y p [list \
+        [concat nfet_01v8 sum $n(out) $n(src) [size_of $cell_size M4]] \
+        [concat nfet_01v8_lvt $n(out) $n(fb) vss [size_of $cell_size M6]] \
+        [concat nfet_01v8 vdd $n(out) $n(fb) [size_of $cell_size M7]] \
+        [concat nfet_01v8 $n(det) $n(out) vss [size_of $cell_size M9]] \
+        [concat nfet_01v8 $n(hot) $n(det) vss [size_of $cell_size M12]]]]
+
+    # Comparator PMOS, detector load and flag inverter
+    set y [row $region c${index}_pmos $start $y n [list \
+        [concat pfet_01v8_lvt $n(out) $n(fb) vdd [size_of $cell_size M5]] \
+        [concat pfet_01v8 vss $n(out) $n(fb) [size_of $cell_size M8]] \
+        [concat pfet_01v8_lvt $n(det) ibias vdd [size_of $cell_size M10]] \
+        [concat pfet_01v8 $n(hot) $n(det) vdd [size_of $cell_size M11]]]]
+
+    return [passives $region c${index}_passive $start $y $n(out) $n(zero) $n(fb)]
+}
+
+# Collecting mirror: bias rows, then the common-centroid mirror and cascodes
+proc pmirror {x y} {
+    global mirror_size pitch spines
+    set region mirror
+    set spines($region) [list $x vdd vss sum fb1 fb2 fb3 fb4 ibias pg pc a0 a1 a2 a3 a4 nb]
+    set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
+
+    # Cascode bias and the metal tie of the mirror input
+    set y [row $region m_nbias $start $y p [list \
+        [concat nfet_01v8 nb nb vss [size_of $mirror_size M12]] \
+        [concat nfet_01v8 pc nb vss [size_of $mirror_size M13]] \
+        [concat res_m1 pg sum [size_of $mirror_size R1]]]]
+    set y [row $region m_pbias $start $y n [list \
+        [concat pfet_01v8_lvt nb ibias vdd [size_of $mirror_size M11]] \
+        [concat pfet_01v8_lvt pc pc vdd [size_of $mirror_size M14]]]]
+
+    # Mirror units and cascodes, output 4 outermost and the input in the middle
+    set outputs {fb4 fb3 fb2 fb1 sum}
+    set units {}
+    set cascodes {}
+    foreach out $outputs node {a4 a3 a2 a1 a0} unit {M9 M7 M5 M3 M1} cascode {M10 M8 M6 M4 M2} {
+        lappend units [concat pfet_01v8_lvt $node pg vdd [half $mirror_size $unit]]
+        lappend cascodes [concat pfet_01v8_lvt $out pc $node [half $mirror_size $cascode]]
+    }
+    foreach group {units cascodes} name {m_units m_cascodes} unit {M1 M2} {
+        set devices [set $group]
+        set dummy [concat pfet_01v8_lvt vdd vdd vdd [half $mirror_size $unit]]
+        set devices [concat [list $dummy] $devices [lreverse $devices] [list $dummy]]
+        set y [row $region $name $start $y n $devices]
+    }
+    return $y
+}
+
+# Spines of one region: a vertical metal3 line for each net, joined to its tracks
+proc finish_region {region} {
+    global spines zones tracks reach pitch track_width channel_nets
+    set x [lindex $spines($region) 0]
+    set index 0
+    foreach net [lrange $spines($region) 1 end] {
+        set spine_x($net) [expr {$x + $index * $pitch}]
+        incr index
+    }
+
+    foreach zone $zones($region) {
+        dict for {net track_y} $tracks($zone) {
+            if {![info exists reach($zone,$net)]} continue
+            set xs $reach($zone,$net)
+            set low [tcl::mathfunc::min {*}$xs]
+            set high [tcl::mathfunc::max {*}$xs]
+            if {[info exists spine_x($net)]} {
+                set low [expr {min($low, $spine_x($net))}]
+                via via2 $spine_x($net) $track_y
+                lappend spine_ys($net) $track_y
+            } elseif {[llength [lsearch -all -glob [array names reach] *,$net]] > 1} {
+                error "net $net of $region spans zones but has no spine"
+            }
+            rect m2 [expr {$low - 0.15}] [expr {$track_y - $track_width / 2.0}] \
+                [expr {$high + 0.15}] [expr {$track_y + $track_width / 2.0}]
+        }
+    }
+
+    foreach net [array names spine_x] {
+        if {![info exists spine_ys($net)]} continue
+        set ys $spine_ys($net)
+        if {[dict exists $channel_nets $net]} {
+            set channel_track [dict get $channel_nets $net]
+            lappend ys $channel_track
+            via via2 $spine_x($net) $channel_track
+            global channel_reach
+            lappend channel_reach($net) $spine_x($net)
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        rect m3 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.2}] \
+            [expr {$spine_x($net) + 0.15}] [expr {$high + 0.2}]
+        global spine_end
+        set spine_end($net) [list $spine_x($net) $low]
+    }
+}
+
+proc label_on {name layer x y} {
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
+        [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make
+}
+
+# Build the core
+box values 0 0 0 0
+load wta_core -silent
+box values 0 0 0 0
+puts "wta_core: placing four input cells"
+set x 0
+set top 0
+for {set index 1} {$index <= 4} {incr index} {
+    set top [expr {max($top, [wta_cell $index $x])}]
+    set x [expr {$row_right(cell$index) + 3.0}]
+}
+
+# Channel between the cells and the mirror
+set channel_nets [dict create]
+set track_y [expr {$top + 1.5}]
+foreach net {vss vdd sum ibias fb1 fb2 fb3 fb4} {
+    dict set channel_nets $net $track_y
+    set track_y [expr {$track_y + $pitch}]
+}
+
+puts "wta_core: placing the collecting mirror"
+set mirror_x [expr {-16 * $pitch - 3.0}]
+pmirror $mirror_x [expr {$track_y + 0.6}]
+
+puts "wta_core: drawing tracks and spines"
+foreach region {cell1 cell2 cell3 cell4 mirror} {
+    finish_region $region
+}
+dict for {net track_y} $channel_nets {
+    set low [tcl::mathfunc::min {*}$channel_reach($net)]
+    set high [tcl::mathfunc::max {*}$channel_reach($net)]
+    rect m2 [expr {$low - 0.15}] [expr {$track_y - 0.15}] [expr {$high + 0.15}] [expr {$track_y + 0.15}]
+}
+
+# Port labels
+puts "wta_core: labelling ports"
+foreach net {vdd vss ibias} {
+    label_on $net m2 [expr {[lindex $channel_reach($net) 0] + $pitch / 2.0}] [dict get $channel_nets $net]
+}
+foreach net {in1 in2 in3 in4 hot1 hot2 hot3 hot4 pg pc} {
+    lassign $spine_end($net) spine_x spine_y
+    label_on $net m3 $spine_x [expr {$spine_y - 0.1}]
+}
+
+select top cell
+puts "wta_core: bounding box [box values]"
+file mkdir $output
+gds write $output/wta_core.gds
+puts "wta_core: wrote $output/wta_core.gds"
+quit -noprompt
