@@ -110,7 +110,11 @@ proc connect {zone net x y layer} {
     switch $layer {
         m1 {via via1 $x $track_y}
         m3 {via via2 $x $track_y}
-        m4 {via via3 $x $track_y; via via2 $x $track_y}
+        m4 {
+            via via3 $x $track_y
+            via via2 $x $track_y
+            rect m3 [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
+        }
     }
     global reach
     lappend reach($zone,$net) $x
@@ -245,8 +249,9 @@ proc passives {region name x y out zero fb} {
     lassign [size_of $cell_size C1] cap_width cap_length
     set segment [expr {double($res_length) / $resistor_segments}]
 
+    # Keep unrelated metal3 of the zone 1.2 um clear of the bottom plate
     set top [zone ${name}_gate $region [list $out $zero $fb] $y]
-    set bottom [expr {$top + 0.6}]
+    set bottom [expr {$top + 2.0}]
 
     # Resistor segments in series, joined alternately at the top and bottom
     set res_y [expr {$bottom + $segment / 2.0 + 2.1}]
@@ -287,8 +292,7 @@ proc wta_cell {index x} {
     set region cell$index
     foreach net {src out det zero} {set n($net) c${index}_$net}
     foreach net {in fb hot} {set n($net) $net$index}
-    set spines($region) [list $x vss vdd $n(in) $n(fb) $n(src) sum $n(out) $n(det) $n(hot) \
-        $n(zero) ibias]
+    set spines($region) [list $x vss vdd $n(in) $n(fb) $n(src) sum $n(out) $n(det) $n(hot) ibias]
     set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
 
     # Input diode M1 and its copies M2 (copy A) and M3 (copy B)
