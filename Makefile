@@ -47,6 +47,15 @@ build/layout/wta_core.gds: layout/wta_core.tcl
 	@grep '^wta_core:' build/layout/wta_core.log
 	@test -s $@
 
+# picture of the drawn core for the documents
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: layout-plot
+layout-plot: doc/wta_core_layout.png
+
+doc/wta_core_layout.png: build/layout/wta_core.gds scripts/layout_plot.py
+	$(PYTHON_EXE) scripts/layout_plot.py $< $@
+
 # main job: the whole circuit at the typical corner
 all: main
 main: netlists rtl
