@@ -43,7 +43,8 @@ layout: build/layout/wta_core.gds
 
 build/layout/wta_core.gds: layout/wta_core.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta_core.tcl > build/layout/wta_core.log 2>&1
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta_core.tcl < /dev/null > build/layout/wta_core.log 2>&1
 	@grep '^wta_core:' build/layout/wta_core.log
 	@test -s $@
 

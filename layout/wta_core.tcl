@@ -1,40 +1,36 @@
 # WTA core layout
 
-# Device sizes (W and L in um) from cells/wta_cell.sch
-set cell_size {
-    M1  {6 3}
-    M2  {6 3}
-    M3  {6.6 3}
-    M4  {2 2}
-    M5  {1 1}
-    M6  {1 1}
-    M7  {2 0.5}
-    M8  {2 0.5}
-    M9  {2 2}
-    M10 {0.42 8}
-    M11 {0.42 4}
-    M12 {0.42 4}
-    C1  {20 20}
-    R1  {0.35 45}
-}
-
-# Device sizes (W and L in um) from cells/pmirror.sch
-set mirror_size {
-    M1  {20 4}
-    M2  {20 0.5}
-    M3  {20 4}
-    M4  {20 0.5}
-    M5  {20 4}
-    M6  {20 0.5}
-    M7  {20 4}
-    M8  {20 0.5}
-    M9  {20 4}
-    M10 {20 0.5}
-    M11 {2 8}
-    M12 {2 4}
-    M13 {2 4}
-    M14 {0.6 8}
-    R1  {1 1}
+# Device sizes, W and L in um, from cells/wta_cell.sch and cells/pmirror.sch
+set size {
+    wta_cell.M1  {6 3}
+    wta_cell.M2  {6 3}
+    wta_cell.M3  {6.6 3}
+    wta_cell.M4  {2 2}
+    wta_cell.M5  {1 1}
+    wta_cell.M6  {1 1}
+    wta_cell.M7  {2 0.5}
+    wta_cell.M8  {2 0.5}
+    wta_cell.M9  {2 2}
+    wta_cell.M10 {0.42 8}
+    wta_cell.M11 {0.42 4}
+    wta_cell.M12 {0.42 4}
+    wta_cell.C1  {20 20}
+    wta_cell.R1  {0.35 45}
+    pmirror.M1   {20 4}
+    pmirror.M2   {20 0.5}
+    pmirror.M3   {20 4}
+    pmirror.M4   {20 0.5}
+    pmirror.M5   {20 4}
+    pmirror.M6   {20 0.5}
+    pmirror.M7   {20 4}
+    pmirror.M8   {20 0.5}
+    pmirror.M9   {20 4}
+    pmirror.M10  {20 0.5}
+    pmirror.M11  {2 8}
+    pmirror.M12  {2 4}
+    pmirror.M13  {2 4}
+    pmirror.M14  {0.6 8}
+    pmirror.R1   {1 1}
 }
 
 # Matched devices are drawn as two halves, the zero resistor as two segments
@@ -47,19 +43,18 @@ set track_width 0.3
 set stub_width 0.23
 set device_gap 1.0
 
-set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
 }
 
-proc size_of {table name} {
-    return [dict get $table $name]
+proc size_of {name} {
+    global size
+    return [dict get $size $name]
 }
 
-proc half {table name} {
+proc half {name} {
     global halves
-    lassign [dict get $table $name] width length
+    lassign [size_of $name] width length
     return [list [expr {double($width) / $halves}] $length]
 }
 
@@ -111,6 +106,7 @@ proc connect {zone net x y layer} {
         m1 {via via1 $x $track_y}
         m3 {via via2 $x $track_y}
         m4 {
+            # pad the metal3 landing to its minimum area
             via via3 $x $track_y
             via via2 $x $track_y
             rect m3 [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
@@ -164,7 +160,7 @@ proc row {region name x y well devices} {
     set gate_nets [unique $gate_nets]
     set drain_nets [unique [concat $ring_net $drain_nets]]
 
-    # Gate zone and the bottom of the devices
+    # Open the gate zone below the devices
     set gate_top [zone ${name}_gate $region $gate_nets $y]
     set ring_bottom [expr {$gate_top + 0.4}]
     set gate_line [expr {$ring_bottom + 0.65}]
@@ -191,7 +187,7 @@ proc row {region name x y well devices} {
     set body_bottom [expr {$gate_line + 0.32}]
     set ring_top [expr {$body_bottom + $tallest + 0.65}]
 
-    # Drain zone above the row
+    # Open the drain zone above the row
     set drain_top [zone ${name}_drain $region $drain_nets [expr {$ring_top + 0.2}]]
 
     foreach item $placed {
@@ -206,6 +202,7 @@ proc row {region name x y well devices} {
             connect ${name}_gate $bottom $center_x [expr {$center_y - $length / 2.0 - 0.14}] m1
             continue
         }
+        # Draw only the bottom gate contact, so that drain and source leave upward
         lassign $device model drain gate source
         set poly_gap [expr {[string match pfet* $model] ? 0.32 : 0.275}]
         set center_y [expr {$gate_line + $poly_gap + $width / 2.0}]
@@ -217,7 +214,7 @@ proc row {region name x y well devices} {
         connect ${name}_gate $gate $center_x $gate_line m1
     }
 
-    # Tap ring around the row, tied at its top left corner
+    # Surround the row with a tap ring, tied at its top left corner
     box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
     if {$well eq "n"} {
         sky130::nwell_draw
@@ -242,18 +239,18 @@ proc get_or {name default} {
     return [expr {[info exists value] ? $value : $default}]
 }
 
-# Miller capacitor and zero resistor beside a cell, terminals down
+# Draw the Miller capacitor and zero resistor beside a cell, terminals down
 proc passives {region name x y out zero fb} {
-    global cell_size resistor_segments
-    lassign [size_of $cell_size R1] res_width res_length
-    lassign [size_of $cell_size C1] cap_width cap_length
+    global resistor_segments
+    lassign [size_of wta_cell.R1] res_width res_length
+    lassign [size_of wta_cell.C1] cap_width cap_length
     set segment [expr {double($res_length) / $resistor_segments}]
 
     # Keep unrelated metal3 of the zone 1.2 um clear of the bottom plate
     set top [zone ${name}_gate $region [list $out $zero $fb] $y]
     set bottom [expr {$top + 2.0}]
 
-    # Resistor segments in series, joined alternately at the top and bottom
+    # Chain the resistor segments, joined alternately at the top and bottom
     set res_y [expr {$bottom + $segment / 2.0 + 2.1}]
     set pad [expr {$segment / 2.0 + 1.0}]
     for {set i 0} {$i < $resistor_segments} {incr i} {
@@ -272,7 +269,7 @@ proc passives {region name x y out zero fb} {
         }
     }
 
-    # MIM capacitor, top plate on fb
+    # Place the MIM capacitor with its top plate on fb
     set cap_x [expr {$x + 2.5 * $resistor_segments + 1.5 + $cap_width / 2.0 + 0.95}]
     set cap_y [expr {$bottom + $cap_length / 2.0 + 0.2}]
     place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_width l $cap_length
@@ -286,77 +283,81 @@ proc passives {region name x y out zero fb} {
     return [expr {$cap_y + $cap_length / 2.0 + 0.2}]
 }
 
-# One wta_cell: matched input mirror, comparator and switch rows, passives
+# Draw one input cell: matched input mirror, switch and comparator rows, passives
 proc wta_cell {index x} {
-    global cell_size pitch spines
+    global pitch spines
     set region cell$index
     foreach net {src out det zero} {set n($net) c${index}_$net}
     foreach net {in fb hot} {set n($net) $net$index}
     set spines($region) [list $x vss vdd $n(in) $n(fb) $n(src) sum $n(out) $n(det) $n(hot) ibias]
     set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
 
-    # Input diode M1 and its copies M2 (copy A) and M3 (copy B)
+    # Interdigitate the input diode M1 with copy A (M2) and copy B (M3)
     set order [list [list $n(src) $n(in) vss] [list $n(in) $n(in) vss] [list $n(fb) $n(in) vss]]
     set units {}
     foreach item $order name {M3 M1 M2} {
-        lappend units [concat nfet_01v8 $item [half $cell_size $name]]
+        lappend units [concat nfet_01v8 $item [half wta_cell.$name]]
     }
-    set dummy [concat nfet_01v8 vss vss vss [half $cell_size M1]]
+    set dummy [concat nfet_01v8 vss vss vss [half wta_cell.M1]]
     set devices [concat [list $dummy] $units [lreverse $units] [list $dummy]]
     set y [row $region c${index}_mirror $start 0 p $devices]
 
-    # Switch, comparator NMOS and detector
+    # Place the switch, comparator NMOS and detector
     set y [row $region c${index}_nmos $start $y p [list \
-        [concat nfet_01v8 sum $n(out) $n(src) [size_of $cell_size M4]] \
-        [concat nfet_01v8_lvt $n(out) $n(fb) vss [size_of $cell_size M6]] \
-        [concat nfet_01v8 vdd $n(out) $n(fb) [size_of $cell_size M7]] \
-        [concat nfet_01v8 $n(det) $n(out) vss [size_of $cell_size M9]] \
-        [concat nfet_01v8 $n(hot) $n(det) vss [size_of $cell_size M12]]]]
+        [concat nfet_01v8 sum $n(out) $n(src) [size_of wta_cell.M4]] \
+        [concat nfet_01v8_lvt $n(out) $n(fb) vss [size_of wta_cell.M6]] \
+        [concat nfet_01v8 vdd $n(out) $n(fb) [size_of wta_cell.M7]] \
+        [concat nfet_01v8 $n(det) $n(out) vss [size_of wta_cell.M9]] \
+        [concat nfet_01v8 $n(hot) $n(det) vss [size_of wta_cell.M12]]]]
 
-    # Comparator PMOS, detector load and flag inverter
+    # Place the comparator PMOS, detector load and flag inverter
     set y [row $region c${index}_pmos $start $y n [list \
-        [concat pfet_01v8_lvt $n(out) $n(fb) vdd [size_of $cell_size M5]] \
-        [concat pfet_01v8 vss $n(out) $n(fb) [size_of $cell_size M8]] \
-        [concat pfet_01v8_lvt $n(det) ibias vdd [size_of $cell_size M10]] \
-        [concat pfet_01v8 $n(hot) $n(det) vdd [size_of $cell_size M11]]]]
+        [concat pfet_01v8_lvt $n(out) $n(fb) vdd [size_of wta_cell.M5]] \
+        [concat pfet_01v8 vss $n(out) $n(fb) [size_of wta_cell.M8]] \
+        [concat pfet_01v8_lvt $n(det) ibias vdd [size_of wta_cell.M10]] \
+        [concat pfet_01v8 $n(hot) $n(det) vdd [size_of wta_cell.M11]]]]
 
     return [passives $region c${index}_passive $start $y $n(out) $n(zero) $n(fb)]
 }
 
-# Collecting mirror: bias rows, then the common-centroid mirror and cascodes
-proc pmirror {x y} {
-    global mirror_size pitch spines
+# Draw the collecting mirror with its spines left of right: bias rows, then
+# the common-centroid mirror units and cascodes
+proc pmirror {right y} {
+    global pitch spines
     set region mirror
-    set spines($region) [list $x vdd vss sum fb1 fb2 fb3 fb4 ibias pg pc a0 a1 a2 a3 a4 nb]
+    set nets {vdd vss sum fb1 fb2 fb3 fb4 ibias pg pc a0 a1 a2 a3 a4 nb}
+    set x [expr {$right - [llength $nets] * $pitch}]
+    set spines($region) [concat $x $nets]
     set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
 
-    # Cascode bias and the metal tie of the mirror input
+    # Place the cascode bias and the metal tie of the mirror input
     set y [row $region m_nbias $start $y p [list \
-        [concat nfet_01v8 nb nb vss [size_of $mirror_size M12]] \
-        [concat nfet_01v8 pc nb vss [size_of $mirror_size M13]] \
-        [concat res_m1 pg sum [size_of $mirror_size R1]]]]
+        [concat nfet_01v8 nb nb vss [size_of pmirror.M12]] \
+        [concat nfet_01v8 pc nb vss [size_of pmirror.M13]] \
+        [concat res_m1 pg sum [size_of pmirror.R1]]]]
     set y [row $region m_pbias $start $y n [list \
-        [concat pfet_01v8_lvt nb ibias vdd [size_of $mirror_size M11]] \
-        [concat pfet_01v8_lvt pc pc vdd [size_of $mirror_size M14]]]]
+        [concat pfet_01v8_lvt nb ibias vdd [size_of pmirror.M11]] \
+        [concat pfet_01v8_lvt pc pc vdd [size_of pmirror.M14]]]]
 
-    # Mirror units and cascodes, output 4 outermost and the input in the middle
+    # Mirror the units and cascodes about the centre, output 4 outermost and the
+    # input in the middle, with a dummy at each end
     set outputs {fb4 fb3 fb2 fb1 sum}
     set units {}
     set cascodes {}
     foreach out $outputs node {a4 a3 a2 a1 a0} unit {M9 M7 M5 M3 M1} cascode {M10 M8 M6 M4 M2} {
-        lappend units [concat pfet_01v8_lvt $node pg vdd [half $mirror_size $unit]]
-        lappend cascodes [concat pfet_01v8_lvt $out pc $node [half $mirror_size $cascode]]
+        lappend units [concat pfet_01v8_lvt $node pg vdd [half pmirror.$unit]]
+        lappend cascodes [concat pfet_01v8_lvt $out pc $node [half pmirror.$cascode]]
     }
     foreach group {units cascodes} name {m_units m_cascodes} unit {M1 M2} {
         set devices [set $group]
-        set dummy [concat pfet_01v8_lvt vdd vdd vdd [half $mirror_size $unit]]
+        set dummy [concat pfet_01v8_lvt vdd vdd vdd [half pmirror.$unit]]
         set devices [concat [list $dummy] $devices [lreverse $devices] [list $dummy]]
         set y [row $region $name $start $y n $devices]
     }
     return $y
 }
 
-# Spines of one region: a vertical metal3 line for each net, joined to its tracks
+# Join the tracks of each net of a region by a vertical metal3 spine
 proc finish_region {region} {
     global spines zones tracks reach pitch track_width channel_nets
     set x [lindex $spines($region) 0]
@@ -410,7 +411,7 @@ proc label_on {name layer x y} {
     port make
 }
 
-# Build the core
+# Place the four input cells side by side
 box values 0 0 0 0
 load wta_core -silent
 box values 0 0 0 0
@@ -422,7 +423,7 @@ for {set index 1} {$index <= 4} {incr index} {
     set x [expr {$row_right(cell$index) + 3.0}]
 }
 
-# Channel between the cells and the mirror
+# Stack the channel tracks between the cells and the mirror
 set channel_nets [dict create]
 set track_y [expr {$top + 1.5}]
 foreach net {vss vdd sum ibias fb1 fb2 fb3 fb4} {
@@ -431,8 +432,7 @@ foreach net {vss vdd sum ibias fb1 fb2 fb3 fb4} {
 }
 
 puts "wta_core: placing the collecting mirror"
-set mirror_x [expr {-16 * $pitch - 3.0}]
-pmirror $mirror_x [expr {$track_y + 0.6}]
+pmirror -2.1 [expr {$track_y + 0.6}]
 
 puts "wta_core: drawing tracks and spines"
 foreach region {cell1 cell2 cell3 cell4 mirror} {
@@ -444,7 +444,7 @@ dict for {net track_y} $channel_nets {
     rect m2 [expr {$low - 0.15}] [expr {$track_y - 0.15}] [expr {$high + 0.15}] [expr {$track_y + 0.15}]
 }
 
-# Port labels
+# Label the ports
 puts "wta_core: labelling ports"
 foreach net {vdd vss ibias} {
     label_on $net m2 [expr {[lindex $channel_reach($net) 0] + $pitch / 2.0}] [dict get $channel_nets $net]
@@ -454,9 +454,11 @@ foreach net {in1 in2 in3 in4 hot1 hot2 hot3 hot4 pg pc} {
     label_on $net m3 $spine_x [expr {$spine_y - 0.1}]
 }
 
+# Write the layout
 select top cell
-puts "wta_core: bounding box [box values]"
-file mkdir $output
-gds write $output/wta_core.gds
-puts "wta_core: wrote $output/wta_core.gds"
+lassign [box values] x1 y1 x2 y2
+puts [format "wta_core: %.1f x %.1f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+file mkdir build/layout
+gds write build/layout/wta_core.gds
+puts "wta_core: wrote build/layout/wta_core.gds"
 quit -noprompt
