@@ -37,6 +37,9 @@ set size {
 set halves 2
 set resistor_segments 2
 
+# Spine order of the collecting mirror, fb lines nearest its devices
+set mirror_nets {vdd sum ibias pg pc nb a0 a1 a2 a3 a4 vss fb4 fb3 fb2 fb1}
+
 # Track and spine pitch, wire widths
 set pitch 0.9
 set track_width 0.3
@@ -239,48 +242,50 @@ proc get_or {name default} {
     return [expr {[info exists value] ? $value : $default}]
 }
 
-# Draw the Miller capacitor and zero resistor beside a cell, terminals down
+# Draw the Miller capacitor and zero resistor under a cell, terminals up
 proc passives {region name x y out zero fb} {
     global resistor_segments
     lassign [size_of wta_cell.R1] res_width res_length
     lassign [size_of wta_cell.C1] cap_width cap_length
     set segment [expr {double($res_length) / $resistor_segments}]
+    if {$resistor_segments % 2} {
+        error "the zero resistor needs an even number of segments to end at the top"
+    }
 
     # Keep unrelated metal3 of the zone 1.2 um clear of the bottom plate
-    set top [zone ${name}_gate $region [list $out $zero $fb] $y]
-    set bottom [expr {$top + 2.0}]
-
-    # Chain the resistor segments, joined alternately at the top and bottom
-    set res_y [expr {$bottom + $segment / 2.0 + 2.1}]
+    set cap_x [expr {$x + 1.0 + $cap_width / 2.0 + 0.95}]
+    set cap_y [expr {$y + $cap_length / 2.0 + 0.2}]
+    set res_y [expr {$y + $segment / 2.0 + 2.1}]
     set pad [expr {$segment / 2.0 + 1.0}]
+    set zone_y [expr {max($cap_y + $cap_length / 2.0 + 2.0, $res_y + $pad + 1.6)}]
+    set top [zone ${name}_drain $region [list $fb $zero $out] $zone_y]
+
+    # Place the MIM capacitor next to the spines, top plate on fb at its left
+    place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_width l $cap_length
+    connect ${name}_drain $fb [expr {$cap_x - $cap_width / 2.0 + 0.5}] \
+        [expr {$cap_y + $cap_length / 2.0 - 0.3}] m4
+    connect ${name}_drain $zero [expr {$cap_x + $cap_width / 2.0 - 0.5}] \
+        [expr {$cap_y + $cap_length / 2.0 + 0.1}] m3
+
+    # Chain the resistor segments beyond it, joined alternately at the bottom and top
     for {set i 0} {$i < $resistor_segments} {incr i} {
-        set res_x [expr {$x + 1.0 + 2.5 * $i}]
+        set res_x [expr {$cap_x + $cap_width / 2.0 + 2.5 + 2.5 * $i}]
         place sky130_fd_pr__res_high_po_0p35 $res_x $res_y w $res_width l $segment guard 0
         if {$i == 0} {
-            connect ${name}_gate $out $res_x [expr {$res_y - $pad}] m1
+            connect ${name}_drain $out $res_x [expr {$res_y + $pad}] m1
         }
         if {$i == $resistor_segments - 1} {
-            set end_y [expr {$i % 2 ? $res_y - $pad : $res_y + $pad}]
-            connect ${name}_gate $zero $res_x $end_y m1
+            connect ${name}_drain $zero $res_x [expr {$res_y + $pad}] m1
         } else {
-            set join_y [expr {$i % 2 ? $res_y - $pad : $res_y + $pad}]
+            set join_y [expr {$i % 2 ? $res_y + $pad : $res_y - $pad}]
             rect m1 [expr {$res_x - 0.125}] [expr {$join_y - 0.15}] \
                 [expr {$res_x + 2.5 + 0.125}] [expr {$join_y + 0.15}]
         }
     }
 
-    # Place the MIM capacitor with its top plate on fb
-    set cap_x [expr {$x + 2.5 * $resistor_segments + 1.5 + $cap_width / 2.0 + 0.95}]
-    set cap_y [expr {$bottom + $cap_length / 2.0 + 0.2}]
-    place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_width l $cap_length
-    connect ${name}_gate $zero [expr {$cap_x + $cap_width / 4.0}] \
-        [expr {$cap_y - $cap_length / 2.0 - 0.1}] m3
-    connect ${name}_gate $fb [expr {$cap_x - $cap_width / 4.0}] \
-        [expr {$cap_y - $cap_length / 2.0 + 0.3}] m4
-
     global row_right
-    set row_right($region) [expr {max([get_or row_right($region) 0], $cap_x + $cap_width / 2.0 + 1)}]
-    return [expr {$cap_y + $cap_length / 2.0 + 0.2}]
+    set row_right($region) [expr {max([get_or row_right($region) 0], $res_x + 1.0)}]
+    return $top
 }
 
 # Draw one input cell: matched input mirror, switch and comparator rows, passives
@@ -289,8 +294,11 @@ proc wta_cell {index x} {
     set region cell$index
     foreach net {src out det zero} {set n($net) c${index}_$net}
     foreach net {in fb hot} {set n($net) $net$index}
-    set spines($region) [list $x vss vdd $n(in) $n(fb) $n(src) sum $n(out) $n(det) $n(hot) ibias]
+    set spines($region) [list $x vdd $n(in) $n(src) sum $n(out) $n(det) $n(hot) ibias vss $n(fb)]
     set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
+
+    # Place the Miller network at the bottom, so that the fb spine stays short
+    set y [passives $region c${index}_passive $start 0 $n(out) $n(zero) $n(fb)]
 
     # Interdigitate the input diode M1 with copy A (M2) and copy B (M3)
     set order [list [list $n(src) $n(in) vss] [list $n(in) $n(in) vss] [list $n(fb) $n(in) vss]]
@@ -300,13 +308,13 @@ proc wta_cell {index x} {
     }
     set dummy [concat nfet_01v8 vss vss vss [half wta_cell.M1]]
     set devices [concat [list $dummy] $units [lreverse $units] [list $dummy]]
-    set y [row $region c${index}_mirror $start 0 p $devices]
+    set y [row $region c${index}_mirror $start $y p $devices]
 
-    # Place the switch, comparator NMOS and detector
+    # Place the comparator NMOS, switch and detector, fb devices nearest the spines
     set y [row $region c${index}_nmos $start $y p [list \
-        [concat nfet_01v8 sum $n(out) $n(src) [size_of wta_cell.M4]] \
         [concat nfet_01v8_lvt $n(out) $n(fb) vss [size_of wta_cell.M6]] \
         [concat nfet_01v8 vdd $n(out) $n(fb) [size_of wta_cell.M7]] \
+        [concat nfet_01v8 sum $n(out) $n(src) [size_of wta_cell.M4]] \
         [concat nfet_01v8 $n(det) $n(out) vss [size_of wta_cell.M9]] \
         [concat nfet_01v8 $n(hot) $n(det) vss [size_of wta_cell.M12]]]]
 
@@ -317,30 +325,21 @@ proc wta_cell {index x} {
         [concat pfet_01v8_lvt $n(det) ibias vdd [size_of wta_cell.M10]] \
         [concat pfet_01v8 $n(hot) $n(det) vdd [size_of wta_cell.M11]]]]
 
-    return [passives $region c${index}_passive $start $y $n(out) $n(zero) $n(fb)]
+    return $y
 }
 
-# Draw the collecting mirror with its spines left of right: bias rows, then
-# the common-centroid mirror units and cascodes
+# Draw the collecting mirror with its spines left of right: the common-centroid
+# cascodes and units, then the bias rows
 proc pmirror {right y} {
-    global pitch spines
+    global pitch spines mirror_nets
     set region mirror
-    set nets {vdd vss sum fb1 fb2 fb3 fb4 ibias pg pc a0 a1 a2 a3 a4 nb}
-    set x [expr {$right - [llength $nets] * $pitch}]
-    set spines($region) [concat $x $nets]
+    set x [expr {$right - [llength $mirror_nets] * $pitch}]
+    set spines($region) [concat $x $mirror_nets]
     set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
 
-    # Place the cascode bias and the metal tie of the mirror input
-    set y [row $region m_nbias $start $y p [list \
-        [concat nfet_01v8 nb nb vss [size_of pmirror.M12]] \
-        [concat nfet_01v8 pc nb vss [size_of pmirror.M13]] \
-        [concat res_m1 pg sum [size_of pmirror.R1]]]]
-    set y [row $region m_pbias $start $y n [list \
-        [concat pfet_01v8_lvt nb ibias vdd [size_of pmirror.M11]] \
-        [concat pfet_01v8_lvt pc pc vdd [size_of pmirror.M14]]]]
-
-    # Mirror the units and cascodes about the centre, output 4 outermost and the
-    # input in the middle, with a dummy at each end
+    # Mirror the cascodes and units about the centre, output 4 outermost and the
+    # input in the middle, with a dummy at each end. The cascodes sit next to the
+    # channel to keep the fb lines short.
     set outputs {fb4 fb3 fb2 fb1 sum}
     set units {}
     set cascodes {}
@@ -348,12 +347,21 @@ proc pmirror {right y} {
         lappend units [concat pfet_01v8_lvt $node pg vdd [half pmirror.$unit]]
         lappend cascodes [concat pfet_01v8_lvt $out pc $node [half pmirror.$cascode]]
     }
-    foreach group {units cascodes} name {m_units m_cascodes} unit {M1 M2} {
+    foreach group {cascodes units} name {m_cascodes m_units} unit {M2 M1} {
         set devices [set $group]
         set dummy [concat pfet_01v8_lvt vdd vdd vdd [half pmirror.$unit]]
         set devices [concat [list $dummy] $devices [lreverse $devices] [list $dummy]]
         set y [row $region $name $start $y n $devices]
     }
+
+    # Place the cascode bias and the metal tie of the mirror input
+    set y [row $region m_pbias $start $y n [list \
+        [concat pfet_01v8_lvt nb ibias vdd [size_of pmirror.M11]] \
+        [concat pfet_01v8_lvt pc pc vdd [size_of pmirror.M14]]]]
+    set y [row $region m_nbias $start $y p [list \
+        [concat nfet_01v8 nb nb vss [size_of pmirror.M12]] \
+        [concat nfet_01v8 pc nb vss [size_of pmirror.M13]] \
+        [concat res_m1 pg sum [size_of pmirror.R1]]]]
     return $y
 }
 
@@ -411,28 +419,35 @@ proc label_on {name layer x y} {
     port make
 }
 
-# Place the four input cells side by side
+# Place the four input cells side by side, leaving a gap in the middle for the
+# spines of the mirror, so that the fb lines to the outer cells stay short
 box values 0 0 0 0
 load wta_core -silent
 box values 0 0 0 0
 puts "wta_core: placing four input cells"
+set mirror_spine_width [expr {[llength $mirror_nets] * $pitch}]
 set x 0
 set top 0
 for {set index 1} {$index <= 4} {incr index} {
     set top [expr {max($top, [wta_cell $index $x])}]
     set x [expr {$row_right(cell$index) + 3.0}]
+    if {$index == 2} {
+        set mirror_right [expr {$x + $mirror_spine_width + 0.5}]
+        set x [expr {$mirror_right + 2.0}]
+    }
 }
 
-# Stack the channel tracks between the cells and the mirror
+# Stack the channel tracks between the cells and the mirror, with the fb lines
+# spaced wider and away from the bias line
 set channel_nets [dict create]
 set track_y [expr {$top + 1.5}]
-foreach net {vss vdd sum ibias fb1 fb2 fb3 fb4} {
+foreach net {ibias vdd sum vss fb1 fb2 fb3 fb4} {
     dict set channel_nets $net $track_y
-    set track_y [expr {$track_y + $pitch}]
+    set track_y [expr {$track_y + ([string match fb* $net] ? 2 : 1) * $pitch}]
 }
 
 puts "wta_core: placing the collecting mirror"
-pmirror -2.1 [expr {$track_y + 0.6}]
+pmirror $mirror_right [expr {$track_y + 0.6}]
 
 puts "wta_core: drawing tracks and spines"
 foreach region {cell1 cell2 cell3 cell4 mirror} {
