@@ -27,7 +27,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review table i
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with junction areas and estimated wire loads, SPICE levels above them), simulated in ngspice 45 at the three corners of the specification. No block is drawn yet, so no figure comes from an extracted layout, and the Verilog-A model is not built yet, so none comes from the model. The figures are those of `signoff run signoff/firmax.toml` (the run that CI makes), read from its report on the commit that added this table. The transition rows are over 30 seeded mismatch samples at each corner.
+Every figure below comes from the schematic netlists (xschem leaf cells with junction areas and estimated wire loads, SPICE levels above them), simulated in ngspice 45 at the three corners of the specification. The core is drawn (see Drawn core below), but signoff/firmax.toml does not take its extraction yet, so no figure in this table comes from an extracted layout. The Verilog-A model is not built yet, so none comes from the model. The figures are those of `signoff run signoff/firmax.toml` (the run that CI makes), read from its report on the commit that added this table. The transition rows are over 30 seeded mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -54,9 +54,25 @@ Every figure below comes from the schematic netlists (xschem leaf cells with jun
 
 The stretch rows are printed and gate nothing. The worst transition error is 1.75% at ss_cold, against the stretch goal of 1.5%. The model's yield estimate is not built yet.
 
+## Drawn core
+
+The WTA core (four `wta_cell` and `pmirror`) is drawn by one Magic script, `layout/wta_core.tcl`, from the kit's device generators. `make layout` runs it and writes `build/layout/wta_core.gds`. Every device size sits in one table at the top of the script, so a resized schematic needs one edit there, and LVS fails until the two agree.
+
+![Layout of wta_core](doc/wta_core_layout.png)
+
+Each input cell is a column of rows, with the Miller capacitor and its zero resistor at the bottom and the port spines at its left. In the matched row the input diode M1 and its copies M2 (copy A) and M3 (copy B) are each split in two halves and interdigitated about the centre (M3 M1 M2 M2 M1 M3), with a dummy at each end. The collecting mirror sits above a channel of horizontal lines that join it to the cells. Its units and cascodes are split the same way and placed about the centre with the input in the middle (sum, then outputs 1 to 4 outward), with dummies at both ends. The cascodes sit next to the channel, so that the fb lines stay short. Every row has its own tap ring, a substrate ring around NMOS rows and an n-well ring around PMOS rows. Nets leave each device upward or downward to horizontal metal2 tracks, and each net's tracks are joined by one vertical metal3 spine.
+
+`signoff run signoff/wta_core.toml` checks the drawn core on its own: DRC in the kit's KLayout deck and in Magic's full rules, LVS against `build/netlist/wta_core.spice`, capacitance extraction, one bench on the extracted netlist at the five corners, and a planted layout fault (`tests/faults/mirror_cascode_gate.patch`, caught by LVS). The bench `benches/wta_core.sp` drives site 1 at 10 uA and the other sites at 1 uA, and compares an output copy (one mirror output with its cascode, into 0.6 V) with the current that enters site 1.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
+|---|---|---|---|---|---|---|
+| Output copy error (% of reading) | +-1 | -0.01 | -0.67 | 0.57 | -0.03 | -0.67 |
+
+DRC finds no error, LVS matches, and the run ends in SIGNOFF PASS. The core covers 31,400 um2 and its wiring adds 1.06 pF in all. Each fb line carries 36 to 46 fF of wiring besides 36 fF that Magic extracts between the plates of its MIM capacitor, against the 20 fF that the schematic estimate assumed. doc/failures.md gives the effect on the four-site step.
+
 ## What is open
 
-`signoff run` ends in SIGNOFF OPEN: everything that fails is on the list `signoff/pending`, which CI prints. That list holds the Verilog-A model and its rows, the drawn and extracted core (`wta_core`), the extracted-core rows, the model and layout faults, and the crossing runs.
+`signoff run` ends in SIGNOFF OPEN: everything that fails is on the list `signoff/pending`, which CI prints. That list holds the Verilog-A model and its rows, the extracted-core rows, the model fault and the crossing runs.
 
 ## Tools
 
@@ -77,6 +93,8 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 3 minutes and 37 seconds on 8 cores, nearly all of it in `signoff run`.
 
+`make layout` draws the WTA core, and `make layout-plot` redraws its picture in doc/ with KLayout's Python module (`PYTHON_EXE`, default `/opt/eda/bin/python3`).
+
 `make design` runs the design benches that no row uses (loop stability, the PTAT cell, refdist, sitesel and calcmp) at every corner, and `make plots` redraws the datasheet's curves.
 
 ## Layout of the repository
@@ -84,10 +102,11 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells and symbols. `trimdac`, `refdist`, `sitesel` and `calcmp` are typed out by the `*_gen.py` scripts beside them; the others are written directly. |
+| `layout/` | The Magic script that draws the WTA core |
 | `spice/` | The hand-written levels `wta_core`, `firmax_core` and `firmax`, and the logic's bridge `firmax_logic` |
 | `rtl/` | The calibration logic `firmax_cal`, its d_cosim wrapper and the flow settings |
 | `benches/` | ngspice decks and command benches |
-| `scripts/` | Measurement code and the datasheet plots |
+| `scripts/` | Measurement code, the datasheet plots and the layout picture |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | The configuration, the copy of the locked limits, and the pending list |
 | `doc/` | Datasheet, design review, failures |
