@@ -160,8 +160,11 @@ proc row {region name x y well devices} {
         }
     }
     set ring_net [expr {$well eq "n" ? "vdd" : "vss"}]
+    # Give the fb lines the tracks nearest the row, to keep them short
     set gate_nets [unique $gate_nets]
+    set gate_nets [concat [lsearch -all -inline -not $gate_nets fb*] [lsearch -all -inline $gate_nets fb*]]
     set drain_nets [unique [concat $ring_net $drain_nets]]
+    set drain_nets [concat [lsearch -all -inline $drain_nets fb*] [lsearch -all -inline -not $drain_nets fb*]]
 
     # Open the gate zone below the devices
     set gate_top [zone ${name}_gate $region $gate_nets $y]
