@@ -28,7 +28,9 @@ XMbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * output copy: one collecting mirror output, drawn as the layout draws it (two
-* halves of the unit and of its cascode), into the pin bias of 0.6 V
+* halves of the unit and of its cascode), into the pin bias of 0.6 V.
+* Keep these at the size of the pmirror units and cascodes, or the row reads
+* their ratio instead of the core's error.
 XMcopy1 copy pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 XMcopy2 copy pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
