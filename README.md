@@ -68,7 +68,18 @@ Each input cell is a column of rows, with the Miller capacitor and its zero resi
 |---|---|---|---|---|---|---|
 | Output copy error (% of reading) | +-1 | -0.01 | -0.67 | 0.57 | -0.03 | -0.67 |
 
-DRC finds no error, LVS matches, and the run ends in SIGNOFF PASS. The core covers 31,400 um2 and its wiring adds 1.06 pF in all. Each fb line carries 36 to 46 fF of wiring besides 36 fF that Magic extracts between the plates of its MIM capacitor, against the 20 fF that the schematic estimate assumed. doc/failures.md gives the effect on the four-site step.
+DRC finds no error, LVS matches, and the run ends in SIGNOFF PASS. The core covers 31,400 um2 and its wiring adds 1.06 pF in all. Each fb line carries 34 to 43 fF of wiring besides 36 fF that Magic extracts between the plates of its MIM capacitor, against the 20 fF that the schematic estimate assumed.
+
+The extracted core was also run in the firmax_core benches, with `signoff sim` on a copy of signoff/firmax.toml that lists wta_core with its layout in place of wta_cell and pmirror. These runs are not part of any sign-off yet.
+
+| Figure | Limit | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
+|---|---|---|---|---|---|---|
+| Transition error, abs(mean) + sigma, 30 samples (% of 20 uA) | 2.5 | 1.17 | 1.39 | 0.96 | 0.94 | 1.39 |
+| Settling, 5 to 15 uA step, to 1% (us) | 1 | 0.49 | 0.55 | 0.43 | 0.46 | 0.42 |
+| All sites 10 to 20 uA, overshoot (%) | 20 | 1.2 | 12.1 | 5.5 | 8.3 | 27.0 |
+| All sites 10 to 20 uA, settling to 1% (us) | 1 | 0.04 | 0.06 | 0.10 | 0.10 | 0.07 |
+
+The four-site overshoot misses at ss_cold_lowrc, as it does on the schematic (22.6%), and the fb wiring raises it at ss_cold from 2.3% to 12.1%. doc/failures.md gives the cause and what was tried.
 
 ## What is open
 

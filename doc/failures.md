@@ -57,6 +57,6 @@ With the 10 uA reference at full current from t = 0 the iref node ran far above 
 The start-up bench needs an operating point before its transient, and the second analysis stopped with "This VVP simulation has already run". The start-up bench drives the logic's reset state through the kit buffers instead of running the logic.
 
 ## Wire load on the comparator inputs of the drawn core
-The extracted core carries 36 to 46 fF of wiring on each fb line, where the schematic assumed 20 fF, and Magic adds 36 fF between the two plates of each MIM capacitor on top of the device itself. With the extracted core in place of wta_cell and pmirror (wta_core listed with its layout in a copy of signoff/firmax.toml), the four-site step overshoots by 12.7% at ss_cold, against 2.3% on the schematic, and by 27.4% at ss_cold_lowrc, where the schematic already gives 22.6% against the limit of 20%. The 5 to 15 uA step still settles in 0.42 to 0.55 us at the five corners. The overshoot climbs steeply with this load. On the schematic at ss_cold, 0, 20 and 40 fF on each fb line give 1.6%, 2.3% and 7.1%, and removing only the fb wiring from the extraction (keeping the plate coupling) gives 2.0%.
+The extracted core carries 34 to 43 fF of wiring on each fb line, where the schematic assumed 20 fF, and Magic adds 36 fF between the two plates of each MIM capacitor on top of the device itself. With the extracted core in place of wta_cell and pmirror (wta_core listed with its layout in a copy of signoff/firmax.toml), the four-site step overshoots by 12.1% at ss_cold, against 2.3% on the schematic, and by 27.0% at ss_cold_lowrc, where the schematic already gives 22.6% against the limit of 20%. The 5 to 15 uA step still settles in 0.42 to 0.55 us at the five corners. The overshoot climbs steeply with this load. On the schematic at ss_cold, 0, 20 and 40 fF on each fb line give 1.6%, 2.3% and 7.1%, and removing only the fb wiring from the extraction (keeping the plate coupling) gives 2.0%.
 
-Three layout changes were tried at ss_cold. Placing the fb spine next to the devices, the comparator devices nearest the spines and the capacitor's top-plate tap at its near edge cut the fb wiring of cell 1 from 50 to 36 fF and the overshoot from 14.1% to 12.3%. Moving the Miller network under each cell, the mirror cascodes next to the channel and the mirror spines between cells 2 and 3 left it at 12.2%. Spacing the fb lines of the channel wider and away from the bias line gave 12.7%. The remaining fix is in the circuit: the Miller network must be sized against the extracted fb load, which the ss_cold_lowrc case needs in any event.
+Four layout changes were tried at ss_cold. Placing the fb spine next to the devices, the comparator devices nearest the spines and the capacitor's top-plate tap at its near edge cut the fb wiring of cell 1 from 50 to 36 fF and the overshoot from 14.1% to 12.3%. Moving the Miller network under each cell, the mirror cascodes next to the channel and the mirror spines between cells 2 and 3 left it at 12.2%. Spacing the fb lines of the channel wider and away from the bias line gave 12.7%, and giving the fb lines the tracks nearest each row gave 12.1%. The remaining fix is in the circuit: the Miller network must be sized against the extracted fb load, which the ss_cold_lowrc case needs in any event.
