@@ -217,6 +217,14 @@ proc row {region name x y well devices} {
         set side [expr {$length / 2.0 + 0.145}]
         connect ${name}_drain $drain [expr {$center_x - $side}] $center_y m1
         connect ${name}_drain $source [expr {$center_x + $side}] $center_y m1
+
+        # Bridge the via pads of a short device whose drain and source share a track
+        if {$drain eq $source} {
+            global tracks
+            set track_y [dict get $tracks(${name}_drain) $drain]
+            rect m1 [expr {$center_x - $side}] [expr {$track_y - 0.18}] \
+                [expr {$center_x + $side}] [expr {$track_y + 0.18}]
+        }
         connect ${name}_gate $gate $center_x $gate_line m1
     }
 
