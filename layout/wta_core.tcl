@@ -100,7 +100,7 @@ proc place {device x y args} {
 
 # Record a terminal and run its stub to the track of its net
 proc connect {zone net x y layer} {
-    global tracks stub_width
+    global tracks stub_width reach
     set track_y [dict get $tracks($zone) $net]
     set half_width [expr {$layer eq "m1" ? $stub_width / 2.0 : 0.15}]
     rect $layer [expr {$x - $half_width}] [expr {min($y, $track_y)}] \
@@ -109,13 +109,13 @@ proc connect {zone net x y layer} {
         m1 {via via1 $x $track_y}
         m3 {via via2 $x $track_y}
         m4 {
-            # pad the metal3 landing to its minimum area
             via via3 $x $track_y
             via via2 $x $track_y
+
+            # Pad the metal3 landing to its minimum area
             rect m3 [expr {$x - 0.25}] [expr {$track_y - 0.25}] [expr {$x + 0.25}] [expr {$track_y + 0.25}]
         }
     }
-    global reach
     lappend reach($zone,$net) $x
 }
 
@@ -144,7 +144,7 @@ proc unique {items} {
 # A device is {model drain gate source width length}, or {res_m1 top bottom
 # width length}. Returns the top of the drain zone.
 proc row {region name x y well devices} {
-    global device_gap row_right
+    global device_gap row_right tracks
 
     # Collect the nets of each zone
     set gate_nets {}
@@ -220,7 +220,6 @@ proc row {region name x y well devices} {
 
         # Bridge the via pads of a short device whose drain and source share a track
         if {$drain eq $source} {
-            global tracks
             set track_y [dict get $tracks(${name}_drain) $drain]
             rect m1 [expr {$center_x - $side}] [expr {$track_y - 0.18}] \
                 [expr {$center_x + $side}] [expr {$track_y + 0.18}]
@@ -255,7 +254,7 @@ proc get_or {name default} {
 
 # Draw the Miller capacitor and zero resistor under a cell, terminals up
 proc passives {region name x y out zero fb} {
-    global resistor_segments
+    global resistor_segments row_right
     lassign [size_of wta_cell.R1] res_width res_length
     lassign [size_of wta_cell.C1] cap_width cap_length
     set segment [expr {double($res_length) / $resistor_segments}]
@@ -294,7 +293,6 @@ proc passives {region name x y out zero fb} {
         }
     }
 
-    global row_right
     set row_right($region) [expr {max([get_or row_right($region) 0], $res_x + 1.0)}]
     return $top
 }
@@ -378,7 +376,7 @@ proc pmirror {right y} {
 
 # Join the tracks of each net of a region by a vertical metal3 spine
 proc finish_region {region} {
-    global spines zones tracks reach pitch track_width channel_nets
+    global spines zones tracks reach pitch track_width channel_nets channel_reach spine_end
     set x [lindex $spines($region) 0]
     set index 0
     foreach net [lrange $spines($region) 1 end] {
@@ -411,14 +409,12 @@ proc finish_region {region} {
             set channel_track [dict get $channel_nets $net]
             lappend ys $channel_track
             via via2 $spine_x($net) $channel_track
-            global channel_reach
             lappend channel_reach($net) $spine_x($net)
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
         rect m3 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.2}] \
             [expr {$spine_x($net) + 0.15}] [expr {$high + 0.2}]
-        global spine_end
         set spine_end($net) [list $spine_x($net) $low]
     }
 }
