@@ -58,3 +58,8 @@ The start-up bench needs an operating point before its transient, and the second
 
 ## Flags read from a fresh operating point
 The flags bench found four flags high with four equal sites because it solved a fresh operating point, in which every cell starts in the same state. A macro never reaches the tie that way. After site 4 fell back from 12 to 10 uA only its own flag was high 37 us later, and after a calibration only site 1's flag was high, because a losing comparator sees no input difference at a tie and keeps its state. The bench now runs one transient from the end of a calibration (sel_ref falling), through site 4 rising to 12 uA and falling back, and reads the flags 500 us after each tie and 40 us after site 4 leaves it. It also prints the time that the tied flags take to come up (69 us at tt, 109 us at ss_cold, 25 us at ff_hot_lowvdd on the first-cut core).
+
+## Wire load on the comparator inputs of the drawn core
+The extracted core carries 34 to 43 fF of wiring on each fb line, where the schematic assumed 20 fF, and Magic adds 36 fF between the two plates of each MIM capacitor on top of the device itself. With the extracted core in place of wta_cell and pmirror (wta_core listed with its layout in a copy of signoff/firmax.toml), the four-site step overshoots by 12.1% at ss_cold, against 2.3% on the schematic, and by 27.0% at ss_cold_lowrc, where the schematic already gives 22.6% against the limit of 20%. The 5 to 15 uA step still settles in 0.42 to 0.55 us at the five corners. The overshoot climbs steeply with this load. On the schematic at ss_cold, 0, 20 and 40 fF on each fb line give 1.6%, 2.3% and 7.1%, and removing only the fb wiring from the extraction (keeping the plate coupling) gives 2.0%.
+
+Four layout changes were tried at ss_cold. Placing the fb spine next to the devices, the comparator devices nearest the spines and the capacitor's top-plate tap at its near edge cut the fb wiring of cell 1 from 50 to 36 fF and the overshoot from 14.1% to 12.3%. Moving the Miller network under each cell, the mirror cascodes next to the channel and the mirror spines between cells 2 and 3 left it at 12.2%. Spacing the fb lines of the channel wider and away from the bias line gave 12.7%, and giving the fb lines the tracks nearest each row gave 12.1%. The remaining fix is in the circuit: the Miller network must be sized against the extracted fb load, which the ss_cold_lowrc case needs in any event.
