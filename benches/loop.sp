@@ -1,98 +1,97 @@
-loop: phase margin of the maximum operator with four equal inputs
-.include spice/wta_core.spice
+loop: phase margin of the collecting loop with four equal inputs
 
-* The core is built here from its cells so the sum node can be broken.
-* The cells sink into a replica of the mirror input, a DC-only copy of that
-* current feeds the real mirror, and an AC test current is sunk from the real
-* mirror input. The loop gain is T = -i(replica) / i(test).
+* firmax_core is laid out flat here so that the sum node can be opened
+* between the cells and the mirror. A large inductor carries the DC current
+* across the break, so the operating point is the closed loop's own, and a
+* large capacitor returns the cells' AC current to ground.
 Vdd vdd 0 {vdd}
+Vhigh high 0 {vdd}
 .param isite=10u
 
+* code 16 and normal operation through kit buffers
+Xb_trim0 0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+Xb_trim1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xb_trim2 0 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xb_trim3 0 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Xb_trim4 high 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+Xb_sel_ref 0 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
+Xb_sel_cmp 0 0 0 vdd vdd sel_cmp sky130_fd_sc_hd__buf_2
+
 * site currents through 1 Gohm and 0.5 pF
-Isite1 0 src1 {isite}
-Rsrc1 src1 0 1G
-Csrc1 src1 0 0.5p
-Isite2 0 src2 {isite}
-Rsrc2 src2 0 1G
-Csrc2 src2 0 0.5p
-Isite3 0 src3 {isite}
-Rsrc3 src3 0 1G
-Csrc3 src3 0 0.5p
-Isite4 0 src4 {isite}
-Rsrc4 src4 0 1G
-Csrc4 src4 0 0.5p
+Isite1 0 site1 {isite}
+Rsrc1 site1 0 1G
+Csrc1 site1 0 0.5p
+Isite2 0 site2 {isite}
+Rsrc2 site2 0 1G
+Csrc2 site2 0 0.5p
+Isite3 0 site3 {isite}
+Rsrc3 site3 0 1G
+Csrc3 site3 0 0.5p
+Isite4 0 site4 {isite}
+Rsrc4 site4 0 1G
+Csrc4 site4 0 0.5p
 
-* bias line from the reference block, reference copies off
-Iref 0 srcref 10u
-Rsrcref srcref 0 1G
-Csrcref srcref 0 0.5p
-Xref vdd 0 srcref 0 ical1 ical2 ical3 ical4 icmp ibias refdist
-Vical1 ical1 0 0.7
-Vical2 ical2 0 0.7
-Vical3 ical3 0 0.7
-Vical4 ical4 0 0.7
-Vicmp icmp 0 0.8
+* reference and output load
+Iref 0 iref 10u
+Rsrcref iref 0 1G
+Csrcref iref 0 0.5p
+Rload iout bias 1k
+Cload iout 0 2p
+Vload bias 0 0.6
 
-* cells, real mirror with the trim DAC on its gate lines, and the replica
-X1 vdd 0 src1 fb1 sumc ibias hot1 wta_cell
-X2 vdd 0 src2 fb2 sumc ibias hot2 wta_cell
-X3 vdd 0 src3 fb3 sumc ibias hot3 wta_cell
-X4 vdd 0 src4 fb4 sumc ibias hot4 wta_cell
+* site selectors, cells and collecting mirror
+Xsel1 vdd 0 site1 ical1 in1 sel_ref sitesel
+Xsel2 vdd 0 site2 ical2 in2 sel_ref sitesel
+Xsel3 vdd 0 site3 ical3 in3 sel_ref sitesel
+Xsel4 vdd 0 site4 ical4 in4 sel_ref sitesel
+X1 vdd 0 in1 fb1 sumc ibias hot1 wta_cell
+X2 vdd 0 in2 fb2 sumc ibias hot2 wta_cell
+X3 vdd 0 in3 fb3 sumc ibias hot3 wta_cell
+X4 vdd 0 in4 fb4 sumc ibias hot4 wta_cell
 Xmirror vdd 0 summ fb1 fb2 fb3 fb4 ibias pg pc pmirror
-Xdac vdd 0 pg pc 0 0 0 0 vdd 0 iout icmpdac trimdac
-Vout iout 0 0.6
-Vcmp icmpdac 0 0.8
-Xreplica vdd 0 sumr rep1 rep2 rep3 rep4 ibias pgr pcr pmirror
-Vrep1 rep1 0 0.8
-Vrep2 rep2 0 0.8
-Vrep3 rep3 0 0.8
-Vrep4 rep4 0 0.8
-Cwire_sum sumc 0 60f
 
-* loop break
-Vreplica sumr sumc 0
-Fcopy copy 0 Vreplica 1
-Rcopy copy 0 1
-Rfilter copy filtered 1
-Cfilter filtered 0 1T
-Gfeed summ 0 filtered 0 -1
+* output copy and calibration blocks
+Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
+Xcmp vdd 0 icmp cmp calcmp
+Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
+
+* estimated wire loads of wta_core and firmax_core
+Cwire_sum summ 0 60f
+Cwire_fb1 fb1 0 20f
+Cwire_fb2 fb2 0 20f
+Cwire_fb3 fb3 0 20f
+Cwire_fb4 fb4 0 20f
+Cwire_pg pg 0 100f
+Cwire_pc pc 0 50f
+Cwire_ibias ibias 0 100f
+Cwire_icmp icmp 0 30f
+
+* loop break at the sum node
+* The test current is sunk from the mirror side, as a switch sinks it, so the
+* return ratio is T = i(vreturn) / i(test).
+Lbreak sumc summ 1T
+Cbreak sumc ret 1
+Vreturn ret 0 0
 Itest summ 0 dc 0 ac 1
 
 .control
 set num_threads=1
 option num_threads=1
-let margins = vector(3)
-let currents = vector(3)
-let currents[0] = 1u
-let currents[1] = 10u
-let currents[2] = 20u
-let index = 0
-while index < 3
-  let value = currents[index]
-  alterparam isite = $&value
+
+* run each site current in turn
+foreach current 1u 5u 10u 20u
+  alterparam isite = $current
   reset
-  ac dec 40 1k 1G
-  let loopgain = -i(vreplica)
-  let magnitude = mag(loopgain)
-  let phase = 180 / pi * cph(loopgain)
-  let start = phase[0]
-  echo "low-frequency phase $&start"
-  let phase = phase - 360 * floor(start / 360 + 0.5)
-  let peak = vecmax(magnitude)
-  if peak > 1
-    meas ac crossover when magnitude=1 fall=1
-    meas ac phase_at find phase at=crossover
-    let margins[index] = 180 + phase_at
-  else
-    echo "loop gain below 1 at every frequency, the margin is taken as 180"
-    let margins[index] = 180
-  end
-  let index = index + 1
+
+  * record the operating point for the rail check
+  op
+  print all > loop_op_{$current}.txt
+
+  * return ratio from 1 Hz
+  ac dec 20 1 1G
+  let loopgain = i(vreturn)
+  wrdata loop_{$current}.txt real(loopgain) imag(loopgain)
+  destroy all
 end
-let pm_1ua_deg = margins[0]
-let pm_10ua_deg = margins[1]
-let pm_20ua_deg = margins[2]
-let phase_margin_deg = vecmin(margins)
-print pm_1ua_deg pm_10ua_deg pm_20ua_deg phase_margin_deg
 .endc
 .end

@@ -285,10 +285,11 @@ def rise_time_to(t, y, fraction, reference, t_start=0.0):
 # Loop stability
 
 def phase_margin_deg(freq, loop_real, loop_imag):
-    """180 + phase of T at the first fall of |T| through 1, phase unwrapped from the lowest frequency.
+    """Least of 180 + phase of T where |T| crosses 1, phase unwrapped from the lowest frequency.
 
     T is the return ratio of a negative-feedback loop, so T is near positive real at low frequency
-    and a stable loop has a positive margin.
+    and a stable loop has a positive margin. Every crossing counts, because a loop whose gain
+    peaks back above 1 can have its least margin at a later crossing.
     """
     freq, loop_real = _pair("frequency", freq, "real part", loop_real)
     _, loop_imag = _pair("frequency", freq, "imaginary part", loop_imag)
@@ -298,6 +299,9 @@ def phase_margin_deg(freq, loop_real, loop_imag):
     loop = loop_real + 1j * loop_imag
     if np.any(loop == 0):
         raise ValueError("the loop gain is zero at some frequency")
+    magnitude = np.abs(loop)
+    if magnitude.max() <= 1:
+        raise ValueError(f"the loop gain never exceeds 1 (at most {magnitude.max():g})")
     phase = np.degrees(np.unwrap(np.angle(loop)))
 
     # Check the sign convention
@@ -305,14 +309,53 @@ def phase_margin_deg(freq, loop_real, loop_imag):
         raise ValueError(f"the loop gain has phase {phase[0]:.1f} deg at {freq[0]:g} Hz, near 0 is expected "
                          f"for a return ratio (check the sign of T)")
 
-    # Find the unity-gain crossover
+    # Find the unity-gain crossings
     log_freq = np.log10(freq)
-    gain_db = 20 * np.log10(np.abs(loop))
-    try:
-        crossover = crossing(log_freq, gain_db, 0.0, rising=False)
-    except ValueError:
-        raise ValueError(f"|T| never falls through 1 (from {abs(loop[0]):g} to {abs(loop[-1]):g})") from None
-    margin = 180.0 + float(np.interp(crossover, log_freq, phase))
-    if margin > 180:
-        raise ValueError(f"phase lead of {margin - 180:.1f} deg at crossover (is T conjugated?)")
-    return margin
+    gain_db = 20 * np.log10(magnitude)
+    crossings = np.concatenate([_crossings(log_freq, gain_db, 0.0, rising=False),
+                                _crossings(log_freq, gain_db, 0.0, rising=True)])
+    if crossings.size == 0 or gain_db[-1] >= 0:
+        raise ValueError(f"|T| never falls through 1 (from {magnitude[0]:g} to {magnitude[-1]:g}), "
+                         f"extend the sweep")
+    margins = 180.0 + np.interp(crossings, log_freq, phase)
+    if np.any(margins > 180):
+        raise ValueError(f"phase lead of {margins.max() - 180:.1f} deg at crossover (is T conjugated?)")
+    return float(margins.min())
+
+
+# Operating point
+
+def read_print(path):
+    """Read the 'name = value' lines that ngspice's print writes, as a dict of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition("=")
+        name, text = name.strip(), text.strip()
+        if not equals or not name or not NUMBER.match(text):
+            raise ValueError(f"{path}: line {number} is not 'name = number': {line.strip()!r}")
+        if name in values:
+            raise ValueError(f"{path}: {name} appears twice (line {number})")
+        values[name] = float(text)
+    if not values:
+        raise ValueError(f"{path}: no values")
+    return values
+
+
+def rail_violations(values, low, high, margin=0.1):
+    """Node voltages further than margin outside low..high, as (name, value); branch currents are skipped."""
+    low = _finite_scalar("low rail", low)
+    high = _finite_scalar("high rail", high)
+    if high <= low:
+        raise ValueError(f"the high rail {high:g} V is not above the low rail {low:g} V")
+    outside = []
+    for name, value in values.items():
+        if name.endswith("#branch"):
+            continue
+        if not math.isfinite(value) or value < low - margin or value > high + margin:
+            outside.append((name, value))
+    return outside

@@ -2,7 +2,9 @@
 # Bench post-processing
 
 import argparse
+import re
 import sys
+from pathlib import Path
 
 import measure
 
@@ -89,8 +91,45 @@ def parse_running(text, count):
 
 
 def loop(options):
-    data = load(options.file, ["re", "im"])
-    figure("phase_margin_deg", measure.phase_margin_deg(data["x"], data["re"], data["im"]))
+    gated = parse_labels(options.currents)
+    extra = parse_labels(options.extra) if options.extra else []
+    margins = {}
+    for label in extra + gated:
+        # Check the operating point first, because a margin taken around an impossible one means nothing
+        op_path = Path(options.folder) / f"loop_op_{label}.txt"
+        progress(f"reading {op_path}")
+        values = measure.read_print(op_path)
+        if "vdd" not in values:
+            raise ValueError(f"{op_path}: no vdd")
+        outside = measure.rail_violations(values, 0.0, values["vdd"])
+        if outside:
+            listed = ", ".join(f"{name} at {value:g} V" for name, value in outside[:5])
+            raise ValueError(f"{label}: {len(outside)} nodes outside the rails at the operating point ({listed})")
+
+        data = load(Path(options.folder) / f"loop_{label}.txt", ["re", "im"])
+        try:
+            margin = measure.phase_margin_deg(data["x"], data["re"], data["im"])
+        except ValueError as error:
+            raise ValueError(f"{label}: {error}") from None
+        progress(f"{label}: low-frequency loop gain {abs(complex(data['re'][0], data['im'][0])):.4g}, "
+                 f"margin {margin:.2f} deg")
+        margins[label] = margin
+
+    # Report every current, then the least of the gated ones
+    for label in extra + gated:
+        figure(f"pm_{label.lower()}a_deg", margins[label])
+    worst = min(gated, key=lambda label: margins[label])
+    progress(f"least margin at {worst}")
+    figure("phase_margin_deg", margins[worst])
+
+
+def parse_labels(text):
+    labels = [field.strip() for field in text.split(",")]
+    if not all(re.fullmatch(r"\d+(\.\d+)?[munp]?", label) for label in labels):
+        raise ValueError(f"currents must be ngspice values such as 5u, separated by commas, got {text!r}")
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"a current is named twice in {text!r}")
+    return labels
 
 
 # Command line
@@ -123,8 +162,10 @@ def parser():
     command.add_argument("--running", required=True, help="running currents A1,A2,A3,A4 (A)")
     command.set_defaults(run=startup)
 
-    command = benches.add_parser("loop", help="phase margin of a loop gain")
-    command.add_argument("file", help="re im of the return ratio, x = frequency")
+    command = benches.add_parser("loop", help="phase margin of the collecting loop at several currents")
+    command.add_argument("folder", help="folder of loop_LABEL.txt (re im of T) and loop_op_LABEL.txt (print all)")
+    command.add_argument("--currents", required=True, help="labels of the gated currents, e.g. 5u,10u,20u")
+    command.add_argument("--extra", help="labels reported but not gated, e.g. 1u")
     command.set_defaults(run=loop)
     return top
 
