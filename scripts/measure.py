@@ -206,6 +206,17 @@ def settled_value(t, y, t_from=None):
     return float(np.mean(chosen[-count:]))
 
 
+def value_before(t, y, t_step):
+    """Mean of the last 1% of the samples before t_step, at least 3 samples."""
+    t, y = _pair("time", t, "waveform", y)
+    _increasing("time", t)
+    chosen = y[t < _finite_scalar("step time", t_step)]
+    if chosen.size < 3:
+        raise ValueError(f"{chosen.size} samples before the step, at least 3 needed")
+    count = max(3, math.ceil(0.01 * chosen.size))
+    return float(np.mean(chosen[-count:]))
+
+
 def settle_time(t, y, t_step, tolerance=0.01, final=None, minimum_hold=0.1):
     """Time from t_step until y enters and stays within tolerance |final| of final.
 

@@ -37,10 +37,28 @@ def xsel(options):
         figure("hysteresis_na", spread * 1e9)
 
 
+def check_levels(time, output, options):
+    # Compare both ends of the record with the nominal levels
+    # A stepped site that never wins leaves a flat record, whose tail would otherwise pass as settled.
+    nominal = options.final - options.initial
+    if nominal == 0:
+        raise ValueError("the nominal initial and final outputs are equal, no step to measure")
+    start = measure.value_before(time, output, options.t_step)
+    end = measure.settled_value(time, output, options.t_step)
+    progress(f"output {start * 1e6:.6g} uA before the step, {end * 1e6:.6g} uA at the end, "
+             f"nominal {options.initial * 1e6:.6g} and {options.final * 1e6:.6g} uA")
+    allowed = options.tolerance * abs(nominal)
+    for name, measured, expected in (("before the step", start, options.initial),
+                                     ("at the end", end, options.final)):
+        if abs(measured - expected) > allowed:
+            raise ValueError(f"output {name} is {measured:g} A, more than {allowed:g} A from the nominal "
+                             f"{expected:g} A")
+    return end
+
+
 def step(options):
     data = load(options.file, ["imax"])
-    final = measure.settled_value(data["x"], data["imax"], options.t_step)
-    progress(f"settled output {final * 1e6:.6g} uA")
+    final = check_levels(data["x"], data["imax"], options)
     settle = measure.settle_time(data["x"], data["imax"], options.t_step, final=final)
     figure("settle_us", settle * 1e6)
 
@@ -48,17 +66,7 @@ def step(options):
 def allstep(options):
     data = load(options.file, ["imax"])
     time, output = data["x"], data["imax"]
-    final = measure.settled_value(time, output, options.t_step)
-    progress(f"settled output {final * 1e6:.6g} uA, nominal {options.final * 1e6:.6g} uA")
-
-    # Check the step against its nominal size
-    # The measured final value sets the overshoot, and the nominal one only guards against a wrong sign
-    # or a step that never happened.
-    nominal = options.final - options.initial
-    measured = final - options.initial
-    if nominal == 0 or not 0.5 <= measured / nominal <= 2:
-        raise ValueError(f"measured step {measured:g} A is not within a factor of 2 of the nominal {nominal:g} A")
-
+    final = check_levels(time, output, options)
     figure("overshoot_pct", measure.overshoot_pct(time, output, options.t_step, options.initial, final))
     figure("settle_us", measure.settle_time(time, output, options.t_step, final=final) * 1e6)
 
@@ -145,17 +153,16 @@ def parser():
     command.add_argument("--down", help="downward sweep: iswept (A), hot (V)")
     command.set_defaults(run=xsel)
 
-    command = benches.add_parser("step", help="settling after one site steps")
-    command.add_argument("file", help="imax (A)")
-    command.add_argument("--t-step", type=float, required=True, help="step time (s)")
-    command.set_defaults(run=step)
-
-    command = benches.add_parser("allstep", help="overshoot and settling after all sites step")
-    command.add_argument("file", help="imax (A)")
-    command.add_argument("--t-step", type=float, required=True, help="step time (s)")
-    command.add_argument("--initial", type=float, required=True, help="output before the step (A)")
-    command.add_argument("--final", type=float, required=True, help="nominal output after the step (A)")
-    command.set_defaults(run=allstep)
+    for name, text in (("step", "settling after one site steps"),
+                       ("allstep", "overshoot and settling after all sites step")):
+        command = benches.add_parser(name, help=text)
+        command.add_argument("file", help="imax (A)")
+        command.add_argument("--t-step", type=float, required=True, help="step time (s)")
+        command.add_argument("--initial", type=float, required=True, help="nominal output before the step (A)")
+        command.add_argument("--final", type=float, required=True, help="nominal output after the step (A)")
+        command.add_argument("--tolerance", type=float, default=0.1,
+                             help="allowed distance of either end from its nominal, as a fraction of the step")
+        command.set_defaults(run=step if name == "step" else allstep)
 
     command = benches.add_parser("startup", help="start-up time of the four site currents")
     command.add_argument("file", help="i1 i2 i3 i4 (A)")

@@ -296,3 +296,53 @@ def test_phase_margin_failures():
         measure.phase_margin_deg(freq[:300], loop.real[:300], loop.imag[:300])
     with pytest.raises(ValueError, match="positive"):
         measure.phase_margin_deg(freq - 1, loop.real, loop.imag)
+
+
+def test_phase_margin_least_of_several_crossings():
+    # A resonant peak lifts |T| above 1 again near 20 MHz, where the phase is worse
+    freq = np.logspace(0, 9, 1801)
+    s = 2j * math.pi * freq
+    resonance, quality = 2 * math.pi * 20e6, 50.0
+    base = loop_response(freq, 1e5, [2 * math.pi * 10, 2 * math.pi * 50e6])
+    peaked = base * resonance**2 / (s**2 + s * resonance / quality + resonance**2)
+    first_only = measure.phase_margin_deg(freq, base.real, base.imag)
+    least = measure.phase_margin_deg(freq, peaked.real, peaked.imag)
+    gain_db = 20 * np.log10(np.abs(peaked))
+    assert np.count_nonzero(np.diff(np.sign(gain_db))) == 3
+    assert least < first_only - 30
+
+
+def test_phase_margin_gain_below_one():
+    freq = np.logspace(0, 9, 901)
+    loop = loop_response(freq, 0.9, [2 * math.pi * 1e3])
+    with pytest.raises(ValueError, match="never exceeds 1"):
+        measure.phase_margin_deg(freq, loop.real, loop.imag)
+
+
+# Step levels and operating points
+
+def test_value_before_step():
+    t = np.linspace(0, 3e-6, 3001)
+    y = first_order(t, 1e-6, 10e-6, 15e-6, 0.1e-6)
+    assert measure.value_before(t, y, 1e-6) == pytest.approx(10e-6)
+    assert measure.value_before(t, y[::-1], 1e-6) == pytest.approx(15e-6, rel=1e-3)
+    with pytest.raises(ValueError, match="before the step"):
+        measure.value_before(t, y, 1e-9)
+
+
+def test_read_print_and_rails(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("vdd = 1.6\nsum = 5.0e-01\nxmirror.a0 = -7.7e+07\nvdd#branch = -1.2e-04\n\n"
+                    "hot1 = 1.75\n")
+    values = measure.read_print(path)
+    assert values == {"vdd": 1.6, "sum": 0.5, "xmirror.a0": -7.7e7, "vdd#branch": -1.2e-4, "hot1": 1.75}
+    assert measure.rail_violations(values, 0, 1.6) == [("xmirror.a0", -7.7e7), ("hot1", 1.75)]
+    assert measure.rail_violations(values, 0, 1.6, margin=0.2) == [("xmirror.a0", -7.7e7)]
+    path.write_text("vdd = 1.6\nsum = 0.5 V\n")
+    with pytest.raises(ValueError, match="line 2"):
+        measure.read_print(path)
+    path.write_text("")
+    with pytest.raises(ValueError, match="no values"):
+        measure.read_print(path)
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_print(tmp_path / "missing.txt")

@@ -55,13 +55,34 @@ def test_xsel_rejects_swapped_files(tmp_path, capsys):
 
 # Step responses
 
+STEP = ["--t-step", 1e-6, "--initial", 10e-6, "--final", 15e-6]
+
+
 def test_step_settling(tmp_path, capsys):
     t = np.linspace(0, 3e-6, 3001)
     tau = 0.15e-6
-    path = write_pairs(tmp_path / "step.txt", t, first_order(t, 1e-6, 5e-6, 15e-6, tau))
-    code, figures = run(capsys, "step", path, "--t-step", 1e-6)
+    path = write_pairs(tmp_path / "step.txt", t, first_order(t, 1e-6, 10e-6, 15e-6, tau))
+    code, figures = run(capsys, "step", path, *STEP)
     assert code == 0
-    assert figures["settle_us"] == pytest.approx(tau * math.log(10 / 0.15) * 1e6, rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(tau * math.log(5 / 0.15) * 1e6, rel=2e-3)
+
+
+def test_step_flat_record_fails(tmp_path, capsys):
+    # The stepped site never wins, so I_MAX stays at the held site's current
+    t = np.linspace(0, 5e-6, 2501)
+    path = write_pairs(tmp_path / "step.txt", t, np.full_like(t, 10.1e-6))
+    code, figures = run(capsys, "step", path, *STEP)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("initial, final", [(15e-6, 15e-6), (5e-6, 15e-6), (10e-6, 12e-6), (10e-6, 18e-6)])
+def test_step_rejects_wrong_levels(tmp_path, capsys, initial, final):
+    t = np.linspace(0, 3e-6, 3001)
+    path = write_pairs(tmp_path / "step.txt", t, first_order(t, 1e-6, initial, final, 0.1e-6))
+    code, figures = run(capsys, "step", path, *STEP)
+    assert code != 0
+    assert figures == {}
 
 
 def test_allstep_overshoot_and_settling(tmp_path, capsys):
@@ -111,18 +132,64 @@ def test_startup_rejects_a_site_below_its_running_current(tmp_path, capsys):
 
 # Loop stability
 
-def test_loop_phase_margin(tmp_path, capsys):
+def loop_folder(folder, margins, vdd=1.8, low_gain=None, node=None):
+    # One return ratio of two poles for each current, and an operating point within the rails
     freq = np.logspace(0, 9, 901)
-    first, second = 2 * math.pi * 10, 2 * math.pi * 1e6
-    loop = loop_response(freq, 1e5, [first, second])
-    path = write_pairs(tmp_path / "loop.txt", freq, loop.real, loop.imag)
-    code, figures = run(capsys, "loop", path)
+    first = 2 * math.pi * 10
+    expected = {}
+    for label, second_hz in margins.items():
+        second = 2 * math.pi * second_hz
+        gain = 1e5 if low_gain is None else low_gain
+        loop = loop_response(freq, gain, [first, second])
+        write_pairs(folder / f"loop_{label}.txt", freq, loop.real, loop.imag)
+        a, b, c = 1 / (first * second) ** 2, 1 / first**2 + 1 / second**2, 1 - gain**2
+        if c < 0:
+            crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+            expected[label] = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
+        voltages = {"vdd": vdd, "sumc": 0.6, "fb1": 0.8, "lbreak#branch": -4e-5}
+        if node is not None:
+            voltages[node[0]] = node[1]
+        (folder / f"loop_op_{label}.txt").write_text("".join(f"{name} = {value:.10e}\n"
+                                                             for name, value in voltages.items()))
+    return expected
+
+
+LOOP = ["--currents", "5u,10u,20u", "--extra", "1u"]
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_loop_least_margin(tmp_path, capsys, order):
+    poles = np.array([0.3e6, 3e6, 1e6, 2e6])[order]
+    expected = loop_folder(tmp_path, dict(zip(["1u", "5u", "10u", "20u"], poles)))
+    code, figures = run(capsys, "loop", tmp_path, *LOOP)
     assert code == 0
-    # the crossover sits near the geometric mean of gain-bandwidth and the second pole
-    a, b, c = 1 / (first * second) ** 2, 1 / first**2 + 1 / second**2, 1 - 1e10
-    crossover = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    expected = 180 - math.degrees(math.atan(crossover / first) + math.atan(crossover / second))
-    assert figures["phase_margin_deg"] == pytest.approx(expected, abs=0.2)
+    for label in expected:
+        assert figures[f"pm_{label}a_deg"] == pytest.approx(expected[label], abs=0.2)
+    # the 1 uA margin is reported but not gated
+    gated = min(expected[label] for label in ["5u", "10u", "20u"])
+    assert figures["phase_margin_deg"] == pytest.approx(gated, abs=0.2)
+
+
+def test_loop_gain_below_one_fails(tmp_path, capsys):
+    loop_folder(tmp_path, {"1u": 1e6, "5u": 1e6, "10u": 1e6, "20u": 1e6}, low_gain=0.8)
+    code, figures = run(capsys, "loop", tmp_path, *LOOP)
+    assert code != 0
+    assert figures == {}
+
+
+@pytest.mark.parametrize("value", [-7.7e7, 2.1, -0.5, float("nan")])
+def test_loop_node_off_the_rails_fails(tmp_path, capsys, value):
+    loop_folder(tmp_path, {"1u": 1e6, "5u": 1e6, "10u": 1e6, "20u": 1e6}, node=("xmirror.a0", value))
+    code, figures = run(capsys, "loop", tmp_path, *LOOP)
+    assert code != 0
+    assert figures == {}
+
+
+def test_loop_missing_current_fails(tmp_path, capsys):
+    loop_folder(tmp_path, {"1u": 1e6, "5u": 1e6, "10u": 1e6})
+    code, figures = run(capsys, "loop", tmp_path, *LOOP)
+    assert code != 0
+    assert figures == {}
 
 
 # Bad inputs
@@ -137,8 +204,8 @@ def test_bad_files_fail(capsys, name):
 
 def test_command_line_exit_codes(tmp_path):
     t = np.linspace(0, 3e-6, 3001)
-    path = write_pairs(tmp_path / "step.txt", t, first_order(t, 1e-6, 5e-6, 15e-6, 0.1e-6))
-    good = subprocess.run([sys.executable, SCRIPT, "step", path, "--t-step", "1e-6"],
+    path = write_pairs(tmp_path / "step.txt", t, first_order(t, 1e-6, 10e-6, 15e-6, 0.1e-6))
+    good = subprocess.run([sys.executable, SCRIPT, "step", path] + [str(value) for value in STEP],
                           capture_output=True, text=True)
     assert good.returncode == 0
     assert good.stdout.startswith("settle_us = ")
