@@ -10,17 +10,17 @@ T {diode, 18 um2 for 1% ratio sigma at gm/Id 10} 60 40 0 0 0.15 0.15 {}
 T {copy A to fb, unit of the diode} 260 40 0 0 0.15 0.15 {}
 T {copy B, 10% wider so the winner regulates through its switch} 460 40 0 0 0.15 0.15 {}
 T {switch, L=2 keeps g_on low and passes 20 uA at ss_cold} 460 -200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1 L=3 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=in}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=3 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 L=6 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=fb}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3 L=3 W=6.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M3 L=6 W=13.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=src}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=vss}
