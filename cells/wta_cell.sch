@@ -6,7 +6,7 @@ S {}
 E {}
 T {WTA input cell} 0 -760 0 0 0.5 0.5 {}
 T {input mirror} 0 -120 0 0 0.3 0.3 {}
-T {diode, 18 um2 for 1% ratio sigma at gm/Id 10} 60 40 0 0 0.15 0.15 {}
+T {diode, 72 um2 for about 0.6% ratio sigma} 60 40 0 0 0.15 0.15 {}
 T {copy A to fb, unit of the diode} 260 40 0 0 0.15 0.15 {}
 T {copy B, 10% wider so the winner regulates through its switch} 460 40 0 0 0.15 0.15 {}
 T {switch, L=2 keeps g_on low and passes 20 uA at ss_cold} 460 -200 0 0 0.15 0.15 {}
@@ -32,15 +32,15 @@ C {lab_pin.sym} 520 -130 0 1 {name=l15 lab=src}
 C {lab_pin.sym} 520 -160 0 1 {name=l16 lab=vss}
 T {current comparator} 0 -420 0 0 0.3 0.3 {}
 T {lvt pair: Vtn + |Vtp| = 1.18 V at ss, -40 C} 60 -260 0 0 0.15 0.15 {}
-T {inverter, L=1 for gain at a few uA} 60 -245 0 0 0.15 0.15 {}
+T {inverter, L=0.75 keeps the loop fast at 5 uA} 60 -245 0 0 0.15 0.15 {}
 T {feedback pair, standard Vt so a losing} 260 -260 0 0 0.15 0.15 {}
 T {output clamps near vss and its switch stays off} 260 -245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -340 0 0 {name=M5 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -340 0 0 {name=M5 L=0.75 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -370 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 80 -340 0 0 {name=l18 lab=fb}
 C {lab_pin.sym} 120 -310 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 120 -340 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M6 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M6 L=0.75 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -230 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 80 -200 0 0 {name=l22 lab=fb}
 C {lab_pin.sym} 120 -170 0 1 {name=l23 lab=vss}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 320 -230 0 1 {name=l29 lab=fb}
 C {lab_pin.sym} 280 -200 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 320 -170 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 -200 0 1 {name=l32 lab=vdd}
-T {Miller capacitor, 0.8 pF, with a 50 kohm} 660 -420 0 0 0.15 0.15 {}
-T {zero that cancels the sum-node pole} 660 -405 0 0 0.15 0.15 {}
-T {with four equal inputs} 660 -390 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Miller capacitor, 1.12 pF, with a 40 kohm zero} 660 -420 0 0 0.15 0.15 {}
+T {sized over both passive corners; a larger R} 660 -405 0 0 0.15 0.15 {}
+T {raises the loop gain above the zero at 20 uA} 660 -390 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=C1 W=20 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 1 {name=l33 lab=fb}
 C {lab_pin.sym} 700 -270 0 1 {name=l34 lab=zero}
-C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R1 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -330 0 1 {name=l35 lab=zero}
 C {lab_pin.sym} 800 -270 0 1 {name=l36 lab=out}
 C {lab_pin.sym} 780 -300 0 0 {name=l37 lab=vss}
