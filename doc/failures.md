@@ -55,3 +55,17 @@ With the 10 uA reference at full current from t = 0 the iref node ran far above 
 
 ## d_cosim runs one analysis only
 The start-up bench needs an operating point before its transient, and the second analysis stopped with "This VVP simulation has already run". The start-up bench drives the logic's reset state through the kit buffers instead of running the logic.
+
+## Loop dynamics, step benches and matching
+
+### Four-site step overshot with slow transistors and low passives
+At ss_cold_lowrc (ss, 1.6 V, -40 C, passives low) the four-site step overshot by 22.6%. The res_high_po zero and the MIM capacitor move with the passive corner, while the sum-node pole and the comparator move with the transistors, so the zero no longer met the pole. A larger zero resistor is no cure: above the zero the loop gain grows with R, and with 65 to 90 kohm the loop at 20 uA lost all its margin at ss_cold and oscillated in the four-site step. A longer switch (L=3 or 4) gained little, and at L=4 the stepped site no longer reached 15 uA at ff_hot_lowvdd. The Miller network is now 1.12 pF (W=20 L=28) with 40 kohm (L=40), sized over both passive corners against both transistor corners, and the comparator inverter is L=0.75 so that the loop stays fast at 5 uA. That costs about 13 uA of supply at tt with four equal sites. The least phase margin from 5 to 20 uA is then 56.6 degrees and the overshoot at most 2.8%. A zero from a MOS resistor that tracks the mirror was not tried.
+
+### Loop bench fed its mirror from an ideal source
+The first loop bench fed a DC copy of a replica's current into the real mirror. At 20 uA at ss_cold that had no physical solution, a mirror node sat at -7.7e7 V and the bench reported 180 degrees. The sum node is now opened by a 1 TH inductor, with 1 F returning the cells' AC current to ground, so the operating point is the closed loop's own. The post-processing fails the run when a node of the operating point lies more than 0.1 V outside the rails or when the loop gain never exceeds 1.
+
+### Step bench passed when the stepped site never won
+When site 1 never won, I_MAX stayed at 10.1 uA, the record's tail was taken as the final value and the bench reported 0 us. Both step benches now check that I_MAX lies within 10% of the step of its nominal value before the step and at the end, and fail otherwise.
+
+### Transition error over the stretch goal
+The transition error (mean plus sigma) was 1.44, 1.75 and 1.17% at tt, ss_cold and ff_hot, mostly from the NMOS input mirror. Its devices are now W=12 L=6 (72 um2, copy B W=13.2), which brings the worst corner to 1.14% on the schematic. The pmirror units were left at W=20 L=4, because their ratio sigma is already under 1.0% and a larger unit loads the sum node and moves the trim DAC's ratio.
