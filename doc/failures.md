@@ -68,4 +68,4 @@ The first loop bench fed a DC copy of a replica's current into the real mirror. 
 When site 1 never won, I_MAX stayed at 10.1 uA, the record's tail was taken as the final value and the bench reported 0 us. Both step benches now check that I_MAX lies within 10% of the step of its nominal value before the step and at the end, and fail otherwise.
 
 ### Transition error over the stretch goal
-The transition error (mean plus sigma) was 1.44, 1.75 and 1.17% at tt, ss_cold and ff_hot, mostly from the NMOS input mirror. Its devices are now W=12 L=6 (72 um2, copy B W=13.2), which brings the worst corner to 1.14% on the schematic. The pmirror units were left at W=20 L=4, because their ratio sigma is already under 1.0% and a larger unit loads the sum node and moves the trim DAC's ratio.
+The transition error (mean plus sigma) was 1.44, 1.75 and 1.17% at tt, ss_cold and ff_hot, mostly from the NMOS input mirror. Its devices are now W=12 L=6 (72 um2, copy B W=13.2), which brings the worst corner to 1.14% on the schematic. With the NMOS alone enlarged from 18 to 32 um2, sigma at tt fell from 1.04 to 0.85%, which puts the share of the pmirror at about 0.5% of 20 uA, or about 0.7% for each unit. Its units were left at W=20 L=4, because a larger unit loads the sum node and changes the trim DAC's ratio to the mirror.
