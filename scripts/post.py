@@ -43,6 +43,8 @@ def check_levels(time, output, options):
     nominal = options.final - options.initial
     if nominal == 0:
         raise ValueError("the nominal initial and final outputs are equal, no step to measure")
+    if not 0 < options.tolerance < 0.5:
+        raise ValueError(f"--tolerance must lie between 0 and 0.5 of the step, got {options.tolerance:g}")
     start = measure.value_before(time, output, options.t_step)
     end = measure.settled_value(time, output, options.t_step)
     progress(f"output {start * 1e6:.6g} uA before the step, {end * 1e6:.6g} uA at the end, "

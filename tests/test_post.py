@@ -67,11 +67,12 @@ def test_step_settling(tmp_path, capsys):
     assert figures["settle_us"] == pytest.approx(tau * math.log(5 / 0.15) * 1e6, rel=2e-3)
 
 
-def test_step_flat_record_fails(tmp_path, capsys):
+@pytest.mark.parametrize("bench, final", [("step", 15e-6), ("allstep", 20e-6)])
+def test_step_flat_record_fails(tmp_path, capsys, bench, final):
     # The stepped site never wins, so I_MAX stays at the held site's current
     t = np.linspace(0, 5e-6, 2501)
     path = write_pairs(tmp_path / "step.txt", t, np.full_like(t, 10.1e-6))
-    code, figures = run(capsys, "step", path, *STEP)
+    code, figures = run(capsys, bench, path, "--t-step", 1e-6, "--initial", 10e-6, "--final", final)
     assert code != 0
     assert figures == {}
 
