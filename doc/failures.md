@@ -59,7 +59,7 @@ The start-up bench needs an operating point before its transient, and the second
 ## Loop dynamics, step benches and matching
 
 ### Four-site step overshot with slow transistors and low passives
-At ss_cold_lowrc (ss, 1.6 V, -40 C, passives low) the four-site step overshot by 22.6%. The res_high_po zero and the MIM capacitor move with the passive corner, while the sum-node pole and the comparator move with the transistors, so the zero no longer met the pole. A larger zero resistor is no cure: above the zero the loop gain grows with R, and with 65 to 90 kohm the loop at 20 uA lost all its margin at ss_cold and oscillated in the four-site step. A longer switch (L=3 or 4) gained little, and at L=4 the stepped site no longer reached 15 uA at ff_hot_lowvdd. The Miller network is now 1.12 pF (W=20 L=28) with 40 kohm (L=40), sized over both passive corners against both transistor corners, and the comparator inverter is L=0.75 so that the loop stays fast at 5 uA. That costs about 13 uA of supply at tt with four equal sites. The least phase margin from 5 to 20 uA is then 56.6 degrees and the overshoot at most 2.8%. A zero from a MOS resistor that tracks the mirror was not tried. Outside CI the loop, step and allstep decks were also run by hand at eight more crossings (ff and ss at -40 and 125 C, 1.6 and 1.98 V, either passive corner). The least margin there is 52.4 degrees (ff, 1.98 V, -40 C, passives high, 20 uA) and the slowest one-site step settles in 0.80 us (ss, 1.6 V, 125 C, passives high).
+At ss_cold_lowrc (ss, 1.6 V, -40 C, passives low) the four-site step overshot by 22.6%. The res_high_po zero and the MIM capacitor move with the passive corner, while the sum-node pole and the comparator move with the transistors, so the zero no longer met the pole. A larger zero resistor is no cure: above the zero the loop gain grows with R, and with 65 to 90 kohm the loop at 20 uA lost all its margin at ss_cold and oscillated in the four-site step. A longer switch (L=3 or 4) gained little, and at L=4 the stepped site no longer reached 15 uA at ff_hot_lowvdd. The Miller network is now 1.12 pF (W=20 L=28) with 40 kohm (L=40), sized over both passive corners against both transistor corners, and the comparator inverter is L=0.75 so that the loop stays fast at 5 uA. That costs about 13 uA of supply at tt with four equal sites. The least phase margin from 5 to 20 uA is then 56.6 degrees and the overshoot at most 2.8%. A zero from a MOS resistor that tracks the mirror was not tried. Outside CI the loop, step and allstep decks were also run by hand at eight more crossings of process, supply, temperature and passive corner (ff hot and ff cold with high passives, ff cold with low passives at 1.6 and 1.98 V, ss hot with either, ss cold at 1.98 V with low). The least margin there is 52.4 degrees (ff, 1.98 V, -40 C, passives high, 20 uA) and the slowest one-site step settles in 0.80 us (ss, 1.6 V, 125 C, passives high).
 
 ### Loop bench fed its mirror from an ideal source
 The first loop bench fed a DC copy of a replica's current into the real mirror. At 20 uA at ss_cold that had no physical solution, a mirror node sat at -7.7e7 V and the bench reported 180 degrees. The sum node is now opened by a 1 TH inductor, with 1 F returning the cells' AC current to ground, so the operating point is the closed loop's own. The post-processing fails the run when a node of the operating point lies more than 0.1 V outside the rails or when the loop gain never exceeds 1.
