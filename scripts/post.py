@@ -2,7 +2,9 @@
 # Bench post-processing
 
 import argparse
+import re
 import sys
+from pathlib import Path
 
 import measure
 
@@ -35,10 +37,30 @@ def xsel(options):
         figure("hysteresis_na", spread * 1e9)
 
 
+def check_levels(time, output, options):
+    # Compare both ends of the record with the nominal levels
+    # A stepped site that never wins leaves a flat record, whose tail would otherwise pass as settled.
+    nominal = options.final - options.initial
+    if nominal == 0:
+        raise ValueError("the nominal initial and final outputs are equal, no step to measure")
+    if not 0 < options.tolerance < 0.5:
+        raise ValueError(f"--tolerance must lie between 0 and 0.5 of the step, got {options.tolerance:g}")
+    start = measure.value_before(time, output, options.t_step)
+    end = measure.settled_value(time, output, options.t_step)
+    progress(f"output {start * 1e6:.6g} uA before the step, {end * 1e6:.6g} uA at the end, "
+             f"nominal {options.initial * 1e6:.6g} and {options.final * 1e6:.6g} uA")
+    allowed = options.tolerance * abs(nominal)
+    for name, measured, expected in (("before the step", start, options.initial),
+                                     ("at the end", end, options.final)):
+        if abs(measured - expected) > allowed:
+            raise ValueError(f"output {name} is {measured:g} A, more than {allowed:g} A from the nominal "
+                             f"{expected:g} A")
+    return end
+
+
 def step(options):
     data = load(options.file, ["imax"])
-    final = measure.settled_value(data["x"], data["imax"], options.t_step)
-    progress(f"settled output {final * 1e6:.6g} uA")
+    final = check_levels(data["x"], data["imax"], options)
     settle = measure.settle_time(data["x"], data["imax"], options.t_step, final=final)
     figure("settle_us", settle * 1e6)
 
@@ -46,17 +68,7 @@ def step(options):
 def allstep(options):
     data = load(options.file, ["imax"])
     time, output = data["x"], data["imax"]
-    final = measure.settled_value(time, output, options.t_step)
-    progress(f"settled output {final * 1e6:.6g} uA, nominal {options.final * 1e6:.6g} uA")
-
-    # Check the step against its nominal size
-    # The measured final value sets the overshoot, and the nominal one only guards against a wrong sign
-    # or a step that never happened.
-    nominal = options.final - options.initial
-    measured = final - options.initial
-    if nominal == 0 or not 0.5 <= measured / nominal <= 2:
-        raise ValueError(f"measured step {measured:g} A is not within a factor of 2 of the nominal {nominal:g} A")
-
+    final = check_levels(time, output, options)
     figure("overshoot_pct", measure.overshoot_pct(time, output, options.t_step, options.initial, final))
     figure("settle_us", measure.settle_time(time, output, options.t_step, final=final) * 1e6)
 
@@ -89,8 +101,45 @@ def parse_running(text, count):
 
 
 def loop(options):
-    data = load(options.file, ["re", "im"])
-    figure("phase_margin_deg", measure.phase_margin_deg(data["x"], data["re"], data["im"]))
+    gated = parse_labels(options.currents)
+    extra = parse_labels(options.extra) if options.extra else []
+    margins = {}
+    for label in extra + gated:
+        # Check the operating point first, because a margin taken around an impossible one means nothing
+        op_path = Path(options.folder) / f"loop_op_{label}.txt"
+        progress(f"reading {op_path}")
+        values = measure.read_print(op_path)
+        if "vdd" not in values:
+            raise ValueError(f"{op_path}: no vdd")
+        outside = measure.rail_violations(values, 0.0, values["vdd"])
+        if outside:
+            listed = ", ".join(f"{name} at {value:g} V" for name, value in outside[:5])
+            raise ValueError(f"{label}: {len(outside)} nodes outside the rails at the operating point ({listed})")
+
+        data = load(Path(options.folder) / f"loop_{label}.txt", ["re", "im"])
+        try:
+            margin = measure.phase_margin_deg(data["x"], data["re"], data["im"])
+        except ValueError as error:
+            raise ValueError(f"{label}: {error}") from None
+        progress(f"{label}: low-frequency loop gain {abs(complex(data['re'][0], data['im'][0])):.4g}, "
+                 f"margin {margin:.2f} deg")
+        margins[label] = margin
+
+    # Report every current, then the least of the gated ones
+    for label in extra + gated:
+        figure(f"pm_{label.lower()}a_deg", margins[label])
+    worst = min(gated, key=lambda label: margins[label])
+    progress(f"least margin at {worst}")
+    figure("phase_margin_deg", margins[worst])
+
+
+def parse_labels(text):
+    labels = [field.strip() for field in text.split(",")]
+    if not all(re.fullmatch(r"\d+(\.\d+)?[munp]?", label) for label in labels):
+        raise ValueError(f"currents must be ngspice values such as 5u, separated by commas, got {text!r}")
+    if len(set(labels)) != len(labels):
+        raise ValueError(f"a current is named twice in {text!r}")
+    return labels
 
 
 # Command line
@@ -106,25 +155,26 @@ def parser():
     command.add_argument("--down", help="downward sweep: iswept (A), hot (V)")
     command.set_defaults(run=xsel)
 
-    command = benches.add_parser("step", help="settling after one site steps")
-    command.add_argument("file", help="imax (A)")
-    command.add_argument("--t-step", type=float, required=True, help="step time (s)")
-    command.set_defaults(run=step)
-
-    command = benches.add_parser("allstep", help="overshoot and settling after all sites step")
-    command.add_argument("file", help="imax (A)")
-    command.add_argument("--t-step", type=float, required=True, help="step time (s)")
-    command.add_argument("--initial", type=float, required=True, help="output before the step (A)")
-    command.add_argument("--final", type=float, required=True, help="nominal output after the step (A)")
-    command.set_defaults(run=allstep)
+    for name, text in (("step", "settling after one site steps"),
+                       ("allstep", "overshoot and settling after all sites step")):
+        command = benches.add_parser(name, help=text)
+        command.add_argument("file", help="imax (A)")
+        command.add_argument("--t-step", type=float, required=True, help="step time (s)")
+        command.add_argument("--initial", type=float, required=True, help="nominal output before the step (A)")
+        command.add_argument("--final", type=float, required=True, help="nominal output after the step (A)")
+        command.add_argument("--tolerance", type=float, default=0.1,
+                             help="allowed distance of either end from its nominal, as a fraction of the step")
+        command.set_defaults(run=step if name == "step" else allstep)
 
     command = benches.add_parser("startup", help="start-up time of the four site currents")
     command.add_argument("file", help="i1 i2 i3 i4 (A)")
     command.add_argument("--running", required=True, help="running currents A1,A2,A3,A4 (A)")
     command.set_defaults(run=startup)
 
-    command = benches.add_parser("loop", help="phase margin of a loop gain")
-    command.add_argument("file", help="re im of the return ratio, x = frequency")
+    command = benches.add_parser("loop", help="phase margin of the collecting loop at several currents")
+    command.add_argument("folder", help="folder of loop_LABEL.txt (re im of T) and loop_op_LABEL.txt (print all)")
+    command.add_argument("--currents", required=True, help="labels of the gated currents, e.g. 5u,10u,20u")
+    command.add_argument("--extra", help="labels reported but not gated, e.g. 1u")
     command.set_defaults(run=loop)
     return top
 

@@ -63,3 +63,17 @@ The flags bench found four flags high with four equal sites because it solved a 
 The extracted core carries 34 to 43 fF of wiring on each fb line, where the schematic assumed 20 fF, and Magic adds 36 fF between the two plates of each MIM capacitor on top of the device itself. With the extracted core in place of wta_cell and pmirror (wta_core listed with its layout in a copy of signoff/firmax.toml), the four-site step overshoots by 12.1% at ss_cold, against 2.3% on the schematic, and by 27.0% at ss_cold_lowrc, where the schematic already gives 22.6% against the limit of 20%. The 5 to 15 uA step still settles in 0.42 to 0.55 us at the five corners. The overshoot climbs steeply with this load. On the schematic at ss_cold, 0, 20 and 40 fF on each fb line give 1.6%, 2.3% and 7.1%, and removing only the fb wiring from the extraction (keeping the plate coupling) gives 2.0%.
 
 Four layout changes were tried at ss_cold. Placing the fb spine next to the devices, the comparator devices nearest the spines and the capacitor's top-plate tap at its near edge cut the fb wiring of cell 1 from 50 to 36 fF and the overshoot from 14.1% to 12.3%. Moving the Miller network under each cell, the mirror cascodes next to the channel and the mirror spines between cells 2 and 3 left it at 12.2%. Spacing the fb lines of the channel wider and away from the bias line gave 12.7%, and giving the fb lines the tracks nearest each row gave 12.1%. The remaining fix is in the circuit: the Miller network must be sized against the extracted fb load, which the ss_cold_lowrc case needs in any event.
+
+## Loop dynamics, step benches and matching
+
+### Four-site step overshot with slow transistors and low passives
+At ss_cold_lowrc (ss, 1.6 V, -40 C, passives low) the four-site step overshot by 22.6%. The res_high_po zero and the MIM capacitor move with the passive corner, while the sum-node pole and the comparator move with the transistors, so the zero no longer met the pole. A larger zero resistor is no cure: above the zero the loop gain grows with R, and with 65 to 90 kohm the loop at 20 uA lost all its margin at ss_cold and oscillated in the four-site step. A longer switch (L=3 or 4) gained little, and at L=4 the stepped site no longer reached 15 uA at ff_hot_lowvdd. The Miller network is now 1.12 pF (W=20 L=28) with 40 kohm (L=40), sized over both passive corners against both transistor corners, and the comparator inverter is L=0.75 so that the loop stays fast at 5 uA. That costs about 13 uA of supply at tt with four equal sites. The least phase margin from 5 to 20 uA is then 56.6 degrees and the overshoot at most 2.8%. A zero from a MOS resistor that tracks the mirror was not tried. Outside CI the loop, step and allstep decks were also run by hand at eight more crossings of process, supply, temperature and passive corner (ff hot and ff cold with high passives, ff cold with low passives at 1.6 and 1.98 V, ss hot with either, ss cold at 1.98 V with low). The least margin there is 52.4 degrees (ff, 1.98 V, -40 C, passives high, 20 uA) and the slowest one-site step settles in 0.80 us (ss, 1.6 V, 125 C, passives high).
+
+### Loop bench fed its mirror from an ideal source
+The first loop bench fed a DC copy of a replica's current into the real mirror. At 20 uA at ss_cold that had no physical solution, a mirror node sat at -7.7e7 V and the bench reported 180 degrees. The sum node is now opened by a 1 TH inductor, with 1 F returning the cells' AC current to ground, so the operating point is the closed loop's own. The post-processing fails the run when a node of the operating point lies more than 0.1 V outside the rails or when the loop gain never exceeds 1.
+
+### Step bench passed when the stepped site never won
+When site 1 never won, I_MAX stayed at 10.1 uA, the record's tail was taken as the final value and the bench reported 0 us. Both step benches now check that I_MAX lies within 10% of the step of its nominal value before the step and at the end, and fail otherwise.
+
+### Transition error over the stretch goal
+The transition error (mean plus sigma) was 1.44, 1.75 and 1.17% at tt, ss_cold and ff_hot, mostly from the NMOS input mirror. Its devices are now W=12 L=6 (72 um2, copy B W=13.2), which brings the worst corner to 1.14% on the schematic. With the NMOS alone enlarged from 18 to 32 um2, sigma at tt fell from 1.04 to 0.85%, which puts the share of the pmirror at about 0.5% of 20 uA, or about 0.7% for each unit. Its units were left at W=20 L=4, because a larger unit loads the sum node and changes the trim DAC's ratio to the mirror.
