@@ -1,9 +1,11 @@
 loop: phase margin of the collecting loop with four equal inputs
 
 * firmax_core is laid out flat here so that the sum node can be opened
-* between the cells and the mirror. A large inductor carries the DC current
-* across the break, so the operating point is the closed loop's own, and a
-* large capacitor returns the cells' AC current to ground.
+* between the cells and the mirror. benches/loop.py adds the includes and
+* wta_core_open, a copy of the core (schematic or extraction) whose cells
+* reach sum through a port of their own (sumc). A large inductor carries the
+* DC current across the break, so the operating point is the closed loop's
+* own, and a large capacitor returns the cells' AC current to ground.
 Vdd vdd 0 {vdd}
 Vhigh high 0 {vdd}
 .param isite=10u
@@ -39,28 +41,19 @@ Rload iout bias 1k
 Cload iout 0 2p
 Vload bias 0 0.6
 
-* site selectors, cells and collecting mirror
+* site selectors and the opened core
 Xsel1 vdd 0 site1 ical1 in1 sel_ref sitesel
 Xsel2 vdd 0 site2 ical2 in2 sel_ref sitesel
 Xsel3 vdd 0 site3 ical3 in3 sel_ref sitesel
 Xsel4 vdd 0 site4 ical4 in4 sel_ref sitesel
-X1 vdd 0 in1 fb1 sumc ibias hot1 wta_cell
-X2 vdd 0 in2 fb2 sumc ibias hot2 wta_cell
-X3 vdd 0 in3 fb3 sumc ibias hot3 wta_cell
-X4 vdd 0 in4 fb4 sumc ibias hot4 wta_cell
-Xmirror vdd 0 summ fb1 fb2 fb3 fb4 ibias pg pc pmirror
+Xcore vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 summ sumc wta_core_open
 
 * output copy and calibration blocks
 Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
 Xcmp vdd 0 icmp cmp calcmp
 Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
 
-* estimated wire loads of wta_core and firmax_core
-Cwire_sum summ 0 60f
-Cwire_fb1 fb1 0 20f
-Cwire_fb2 fb2 0 20f
-Cwire_fb3 fb3 0 20f
-Cwire_fb4 fb4 0 20f
+* estimated wire loads of firmax_core
 Cwire_pg pg 0 100f
 Cwire_pc pc 0 50f
 Cwire_ibias ibias 0 100f
@@ -93,5 +86,6 @@ foreach current 1u 5u 10u 20u
   wrdata loop_{$current}.txt real(loopgain) imag(loopgain)
   destroy all
 end
+echo loop_finished
 .endc
 .end

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""firmax loop bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd().resolve()
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import post  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STANDARD_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+DECK = ROOT / "benches" / "loop.sp"
+CURRENTS = ["1u", "5u", "10u", "20u"]
+GATED = "5u,10u,20u"
+
+# Lines of an ngspice log that void a run
+FAILURE = re.compile(
+    r"^\s*error|\berror:|aborted|timestep too small|singular matrix|no such vector"
+    r"|can't find|cannot|not found|unknown|unable to|mismatched",
+    re.IGNORECASE)
+
+SPICEINIT = """\
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def subcircuit(text, name):
+    """Return the lines of one .subckt block, its header first."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{name}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    return lines[start:end + 1]
+
+
+def open_core(block):
+    """Copy wta_core with the cells' side of the sum node renamed sumc.
+
+    In the schematic the cells are wta_cell instances, and in the extraction
+    they are the switch transistors, the only NMOS devices on sum. Both nets
+    become ports, so that the deck can open the loop between them.
+    """
+    header, body = block[0], block[1:]
+    if any(line.lstrip().startswith("+") for line in body):
+        raise BenchError("wta_core has continuation lines, which this bench does not read")
+    opened, lines = 0, []
+    for line in body:
+        fields = line.split()
+        is_cell = len(fields) > 1 and fields[0][:1].upper() == "X" and fields[-1] == "wta_cell"
+        is_switch = (len(fields) > 5 and fields[0][:1].upper() == "X"
+                     and fields[5] == "sky130_fd_pr__nfet_01v8" and "sum" in (fields[1], fields[3]))
+        if is_cell:
+            fields = [field if field != "sum" else "sumc" for field in fields]
+            opened += 1
+        elif is_switch:
+            fields[1:4] = ["sumc" if node == "sum" else node for node in fields[1:4]]
+            opened += 1
+        lines.append(" ".join(fields) if (is_cell or is_switch) else line)
+    if opened < 4:
+        raise BenchError(f"only {opened} connections of the cells to sum were found in wta_core")
+    progress(f"opened {opened} connections of the cells to sum")
+    header = re.sub(r"^(\s*\.subckt\s+)wta_core\b", r"\1wta_core_open", header, flags=re.IGNORECASE)
+    return "\n".join([header + " sum sumc"] + lines) + "\n"
+
+
+def run_ngspice(deck, log):
+    progress(f"running ngspice on {deck.name}")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    lines = log.read_text(errors="replace").splitlines()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    failures = [line for line in lines if FAILURE.search(line)]
+    if failures:
+        raise BenchError(f"{deck.name} failed: {failures[0].strip()} (see {log})")
+    if not any(line.strip() == "loop_finished" for line in lines):
+        raise BenchError(f"{deck.name} did not reach its end, see {log}")
+
+
+def main():
+    try:
+        header = Path(environment("SIGNOFF_HEADER"))
+        netlist = Path(environment("SIGNOFF_NETLIST"))
+        work = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V, "
+                 f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
+        (work / ".spiceinit").write_text(SPICEINIT)
+
+        # open the core's sum node
+        text = netlist.read_text()
+        (work / "core_open.spice").write_text(open_core(subcircuit(text, "wta_core")))
+
+        # complete the deck with its includes
+        includes = [f".include {header}", f".include {netlist}", ".include core_open.spice"]
+        if not re.search(r"^\s*\.subckt\s+sky130_fd_sc_hd__buf_2\b", text, re.IGNORECASE | re.MULTILINE):
+            includes.append(f".include {STANDARD_CELLS}")
+        if not re.search(r"^\s*\.param\b.*\bvdd\s*=", header.read_text(), re.IGNORECASE | re.MULTILINE):
+            includes.append(f".param vdd={vdd}")
+        title, body = DECK.read_text().split("\n", 1)
+        deck = work / "loop.sp"
+        deck.write_text("\n".join([title, *includes, body]))
+        for current in CURRENTS:
+            for name in (f"loop_{current}.txt", f"loop_op_{current}.txt"):
+                (work / name).unlink(missing_ok=True)
+        run_ngspice(deck, work / "loop.log")
+    except (BenchError, OSError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # margins and the rail check
+    extra = [current for current in CURRENTS if current not in GATED.split(",")]
+    return post.main(["loop", str(work), "--currents", GATED, "--extra", ",".join(extra)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
