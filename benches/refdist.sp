@@ -19,10 +19,10 @@ V1 ical1 load1 0
 V2 ical2 load2 0
 V3 ical3 load3 0
 V4 ical4 load4 0
-XL1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=6 L=3
-XL2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=3
-XL3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 W=6 L=3
-XL4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 W=6 L=3
+XL1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
+XL2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
+XL3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
+XL4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
 Vcmp icmp 0 0.9
 
 * one ibias unit as a consumer would copy it

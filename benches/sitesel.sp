@@ -28,14 +28,14 @@ Vical ical_src ical 0
 * cell under test and the wta_cell input diode
 X1 vdd 0 site ical in sel sitesel
 Vin in load 0
-XL load load 0 0 sky130_fd_pr__nfet_01v8 W=6 L=3
+XL load load 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
 
 * same stand-in straight into a diode, the site current without switches
 XPS2 pmain2 pbias vb vb sky130_fd_pr__pfet_01v8_lvt W=4 L=2
 XPC2 direct pcas pmain2 vb sky130_fd_pr__pfet_01v8_lvt W=16 L=1
 Rwire2 direct wire2 200
 Vdirect wire2 load2 0
-XL2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=6 L=3
+XL2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
 
 .control
 set num_threads=1
