@@ -18,7 +18,9 @@ Xdac vdd vss pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
 Xcmp vdd vss icmp cmp calcmp
 Xref vdd vss iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
 
-* estimated wire loads
+* estimated wire loads between the blocks
+* The drawn core's own wiring comes with its extraction. These stand for the
+* lines from the core to the trim DAC, refdist and calcmp, which are not drawn.
 Cwire_pg pg vss 100f
 Cwire_pc pc vss 50f
 Cwire_ibias ibias vss 100f
