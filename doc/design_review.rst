@@ -1,10 +1,12 @@
 Design review
 =============
 
-The design was reviewed on paper before design work began, and again later from a
-second reading of its plan and the specification. Each row below is a failing case
-that was shown by calculation from the kit parameters, the fix that was taken, and the test or
-run that covers it now. A run named here is a bench of ``signoff/firmax.toml``.
+The design was reviewed on paper before design work began, again later from a
+second reading of its plan and the specification, and a third time by simulating
+the first cut at the crossings of the specification's ranges. Each row of the first
+two reviews is a failing case that was shown by calculation from the kit parameters,
+and each row of the third one a case shown by one bench at one corner, with the fix
+that was taken and the test or run that covers it now. A run named here is a bench of ``signoff/firmax.toml``.
 Where the covering part is not built yet, the row says so and the item stands in
 ``signoff/pending``.
 
@@ -113,6 +115,83 @@ Second review
      - The two extracted-core rows would be judged on separately extracted leaf
        cells without the core's own wiring.
      - moderate
-     - xsel and step will run on the netlist extracted from the complete wta_core.
-     - not built yet: the core is not drawn (pending rows wta_core and
-       extracted_core_rows).
+     - wta_core is drawn as one cell and listed with its layout in
+       ``signoff/firmax.toml``, so every bench runs the netlist extracted from the
+       complete core.
+     - xsel over 30 samples and step, at every corner, on the extraction;
+       ``signoff/wta_core.toml`` for DRC, LVS and the extraction.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ff, 1.6 V, 125 C the calibration comparator held icmp at 1.07 V while
+       the pin sits at 0.6 V. The trim DAC's output cascode was in triode there,
+       the search ended 2 LSB from the exhaustive sweep and the gain error after
+       calibration was 1.44%.
+     - serious
+     - CALPATH_C1_FIX
+     - cal (cal_code, gain_error) at the five corners, ff_hot_lowvdd among them;
+       gain_error_mismatch over 10 samples at tt.
+   * - C2
+     - With slow transistors and low passives (ss, 1.6 V, -40 C) the four-site
+       step overshot by 22.6%, because the res_high_po zero and the MIM capacitor
+       move with the passive corner while the sum-node pole moves with the lvt
+       transistors.
+     - serious
+     - The Miller network was sized at all five corners against both passive
+       corners: 1.12 pF (cap_mim_m3_1, 20 by 28 um) with 40 kohm, and a faster
+       comparator inverter (L=0.75). The input mirror grew to W=12 L=6 for
+       matching at the same time.
+     - allstep (overshoot_common, settle_common) and loop (loop_phase_margin) at
+       the five corners, on the extracted core.
+   * - C3
+     - The loop bench fed the replica's DC current through an ideal source. At
+       20 uA at ss_cold that had no physical solution and the bench reported
+       180 degrees.
+     - serious
+     - The loop is opened at the real sum node by a 1 TH inductor and a 1 F
+       capacitor, swept from 1 Hz at four equal inputs of 1, 5, 10 and 20 uA. The
+       bench fails where the loop gain never exceeds one or a node of the
+       operating point lies outside the rails. It opens the core's own netlist,
+       so it runs on the extraction like every other bench.
+     - loop (loop_phase_margin, at least 45 degrees from 5 to 20 uA) at the five
+       corners; tests of the margin, the rail check and the opening of the core.
+   * - C4
+     - The step bench reported 0 us of settling when the stepped site never won.
+     - serious
+     - The step and allstep measurements fail unless I_MAX lies within 10% of
+       the step of its nominal value before the step and at the end of the record.
+     - settle_step and settle_common; unit tests in which a flat record fails.
+   * - C5
+     - Four flags high with equal sites held only from a fresh operating point.
+     - moderate
+     - The flags are read from one transient that reaches the tie as the macro
+       does, from the end of a calibration and from site 4 falling back from
+       12 uA, 500 us after each tie. The datasheet states that only the winner's
+       flag is high at first and how long the others take.
+     - flags (hot_flags_equal, hot_flags_winner, hot_flags_losers) at the five
+       corners, with the time that the tied flags take printed as tie_flags_us.
+   * - C6
+     - At ss_cold with one site at 20 uA the output lost 1.43% between 0.6 and
+       1.1 V on iout, and 5% at 1.2 V, because the steering switches dropped 90
+       to 190 mV.
+     - moderate
+     - CALPATH_C6_FIX
+     - func at ss_cold with iout at 0 V and 1.1 V, at 18 and 20 uA
+       (function_iout_range).
+   * - C7
+     - calcmp's NMOS follower had its bulk on its input, which needs an isolated
+       p-well that the schematic did not show.
+     - moderate
+     - CALPATH_C7_FIX
+     - cal at the five corners; the calcmp design bench.
