@@ -15,7 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from calibration import read_sweep  # noqa: E402
 from measure import read_columns  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ff_hot_lowvdd", "ss_cold_lowrc"]
 
 
 def step_plot(runs, out):
