@@ -11,38 +11,37 @@ C {iopin.sym} -300 -410 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -380 0 0 {name=p3 lab=in}
 C {opin.sym} -300 -350 0 0 {name=p4 lab=cmp}
 T {current comparator core} 0 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN1 L=6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN1 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=x}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-T {standard Vt keeps the trip point above the PMOS follower drop at ss -40 C} 190 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP1 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {weak lvt PMOS against a standard NMOS puts the trip point near 0.65 V at every corner} 190 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP1 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 540 30 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 540 0 0 1 {name=l8 lab=vdd}
-T {lvt, thresholds sum to about 1.35 V at ss -40 C} 610 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 0 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 960 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 920 0 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 960 30 0 1 {name=l11 lab=in}
-C {lab_pin.sym} 960 0 0 1 {name=l12 lab=in}
-T {follower in an isolated p-well tied to in, small Vgs at 125 C} 1030 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MP2 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 0 0 1 {name=l12 lab=vss}
+T {follower with its bulk on vss, so no isolated p-well is needed} 1030 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MP2 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l13 lab=in}
 C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=x}
 C {lab_pin.sym} 1380 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1380 0 0 1 {name=l16 lab=in}
-T {follower, n-well tied to in, L=2 limits leakage at 125 C} 1450 -40 0 0 0.2 0.2 {}
+T {follower in its own n-well tied to in, L=1.5 limits leakage at 125 C} 1450 -40 0 0 0.2 0.2 {}
 T {threshold stage, a copy of the core inverter} 0 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 310 0 0 {name=MN3 L=6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 310 0 0 {name=MN3 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 280 0 1 {name=l17 lab=y}
 C {lab_pin.sym} 80 310 0 0 {name=l18 lab=x}
 C {lab_pin.sym} 120 340 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 310 0 1 {name=l20 lab=vss}
 T {same as MN1, so the trip point tracks the core} 190 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 310 0 0 {name=MP3 L=2 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 310 0 0 {name=MP3 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 280 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 500 310 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 540 340 0 1 {name=l23 lab=y}

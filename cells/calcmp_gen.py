@@ -9,13 +9,13 @@ from schgen import schematic, symbol_ordered
 N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
 groups = [
  ('current comparator core', [
-   ('MN1', N, 0.42, 6, 'x', 'in', 'vss', 'vss', 'standard Vt keeps the trip point above the PMOS follower drop at ss -40 C'),
-   ('MP1', PL, 2, 2, 'x', 'in', 'vdd', 'vdd', 'lvt, thresholds sum to about 1.35 V at ss -40 C'),
-   ('MN2', NL, 0.42, 0.5, 'vdd', 'x', 'in', 'in', 'follower in an isolated p-well tied to in, small Vgs at 125 C'),
-   ('MP2', PL, 0.42, 2, 'vss', 'x', 'in', 'in', 'follower, n-well tied to in, L=2 limits leakage at 125 C')]),
+   ('MN1', N, 0.42, 2, 'x', 'in', 'vss', 'vss', 'weak lvt PMOS against a standard NMOS puts the trip point near 0.65 V at every corner'),
+   ('MP1', PL, 0.42, 6, 'x', 'in', 'vdd', 'vdd', ''),
+   ('MN2', NL, 0.42, 0.5, 'vdd', 'x', 'in', 'vss', 'follower with its bulk on vss, so no isolated p-well is needed'),
+   ('MP2', PL, 0.42, 1.5, 'vss', 'x', 'in', 'in', 'follower in its own n-well tied to in, L=1.5 limits leakage at 125 C')]),
  ('threshold stage, a copy of the core inverter', [
-   ('MN3', N, 0.42, 6, 'y', 'x', 'vss', 'vss', 'same as MN1, so the trip point tracks the core'),
-   ('MP3', PL, 2, 2, 'y', 'x', 'vdd', 'vdd', 'same as MP1')]),
+   ('MN3', N, 0.42, 2, 'y', 'x', 'vss', 'vss', 'same as MN1, so the trip point tracks the core'),
+   ('MP3', PL, 0.42, 6, 'y', 'x', 'vdd', 'vdd', 'same as MP1')]),
  ('output buffer', [
    ('MN4', N, 0.42, 0.15, 'z', 'y', 'vss', 'vss', 'minimum inverter'),
    ('MP4', P, 0.84, 0.15, 'z', 'y', 'vdd', 'vdd', ''),

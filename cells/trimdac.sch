@@ -254,22 +254,22 @@ C {lab_pin.sym} 180 620 0 0 {name=l186 lab=sel_cmp}
 C {lab_pin.sym} 220 650 0 1 {name=l187 lab=vss}
 C {lab_pin.sym} 220 620 0 1 {name=l188 lab=vss}
 T {output steering, sized for 20 uA with 1.1 V on iout} 0 720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M48 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M48 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l189 lab=iout}
 C {lab_pin.sym} -20 800 0 0 {name=l190 lab=sel_cmp_b}
 C {lab_pin.sym} 20 830 0 1 {name=l191 lab=bus}
 C {lab_pin.sym} 20 800 0 1 {name=l192 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 920 0 0 {name=M49 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 920 0 0 {name=M49 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l193 lab=bus}
 C {lab_pin.sym} -20 920 0 0 {name=l194 lab=sel_cmp}
 C {lab_pin.sym} 20 950 0 1 {name=l195 lab=iout}
 C {lab_pin.sym} 20 920 0 1 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M50 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M50 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l197 lab=icmp}
 C {lab_pin.sym} 180 800 0 0 {name=l198 lab=sel_cmp}
 C {lab_pin.sym} 220 830 0 1 {name=l199 lab=bus}
 C {lab_pin.sym} 220 800 0 1 {name=l200 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 920 0 0 {name=M51 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 920 0 0 {name=M51 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 890 0 1 {name=l201 lab=bus}
 C {lab_pin.sym} 180 920 0 0 {name=l202 lab=sel_cmp_b}
 C {lab_pin.sym} 220 950 0 1 {name=l203 lab=icmp}

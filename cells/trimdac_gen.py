@@ -18,6 +18,9 @@ PORTS = [("vdd", "inout"), ("vss", "inout"), ("pg", "in"), ("pc", "in"),
 UNIT_W, UNIT_L = 1, 10
 CASCODE_L = 0.5
 
+# Output steering widths, NMOS and lvt PMOS halves
+STEER_NW, STEER_PW = 4, 8
+
 # name, parallel units, series units, reason
 BRANCHES = [
     ("slice", 1, 8, "half LSB, 0.25%, dumped while sel_cmp is high"),
@@ -72,11 +75,14 @@ def main():
     mos("nfet_01v8", 200, 620, 0.42, 0.5, "slice", "sel_cmp", "vss", "vss")
 
     # output steering
+    # Both paths are sized alike so that the search sees the pin's drop. At
+    # 1.6 V and -40 C the NMOS half is off with iout near 1.1 V, so the lvt half
+    # carries 20 uA alone and is made wide to keep the bus below the cascode's edge.
     sch.text("output steering, sized for 20 uA with 1.1 V on iout", 0, 720, 0.3)
-    mos("nfet_01v8", 0, 800, 2, 0.5, "iout", "sel_cmp_b", "bus", "vss")
-    mos("pfet_01v8_lvt", 0, 920, 2, 0.35, "iout", "sel_cmp", "bus", "vdd")
-    mos("nfet_01v8", 200, 800, 2, 0.5, "icmp", "sel_cmp", "bus", "vss")
-    mos("pfet_01v8_lvt", 200, 920, 2, 0.35, "icmp", "sel_cmp_b", "bus", "vdd")
+    mos("nfet_01v8", 0, 800, STEER_NW, 0.5, "iout", "sel_cmp_b", "bus", "vss")
+    mos("pfet_01v8_lvt", 0, 920, STEER_PW, 0.35, "iout", "sel_cmp", "bus", "vdd")
+    mos("nfet_01v8", 200, 800, STEER_NW, 0.5, "icmp", "sel_cmp", "bus", "vss")
+    mos("pfet_01v8_lvt", 200, 920, STEER_PW, 0.35, "icmp", "sel_cmp_b", "bus", "vdd")
 
     # complements of the logic inputs
     sch.text("complements of the logic inputs", 600, 720, 0.3)
