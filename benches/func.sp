@@ -1,4 +1,4 @@
-func: whole circuit after calibration, site 4 hottest at 18 uA
+func: whole circuit after calibration, site 4 hottest
 .include spice/wta_core.spice
 .include spice/firmax_core.spice
 .include spice/firmax_logic.spice
@@ -6,6 +6,7 @@ func: whole circuit after calibration, site 4 hottest at 18 uA
 
 Vdd vdd 0 {vdd}
 .param vload=0.6
+.param isite4=18u
 
 * PTAT cells at sites 1 to 3 on their estimated site wires
 Xptat1 vdd 0 tap1 ptat
@@ -19,7 +20,7 @@ Rwire3 tap3 site3 200
 Cwire3 site3 0 0.2p
 
 * site 4 from the bench through 1 Gohm and 0.5 pF
-Isite4 0 src4 18u
+Isite4 0 src4 {isite4}
 Rsrc4 src4 0 1G
 Csrc4 src4 0 0.5p
 Vsense4 src4 site4 0
