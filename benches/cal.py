@@ -102,7 +102,7 @@ echo search_finished
 SEARCH_VECTORS = (["v(vdd)", "i(vdd)", "v(clk)", "v(en)", "v(hold)", "v(done)",
                    "i(vsenseout)", "i(vsenseref)"]
                   + [f"v(xdut.trim{bit})" for bit in range(5)]
-                  + ["v(xdut.sel_ref)", "v(xdut.sel_cmp)", "v(xdut.cmp)"]
+                  + ["v(xdut.sel_ref)", "v(xdut.sel_cmp)", "v(xdut.cmp)", "v(xdut.xcore.icmp)"]
                   + [f"v(hot{site})" for site in range(1, 5)])
 
 SWEEP_DECK = """\
@@ -252,6 +252,13 @@ def measure_search(waveform, vdd_expected):
         raise CalibrationError("sel_cmp is still high after done")
     if value_at(time, data["v(xdut.sel_ref)"], SUPPLY_WINDOW[0]) > vdd / 2:
         raise CalibrationError("sel_ref is still high after hold falls")
+
+    # report where the comparator holds icmp during the trials
+    trials = (time > enable_at + 8e-6) & (time < done_at)
+    if not trials.any():
+        raise CalibrationError("no samples between the first trial and done")
+    icmp = data["v(xdut.xcore.icmp)"][trials]
+    progress(f"icmp between {icmp.min():.3f} and {icmp.max():.3f} V during the trials, the pin at 0.6 V")
 
     # compare the pin with the reference, site 1 on the reference
     pin = window_mean(time, data["i(vsenseout)"], *GAIN_WINDOW)
