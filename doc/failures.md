@@ -55,3 +55,20 @@ With the 10 uA reference at full current from t = 0 the iref node ran far above 
 
 ## d_cosim runs one analysis only
 The start-up bench needs an operating point before its transient, and the second analysis stopped with "This VVP simulation has already run". The start-up bench drives the logic's reset state through the kit buffers instead of running the logic.
+
+## Calibration path and output range
+
+### Calibration comparator rested far above the pin voltage
+The first calcmp inverter (lvt PMOS W=2 L=2 against a standard NMOS W=0.42 L=6) tripped at 1.07 V at ff_hot_lowvdd and 1.33 V at ff_hot, while the pin sits at 0.6 V. Into 1.07 V the trim DAC's base cascode was in triode and gave 1.3% less current than into the pin, so the search ended on code 16 against 14 from the sweep (gain error 1.44%). The inverter is now a weak lvt PMOS (W=0.42 L=6) against a standard NMOS (W=0.42 L=2), which trips between 0.65 and 0.76 V at the five corners. With icmp forced to 0.55 to 0.8 V in an operating point, the DAC current less the sink current differs from the pin's by at most 0.18 LSB at any corner, and the search now ends on the sweep's code at all five corners.
+
+### NMOS follower needed an isolated p-well
+calcmp's NMOS follower MN2 had its bulk on in, which needs an isolated p-well in a deep n-well that the schematic did not show. Its bulk is now on vss. The body effect adds about 0.1 V to its threshold, which the swing of x still covers at 1.6 V and -40 C. The PMOS follower MP2 keeps its own n-well tied to in. That needs no extra isolation, but the well's junction to the substrate adds a few femtofarads to icmp.
+
+### Output steering dropped up to 140 mV at 20 uA
+At ss_cold with iout near 1.1 V the NMOS half of the output transmission gate is off, and the W=2 lvt PMOS alone dropped 100 to 140 mV at 20 uA. The bus then pushed the base cascode out of saturation, and I_MAX lost 1.19% between 0.6 and 1.1 V on iout. Both steering paths are now NMOS W=4 and lvt PMOS W=8, and the loss is 0.51%. The icmp path is sized like the iout path so that the search sees the same drop as the pin.
+
+### Less unit headroom made the output copy worse
+Raising pc by widening the cascode bias diode M14 (W=0.8, 1.0 and 1.3 at L=8) cut the mirror and DAC unit drop at ss_cold with 20 uA from 0.45 V to 0.39, 0.34 and 0.30 V. The lvt units (W=20 L=4 at 20 uA) have a soft knee. Against their current at 0.6 V they lose 0.8% at 0.45 V and 4.1% at 0.30 V at ss_cold, and 2.6% and 14% at ff_hot. The cascode's drain-induced shift then moves the units along that knee, so the output error between 0 and 1.1 V on iout at ss_cold grew from +0.17 and -0.51% to +0.92 and -1.32%. M14 stays at W=0.6 L=8, which leaves the units 0.44 to 0.59 V over the corners.
+
+### Output range at the fast, hot, low-supply corner
+At ff_hot_lowvdd the units need about 0.55 V, because their overdrive is highest at 125 C. Above about 0.9 V on iout the base cascode is then in triode, and the func bench reads 4.4% with site 4 at 18 uA and 5.9% at 20 uA into 1.1 V (1.25% and 2.2% into 0 V). No row holds the output range at that corner. Closing it needs units with a lower overdrive (wider and shorter at the same area) in both pmirror and trimdac.
