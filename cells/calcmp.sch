@@ -16,7 +16,7 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=x}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-T {weak lvt PMOS against a standard NMOS puts the trip point near 0.65 V at every corner} 190 -40 0 0 0.2 0.2 {}
+T {weak lvt PMOS against a standard NMOS holds the trip point at 0.65 to 0.76 V, near the pin voltage} 190 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=MP1 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=in}

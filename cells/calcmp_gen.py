@@ -9,7 +9,7 @@ from schgen import schematic, symbol_ordered
 N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
 groups = [
  ('current comparator core', [
-   ('MN1', N, 0.42, 2, 'x', 'in', 'vss', 'vss', 'weak lvt PMOS against a standard NMOS puts the trip point near 0.65 V at every corner'),
+   ('MN1', N, 0.42, 2, 'x', 'in', 'vss', 'vss', 'weak lvt PMOS against a standard NMOS holds the trip point at 0.65 to 0.76 V, near the pin voltage'),
    ('MP1', PL, 0.42, 6, 'x', 'in', 'vdd', 'vdd', ''),
    ('MN2', NL, 0.42, 0.5, 'vdd', 'x', 'in', 'vss', 'follower with its bulk on vss, so no isolated p-well is needed'),
    ('MP2', PL, 0.42, 1.5, 'vss', 'x', 'in', 'in', 'follower in its own n-well tied to in, L=1.5 limits leakage at 125 C')]),
