@@ -13,12 +13,12 @@ C {lab_pin.sym} -20 60 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=base_a}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=vdd}
 T {base, 0.92 of the W=20 L=4 unit by width} 40 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=M2 L=0.5 W=18.4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 180 0 0 {name=M2 L=1 W=73.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l5 lab=base_a}
 C {lab_pin.sym} -20 180 0 0 {name=l6 lab=pc}
 C {lab_pin.sym} 20 210 0 1 {name=l7 lab=bus}
 C {lab_pin.sym} 20 180 0 1 {name=l8 lab=vdd}
-T {cascode, short like the mirror's} 40 220 0 0 0.15 0.15 {}
+T {cascode, same gate drive as the mirror's} 40 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=M3 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -810 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -780 0 0 {name=l10 lab=pg}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 180 60 0 0 {name=l38 lab=pg}
 C {lab_pin.sym} 220 90 0 1 {name=l39 lab=slice_a}
 C {lab_pin.sym} 220 60 0 1 {name=l40 lab=vdd}
 T {half LSB, 0.25%, dumped while sel_cmp is high} 240 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 180 0 0 {name=M11 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 150 0 1 {name=l41 lab=slice_a}
 C {lab_pin.sym} 180 180 0 0 {name=l42 lab=pc}
 C {lab_pin.sym} 220 210 0 1 {name=l43 lab=slice}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 380 60 0 0 {name=l58 lab=pg}
 C {lab_pin.sym} 420 90 0 1 {name=l59 lab=b0_a}
 C {lab_pin.sym} 420 60 0 1 {name=l60 lab=vdd}
 T {bit 0, 0.5%} 440 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 180 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 180 0 0 {name=M16 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 150 0 1 {name=l61 lab=b0_a}
 C {lab_pin.sym} 380 180 0 0 {name=l62 lab=pc}
 C {lab_pin.sym} 420 210 0 1 {name=l63 lab=b0}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 580 60 0 0 {name=l70 lab=pg}
 C {lab_pin.sym} 620 90 0 1 {name=l71 lab=b1_a}
 C {lab_pin.sym} 620 60 0 1 {name=l72 lab=vdd}
 T {bit 1, 1%} 640 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 150 0 1 {name=l73 lab=b1_a}
 C {lab_pin.sym} 580 180 0 0 {name=l74 lab=pc}
 C {lab_pin.sym} 620 210 0 1 {name=l75 lab=b1}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 780 60 0 0 {name=l78 lab=pg}
 C {lab_pin.sym} 820 90 0 1 {name=l79 lab=b2_a}
 C {lab_pin.sym} 820 60 0 1 {name=l80 lab=vdd}
 T {bit 2, 2%} 840 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 180 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 180 0 0 {name=M21 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 150 0 1 {name=l81 lab=b2_a}
 C {lab_pin.sym} 780 180 0 0 {name=l82 lab=pc}
 C {lab_pin.sym} 820 210 0 1 {name=l83 lab=b2}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1080 30 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1040 60 0 0 {name=l90 lab=pg}
 C {lab_pin.sym} 1080 90 0 1 {name=l91 lab=b3_a}
 C {lab_pin.sym} 1080 60 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 180 0 0 {name=M24 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 180 0 0 {name=M24 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 150 0 1 {name=l93 lab=b3_a}
 C {lab_pin.sym} 980 180 0 0 {name=l94 lab=pc}
 C {lab_pin.sym} 1020 210 0 1 {name=l95 lab=b3}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1400 30 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1360 60 0 0 {name=l110 lab=pg}
 C {lab_pin.sym} 1400 90 0 1 {name=l111 lab=b4_a}
 C {lab_pin.sym} 1400 60 0 1 {name=l112 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=M29 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 180 0 0 {name=M29 L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 150 0 1 {name=l113 lab=b4_a}
 C {lab_pin.sym} 1180 180 0 0 {name=l114 lab=pc}
 C {lab_pin.sym} 1220 210 0 1 {name=l115 lab=b4}

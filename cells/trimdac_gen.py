@@ -16,7 +16,9 @@ PORTS = [("vdd", "inout"), ("vss", "inout"), ("pg", "in"), ("pc", "in"),
 # wide mirror unit far better than a minimum-width one, and it adds only
 # 210 um2 of gate to the heavily loaded pg line.
 UNIT_W, UNIT_L = 1, 10
-CASCODE_L = 0.5
+# Cascodes at L=1 and four times the branch width run near the mirror cascode's
+# gate drive with less drain-induced shift, so the branch current moves less with iout.
+CASCODE_L, CASCODE_SCALE = 1, 4
 
 # Output steering widths, NMOS and lvt PMOS halves
 STEER_NW, STEER_PW = 4, 8
@@ -45,8 +47,8 @@ def main():
     sch.text("branches: mirror copy and cascode on pg and pc", 0, -20, 0.3)
     mos("pfet_01v8_lvt", 0, 60, 18.4, 4, "base_a", "pg", "vdd", "vdd",
         "base, 0.92 of the W=20 L=4 unit by width")
-    mos("pfet_01v8_lvt", 0, 180, 18.4, CASCODE_L, "bus", "pc", "base_a", "vdd",
-        "cascode, short like the mirror's")
+    mos("pfet_01v8_lvt", 0, 180, 18.4 * CASCODE_SCALE, CASCODE_L, "bus", "pc", "base_a", "vdd",
+        "cascode, same gate drive as the mirror's")
     for index, (name, parallel, series, reason) in enumerate(BRANCHES):
         x = 200 + 200 * index
         for column in range(parallel):
@@ -57,7 +59,7 @@ def main():
                 note = reason if column == 0 and part == series - 1 else ""
                 mos("pfet_01v8_lvt", x + 60 * column, y, UNIT_W, UNIT_L, drain, "pg", source, "vdd", note)
                 source = drain
-        mos("pfet_01v8_lvt", x, 180, round(UNIT_W * parallel, 2), CASCODE_L, name, "pc", f"{name}_a", "vdd")
+        mos("pfet_01v8_lvt", x, 180, round(UNIT_W * parallel * CASCODE_SCALE, 2), CASCODE_L, name, "pc", f"{name}_a", "vdd")
 
     # steering of the trim bits
     sch.text("steering: transmission gate to the bus, nfet dump to vss", 0, 300, 0.3)
