@@ -67,8 +67,10 @@ calcmp's NMOS follower MN2 had its bulk on in, which needs an isolated p-well in
 ### Output steering dropped up to 140 mV at 20 uA
 At ss_cold with iout near 1.1 V the NMOS half of the output transmission gate is off, and the W=2 lvt PMOS alone dropped 100 to 140 mV at 20 uA. The bus then pushed the base cascode out of saturation, and I_MAX lost 1.19% between 0.6 and 1.1 V on iout. Both steering paths are now NMOS W=4 and lvt PMOS W=8, and the loss is 0.51%. The icmp path is sized like the iout path so that the search sees the same drop as the pin.
 
+The short DAC cascodes (L=0.5) then set most of the rest, because their drain-induced shift moves the units along their knee as iout changes. The cascodes are now L=1 and four times their branch's width, which keeps about the gate drive of the mirror's cascode. The loss at 1.1 V is 0.28% at ss_cold, and func reads at most 0.72% over the four cases of function_iout_range (0.90% with the short cascodes). The same cascodes at L=1 and only twice the width, tried first, made the DAC gain fall 0.15% more between 10 and 18 uA.
+
 ### Less unit headroom made the output copy worse
 Raising pc by widening the cascode bias diode M14 (W=0.8, 1.0 and 1.3 at L=8) cut the mirror and DAC unit drop at ss_cold with 20 uA from 0.45 V to 0.39, 0.34 and 0.30 V. The lvt units (W=20 L=4 at 20 uA) have a soft knee. Against their current at 0.6 V they lose 0.8% at 0.45 V and 4.1% at 0.30 V at ss_cold, and 2.6% and 14% at ff_hot. The cascode's drain-induced shift then moves the units along that knee, so the output error between 0 and 1.1 V on iout at ss_cold grew from +0.17 and -0.51% to +0.92 and -1.32%. M14 stays at W=0.6 L=8, which leaves the units 0.44 to 0.59 V over the corners.
 
 ### Output range at the fast, hot, low-supply corner
-At ff_hot_lowvdd the units need about 0.55 V, because their overdrive is highest at 125 C. Above about 0.9 V on iout the base cascode is then in triode, and the func bench reads 4.4% with site 4 at 18 uA and 5.9% at 20 uA into 1.1 V (1.25% and 2.2% into 0 V). No row holds the output range at that corner. Closing it needs units with a lower overdrive (wider and shorter at the same area) in both pmirror and trimdac.
+At ff_hot_lowvdd the units need about 0.55 V, because their overdrive is highest at 125 C. Above about 0.9 V on iout the base cascode is then in triode, and the func bench reads 3.9% with site 4 at 18 uA and 5.4% at 20 uA into 1.1 V (1.4% and 2.4% into 0 V). No row holds the output range at that corner. Closing it needs units with a lower overdrive (wider and shorter at the same area) in both pmirror and trimdac.
