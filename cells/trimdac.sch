@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l5 lab=base_a}
 C {lab_pin.sym} -20 180 0 0 {name=l6 lab=pc}
 C {lab_pin.sym} 20 210 0 1 {name=l7 lab=bus}
 C {lab_pin.sym} 20 180 0 1 {name=l8 lab=vdd}
-T {cascode, same gate drive as the mirror's} 40 220 0 0 0.15 0.15 {}
+T {cascode, near the mirror cascode's gate drive} 40 220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -780 0 0 {name=M3 L=10 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -810 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 180 -780 0 0 {name=l10 lab=pg}

@@ -48,7 +48,7 @@ def main():
     mos("pfet_01v8_lvt", 0, 60, 18.4, 4, "base_a", "pg", "vdd", "vdd",
         "base, 0.92 of the W=20 L=4 unit by width")
     mos("pfet_01v8_lvt", 0, 180, 18.4 * CASCODE_SCALE, CASCODE_L, "bus", "pc", "base_a", "vdd",
-        "cascode, same gate drive as the mirror's")
+        "cascode, near the mirror cascode's gate drive")
     for index, (name, parallel, series, reason) in enumerate(BRANCHES):
         x = 200 + 200 * index
         for column in range(parallel):
