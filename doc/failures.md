@@ -59,7 +59,7 @@ The start-up bench needs an operating point before its transient, and the second
 ## Calibration path and output range
 
 ### Calibration comparator rested far above the pin voltage
-The first calcmp inverter (lvt PMOS W=2 L=2 against a standard NMOS W=0.42 L=6) tripped at 1.07 V at ff_hot_lowvdd and 1.33 V at ff_hot, while the pin sits at 0.6 V. Into 1.07 V the trim DAC's base cascode was in triode and gave 1.3% less current than into the pin, so the search ended on code 16 against 14 from the sweep (gain error 1.44%). The inverter is now a weak lvt PMOS (W=0.42 L=6) against a standard NMOS (W=0.42 L=2), which trips between 0.65 and 0.76 V at the five corners. With icmp forced to 0.55 to 0.8 V in an operating point, the DAC current less the sink current differs from the pin's by at most 0.18 LSB at any corner, and the search now ends on the sweep's code at all five corners.
+The first calcmp inverter (lvt PMOS W=2 L=2 against a standard NMOS W=0.42 L=6) tripped at 1.07 V at ff_hot_lowvdd and 1.33 V at ff_hot, while the pin sits at 0.6 V. Into 1.07 V the trim DAC's base cascode was in triode and gave 1.3% less current than into the pin, so the search ended on code 16 against 14 from the sweep (gain error 1.44%). The inverter is now a weak lvt PMOS (W=0.42 L=6) against a standard NMOS (W=0.42 L=2), which trips between 0.65 and 0.76 V at the five corners, and between 0.65 and 0.80 V when the calcmp bench is run at tt, ss and ff with 1.6 and 1.98 V at -40 and 125 C. With icmp forced to 0.55 to 0.8 V in an operating point, the DAC current less the sink current differs from the pin's by at most 0.18 LSB at any corner, and the search now ends on the sweep's code at all five corners.
 
 ### NMOS follower needed an isolated p-well
 calcmp's NMOS follower MN2 had its bulk on in, which needs an isolated p-well in a deep n-well that the schematic did not show. Its bulk is now on vss. The body effect adds about 0.1 V to its threshold, which the swing of x still covers at 1.6 V and -40 C. The PMOS follower MP2 keeps its own n-well tied to in. That needs no extra isolation, but the well's junction to the substrate adds a few femtofarads to icmp.
