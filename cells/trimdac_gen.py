@@ -16,7 +16,12 @@ PORTS = [("vdd", "inout"), ("vss", "inout"), ("pg", "in"), ("pc", "in"),
 # wide mirror unit far better than a minimum-width one, and it adds only
 # 210 um2 of gate to the heavily loaded pg line.
 UNIT_W, UNIT_L = 1, 10
-CASCODE_L = 0.5
+# Cascodes at L=1 and four times the branch width run near the mirror cascode's
+# gate drive with less drain-induced shift, so the branch current moves less with iout.
+CASCODE_L, CASCODE_SCALE = 1, 4
+
+# Output steering widths, NMOS and lvt PMOS halves
+STEER_NW, STEER_PW = 4, 8
 
 # name, parallel units, series units, reason
 BRANCHES = [
@@ -42,8 +47,8 @@ def main():
     sch.text("branches: mirror copy and cascode on pg and pc", 0, -20, 0.3)
     mos("pfet_01v8_lvt", 0, 60, 18.4, 4, "base_a", "pg", "vdd", "vdd",
         "base, 0.92 of the W=20 L=4 unit by width")
-    mos("pfet_01v8_lvt", 0, 180, 18.4, CASCODE_L, "bus", "pc", "base_a", "vdd",
-        "cascode, short like the mirror's")
+    mos("pfet_01v8_lvt", 0, 180, 18.4 * CASCODE_SCALE, CASCODE_L, "bus", "pc", "base_a", "vdd",
+        "cascode, near the mirror cascode's gate drive")
     for index, (name, parallel, series, reason) in enumerate(BRANCHES):
         x = 200 + 200 * index
         for column in range(parallel):
@@ -54,7 +59,7 @@ def main():
                 note = reason if column == 0 and part == series - 1 else ""
                 mos("pfet_01v8_lvt", x + 60 * column, y, UNIT_W, UNIT_L, drain, "pg", source, "vdd", note)
                 source = drain
-        mos("pfet_01v8_lvt", x, 180, round(UNIT_W * parallel, 2), CASCODE_L, name, "pc", f"{name}_a", "vdd")
+        mos("pfet_01v8_lvt", x, 180, round(UNIT_W * parallel * CASCODE_SCALE, 2), CASCODE_L, name, "pc", f"{name}_a", "vdd")
 
     # steering of the trim bits
     sch.text("steering: transmission gate to the bus, nfet dump to vss", 0, 300, 0.3)
@@ -72,11 +77,14 @@ def main():
     mos("nfet_01v8", 200, 620, 0.42, 0.5, "slice", "sel_cmp", "vss", "vss")
 
     # output steering
+    # Both paths are sized alike so that the search sees the pin's drop. At
+    # 1.6 V and -40 C the NMOS half is off with iout near 1.1 V, so the lvt half
+    # carries 20 uA alone and is made wide to keep the bus below the cascode's edge.
     sch.text("output steering, sized for 20 uA with 1.1 V on iout", 0, 720, 0.3)
-    mos("nfet_01v8", 0, 800, 2, 0.5, "iout", "sel_cmp_b", "bus", "vss")
-    mos("pfet_01v8_lvt", 0, 920, 2, 0.35, "iout", "sel_cmp", "bus", "vdd")
-    mos("nfet_01v8", 200, 800, 2, 0.5, "icmp", "sel_cmp", "bus", "vss")
-    mos("pfet_01v8_lvt", 200, 920, 2, 0.35, "icmp", "sel_cmp_b", "bus", "vdd")
+    mos("nfet_01v8", 0, 800, STEER_NW, 0.5, "iout", "sel_cmp_b", "bus", "vss")
+    mos("pfet_01v8_lvt", 0, 920, STEER_PW, 0.35, "iout", "sel_cmp", "bus", "vdd")
+    mos("nfet_01v8", 200, 800, STEER_NW, 0.5, "icmp", "sel_cmp", "bus", "vss")
+    mos("pfet_01v8_lvt", 200, 920, STEER_PW, 0.35, "icmp", "sel_cmp_b", "bus", "vdd")
 
     # complements of the logic inputs
     sch.text("complements of the logic inputs", 600, 720, 0.3)
