@@ -192,6 +192,9 @@ def includes(header, netlist, levels):
             raise BenchError(f"the kit's standard cells are missing at {STANDARD_CELLS}")
         lines.append(f".include {STANDARD_CELLS}")
     for level in levels:
+        # skip a level that the run supplies as a listed cell (the drawn core)
+        if re.search(rf"^\s*\.subckt\s+{level}\b", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
+            continue
         path = ROOT / "spice" / f"{level}.spice"
         if not path.is_file():
             raise BenchError(f"missing SPICE level {path}")
