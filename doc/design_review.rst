@@ -139,7 +139,13 @@ Review of the first cut
        the search ended 2 LSB from the exhaustive sweep and the gain error after
        calibration was 1.44%.
      - serious
-     - CALPATH_C1_FIX
+     - calcmp's inverter and threshold stage were resized (standard NMOS W=0.42
+       L=2 against a weak lvt PMOS W=0.42 L=6), so icmp rests at 0.58 to 0.84 V
+       during the trials at the five corners. The DAC cascodes are L=1 at four
+       times the branch width. The search now ends on the sweep's code at every
+       corner (0.20% at ff_hot_lowvdd). Resizing pmirror's pc bias diode for
+       0.3 V of unit headroom was tried at three widths and made the output copy
+       worse, because the lvt units have a soft knee, so the diode is unchanged.
      - cal (cal_code, gain_error) at the five corners, ff_hot_lowvdd among them;
        gain_error_mismatch over 10 samples at tt.
    * - C2
@@ -186,12 +192,17 @@ Review of the first cut
        1.1 V on iout, and 5% at 1.2 V, because the steering switches dropped 90
        to 190 mV.
      - moderate
-     - CALPATH_C6_FIX
+     - The output steering switches are NMOS W=4 L=0.5 and lvt PMOS W=8 L=0.35.
+       At ss_cold the output now loses 0.72% at 1.1 V with 20 uA. At 1.6 V and
+       125 C on a fast die the units need about 0.55 V and the output still
+       loses 3.9% at 1.1 V (18 uA), which stands as an open row.
      - func at ss_cold with iout at 0 V and 1.1 V, at 18 and 20 uA
        (function_iout_range).
    * - C7
      - calcmp's NMOS follower had its bulk on its input, which needs an isolated
        p-well that the schematic did not show.
      - moderate
-     - CALPATH_C7_FIX
+     - The NMOS follower is an nfet_01v8_lvt with its bulk on vss, so no
+       isolated p-well is needed. The PMOS follower keeps its own n-well on its
+       source.
      - cal at the five corners; the calcmp design bench.
