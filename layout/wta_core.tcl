@@ -61,15 +61,31 @@ proc half {name} {
     return [list [expr {double($width) / $halves}] $length]
 }
 
+# Map a drawn x to the layout. Each cell is drawn from x = 0 and then shifted,
+# and the cells left of the mirror are also flipped, so that their spines face it.
+set shift 0
+set flip 1
+
+proc layout_x {x} {
+    global shift flip
+    return [expr {$shift + $flip * $x}]
+}
+
+proc set_box {x1 y1 x2 y2} {
+    set x1 [layout_x $x1]
+    set x2 [layout_x $x2]
+    box values [um [expr {min($x1, $x2)}]] [um $y1] [um [expr {max($x1, $x2)}]] [um $y2]
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    set_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc via {layer x y} {
     set half_size [dict get {via1 0.13 via2 0.15 via3 0.16} $layer]
-    box values [um [expr {$x - $half_size}]] [um [expr {$y - $half_size}]] \
-        [um [expr {$x + $half_size}]] [um [expr {$y + $half_size}]]
+    set_box [expr {$x - $half_size}] [expr {$y - $half_size}] \
+        [expr {$x + $half_size}] [expr {$y + $half_size}]
     sky130::${layer}_draw
 }
 
@@ -77,7 +93,7 @@ proc via {layer x y} {
 # The generator centres its bounding box instead, which moves a transistor
 # drawn with one gate contact by part of a contact pitch.
 proc place {device x y args} {
-    global cells
+    global cells flip
     set key [list $device {*}$args]
     if {![info exists cells($key)]} {
         set name [magic::gencell_makecell sky130::$device {*}$args]
@@ -95,7 +111,16 @@ proc place {device x y args} {
     }
     lassign $cells($key) name dx dy
     box values 0 0 0 0
-    getcell $name child 0 0 parent [um [expr {$x - $dx}]] [um [expr {$y - $dy}]]
+    if {$flip > 0} {
+        getcell $name child 0 0 parent [um [expr {[layout_x $x] - $dx}]] [um [expr {$y - $dy}]]
+        return
+    }
+
+    # Flip a device of a flipped cell about its own origin, because the MIM
+    # capacitor is not symmetric: its bottom plate contact runs along one side
+    getcell $name child 0 0 parent [um [expr {[layout_x $x] + $dx}]] [um [expr {$y - $dy}]]
+    sideways
+    select clear
 }
 
 # Record a terminal and run its stub to the track of its net
@@ -171,7 +196,7 @@ proc row {region name x y well devices} {
     set ring_bottom [expr {$gate_top + 0.4}]
     set gate_line [expr {$ring_bottom + 0.65}]
 
-    # Place devices from left to right, bottoms aligned
+    # Place devices outward from the spines, bottoms aligned
     set cursor [expr {$x + 0.6}]
     set tallest 0
     set placed {}
@@ -227,8 +252,8 @@ proc row {region name x y well devices} {
         connect ${name}_gate $gate $center_x $gate_line m1
     }
 
-    # Surround the row with a tap ring, tied at its top left corner
-    box values [um $ring_left] [um $ring_bottom] [um $ring_right] [um $ring_top]
+    # Surround the row with a tap ring, tied at the top corner next to the spines
+    set_box $ring_left $ring_bottom $ring_right $ring_top
     if {$well eq "n"} {
         sky130::nwell_draw
     } else {
@@ -242,8 +267,7 @@ proc row {region name x y well devices} {
 }
 
 proc via_mcon {x y} {
-    box values [um [expr {$x - 0.085}]] [um [expr {$y - 0.085}]] \
-        [um [expr {$x + 0.085}]] [um [expr {$y + 0.085}]]
+    set_box [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     sky130::mcon_draw vert
 }
 
@@ -377,6 +401,8 @@ proc pmirror {right y} {
 # Join the tracks of each net of a region by a vertical metal3 spine
 proc finish_region {region} {
     global spines zones tracks reach pitch track_width channel_nets channel_reach spine_end
+    global placement shift flip
+    lassign $placement($region) shift flip
     set x [lindex $spines($region) 0]
     set index 0
     foreach net [lrange $spines($region) 1 end] {
@@ -409,40 +435,47 @@ proc finish_region {region} {
             set channel_track [dict get $channel_nets $net]
             lappend ys $channel_track
             via via2 $spine_x($net) $channel_track
-            lappend channel_reach($net) $spine_x($net)
+            lappend channel_reach($net) [layout_x $spine_x($net)]
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
         rect m3 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.2}] \
             [expr {$spine_x($net) + 0.15}] [expr {$high + 0.2}]
-        set spine_end($net) [list $spine_x($net) $low]
+        set spine_end($net) [list [layout_x $spine_x($net)] $low]
     }
+    set shift 0
+    set flip 1
 }
 
 proc label_on {name layer x y} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
-        [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    set_box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer
     port make
 }
 
-# Place the four input cells side by side, leaving a gap in the middle for the
-# spines of the mirror, so that the fb lines to the outer cells stay short
+# Place the four input cells side by side around the spines of the mirror.
+# Cells 1 and 2 are flipped, so that every cell turns its spines towards the
+# mirror and the fb lines of the inner cells cross no cell at all.
 box values 0 0 0 0
 load wta_core -silent
 box values 0 0 0 0
 puts "wta_core: placing four input cells"
-set mirror_spine_width [expr {[llength $mirror_nets] * $pitch}]
-set x 0
+set mirror_right [expr {[llength $mirror_nets] * $pitch}]
+set placement(cell2) {-2.9 -1}
+set placement(cell3) [list [expr {$mirror_right + 2.0}] 1]
+set placement(mirror) {0 1}
 set top 0
-for {set index 1} {$index <= 4} {incr index} {
-    set top [expr {max($top, [wta_cell $index $x])}]
-    set x [expr {$row_right(cell$index) + 3.0}]
-    if {$index == 2} {
-        set mirror_right [expr {$x + $mirror_spine_width + 0.5}]
-        set x [expr {$mirror_right + 2.0}]
+foreach index {2 1 3 4} {
+    lassign $placement(cell$index) shift flip
+    set top [expr {max($top, [wta_cell $index 0])}]
+    set next [expr {$shift + $flip * ($row_right(cell$index) + 3.0)}]
+    switch $index {
+        2 {set placement(cell1) [list $next -1]}
+        3 {set placement(cell4) [list $next 1]}
     }
 }
+set shift 0
+set flip 1
 
 # Stack the channel tracks between the cells and the mirror, with the fb lines
 # spaced wider and away from the bias line
