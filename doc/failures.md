@@ -77,3 +77,21 @@ When site 1 never won, I_MAX stayed at 10.1 uA, the record's tail was taken as t
 
 ### Transition error over the stretch goal
 The transition error (mean plus sigma) was 1.44, 1.75 and 1.17% at tt, ss_cold and ff_hot, mostly from the NMOS input mirror. Its devices are now W=12 L=6 (72 um2, copy B W=13.2), which brings the worst corner to 1.14% on the schematic. With the NMOS alone enlarged from 18 to 32 um2, sigma at tt fell from 1.04 to 0.85%, which puts the share of the pmirror at about 0.5% of 20 uA, or about 0.7% for each unit. Its units were left at W=20 L=4, because a larger unit loads the sum node and changes the trim DAC's ratio to the mirror.
+
+## Drawn core at the resized input cell
+
+### fb lines lengthened by the wider input mirror
+With the input mirror at W=12 L=6 (copy B W=13.2) the matched row of each cell grew from about 37 to 61 um. With every cell's spines at its left, the channel run to cell 1 grew with it and its fb line carried 51 fF of wiring. Cells 1 and 2 are now drawn flipped, so that every cell turns its spines towards the mirror and the fb lines of cells 2 and 3 cross no other cell. The extracted fb wiring is then 36 to 45 fF on the four lines, and Magic adds 50 fF between the plates of the 20 x 28 um capacitor. The sum line carries 69 fF.
+
+The resized Miller network keeps the four-site step well inside its limits with this load. The figures below come from the extracted core in `signoff sim signoff/firmax.toml` (step and allstep without samples, xsel with 30 seeded samples at each corner).
+
+| Corner | settle_step (us) | overshoot_common (%) | settle_common (us) | transition error, abs(mean) + sigma (% of 20 uA) |
+|---|---|---|---|---|
+| tt | 0.68 | 0.00 | 0.080 | 0.89 |
+| ss_cold | 0.75 | 0.00 | 0.076 | 1.09 |
+| ff_hot | 0.60 | 1.18 | 0.076 | 0.73 |
+| ff_hot_lowvdd | 0.63 | 1.69 | 0.072 | 0.74 |
+| ss_cold_lowrc | 0.57 | 1.82 | 0.049 | 1.09 |
+
+### Planted Miller fault and the generator's size limit
+The planted fault used to draw the Miller capacitor 40 x 56 um in the schematic alone. Once the benches simulate the extraction, the slip must be made in the layout's size table as well, and Magic's generator clamps a cap_mim_m3_1 to 30 um on each side. The fault therefore sizes the capacitor 30 x 30 um in both, 1.6 times its area, which LVS accepts. The 5 to 15 uA step then settles in 1.10 us at tt on the extracted core.
