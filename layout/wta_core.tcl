@@ -294,7 +294,7 @@ proc passives {region name x y out zero fb} {
     set zone_y [expr {max($cap_y + $cap_length / 2.0 + 2.0, $res_y + $pad + 1.6)}]
     set top [zone ${name}_drain $region [list $fb $zero $out] $zone_y]
 
-    # Place the MIM capacitor next to the spines, top plate on fb at its left
+    # Place the MIM capacitor next to the spines, top plate on fb at the spine side
     place sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_width l $cap_length
     connect ${name}_drain $fb [expr {$cap_x - $cap_width / 2.0 + 0.5}] \
         [expr {$cap_y + $cap_length / 2.0 - 0.3}] m4
