@@ -96,3 +96,21 @@ Raising pc by widening the cascode bias diode M14 (W=0.8, 1.0 and 1.3 at L=8) cu
 
 ### Output range at the fast, hot, low-supply corner
 At ff_hot_lowvdd the units need about 0.55 V, because their overdrive is highest at 125 C. Above about 0.9 V on iout the base cascode is then in triode, and the func bench reads 3.9% with site 4 at 18 uA and 5.4% at 20 uA into 1.1 V (1.4% and 2.4% into 0 V). No row holds the output range at that corner. Closing it needs units with a lower overdrive (wider and shorter at the same area) in both pmirror and trimdac.
+
+## Drawn core at the resized input cell
+
+### fb lines lengthened by the wider input mirror
+With the input mirror at W=12 L=6 (copy B W=13.2) the matched row of each cell grew from about 37 to 61 um. With every cell's spines at its left, the channel run to cell 1 grew with it and its fb line carried 51 fF of wiring. Cells 1 and 2 are now drawn flipped, so that every cell turns its spines towards the mirror and the fb lines of cells 2 and 3 cross no other cell. The extracted fb wiring is then 36 to 45 fF on the four lines, and Magic adds 50 fF between the plates of the 20 x 28 um capacitor. The sum line carries 69 fF.
+
+The resized Miller network keeps the four-site step well inside its limits with this load. The figures below come from the extracted core in `signoff sim signoff/firmax.toml` (step and allstep without samples, xsel with 30 seeded samples at each corner).
+
+| Corner | settle_step (us) | overshoot_common (%) | settle_common (us) | transition error, abs(mean) + sigma (% of 20 uA) |
+|---|---|---|---|---|
+| tt | 0.68 | 0.00 | 0.080 | 0.89 |
+| ss_cold | 0.75 | 0.00 | 0.076 | 1.09 |
+| ff_hot | 0.60 | 1.18 | 0.076 | 0.73 |
+| ff_hot_lowvdd | 0.63 | 1.69 | 0.072 | 0.74 |
+| ss_cold_lowrc | 0.57 | 1.82 | 0.049 | 1.09 |
+
+### Planted Miller fault and the generator's size limit
+The planted fault used to draw the Miller capacitor 40 x 56 um in the schematic alone. Once the benches simulate the extraction, the slip must be made in the layout's size table as well, and Magic's generator clamps a cap_mim_m3_1 to 30 um on each side. The fault therefore sizes the capacitor 30 x 30 um in both, 1.6 times its area, which LVS accepts. The 5 to 15 uA step then settles in 1.10 us at tt on the extracted core.
