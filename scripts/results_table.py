@@ -9,6 +9,8 @@ its output.
     python3 scripts/results_table.py build/signoff/firmax signoff/firmax.toml
 """
 import csv
+import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -47,6 +49,21 @@ def worst(row, values):
     return max(values, key=abs)
 
 
+def core_view(folder, bench):
+    """Say whether the runs of a bench took the drawn core from its extraction."""
+    views = set()
+    for cells in (folder / "spec" / bench).glob("*/cells.spice"):
+        lines = cells.read_text(errors="replace").splitlines()
+        start = next((index for index, line in enumerate(lines)
+                      if line.lower().startswith(".subckt wta_core ")), None)
+        if start is None:
+            continue
+        body = lines[start + 1:lines.index(".ends", start) if ".ends" in lines[start:] else None]
+        views.add("schematic core" if any(line.split()[-1] == "wta_cell" for line in body if line.split())
+                  else "extracted core")
+    return views
+
+
 def main():
     if len(sys.argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -56,13 +73,29 @@ def main():
     found = {}
     with open(folder / "spec" / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             found.setdefault(record["row"], {}).setdefault(corner, []).append(
-                (float(record["value"]), record["netlist"], "sample" in record["where"]))
+                (float(record["value"]), record["netlist"], bool(re.search(r"sample \d", record["where"]))))
+
+    # fold the rows kept per corner (transition mean and sigma) into one line each
+    names = {row["name"] for row in read_rows(config)}
+    for name in list(found):
+        match = re.fullmatch(r"(.+)_(" + "|".join(CORNERS) + ")", name)
+        if match and match.group(1) not in names and match.group(2) in found[name]:
+            found.setdefault(match.group(1), {})[match.group(2)] = found.pop(name)[match.group(2)]
 
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | View |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    rows, folded = [], set()
     for row in read_rows(config):
+        match = re.fullmatch(r"(.+)_(" + "|".join(CORNERS) + ")", row["name"])
+        if match and match.group(1) not in names and match.group(1) in found:
+            if match.group(1) not in folded:
+                folded.add(match.group(1))
+                rows.append({**row, "name": match.group(1)})
+        else:
+            rows.append(row)
+    for row in rows:
         name = row["name"]
         if name not in found:
             progress(f"{name}: no value in this run")
@@ -76,10 +109,25 @@ def main():
             cells.append(f"{worst(row, [value for value, _, _ in entries]):.4g}")
             views.update(view for _, view, _ in entries)
             sampled = sampled or any(sample for _, _, sample in entries)
+        bench = row["figure"].split(".")[0]
+        cores = core_view(folder, bench)
+        if cores:
+            views = {"schematic" if view == "schematic" else view for view in views}
+            views = {f"{core}, other blocks {view}" for core in cores for view in views}
         view = ", ".join(sorted(views)) + (", worst sample" if sampled else "")
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | "
               + " | ".join(cells) + f" | {view} |")
+
+    # goals of the run, such as the transition error of each corner
+    report = json.loads((folder / "report.json").read_text())
+    goals = {name: value for name, value in report.get("figures", {}).items()
+             if name.startswith("transition_error_") and name != "transition_error_worst_pct"}
+    if goals:
+        cells = [f"{goals[f'transition_error_{corner}_pct']:.4g}" if f"transition_error_{corner}_pct" in goals
+                 else "" for corner in CORNERS]
+        print("| transition error, abs(mean) + sigma | at most 2.5 (stretch 1.5) | % of 20 uA | "
+              + " | ".join(cells) + " | goal of the run |")
     return 0
 
 
