@@ -55,13 +55,13 @@ C {lab_pin.sym} 320 -230 0 1 {name=l29 lab=fb}
 C {lab_pin.sym} 280 -200 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 320 -170 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 -200 0 1 {name=l32 lab=vdd}
-T {Miller capacitor, 1.12 pF, with a 40 kohm zero} 660 -420 0 0 0.15 0.15 {}
+T {Miller capacitor, 1.12 pF, with a 35 kohm zero} 660 -420 0 0 0.15 0.15 {}
 T {sized over both passive corners; a larger R} 660 -405 0 0 0.15 0.15 {}
 T {raises the loop gain above the zero at 20 uA} 660 -390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=C1 W=20 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 1 {name=l33 lab=fb}
 C {lab_pin.sym} 700 -270 0 1 {name=l34 lab=zero}
-C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -300 0 0 {name=R1 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -330 0 1 {name=l35 lab=zero}
 C {lab_pin.sym} 800 -270 0 1 {name=l36 lab=out}
 C {lab_pin.sym} 780 -300 0 0 {name=l37 lab=vss}

@@ -155,7 +155,7 @@ Review of the first cut
        transistors.
      - serious
      - The Miller network was sized at all five corners against both passive
-       corners: 1.12 pF (cap_mim_m3_1, 20 by 28 um) with 40 kohm, and a faster
+       corners: 1.12 pF (cap_mim_m3_1, 20 by 28 um) with 35 kohm, and a faster
        comparator inverter (L=0.75). The input mirror grew to W=12 L=6 for
        matching at the same time.
      - allstep (overshoot_common, settle_common) and loop (loop_phase_margin) at

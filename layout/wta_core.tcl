@@ -15,7 +15,7 @@ set size {
     wta_cell.M11 {0.42 4}
     wta_cell.M12 {0.42 4}
     wta_cell.C1  {20 28}
-    wta_cell.R1  {0.35 40}
+    wta_cell.R1  {0.35 35}
     pmirror.M1   {20 4}
     pmirror.M2   {20 0.5}
     pmirror.M3   {20 4}

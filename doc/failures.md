@@ -114,3 +114,6 @@ The resized Miller network keeps the four-site step well inside its limits with 
 
 ### Planted Miller fault and the generator's size limit
 The planted fault used to draw the Miller capacitor 40 x 56 um in the schematic alone. Once the benches simulate the extraction, the slip must be made in the layout's size table as well, and Magic's generator clamps a cap_mim_m3_1 to 30 um on each side. The fault therefore sizes the capacitor 30 x 30 um in both, 1.6 times its area, which LVS accepts. The 5 to 15 uA step then settles in 1.10 us at tt on the extracted core.
+
+## Loop margin on the extracted core
+With the extracted core in every bench, the loop bench read 42.0 degrees at ss_cold with four equal inputs at 20 uA, against 57.7 degrees on the schematic with estimated wire loads. The fb lines carry about twice the estimated wiring, and Magic adds 50 fF between the capacitor plates. The zero resistor was then varied on the extraction at ss_cold: L=30 (about 30 kohm) gave 63.3 degrees at 20 uA, L=50 gave 10.1 degrees. At the five corners L=30 left 45.3 degrees at ss_cold_lowrc (5 uA), and L=35 left at least 51.8 degrees (ss_cold_lowrc, 5 uA) and 54.9 degrees at ss_cold (20 uA). The resistor is now W=0.35 L=35 in the schematic and the layout. The 5 to 15 uA step then settles in at most 0.74 us and the four-site step overshoots by at most 5.6% (ss_cold_lowrc), and the planted Miller fault still settles in 1.07 us at tt and 1.18 us at ss_cold.
