@@ -22,7 +22,11 @@ The site current is about 9.5 uA at 27 C on a typical die and rises with tempera
 
 In normal operation each site current flows through its site selector into an input cell of the core. The input cell mirrors the current twice. One copy is compared with the common output of the collecting mirror, and the other is switched onto the mirror's input by the comparator. A cell whose current exceeds the common current switches its copy in, so the common current rises to the largest input and every other cell switches off. A copy of the common current, scaled by the trim DAC, leaves at `iout`.
 
-The winning cell's flag `hot` is high. With several sites at nearly the same current, more than one flag can be high, and after a change a flag can take tens of microseconds to settle (see the notes below). Use `iout` for the temperature and the flags only as an indication of where the hot spot is.
+## Winner flags
+
+The flag `hot` of a cell is high while its switch conducts. What is guaranteed is the flag of a clear winner: when one site rises above the others (by 2 uA in the flags bench), its flag is high and the other three are low. The flags bench reads them 40 us after the change at every corner, and in its records they have switched within about 0.3 us.
+
+At a tie the flags depend on history. A losing comparator sees no input difference at a tie, so it keeps its state, and only the flag of the cell that won last is high at first. The other flags rise as the sharing between the cells drifts. On the nominal die the flags bench reaches two such ties, the end of a calibration and a winner falling back from 12 to 10 uA, and all four flags are high within 52 to 203 us (203 us at ss_cold), and at every corner 500 us after the tie. On a real die the mismatch of the cells (the transition error below) decides which of several sites within about 0.2 uA of each other read high. Use `iout` for the temperature and the flags only as an indication of where the hot spot is.
 
 ## Calibration
 
@@ -40,37 +44,64 @@ The trim DAC gives (0.9225 + 0.005 code) of the core current in normal operation
 
 ## Characteristics
 
-All figures are from the schematic netlists in ngspice 45, from the run `signoff run signoff/firmax.toml`. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.6 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.98 V, 125 C, low resistors and capacitors).
+The figures below are from `signoff run signoff/firmax.toml` on the commit that added them, in ngspice 45. The WTA core is simulated from the netlist that Magic extracts from its layout (capacitance only), and the other blocks from their schematics with junction areas and estimated wire loads between the blocks. The transition rows are over 30 seeded mismatch samples at each corner.
 
-| Parameter | Condition | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 mismatch samples | 1.44% | 1.75% | 1.17% | 2.5% of 20 uA |
-| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA | 0.64% | 0.24% | 0.46% | 2% |
-| I_MAX error, iout at 0 V and 1.1 V | as above | | 0.06%, 1.36% | | 2% |
-| Gain error after calibration | site 1 on the reference | 0.07% | 0.22% | 0.33% | 1% |
-| Gain error before calibration | code 16 | 1.06% | 0.26% | 2.08% | reported |
-| Settling to 1% | one site 5 to 15 uA, another at 10 uA | 0.47 us | 0.52 us | 0.42 us | 1 us |
-| Overshoot | all sites 10 to 20 uA | 1.9% | 2.3% | 6.8% | 20% |
-| PTAT start-up to 95% | 1 us supply ramp | 2.9 us | 4.6 us | 2.1 us | 20 us |
-| Site current | | 9.47 uA | 6.61 uA | 14.03 uA | 6 to 15 uA |
-| Supply power after calibration | sites on their PTAT cells | 287 uW | | | 420 uW at tt |
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_cold | slow | 1.6 V | -40 C | high |
+| ff_hot | fast | 1.98 V | 125 C | low |
+| ff_hot_lowvdd | fast | 1.6 V | 125 C | low |
+| ss_cold_lowrc | slow | 1.6 V | -40 C | low |
 
-The transition and settling rows of the specification are to be met on the extracted core. The core is not drawn yet, so the figures above still carry estimated wire loads in place of extracted ones.
+| Parameter | Condition | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | Limit |
+|---|---|---|---|---|---|---|---|
+| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.89% | 1.09% | 0.73% | 0.74% | 1.09% | 2.5% of 20 uA |
+| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.49% | 0.42% | 0.85% | 1.16% | 0.42% | 2% |
+| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.87% | | 4.93% | | 2% |
+| Gain error after calibration | site 1 on the reference | 0.12% | 0.11% | 0.11% | 0.08% | 0.11% | 1% |
+| Gain error after calibration, 10 mismatch samples | worst sample | 0.42% | | | | | 1% |
+| Gain error before calibration | code 16 | 1.25% | 0.67% | 1.64% | 1.26% | 0.67% | reported |
+| Calibration, en to done | 500 kHz clock | 10 cycles | 10 | 10 | 10 | 10 | 12 cycles |
+| Search code against an exhaustive sweep | | 0 LSB | 0 | 0 | 0 | 0 | 1 LSB |
+| Settling to 1% | one site 5 to 15 uA, another at 10 uA | 0.66 us | 0.74 us | 0.59 us | 0.62 us | 0.56 us | 1 us |
+| Overshoot | all sites 10 to 20 uA | 0.3% | 0.0% | 2.3% | 3.4% | 5.6% | 20% |
+| Settling to 1% | all sites 10 to 20 uA | 0.07 us | 0.07 us | 0.11 us | 0.12 us | 0.09 us | 1 us |
+| Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 67.1 deg | 54.9 deg | 56.1 deg | 53.3 deg | 51.8 deg | 45 deg |
+| Loop phase margin at 1 uA | four equal inputs | 50.1 deg | 56.9 deg | 51.3 deg | 60.8 deg | 44.3 deg | reported |
+| PTAT start-up to 95% | 1 us supply ramp, slowest site | 2.9 us | 4.6 us | 2.1 us | 2.8 us | 4.3 us | 20 us |
+| Site current | nominal die | 9.47 uA | 6.61 uA | 14.03 uA | 13.68 uA | 8.89 uA | 6 to 15 uA |
+| Site current over mismatch | 30 samples, four sites each | | 6.12 uA least | 14.78 uA most | | | 6 to 15 uA |
+| Time for all tied flags to rise | nominal die | 129 us | 203 us | 53 us | 51 us | 161 us | 500 us |
+| Supply power after calibration | sites on their PTAT cells | 305 uW | | | | | 420 uW at tt |
+
+The output range at the fast, hot, low-supply corner is not met: with site 4 at 20 uA, I_MAX into 1.1 V on `iout` is 4.9% low at ff_hot_lowvdd. At 125 C on a fast die the mirror and DAC units need about 0.55 V of drain voltage, so the DAC's output cascode leaves saturation above about 0.9 V on `iout`. Keep `iout` at or below 0.9 V where the die can be fast, hot and at 1.6 V at once, or see the open items of the README.
+
+The loop margin at 1 uA is reported and not held to 45 degrees, and the lowest, 44.3 degrees at ss_cold_lowrc, lies just under it.
+
+## Crossings
+
+Each block's shortest bench was also run at seven crossings of the specification's ranges that the five corners leave out (slow and cold at 1.98 V, fast and hot with high passives at both supplies, and sf and fs at 1.6 V at both temperature ends). The results, failures included, are in [crossings.md](crossings.md).
 
 ## Curves
 
 ![I_MAX after a step of one site and of all four sites](steps.png)
 
-The step responses above are from `make plots` (benches step and allstep at every corner, schematic, no mismatch). The step of one site from 5 to 15 uA settles in about 0.5 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. All four sites stepped together settle in under 0.1 us.
+The step responses above are from `make plots` (benches step and allstep at the five corners, extracted core, no mismatch). The step of one site from 5 to 15 uA settles in 0.56 to 0.74 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. All four sites stepped together settle in about 0.1 us. `make design` runs the same four-site step on the schematic core as well.
 
 ![Trim DAC transfer](trim.png)
 
-The trim DAC's transfer is from the same run (the exhaustive sweep of the cal bench, site 1 on the reference). It is monotonic at every corner. Its step is 0.54% of reading at tt, 0.50% at ss_cold and 0.57% at ff_hot, and the span covers the untrimmed gain error at each corner.
+The trim DAC's transfer is from the same run (the exhaustive sweep of the cal bench, site 1 on the reference). It is monotonic at every corner, and its span covers the untrimmed gain error at each corner.
+
+## Layout
+
+![Layout of the WTA core](wta_core_layout.png)
+
+The WTA core (four input cells and the collecting mirror) is drawn by `layout/wta_core.tcl` with the kit's device generators. Within each input cell the input diode and its two copies are split in halves and interdigitated in one common-centroid row with dummies at both ends. The mirror's input and its four outputs, with their cascodes, sit in one common-centroid row with the input in the middle and dummies at both ends. Each Miller capacitor and zero resistor lies under its cell, and every matched row has its own tap ring. `signoff run signoff/wta_core.toml` holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and one row of its own.
 
 ## Notes and limits
 
-- With four equal site currents the sharing between cells drifts slowly. In runs of the cal bench's search deck lengthened to 120 us and 250 us outside CI, the flags of the equal sites came back high 16 us after the sites returned from the reference copies at ff_hot, 74 us at tt and 172 us at ss_cold, while I_MAX moved by only 0.02%. The flags bench shows all four flags high in the settled state at every corner.
-- The output holds I_MAX within 1.4% up to 1.1 V on `iout` at 1.6 V and -40 C (func with the load at 1.1 V). Above about 1.2 V the output stack leaves saturation.
-- The calibration comparator holds its input near its trip point, which is 1.32 V at ff_hot. The trim DAC then sees another drain voltage than at the pin, which costs about 0.5% of gain there, and the search ends one code above the exhaustive sweep. The gain after calibration is still 0.33% at ff_hot.
 - The transition point is found by bisection of operating points, so no hysteresis figure is given.
-- The loop bench (`make design`) breaks the loop at the sum node, with four equal inputs. Its phase margin is 46, 52 and 39 degrees at 1 uA (tt, ss_cold, ff_hot), 69, 69 and 61 degrees at 10 uA, and 67 degrees at 20 uA at tt and ff_hot. At 20 uA at ss_cold the broken loop's gain stays below one at every frequency, so no margin is read there. The closed-loop steps at 20 uA (allstep) show at most 6.8% overshoot.
+- The calibration comparator rests between 0.58 and 0.84 V during the search, near the 0.6 V at which `iout` is loaded, so the trim DAC sees nearly the pin's drain voltage while it is trimmed.
+- The loop bench opens the core's own netlist (here its extraction) between the cells and the collecting mirror, with a 1 TH inductor and a 1 F capacitor, so the operating point is that of the closed loop.
+- Power is held at the typical corner only. The supply current rises at the fast, hot corner.
