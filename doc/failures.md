@@ -118,7 +118,7 @@ The planted fault used to draw the Miller capacitor 40 x 56 um in the schematic 
 ## Loop margin on the extracted core
 With the extracted core in every bench, the loop bench read 42.0 degrees at ss_cold with four equal inputs at 20 uA, against 57.7 degrees on the schematic with estimated wire loads. The fb lines carry about twice the estimated wiring, and Magic adds 50 fF between the capacitor plates. The zero resistor was then varied on the extraction at ss_cold: L=30 (about 30 kohm) gave 63.3 degrees at 20 uA, L=50 gave 10.1 degrees. At the five corners L=30 left 45.3 degrees at ss_cold_lowrc (5 uA), and L=35 left at least 51.8 degrees (ss_cold_lowrc, 5 uA) and 54.9 degrees at ss_cold (20 uA). The resistor is now W=0.35 L=35 in the schematic and the layout. The 5 to 15 uA step then settles in at most 0.74 us and the four-site step overshoots by at most 5.6% (ss_cold_lowrc), and the planted Miller fault still settles in 1.07 us at tt and 1.18 us at ss_cold.
 
-### Trim DAC attempts on the fast, hot, low-supply output range
+## Trim DAC attempts on the fast, hot, low-supply output range
 The row function_iout_range_fast is still missed with the trim DAC as it stands. The func bench at ff_hot_lowvdd reads the figures below (schematic view, run folder build/sim_or_base).
 
 | isite4 | iout load | imax_error_pct |
