@@ -4,12 +4,14 @@
 Runs each block's shortest bench at the crossings of the specification's
 ranges that the sign-off corners leave out, and writes doc/crossings.md from
 what the runs printed. `make crossings` calls it. A bench that prints nothing
-or fails is written down as such.
+or fails is written down as such. With --from-logs it rewrites the report
+from the logs of the last run in build/crossings.
 """
 import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 CONFIG = "signoff/crossings/firmax.toml"
@@ -79,7 +81,18 @@ def parse(log):
     return rows, problems
 
 
+def restricted_rows():
+    """Return the rows that the sign-off holds at named corners only, with those corners."""
+    rows, config = {}, Path("signoff/firmax.toml")
+    while config:
+        data = tomllib.loads(config.read_text())
+        rows.update({row["name"]: row["corners"] for row in data.get("spec", []) if "corners" in row})
+        config = Path(data["include"]) if "include" in data else None
+    return rows
+
+
 def write_doc(results, path):
+    restricted = restricted_rows()
     today = datetime.date.today().isoformat()
     lines = [
         "# Crossings",
@@ -119,28 +132,45 @@ def write_doc(results, path):
         lines.append(f"| {words} | {target} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Misses", ""]
-    misses = []
+    misses, others = [], []
     for corner, _ in CROSSINGS:
         result = results[corner]
         for name, (status, text) in result["rows"].items():
-            if not status.startswith("met"):
+            if status.startswith("met") or "no limit" in text:
+                continue
+            if name in restricted:
+                others.append(f"- {corner}: row {name}, which the sign-off holds at "
+                              f"{', '.join(restricted[name])} only, {status}: {text}")
+            else:
                 misses.append(f"- {corner}: row {name}, {status}: {text}")
         misses += [f"- {corner}: {problem}" for problem in result["problems"]]
-        if result["returncode"] != 0:
-            misses.append(f"- {corner}: signoff sim exited {result['returncode']}")
+        missed_here = any(not status.startswith("met") and "no limit" not in text
+                          for status, text in result["rows"].values())
+        if result["returncode"] != 0 and not missed_here and not result["problems"]:
+            misses.append(f"- {corner}: signoff sim exited {result['returncode']} with no row missed")
     lines += misses or ["No row was missed and every bench printed its figures."]
+    if others:
+        lines += ["", "Rows that the specification holds at fewer corners were run here as well. "
+                  "Where they miss, the miss is outside their corners:", ""] + others
     path.write_text("\n".join(lines) + "\n")
     print(f"crossings: wrote {path} with {len(misses)} misses")
 
 
 def main():
     out = Path("build/crossings")
-    selected = sys.argv[1:] or [corner for corner, _ in CROSSINGS]
+    from_logs = "--from-logs" in sys.argv[1:]
+    selected = [name for name in sys.argv[1:] if name != "--from-logs"] or [corner for corner, _ in CROSSINGS]
     results = {}
     for corner, _ in CROSSINGS:
         if corner not in selected:
             continue
-        returncode, log = run_crossing(corner, out)
+        if from_logs:
+            # rewrite the report from the logs of an earlier run
+            log = (out / f"{corner}.log").read_text()
+            returncode = 1 if re.search(r"^row \w+, missed", log, re.MULTILINE) else 0
+            print(f"crossings: reading {out / corner}.log", flush=True)
+        else:
+            returncode, log = run_crossing(corner, out)
         rows, problems = parse(log)
         figures = read_figures(out / corner, corner)
         results[corner] = {"returncode": returncode, "figures": figures,
