@@ -64,7 +64,8 @@ First review
        slowly for the 5 to 15 uA step.
      - serious
      - A 50 kohm res_high_po in series with a 0.8 pF Miller capacitor puts a zero
-       on the sum-node pole, so a small capacitor serves both.
+       on the sum-node pole, so a small capacitor serves both. The network is now
+       35 kohm with 1.12 pF (C2).
      - step, allstep and loop at every corner.
    * - R7
      - A standard PMOS collecting mirror leaves the sum node near 0.25 V at ss,
