@@ -91,7 +91,8 @@ The crossing runs outside CI are recorded in [doc/crossings.md](doc/crossings.md
 | xschem | Netlists of the leaf cells |
 | Icarus Verilog | The calibration logic in d_cosim and its self-checking bench |
 | OpenROAD flow scripts, Yosys | The logic through the stock sky130hd flow |
-| Python 3 with numpy, scipy and pytest | Measurement code and its tests (matplotlib for `make plots` only) |
+| Magic, Netgen, KLayout | Drawing the WTA core with the kit's device generators; DRC, LVS and extraction run by `signoff`; the layout picture |
+| Python 3 with numpy, scipy and pytest | Measurement code and its tests (matplotlib for `make plots` only, and KLayout's Python module for `make layout-plot`) |
 
 The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
