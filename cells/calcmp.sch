@@ -28,25 +28,25 @@ C {lab_pin.sym} 920 0 0 0 {name=l10 lab=x}
 C {lab_pin.sym} 960 30 0 1 {name=l11 lab=in}
 C {lab_pin.sym} 960 0 0 1 {name=l12 lab=vss}
 T {follower with its bulk on vss, so no isolated p-well is needed} 1030 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MP2 L=1.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 0 0 0 {name=MP2 L=0.7 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l13 lab=in}
 C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=x}
 C {lab_pin.sym} 1380 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1380 0 0 1 {name=l16 lab=in}
-T {follower in its own n-well tied to in, L=1.5 limits leakage at 125 C} 1450 -40 0 0 0.2 0.2 {}
-T {threshold stage, a copy of the core inverter} 0 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 310 0 0 {name=MN3 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {follower in its own n-well tied to in, wide and short so that it sinks 1 uA near 0.6 V at -40 C} 1450 -40 0 0 0.2 0.2 {}
+T {threshold stage, the core inverter skewed high} 0 220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 310 0 0 {name=MN3 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 280 0 1 {name=l17 lab=y}
 C {lab_pin.sym} 80 310 0 0 {name=l18 lab=x}
 C {lab_pin.sym} 120 340 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 310 0 1 {name=l20 lab=vss}
-T {same as MN1, so the trip point tracks the core} 190 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 310 0 0 {name=MP3 L=6 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {twice the core NMOS length, which puts the trip point about halfway up the swing of x} 190 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 310 0 0 {name=MP3 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 280 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 500 310 0 0 {name=l22 lab=x}
 C {lab_pin.sym} 540 340 0 1 {name=l23 lab=y}
 C {lab_pin.sym} 540 310 0 1 {name=l24 lab=vdd}
-T {same as MP1} 610 270 0 0 0.2 0.2 {}
+T {a third of the core PMOS length} 610 270 0 0 0.2 0.2 {}
 T {output buffer} 0 530 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 620 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 590 0 1 {name=l25 lab=z}
