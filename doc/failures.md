@@ -138,3 +138,37 @@ Four attempts were made. The operating points came from a firmax_core deck with 
 4. Unit-element output stage. The copy was mirrored through NMOS with a low-voltage cascode into a reference of 50 lvt units (W=0.5 L=4, each 2% of I) with a cascode, and the base and every bit were built from the same unit with cascodes at L=4 biased by a two-transistor stack (a W=4 L=4 device in triode under a W=25 L=4 diode). At ss_cold r stayed within 0.6% of its value at 10 uA into 0.7 V over 10 to 20 uA and 0 to 1.1 V. At ff_hot_lowvdd r fell from 1.008 at 10 uA into 0.7 V to 0.984 at 20 uA into 1.1 V, because the units need 0.3 V there and the reference gate drive of 0.64 V leaves the output cascode too little room. With L=2 cascodes the ff_hot_lowvdd loss was 1.9%, but at ss_cold the units sat at 0.18 V and r moved 1.4% with iout. This stage adds about 1.5 I of supply current and was not run through func, cal, loop or allstep.
 
 The committed DAC is unchanged, and the row stays listed as missed. Attempt 4 is the closest, and it still needs a unit bias that gives about 0.3 V at 125 C and 0.25 V at -40 C. Even then the row keeps only about 0.3% of margin at 20 uA unless the mirror output's 1.7% loss between 10 and 20 uA at this corner is reduced in the core.
+
+## Calibration comparator at the sf and fs crossings
+
+The calcmp bench failed at two crossings outside the sign-off corners. At sf_cold the 10 nA fall took 2.2 us and the output never fell within 3 us after the 1 uA overdrive. At fs_hot the output rose after the +10 nA step, fell back to 0 V with the step still applied, and never fell for the -10 nA step. The whole calibration still ended on the sweep's code at both crossings.
+
+The cause is the PMOS follower MP2 (lvt, W=0.42 L=1.5), whose gate drive at 10 nA moves with temperature far more than the threshold stage allows. At sf_cold it needs 0.62 V of source-gate voltage for 10 nA, which is as much as icmp's rest point. x is then held at 0 V while icmp climbs slowly on its 0.5 pF, and after the 1 uA overdrive icmp sits at 1.01 V and takes about 20 us to fall back at 10 nA. At fs_hot the same device passes 10 nA with 3 mV of gate drive, so x rests within a few millivolts of icmp. Because the threshold stage copied the core inverter, its trip point equals icmp's rest point, so at fs_hot it was left undecided with 8 uA of crossbar current (7.4 uA at ff_hot).
+
+The fix has two parts. MP2 is now W=1 L=0.7, so it sinks the overdrive current close to the rest point at -40 C. It then passes more than 10 nA at zero gate drive at 125 C, and x rests 0.1 to 0.2 V above icmp in the sinking state. The threshold stage (MN3 W=0.42 L=4, MP3 lvt W=0.42 L=2) is therefore skewed high, so that its trip point lies between the two levels of x at every corner. The core inverter and the rest point of icmp are unchanged.
+
+The table gives the calcmp bench after the fix (run folders build/sim_c2_X for the crossings and build/sim_c2_Y for the sign-off corners). Delays are in ns, supply current is in uA for the sourcing and sinking states, and ss_cold_lowrc reads the same as ss_cold.
+
+| Corner | Rise 10 nA | Fall 10 nA | Rise after overdrive | Fall after overdrive | Supply | icmp rest (V) |
+|---|---|---|---|---|---|---|
+| sf_cold | 507 | 775 | 133 | 1396 | 0.16 / 0.18 | 0.628 / 0.614 |
+| sf_hot | 258 | 381 | 85 | 142 | 0.49 / 0.82 | 0.603 / 0.596 |
+| fs_cold | 840 | 350 | 808 | 88 | 0.34 / 0.33 | 0.752 / 0.736 |
+| fs_hot | 745 | 83 | 789 | 52 | 3.52 / 1.09 | 0.721 / 0.708 |
+| tt | 375 | 388 | 122 | 94 | 0.70 / 0.90 | 0.727 / 0.718 |
+| ss_cold | 671 | 692 | 198 | 482 | 0.14 / 0.16 | 0.688 / 0.674 |
+| ff_hot | 127 | 203 | 65 | 54 | 3.87 / 3.88 | 0.754 / 0.749 |
+| ff_hot_lowvdd | 261 | 150 | 127 | 55 | 2.00 / 1.60 | 0.659 / 0.654 |
+
+Every 10 nA delay is within 1 us and every recovery from the 1 uA overdrive within 2 us. The supply current is still above 2 uA at fs_hot and ff_hot. The copy stage sees x only 0.25 to 0.35 V apart in the two states at 125 C and conducts in both, though the figure is about half of what the old stage drew. Before the fix the sf_cold overdrive fall took 1.9 us at ss_cold and never came at sf_cold (build/sim_c2_base_x, build/sim_c2_base_y).
+
+The cal bench with the new calcmp ends on the sweep's code at ff_hot_lowvdd, ss_cold and tt (gain error 0.08, 0.11 and 0.12%), and at sf_cold and fs_hot (0.03 and 0.13%). The run folders are build/sim_c2_cal_fhl, build/sim_c2_cal_ssc, build/sim_c2_cal_tt and build/sim_c2_cal_x.
+
+### Sizes that were tried
+
+The sizes were swept with the bench deck run directly at the four crossings and at tt, ss_cold, ff_hot and ff_hot_lowvdd. The sweep gave the following results:
+- A standard-Vt PMOS follower (W=0.42 L=1.5, or W=2 L=0.5) needs more gate drive than icmp's rest point at every corner except fs_hot, and most delays were not found.
+- A wider lvt follower at a longer length (W=1 to 5, L=4 to 8) loads x and misses fs_hot and sf_cold at the unchanged threshold stage, with 10 nA rises of 1.2 to 2.9 us.
+- Skewing the threshold stage alone (MP3 L=2) mends fs_hot but leaves the sf_cold overdrive, because MP2 still clamps icmp at 1 V.
+- MP2 at W=1 L=0.5 with MP3 L=2 mends sf_cold (0.8 us after overdrive) but at 125 C x rises to within 0.2 V of its level in the other state, and fs_hot, ff_hot and ff_hot_lowvdd fail.
+- MP3 at L=1 or MN3 at L=8 draws up to 7 uA at ff_hot, and some of these settings leave the copy stage undecided there.
