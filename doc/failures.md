@@ -145,7 +145,7 @@ The calcmp bench failed at two crossings outside the sign-off corners. At sf_col
 
 The cause is the PMOS follower MP2 (lvt, W=0.42 L=1.5), whose gate drive at 10 nA moves with temperature far more than the threshold stage allows. At sf_cold it needs 0.62 V of source-gate voltage for 10 nA, which is as much as icmp's rest point. x is then held at 0 V while icmp climbs slowly on its 0.5 pF, and after the 1 uA overdrive icmp sits at 1.01 V and takes about 20 us to fall back at 10 nA. At fs_hot the same device passes 10 nA with 3 mV of gate drive, so x rests within a few millivolts of icmp. Because the threshold stage copied the core inverter, its trip point equals icmp's rest point, so at fs_hot it was left undecided with 8 uA of crossbar current (7.4 uA at ff_hot).
 
-The fix has two parts. MP2 is now W=1 L=0.7, so it sinks the overdrive current close to the rest point at -40 C. It then passes more than 10 nA at zero gate drive at 125 C, and x rests 0.1 to 0.2 V above icmp in the sinking state. The threshold stage (MN3 W=0.42 L=4, MP3 lvt W=0.42 L=2) is therefore skewed high, so that its trip point lies between the two levels of x at every corner. The core inverter and the rest point of icmp are unchanged.
+The fix has two parts. MP2 is now W=1 L=0.7, so it sinks the overdrive current with less gate drive at -40 C and icmp has less to recover. It then passes more than 10 nA at zero gate drive at 125 C, and in the sinking state x rests up to 0.15 V above icmp. The threshold stage (MN3 W=0.42 L=4, MP3 lvt W=0.42 L=2) is therefore skewed high, so that its trip point lies between the two levels of x at every corner. The core inverter and the rest point of icmp are unchanged.
 
 The table gives the calcmp bench after the fix (run folders build/sim_c2_X for the crossings and build/sim_c2_Y for the sign-off corners). Delays are in ns, supply current is in uA for the sourcing and sinking states, and ss_cold_lowrc reads the same as ss_cold.
 
@@ -160,7 +160,7 @@ The table gives the calcmp bench after the fix (run folders build/sim_c2_X for t
 | ff_hot | 127 | 203 | 65 | 54 | 3.87 / 3.88 | 0.754 / 0.749 |
 | ff_hot_lowvdd | 261 | 150 | 127 | 55 | 2.00 / 1.60 | 0.659 / 0.654 |
 
-Every 10 nA delay is within 1 us and every recovery from the 1 uA overdrive within 2 us. The supply current is still above 2 uA at fs_hot and ff_hot. The copy stage sees x only 0.25 to 0.35 V apart in the two states at 125 C and conducts in both, though the figure is about half of what the old stage drew. Before the fix the sf_cold overdrive fall took 1.9 us at ss_cold and never came at sf_cold (build/sim_c2_base_x, build/sim_c2_base_y).
+Every 10 nA delay is within 1 us and every recovery from the 1 uA overdrive within 2 us. The supply current is still above 2 uA at fs_hot and ff_hot. The copy stage sees x only 0.25 to 0.35 V apart in the two states at 125 C and conducts in both, though the figure is about half of what the old stage drew. Before the fix the fall after overdrive took 1.9 us at ss_cold and never came at sf_cold (build/sim_c2_base_x, build/sim_c2_base_y).
 
 The cal bench with the new calcmp ends on the sweep's code at ff_hot_lowvdd, ss_cold and tt (gain error 0.08, 0.11 and 0.12%), and at sf_cold and fs_hot (0.03 and 0.13%). The run folders are build/sim_c2_cal_fhl, build/sim_c2_cal_ssc, build/sim_c2_cal_tt and build/sim_c2_cal_x.
 
@@ -171,4 +171,4 @@ The sizes were swept with the bench deck run directly at the four crossings and 
 - A wider lvt follower at a longer length (W=1 to 5, L=4 to 8) loads x and misses fs_hot and sf_cold at the unchanged threshold stage, with 10 nA rises of 1.2 to 2.9 us.
 - Skewing the threshold stage alone (MP3 L=2) mends fs_hot but leaves the sf_cold overdrive, because MP2 still clamps icmp at 1 V.
 - MP2 at W=1 L=0.5 with MP3 L=2 mends sf_cold (0.8 us after overdrive) but at 125 C x rises to within 0.2 V of its level in the other state, and fs_hot, ff_hot and ff_hot_lowvdd fail.
-- MP3 at L=1 or MN3 at L=8 draws up to 7 uA at ff_hot, and some of these settings leave the copy stage undecided there.
+- MP3 at L=1 or MN3 at L=8 draws up to 8 uA at ff_hot, and some of these settings leave the copy stage undecided there.
