@@ -33,7 +33,7 @@ Turning the icmp sink on by switching its cascode gate shared charge with 1.4 pF
 The pg pull-up (W=1 L=0.15) leaked 14 nA at ff_hot, 0.14% of the site-1 copy, so it is W=0.5 L=1. The first PMOS cascode bias diode (L=4) put the PMOS units in triode and the 1 uA copies came out 14% high. An L=16 diode leaves 0.44 to 0.62 V across the units.
 
 ## Calibration comparator dead zone
-With an lvt core and followers on their normal bulks the dead zone did not fit the supply. At ss the internal node sat at 0.1 V and the 10 nA delays were 1.2 to 2.7 us. At ff the NMOS follower's Vgs matched the core PMOS threshold and delays were 1.0 to 1.7 us. The core NMOS is standard Vt, both followers have their bulks on the input (the NMOS one needs an isolated p-well when calcmp is drawn), and the threshold stage copies the core inverter. An lvt PMOS follower at L=0.5 leaked 180 nA at ff_hot, so it is L=2.
+With an lvt core and followers on their normal bulks the dead zone did not fit the supply. At ss the internal node sat at 0.1 V and the 10 nA delays were 1.2 to 2.7 us. At ff the NMOS follower's Vgs matched the core PMOS threshold and delays were 1.0 to 1.7 us. The core NMOS is standard Vt, both followers have their bulks on the input (the NMOS one needs an isolated p-well when calcmp is drawn), and the threshold stage copies the core inverter. An lvt PMOS follower at L=0.5 leaked 180 nA at ff_hot, so it is L=2. Later fixes changed these sizes: the NMOS follower's bulk is now on vss ("NMOS follower needed an isolated p-well"), and the PMOS follower and the threshold stage were resized for the sf and fs crossings ("Calibration comparator at the sf and fs crossings").
 
 ## Site selector drop
 Transmission gates of 4 and 8 um dropped 62 mV at 20 uA at ss_cold. They are 16 and 32 um wide and drop 16 mV.
