@@ -141,7 +141,7 @@ Review of the first cut
        calibration was 1.44%.
      - serious
      - calcmp's inverter and threshold stage were resized (standard NMOS W=0.42
-       L=2 against a weak lvt PMOS W=0.42 L=6), so icmp rests at 0.58 to 0.84 V
+       L=2 against a weak lvt PMOS W=0.42 L=6), so icmp rests at 0.53 to 0.76 V
        during the trials at the five corners. The DAC cascodes are L=1 at four
        times the branch width. The search now ends on the sweep's code at every
        corner (0.20% at ff_hot_lowvdd). Resizing pmirror's pc bias diode for

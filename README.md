@@ -39,7 +39,7 @@ The table below is printed by `scripts/results_table.py` from the report of `sig
 | gain_error_untrimmed (stretch) | reported | % of reading | 1.25 | 0.6671 | 1.636 | 1.258 | 0.6671 | extracted core, other blocks schematic |
 | cal_cycles | at most 12 | cycles | 10 | 10 | 10 | 10 | 10 | extracted core, other blocks schematic |
 | cal_code | at most 1 | LSB | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
-| power | at most 420 | uW | 305.1 |  |  |  |  | extracted core, other blocks schematic |
+| power | at most 420 | uW | 306.4 |  |  |  |  | extracted core, other blocks schematic |
 | settle_step | at most 1 | us | 0.6642 | 0.7351 | 0.5872 | 0.6179 | 0.5613 | extracted core, other blocks schematic |
 | overshoot_common | at most 20 | % | 0.3339 | 1.453e-05 | 2.274 | 3.38 | 5.6 | extracted core, other blocks schematic |
 | settle_common | at most 1 | us | 0.07291 | 0.06961 | 0.1132 | 0.1218 | 0.08633 | extracted core, other blocks schematic |

@@ -73,7 +73,7 @@ The figures below are from `signoff run signoff/firmax.toml` on the commit that 
 | Site current | nominal die | 9.47 uA | 6.61 uA | 14.03 uA | 13.68 uA | 8.89 uA | 6 to 15 uA |
 | Site current over mismatch | 30 samples, four sites each | | 6.12 uA least | 14.78 uA most | | | 6 to 15 uA |
 | Time for all tied flags to rise | nominal die | 129 us | 203 us | 53 us | 51 us | 161 us | 500 us |
-| Supply power after calibration | sites on their PTAT cells | 305 uW | | | | | 420 uW at tt |
+| Supply power after calibration | sites on their PTAT cells | 306 uW | | | | | 420 uW at tt |
 
 The output range at the fast, hot, low-supply corner is not met: with site 4 at 20 uA, I_MAX into 1.1 V on `iout` is 4.9% low at ff_hot_lowvdd. At 125 C on a fast die the mirror and DAC units need about 0.55 V of drain voltage, so the DAC's output cascode leaves saturation above about 0.9 V on `iout`. Keep `iout` at or below 0.9 V where the die can be fast, hot and at 1.6 V at once, or see the open items of the README.
 
@@ -81,7 +81,7 @@ The loop margin at 1 uA is reported and not held to 45 degrees, and the lowest, 
 
 ## Crossings
 
-Each block's shortest bench was also run at seven crossings of the specification's ranges that the five corners leave out (slow and cold at 1.98 V, fast and hot with high passives at both supplies, and sf and fs at 1.6 V at both temperature ends). The results, failures included, are in [crossings.md](crossings.md).
+Each block's shortest bench was also run at seven crossings of the specification's ranges that the five corners leave out (slow and cold at 1.98 V, fast and hot with high passives at both supplies, and sf and fs at 1.6 V at both temperature ends). No row and no block figure was missed there, except the power row, which the specification holds at the typical corner only (479 uW at fast, hot, 1.98 V with high passives). The results are in [crossings.md](crossings.md).
 
 ## Curves
 
@@ -102,6 +102,6 @@ The WTA core (four input cells and the collecting mirror) is drawn by `layout/wt
 ## Notes and limits
 
 - The transition point is found by bisection of operating points, so no hysteresis figure is given.
-- The calibration comparator rests between 0.58 and 0.84 V during the search, near the 0.6 V at which `iout` is loaded, so the trim DAC sees nearly the pin's drain voltage while it is trimmed.
+- The calibration comparator rests between 0.53 and 0.76 V during the search, near the 0.6 V at which `iout` is loaded, so the trim DAC sees nearly the pin's drain voltage while it is trimmed.
 - The loop bench opens the core's own netlist (here its extraction) between the cells and the collecting mirror, with a 1 TH inductor and a 1 F capacitor, so the operating point is that of the closed loop.
 - Power is held at the typical corner only. The supply current rises at the fast, hot corner.
