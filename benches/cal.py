@@ -2,20 +2,18 @@
 """firmax calibration bench"""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import command_bench  # noqa: E402
+from command_bench import SPICEINIT, BenchError, environment  # noqa: E402
 from calibration import (  # noqa: E402
     CalibrationError, count_cycles, decode_code, gain_error_pct, is_monotonic, nearest_code,
     read_sweep, read_wrdata, supply_uw, value_at, window_mean)
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STANDARD_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 COSIM_IMAGE = ROOT / "build" / "rtl" / "firmax_cal.vvp"
 LEVELS = ["wta_core", "firmax_core", "firmax_logic", "firmax"]
 
@@ -26,19 +24,6 @@ SEARCH_STOP = 60e-6
 GAIN_WINDOW = (26e-6, 30e-6)
 HOLD_FALL = 31e-6
 SUPPLY_WINDOW = (55e-6, 60e-6)
-
-# Lines of an ngspice log that void a run
-FAILURE = re.compile(
-    r"^\s*error|\berror:|aborted|timestep too small|singular matrix|no such vector"
-    r"|can't find|cannot|not found|unknown|unable to|mismatched",
-    re.IGNORECASE)
-
-SPICEINIT = """\
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 SEARCH_DECK = """\
 cal search: firmax calibrated against the bench reference
@@ -168,57 +153,16 @@ echo sweep_finished
 BIT_SOURCE = "Vbit{bit} level{bit} vss {{vdd*(floor(code/{weight})-2*floor(code/{double}))}}"
 
 
-class BenchError(Exception):
-    pass
-
-
 def progress(message):
     print(f"cal: {message}", file=sys.stderr, flush=True)
 
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
+def run_ngspice(deck, log, finished):
+    return command_bench.run_ngspice(deck, log, finished, progress)
 
 
 def includes(header, netlist, levels):
-    """Return the include lines of a deck: models, cells, kit buffers if needed, levels."""
-    lines = [f".include {header}", f".include {netlist}"]
-    if not re.search(r"^\s*\.subckt\s+sky130_fd_sc_hd__buf_2\b", netlist.read_text(),
-                     re.IGNORECASE | re.MULTILINE):
-        if not STANDARD_CELLS.is_file():
-            raise BenchError(f"the kit's standard cells are missing at {STANDARD_CELLS}")
-        lines.append(f".include {STANDARD_CELLS}")
-    for level in levels:
-        # skip a level that the run supplies as a listed cell (the drawn core)
-        if re.search(rf"^\s*\.subckt\s+{level}\b", netlist.read_text(), re.IGNORECASE | re.MULTILINE):
-            continue
-        path = ROOT / "spice" / f"{level}.spice"
-        if not path.is_file():
-            raise BenchError(f"missing SPICE level {path}")
-        lines.append(f".include {path}")
-    if not re.search(r"^\s*\.param\b.*\bvdd\s*=", header.read_text(), re.IGNORECASE | re.MULTILINE):
-        lines.append(f".param vdd={float(environment('SIGNOFF_VDD'))}")
-    return "\n".join(lines)
-
-
-def run_ngspice(deck, log, finished):
-    """Run one deck in batch and return its log lines; any sign of failure raises."""
-    progress(f"running ngspice on {deck.name}")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    lines = log.read_text(errors="replace").splitlines()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    failures = [line for line in lines if FAILURE.search(line)]
-    if failures:
-        raise BenchError(f"{deck.name} failed: {failures[0].strip()} (see {log})")
-    if not any(line.strip() == finished for line in lines):
-        raise BenchError(f"{deck.name} did not reach its end, see {log}")
-    return lines
+    return command_bench.includes(header, netlist, levels, ROOT)
 
 
 def measure_search(waveform, vdd_expected):

@@ -3,7 +3,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,40 +10,14 @@ ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import post  # noqa: E402
+from command_bench import SPICEINIT, BenchError, environment, includes, run_ngspice  # noqa: E402
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-STANDARD_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 DECK = ROOT / "benches" / "loop.sp"
 CURRENTS = ["1u", "5u", "10u", "20u"]
 GATED = "5u,10u,20u"
 
-# Lines of an ngspice log that void a run
-FAILURE = re.compile(
-    r"^\s*error|\berror:|aborted|timestep too small|singular matrix|no such vector"
-    r"|can't find|cannot|not found|unknown|unable to|mismatched",
-    re.IGNORECASE)
-
-SPICEINIT = """\
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-class BenchError(Exception):
-    pass
-
-
 def progress(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def subcircuit(text, name):
@@ -91,21 +64,6 @@ def open_core(block):
     return "\n".join([header + " sum sumc"] + lines) + "\n"
 
 
-def run_ngspice(deck, log):
-    progress(f"running ngspice on {deck.name}")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    lines = log.read_text(errors="replace").splitlines()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    failures = [line for line in lines if FAILURE.search(line)]
-    if failures:
-        raise BenchError(f"{deck.name} failed: {failures[0].strip()} (see {log})")
-    if not any(line.strip() == "loop_finished" for line in lines):
-        raise BenchError(f"{deck.name} did not reach its end, see {log}")
-
-
 def main():
     try:
         header = Path(environment("SIGNOFF_HEADER"))
@@ -121,18 +79,14 @@ def main():
         (work / "core_open.spice").write_text(open_core(subcircuit(text, "wta_core")))
 
         # complete the deck with its includes
-        includes = [f".include {header}", f".include {netlist}", ".include core_open.spice"]
-        if not re.search(r"^\s*\.subckt\s+sky130_fd_sc_hd__buf_2\b", text, re.IGNORECASE | re.MULTILINE):
-            includes.append(f".include {STANDARD_CELLS}")
-        if not re.search(r"^\s*\.param\b.*\bvdd\s*=", header.read_text(), re.IGNORECASE | re.MULTILINE):
-            includes.append(f".param vdd={vdd}")
         title, body = DECK.read_text().split("\n", 1)
         deck = work / "loop.sp"
-        deck.write_text("\n".join([title, *includes, body]))
+        deck.write_text("\n".join([title, includes(header, netlist, [], ROOT),
+                                   ".include core_open.spice", body]))
         for current in CURRENTS:
             for name in (f"loop_{current}.txt", f"loop_op_{current}.txt"):
                 (work / name).unlink(missing_ok=True)
-        run_ngspice(deck, work / "loop.log")
+        run_ngspice(deck, work / "loop.log", "loop_finished", progress)
     except (BenchError, OSError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,71 @@
+# Shared parts of the command benches
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+STANDARD_CELLS = PDK_ROOT / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+# Lines of an ngspice log that void a run
+FAILURE = re.compile(
+    r"^\s*error|\berror:|aborted|timestep too small|singular matrix|no such vector"
+    r"|can't find|cannot|not found|unknown|unable to|mismatched",
+    re.IGNORECASE)
+
+SPICEINIT = """\
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def includes(header, netlist, levels, root):
+    """Return the include lines of a deck: models, cells, kit buffers if needed, levels."""
+    cells = netlist.read_text()
+    lines = [f".include {header}", f".include {netlist}"]
+    if not re.search(r"^\s*\.subckt\s+sky130_fd_sc_hd__buf_2\b", cells, re.IGNORECASE | re.MULTILINE):
+        if not STANDARD_CELLS.is_file():
+            raise BenchError(f"the kit's standard cells are missing at {STANDARD_CELLS}")
+        lines.append(f".include {STANDARD_CELLS}")
+    for level in levels:
+        # skip a level that the run supplies as a listed cell (the drawn core)
+        if re.search(rf"^\s*\.subckt\s+{level}\b", cells, re.IGNORECASE | re.MULTILINE):
+            continue
+        path = root / "spice" / f"{level}.spice"
+        if not path.is_file():
+            raise BenchError(f"missing SPICE level {path}")
+        lines.append(f".include {path}")
+    if not re.search(r"^\s*\.param\b.*\bvdd\s*=", header.read_text(), re.IGNORECASE | re.MULTILINE):
+        lines.append(f".param vdd={float(environment('SIGNOFF_VDD'))}")
+    return "\n".join(lines)
+
+
+def run_ngspice(deck, log, finished, progress):
+    """Run one deck in batch and return its log lines; any sign of failure raises."""
+    progress(f"running ngspice on {deck.name}")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    lines = log.read_text(errors="replace").splitlines()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
+    failures = [line for line in lines if FAILURE.search(line)]
+    if failures:
+        raise BenchError(f"{deck.name} failed: {failures[0].strip()} (see {log})")
+    if not any(line.strip() == finished for line in lines):
+        raise BenchError(f"{deck.name} did not reach its end, see {log}")
+    return lines
