@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """firmax calibration bench"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import command_bench  # noqa: E402
-from command_bench import SPICEINIT, BenchError, environment  # noqa: E402
+from command_bench import BenchError  # noqa: E402
 from calibration import (  # noqa: E402
     CalibrationError, count_cycles, decode_code, gain_error_pct, is_monotonic, nearest_code,
     read_sweep, read_wrdata, supply_uw, value_at, window_mean)
@@ -228,15 +227,9 @@ def measure_search(waveform, vdd_expected):
 
 def main():
     try:
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        work = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V, "
-                 f"{os.environ.get('SIGNOFF_TEMP', '?')} C, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+        header, netlist, work, vdd = command_bench.signoff_run(progress)
         if not COSIM_IMAGE.is_file():
             raise BenchError(f"missing {COSIM_IMAGE}, run make rtl first")
-        (work / ".spiceinit").write_text(SPICEINIT)
 
         # write the search deck
         waveform = work / "search.txt"

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """firmax loop bench"""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,8 @@ ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import post  # noqa: E402
-from command_bench import SPICEINIT, BenchError, environment, includes, run_ngspice  # noqa: E402
+import command_bench  # noqa: E402
+from command_bench import BenchError, includes, run_ngspice  # noqa: E402
 
 DECK = ROOT / "benches" / "loop.sp"
 CURRENTS = ["1u", "5u", "10u", "20u"]
@@ -66,13 +66,7 @@ def open_core(block):
 
 def main():
     try:
-        header = Path(environment("SIGNOFF_HEADER"))
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        work = Path(environment("SIGNOFF_DIR"))
-        vdd = float(environment("SIGNOFF_VDD"))
-        progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V, "
-                 f"{os.environ.get('SIGNOFF_TEMP', '?')} C")
-        (work / ".spiceinit").write_text(SPICEINIT)
+        header, netlist, work, vdd = command_bench.signoff_run(progress)
 
         # open the core's sum node
         text = netlist.read_text()

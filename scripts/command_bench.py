@@ -33,6 +33,18 @@ def environment(name):
     return value
 
 
+def signoff_run(progress):
+    """Return the run's header, netlist, folder and supply, and report the corner."""
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    work = Path(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd} V, "
+             f"{os.environ.get('SIGNOFF_TEMP', '?')} C, seed {os.environ.get('SIGNOFF_SEED') or 'none'}")
+    (work / ".spiceinit").write_text(SPICEINIT)
+    return header, netlist, work, vdd
+
+
 def includes(header, netlist, levels, root):
     """Return the include lines of a deck: models, cells, kit buffers if needed, levels."""
     cells = netlist.read_text()

@@ -121,7 +121,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | `spice/` | The hand-written levels `wta_core`, `firmax_core` and `firmax`, and the logic's bridge `firmax_logic` |
 | `rtl/` | The calibration logic `firmax_cal`, its d_cosim wrapper and the flow settings |
 | `benches/` | ngspice decks and command benches |
-| `scripts/` | Measurement code, the datasheet plots, the layout picture, the crossing runs and the results table |
+| `scripts/` | Measurement code, the command benches' shared helpers, the datasheet plots, the layout picture, the crossing runs and the results table |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | The configurations of the macro and of the drawn core, the copy of the locked limits, the pending list, and the crossings' configuration under `signoff/crossings/` |
 | `doc/` | Datasheet, design review, failures, crossings |
