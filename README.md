@@ -106,7 +106,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
 
-`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 3 minutes and 37 seconds on 8 cores, nearly all of it in `signoff run`.
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 8 minutes and 11 seconds on 8 cores, nearly all of it in `signoff run`.
 
 `make layout` draws the WTA core, and `make layout-plot` redraws its picture in doc/ with KLayout's Python module (`PYTHON_EXE`, default `/opt/eda/bin/python3`).
 
