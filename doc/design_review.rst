@@ -144,7 +144,7 @@ Review of the first cut
        L=2 against a weak lvt PMOS W=0.42 L=6), so icmp rests at 0.53 to 0.76 V
        during the trials at the five corners. The DAC cascodes are L=1 at four
        times the branch width. The search now ends on the sweep's code at every
-       corner (0.20% at ff_hot_lowvdd). Resizing pmirror's pc bias diode for
+       corner (0.08% at ff_hot_lowvdd in the last sign-off run). Resizing pmirror's pc bias diode for
        0.3 V of unit headroom was tried at three widths and made the output copy
        worse, because the lvt units have a soft knee, so the diode is unchanged.
      - cal (cal_code, gain_error) at the five corners, ff_hot_lowvdd among them;
