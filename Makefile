@@ -34,6 +34,15 @@ build/rtl/firmax_cal.vvp: $(RTL_SOURCES)
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s firmax_cal_cosim -o $@ $(RTL_SOURCES)
 
+# Verilog-A model of firmax_core, compiled to OSDI for ngspice
+.PHONY: model
+all: model
+model: build/model/firmax.osdi
+
+build/model/firmax.osdi: model/firmax.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # drawn core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -1,0 +1,186 @@
+// firmax_core: behavioural model of the analog macro
+//
+// The macro as its equations, for system simulation and for records too long
+// to run on transistors. Its ports are those of the SPICE level firmax_core;
+// the logic's signals (trim0..trim4, sel_ref, sel_cmp, cmp) are voltages.
+// Continuous time only: no cross, timer, transition, idtmod or absdelay.
+//
+// Parameters come from block runs of the transistor circuit at one corner
+// (the model bench writes them into the instance line). The defaults are the
+// typical corner's, from the run named in doc/datasheet.md (Verilog-A model).
+
+`include "disciplines.vams"
+
+module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
+                   trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp, cmp,
+                   hot1, hot2, hot3, hot4);
+  inout vdd, vss, site1, site2, site3, site4, iref, iout;
+  input trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp;
+  output cmp, hot1, hot2, hot3, hot4;
+  electrical vdd, vss, site1, site2, site3, site4, iref, iout;
+  electrical trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp, cmp;
+  electrical hot1, hot2, hot3, hot4;
+
+  // inputs: each site pin and the reference pin as a diode, linear about 10 uA
+  parameter real inom = 10e-6;              // current at which the pin voltages are given (A)
+  parameter real vsite = 0.6 from (0:inf);  // cell input voltage at inom (V)
+  parameter real rsite = 5e3 from (0:inf);  // cell input resistance about inom (ohm)
+  parameter real vref = 0.7 from (0:inf);   // reference pin voltage at inom (V)
+  parameter real rref = 5e3 from (0:inf);   // reference pin resistance about inom (ohm)
+
+  // maximum operator: each cell's output gain (sum over input) and the offset
+  // added to the current that its comparator sees; the step's width is the
+  // core comparator's resolution
+  parameter real gain1 = 1.0 from (0:inf);
+  parameter real gain2 = 1.0 from (0:inf);
+  parameter real gain3 = 1.0 from (0:inf);
+  parameter real gain4 = 1.0 from (0:inf);
+  parameter real os1 = 0.0;                 // (A)
+  parameter real os2 = 0.0;
+  parameter real os3 = 0.0;
+  parameter real os4 = 0.0;
+  parameter real wres = 5e-9 from (0:inf);  // (A)
+
+  // trim DAC: output over the sum current = base + the steps of the bits
+  // that are set (nominally lsb * code), less the half-LSB slice while sel_cmp
+  // is high; kout is its change with the pin voltage about vout0
+  parameter real base = 0.9225 from (0:inf);
+  parameter real step0 = 0.005 from [0:inf);
+  parameter real step1 = 0.01 from [0:inf);
+  parameter real step2 = 0.02 from [0:inf);
+  parameter real step3 = 0.04 from [0:inf);
+  parameter real step4 = 0.08 from [0:inf);
+  parameter real slice = 0.0025 from [0:inf);
+  parameter real kout = 0.0;                // (1/V)
+  parameter real vout0 = 0.6;               // (V)
+
+  // reference distribution: copies of the current entering iref
+  parameter real kref1 = 1.0 from [0:inf);  // site 1 copy
+  parameter real kref2 = 0.1 from [0:inf);  // sites 2 to 4
+  parameter real kref3 = 0.1 from [0:inf);
+  parameter real kref4 = 0.1 from [0:inf);
+  parameter real ksink = 1.0 from [0:inf);  // icmp sink
+
+  // calibration comparator: net current into its input at which cmp turns,
+  // its resolution, and the voltage at which it holds its input
+  parameter real cmpos = 0.0;               // (A)
+  parameter real cmpres = 2e-9 from (0:inf);// (A)
+  parameter real vcmp = 0.6;                // (V)
+
+  // supply current of the core, comparators and references, without the trim DAC
+  parameter real idd0 = 80e-6 from [0:inf); // (A)
+  parameter real vlogic = 0.05 from (0:inf);// width of a logic input's threshold (V)
+
+  real supply, isite1, isite2, isite3, isite4, iin;
+  real sr, sc, bit0, bit1, bit2, bit3, bit4, gdac, gdump;
+  real x1, x2, x3, x4, y1, y2, y3, y4;
+  real lo, hi, mid, f, fprime, level;
+  real u1, u2, u3, u4, s1, s2, s3, s4;
+  real isum, idac, ipin, icmp, isink, total;
+  integer k;
+
+  // smooth unit step, 0 to 1 over a width of about one unit
+  analog function real step;
+    input u;
+    real u;
+    begin
+      step = 0.5 * (1.0 + tanh(u));
+    end
+  endfunction
+
+  analog begin
+    supply = V(vdd, vss);
+
+    // logic inputs
+    sr = step((V(sel_ref, vss) - supply / 2) / vlogic);
+    sc = step((V(sel_cmp, vss) - supply / 2) / vlogic);
+    bit0 = step((V(trim0, vss) - supply / 2) / vlogic);
+    bit1 = step((V(trim1, vss) - supply / 2) / vlogic);
+    bit2 = step((V(trim2, vss) - supply / 2) / vlogic);
+    bit3 = step((V(trim3, vss) - supply / 2) / vlogic);
+    bit4 = step((V(trim4, vss) - supply / 2) / vlogic);
+
+    // pin currents: the site current enters the pin whether it goes to the
+    // cell or to the dump, which holds the pin at the cell's voltage
+    isite1 = inom + (V(site1, vss) - vsite) / rsite;
+    isite2 = inom + (V(site2, vss) - vsite) / rsite;
+    isite3 = inom + (V(site3, vss) - vsite) / rsite;
+    isite4 = inom + (V(site4, vss) - vsite) / rsite;
+    iin = inom + (V(iref, vss) - vref) / rref;
+
+    // site selectors: the sites, or the reference copies while sel_ref is high
+    x1 = (1 - sr) * isite1 + sr * kref1 * iin;
+    x2 = (1 - sr) * isite2 + sr * kref2 * iin;
+    x3 = (1 - sr) * isite3 + sr * kref3 * iin;
+    x4 = (1 - sr) * isite4 + sr * kref4 * iin;
+
+    // maximum operator, I = sum of y_i U(y_i - I), on the currents that the
+    // comparators see; f(I) rises with I, so bisection finds its one root
+    y1 = x1 + os1;
+    y2 = x2 + os2;
+    y3 = x3 + os3;
+    y4 = x4 + os4;
+    lo = 0.0;
+    hi = abs(y1) + abs(y2) + abs(y3) + abs(y4) + wres;
+    for (k = 0; k < 60; k = k + 1) begin
+      mid = 0.5 * (lo + hi);
+      f = mid - y1 * step((y1 - mid) / wres) - y2 * step((y2 - mid) / wres)
+              - y3 * step((y3 - mid) / wres) - y4 * step((y4 - mid) / wres);
+      if (f > 0.0)
+        hi = mid;
+      else
+        lo = mid;
+    end
+    // one Newton step from the root carries the level's derivatives
+    mid = 0.5 * (lo + hi);
+    u1 = (y1 - mid) / wres;
+    u2 = (y2 - mid) / wres;
+    u3 = (y3 - mid) / wres;
+    u4 = (y4 - mid) / wres;
+    f = mid - y1 * step(u1) - y2 * step(u2) - y3 * step(u3) - y4 * step(u4);
+    fprime = 1.0 + (y1 * (1 - tanh(u1) * tanh(u1)) + y2 * (1 - tanh(u2) * tanh(u2))
+                  + y3 * (1 - tanh(u3) * tanh(u3)) + y4 * (1 - tanh(u4) * tanh(u4)))
+                 / (2.0 * wres);
+    level = mid - f / fprime;
+
+    // each cell's share of the level; the winner's copy reaches the sum node
+    u1 = (y1 - level) / wres;
+    u2 = (y2 - level) / wres;
+    u3 = (y3 - level) / wres;
+    u4 = (y4 - level) / wres;
+    s1 = y1 * step(u1) / max(level, 1e-15);
+    s2 = y2 * step(u2) / max(level, 1e-15);
+    s3 = y3 * step(u3) / max(level, 1e-15);
+    s4 = y4 * step(u4) / max(level, 1e-15);
+    isum = s1 * gain1 * x1 + s2 * gain2 * x2 + s3 * gain3 * x3 + s4 * gain4 * x4;
+
+    // winner flags: a switch conducts within three resolutions of the level,
+    // so a tie keeps every tied flag high
+    V(hot1, vss) <+ supply * step(u1 + 3);
+    V(hot2, vss) <+ supply * step(u2 + 3);
+    V(hot3, vss) <+ supply * step(u3 + 3);
+    V(hot4, vss) <+ supply * step(u4 + 3);
+
+    // trim DAC and output steering
+    gdac = base + step0 * bit0 + step1 * bit1 + step2 * bit2 + step3 * bit3 + step4 * bit4;
+    idac = (gdac - slice * sc) * isum;
+    ipin = (1 - sc) * idac * (1 + kout * (V(iout, vss) - vout0));
+    icmp = sc * idac * (1 + kout * (vcmp - vout0));
+    I(vdd, iout) <+ ipin;
+
+    // calibration comparator: icmp against the sink's copy of the reference
+    isink = ksink * iin;
+    V(cmp, vss) <+ supply * step((icmp - sr * isink - cmpos) / cmpres);
+
+    // pins and supply; the DAC's unused branches and the calibration path
+    // return to vss
+    I(site1, vss) <+ isite1;
+    I(site2, vss) <+ isite2;
+    I(site3, vss) <+ isite3;
+    I(site4, vss) <+ isite4;
+    I(iref, vss) <+ iin;
+    total = (base + step0 + step1 + step2 + step3 + step4 + slice) * isum;
+    gdump = total - ipin;
+    I(vdd, vss) <+ idd0 + gdump;
+  end
+endmodule
