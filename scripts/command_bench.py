@@ -81,3 +81,48 @@ def run_ngspice(deck, log, finished, progress):
     if not any(line.strip() == finished for line in lines):
         raise BenchError(f"{deck.name} did not reach its end, see {log}")
     return lines
+
+
+def subcircuit(text, name):
+    """Return the lines of one .subckt block, its header first."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if re.match(rf"\s*\.subckt\s+{name}\s", line, re.IGNORECASE)), None)
+    if start is None:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"\s*\.ends\b", lines[index], re.IGNORECASE)), None)
+    if end is None:
+        raise BenchError(f"subcircuit {name} has no .ends")
+    return lines[start:end + 1]
+
+
+def open_core(block, progress=None):
+    """Copy wta_core with the cells' side of the sum node renamed sumc.
+
+    In the schematic the cells are wta_cell instances, and in the extraction
+    they are the switch transistors, the only NMOS devices on sum. Both nets
+    become ports, so that the deck can open the loop between them.
+    """
+    header, body = block[0], block[1:]
+    if any(line.lstrip().startswith("+") for line in body):
+        raise BenchError("wta_core has continuation lines, which this bench does not read")
+    opened, lines = 0, []
+    for line in body:
+        fields = line.split()
+        is_cell = len(fields) > 1 and fields[0][:1].upper() == "X" and fields[-1] == "wta_cell"
+        is_switch = (len(fields) > 5 and fields[0][:1].upper() == "X"
+                     and fields[5] == "sky130_fd_pr__nfet_01v8" and "sum" in (fields[1], fields[3]))
+        if is_cell:
+            fields = [field if field != "sum" else "sumc" for field in fields]
+            opened += 1
+        elif is_switch:
+            fields[1:4] = ["sumc" if node == "sum" else node for node in fields[1:4]]
+            opened += 1
+        lines.append(" ".join(fields) if (is_cell or is_switch) else line)
+    if opened < 4:
+        raise BenchError(f"only {opened} connections of the cells to sum were found in wta_core")
+    if progress:
+        progress(f"opened {opened} connections of the cells to sum")
+    header = re.sub(r"^(\s*\.subckt\s+)wta_core\b", r"\1wta_core_open", header, flags=re.IGNORECASE)
+    return "\n".join([header + " sum sumc"] + lines) + "\n"
