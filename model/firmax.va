@@ -8,6 +8,8 @@
 // Parameters come from block runs of the transistor circuit at one corner
 // (the model bench writes them into the instance line). The defaults are the
 // typical corner's, from the run named in doc/datasheet.md (Verilog-A model).
+// Every parameter is an instance parameter, so that one .model card serves
+// many drawn dies.
 
 `include "disciplines.vams"
 
@@ -22,54 +24,54 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   electrical hot1, hot2, hot3, hot4;
 
   // inputs: each site pin and the reference pin as a diode, linear about 10 uA
-  parameter real inom = 10e-6;              // current at which the pin voltages are given (A)
-  parameter real vsite = 0.6 from (0:inf);  // cell input voltage at inom (V)
-  parameter real rsite = 5e3 from (0:inf);  // cell input resistance about inom (ohm)
-  parameter real vref = 0.7 from (0:inf);   // reference pin voltage at inom (V)
-  parameter real rref = 5e3 from (0:inf);   // reference pin resistance about inom (ohm)
+  (*type="instance"*) parameter real inom = 10e-6;              // current at which the pin voltages are given (A)
+  (*type="instance"*) parameter real vsite = 0.6 from (0:inf);  // cell input voltage at inom (V)
+  (*type="instance"*) parameter real rsite = 5e3 from (0:inf);  // cell input resistance about inom (ohm)
+  (*type="instance"*) parameter real vref = 0.7 from (0:inf);   // reference pin voltage at inom (V)
+  (*type="instance"*) parameter real rref = 5e3 from (0:inf);   // reference pin resistance about inom (ohm)
 
   // maximum operator: each cell's output gain (sum over input) and the offset
   // added to the current that its comparator sees; the step's width is the
   // core comparator's resolution
-  parameter real gain1 = 1.0 from (0:inf);
-  parameter real gain2 = 1.0 from (0:inf);
-  parameter real gain3 = 1.0 from (0:inf);
-  parameter real gain4 = 1.0 from (0:inf);
-  parameter real os1 = 0.0;                 // (A)
-  parameter real os2 = 0.0;
-  parameter real os3 = 0.0;
-  parameter real os4 = 0.0;
-  parameter real wres = 5e-9 from (0:inf);  // (A)
+  (*type="instance"*) parameter real gain1 = 1.0 from (0:inf);
+  (*type="instance"*) parameter real gain2 = 1.0 from (0:inf);
+  (*type="instance"*) parameter real gain3 = 1.0 from (0:inf);
+  (*type="instance"*) parameter real gain4 = 1.0 from (0:inf);
+  (*type="instance"*) parameter real os1 = 0.0;                 // (A)
+  (*type="instance"*) parameter real os2 = 0.0;
+  (*type="instance"*) parameter real os3 = 0.0;
+  (*type="instance"*) parameter real os4 = 0.0;
+  (*type="instance"*) parameter real wres = 5e-9 from (0:inf);  // (A)
 
   // trim DAC: output over the sum current = base + the steps of the bits
   // that are set (nominally lsb * code), less the half-LSB slice while sel_cmp
   // is high; kout is its change with the pin voltage about vout0
-  parameter real base = 0.9225 from (0:inf);
-  parameter real step0 = 0.005 from [0:inf);
-  parameter real step1 = 0.01 from [0:inf);
-  parameter real step2 = 0.02 from [0:inf);
-  parameter real step3 = 0.04 from [0:inf);
-  parameter real step4 = 0.08 from [0:inf);
-  parameter real slice = 0.0025 from [0:inf);
-  parameter real kout = 0.0;                // (1/V)
-  parameter real vout0 = 0.6;               // (V)
+  (*type="instance"*) parameter real base = 0.9225 from (0:inf);
+  (*type="instance"*) parameter real step0 = 0.005 from [0:inf);
+  (*type="instance"*) parameter real step1 = 0.01 from [0:inf);
+  (*type="instance"*) parameter real step2 = 0.02 from [0:inf);
+  (*type="instance"*) parameter real step3 = 0.04 from [0:inf);
+  (*type="instance"*) parameter real step4 = 0.08 from [0:inf);
+  (*type="instance"*) parameter real slice = 0.0025 from [0:inf);
+  (*type="instance"*) parameter real kout = 0.0;                // (1/V)
+  (*type="instance"*) parameter real vout0 = 0.6;               // (V)
 
   // reference distribution: copies of the current entering iref
-  parameter real kref1 = 1.0 from [0:inf);  // site 1 copy
-  parameter real kref2 = 0.1 from [0:inf);  // sites 2 to 4
-  parameter real kref3 = 0.1 from [0:inf);
-  parameter real kref4 = 0.1 from [0:inf);
-  parameter real ksink = 1.0 from [0:inf);  // icmp sink
+  (*type="instance"*) parameter real kref1 = 1.0 from [0:inf);  // site 1 copy
+  (*type="instance"*) parameter real kref2 = 0.1 from [0:inf);  // sites 2 to 4
+  (*type="instance"*) parameter real kref3 = 0.1 from [0:inf);
+  (*type="instance"*) parameter real kref4 = 0.1 from [0:inf);
+  (*type="instance"*) parameter real ksink = 1.0 from [0:inf);  // icmp sink
 
   // calibration comparator: net current into its input at which cmp turns,
   // its resolution, and the voltage at which it holds its input
-  parameter real cmpos = 0.0;               // (A)
-  parameter real cmpres = 2e-9 from (0:inf);// (A)
-  parameter real vcmp = 0.6;                // (V)
+  (*type="instance"*) parameter real cmpos = 0.0;               // (A)
+  (*type="instance"*) parameter real cmpres = 2e-9 from (0:inf);// (A)
+  (*type="instance"*) parameter real vcmp = 0.6;                // (V)
 
   // supply current of the core, comparators and references, without the trim DAC
-  parameter real idd0 = 80e-6 from [0:inf); // (A)
-  parameter real vlogic = 0.05 from (0:inf);// width of a logic input's threshold (V)
+  (*type="instance"*) parameter real idd0 = 80e-6 from [0:inf); // (A)
+  (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);// width of a logic input's threshold (V)
 
   real supply, isite1, isite2, isite3, isite4, iin;
   real sr, sc, bit0, bit1, bit2, bit3, bit4, gdac, gdump;
@@ -154,12 +156,13 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
     s4 = y4 * step(u4) / max(level, 1e-15);
     isum = s1 * gain1 * x1 + s2 * gain2 * x2 + s3 * gain3 * x3 + s4 * gain4 * x4;
 
-    // winner flags: a switch conducts within three resolutions of the level,
-    // so a tie keeps every tied flag high
-    V(hot1, vss) <+ supply * step(u1 + 3);
-    V(hot2, vss) <+ supply * step(u2 + 3);
-    V(hot3, vss) <+ supply * step(u3 + 3);
-    V(hot4, vss) <+ supply * step(u4 + 3);
+    // winner flags: a switch conducts from one resolution below the level,
+    // so a tie (each cell about half a resolution below it) keeps every tied
+    // flag high
+    V(hot1, vss) <+ supply * step(2 * (u1 + 1));
+    V(hot2, vss) <+ supply * step(2 * (u2 + 1));
+    V(hot3, vss) <+ supply * step(2 * (u3 + 1));
+    V(hot4, vss) <+ supply * step(2 * (u4 + 1));
 
     // trim DAC and output steering
     gdac = base + step0 * bit0 + step1 * bit1 + step2 * bit2 + step3 * bit3 + step4 * bit4;

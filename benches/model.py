@@ -1,0 +1,575 @@
+#!/usr/bin/env python3
+"""firmax model bench
+
+Runs the blocks of the calibration path at the run's corner (the core with the
+trim DAC, the calibration comparator, the reference distribution), turns them
+into the parameters of the Verilog-A model (model/firmax.va), and writes them
+into the model's instance line. The model and the transistors (firmax_core
+with the run's view of the core) then calibrate with the same logic and the
+same site currents, and I_MAX is compared with site 4 at 10 uA.
+
+A short seeded mismatch run of the same blocks gives each parameter's spread,
+from which 1000 dies of the model are drawn. Each die's transition point (site
+2 swept against site 1 held at 10 uA) is read from one sweep of all dies at
+once, and the share within 10 uA +- 0.5 uA is the yield.
+"""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path.cwd().resolve()
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import command_bench  # noqa: E402
+from command_bench import BenchError, includes, open_core, subcircuit  # noqa: E402
+from calibration import CalibrationError, read_wrdata, window_mean  # noqa: E402
+from model_params import (  # noqa: E402
+    CALCMP, CORE, REFDIST, ModelError, calcmp_parameters, core_parameters, draw_dies,
+    instance_line, instance_parameters, refdist_parameters, spreads, transition_points, yield_pct)
+
+OSDI = ROOT / "build" / "model" / "firmax.osdi"
+COSIM_IMAGE = ROOT / "build" / "rtl" / "firmax_cal.vvp"
+
+# Mismatch run: fixed seeds of the bench's own, kept apart from the seeds of
+# the sign-off's sample runs by an offset
+MISMATCH_SEEDS = [1001 + sample for sample in range(8)]
+DIES = 1000
+DIE_SEED = 2026
+WORKERS = 2
+
+# Sites of the agreement runs: site 4 wins at 10 uA, the others well below
+SITES = {1: "5u", 2: "6u", 3: "7u", 4: "10u"}
+AGREE_STOP = 40e-6
+AGREE_WINDOW = (36e-6, 40e-6)
+
+LOGIC_LEVELS = """\
+* logic levels through kit buffers, set by code, sel_cmp and sel_ref
+{bit_sources}
+Vsel_cmp lsel_cmp 0 {{vdd*selcmp}}
+Vsel_ref lsel_ref 0 {{vdd*selref}}
+Xb_trim0 level0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+Xb_trim1 level1 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xb_trim2 level2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xb_trim3 level3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Xb_trim4 level4 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
+Xb_sel_cmp lsel_cmp 0 0 vdd vdd sel_cmp sky130_fd_sc_hd__buf_2
+Xb_sel_ref lsel_ref 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
+"""
+
+BIT_SOURCE = "Vbit{bit} level{bit} 0 {{vdd*(floor(code/{weight})-2*floor(code/{double}))}}"
+
+CORE_DECK = """\
+model core: wta_core and trim DAC, with the sum current sensed
+{includes}
+.include core_open.spice
+.param code=16 selcmp=0 selref=0 vload=0.6
+Vdd vdd 0 {{vdd}}
+{logic}
+* cell inputs through 1 Gohm: site 4 wins, site 1 stands for the losers
+Iin1 0 in1 5u
+Rin1 in1 0 1G
+Iin2 0 in2 5u
+Rin2 in2 0 1G
+Iin3 0 in3 5u
+Rin3 in3 0 1G
+Iin4 0 in4 10u
+Rin4 in4 0 1G
+
+* bias from refdist, its copies held at a cell input's voltage
+Iref 0 iref 10u
+Rsrcref iref 0 1G
+Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmpr ibias refdist
+Vical1 ical1 0 0.6
+Vical2 ical2 0 0.6
+Vical3 ical3 0 0.6
+Vical4 ical4 0 0.6
+Vicmpr icmpr 0 0.6
+
+* core with its sum node opened by a 0 V source, and the trim DAC
+Xcore vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 summ sumc wta_core_open
+Vsum summ sumc 0
+Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
+Vsenseout iout load 0
+Rload load bias 1k
+Vload bias 0 {{vload}}
+Vicmp icmp 0 0.6
+
+.control
+set num_threads=1
+option num_threads=1
+option itl1=500
+set numdgt=10
+
+* each bit alone, no bit, and code 16 steered and into two loads
+{points}
+
+* transition: site 2 swept against site 1 held at 10 uA, the others at 1 uA,
+* code 16, solved afresh at each point by bisection
+alterparam code=16
+alterparam selcmp=0
+alterparam vload=0.6
+reset
+alter iin1 dc = 10u
+alter iin3 dc = 1u
+alter iin4 dc = 1u
+set low = 8e-6
+set high = 12e-6
+alter iin2 dc = $low
+op
+let threshold = v(vdd) / 2
+set threshold = "$&threshold"
+if v(hot2) > $threshold
+  echo "error: site 2 already wins at the low end"
+  quit 1
+end
+alter iin2 dc = $high
+op
+if v(hot2) < $threshold
+  echo "error: site 2 never wins"
+  quit 1
+end
+set count = 0
+while $count < 11
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter iin2 dc = $middle
+  op
+  if v(hot2) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+  let count = $count + 1
+  set count = "$&count"
+end
+let middle = ($low + $high) / 2
+set middle = "$&middle"
+alter iin2 dc = $middle
+op
+let i1 = 10u - v(in1) / 1G
+let i2 = $middle - v(in2) / 1G
+echo "core_trip low $low high $high i1 $&i1 i2 $&i2"
+echo core_finished
+.endc
+.end
+"""
+
+CORE_POINT = """\
+alterparam code={code}
+alterparam selcmp={selcmp}
+alterparam vload={vload}
+reset
+op
+let pin = i(vsenseout)
+let icmpc = i(vicmp)
+let isum = i(vsum)
+let i4 = 10u - v(in4) / 1G
+let i1 = 5u - v(in1) / 1G
+let idd = i(vdd)
+echo "core_point code {code} sel_cmp {selcmp} vload {vload} pin $&pin icmp $&icmpc sum $&isum in4 $&v(in4) in1 $&v(in1) i4 $&i4 i1 $&i1 idd $&idd"
+"""
+
+CORE_POINTS = [(0, 0, 0.6), (1, 0, 0.6), (2, 0, 0.6), (4, 0, 0.6), (8, 0, 0.6),
+               (16, 0, 0.6), (16, 1, 0.6), (16, 0, 0.4), (16, 0, 0.8)]
+
+CALCMP_DECK = """\
+model calcmp: offset of the calibration comparator
+{includes}
+.param delta=0
+Vdd vdd 0 {{vdd}}
+Vbench vb 0 {{vdd}}
+
+* trim DAC source and reference sink, 10 uA each with 1 Gohm, and the difference
+Isource vb in 10u
+Rsource vb in 1G
+Isink in 0 10u
+Rsink in 0 1G
+Idelta 0 in {{delta}}
+
+* comparator with a logic input as its load
+X1 vdd 0 in cmp calcmp
+XLN load cmp 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
+XLP load cmp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+
+.control
+set num_threads=1
+option num_threads=1
+option itl1=500
+set numdgt=10
+set low = -200e-9
+set high = 200e-9
+alterparam delta=$low
+reset
+op
+let threshold = v(vdd) / 2
+set threshold = "$&threshold"
+if v(cmp) > $threshold
+  echo "error: cmp high at the low end"
+  quit 1
+end
+alterparam delta=$high
+reset
+op
+if v(cmp) < $threshold
+  echo "error: cmp never rises"
+  quit 1
+end
+set count = 0
+while $count < 12
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam delta=$middle
+  reset
+  op
+  if v(cmp) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+  let count = $count + 1
+  set count = "$&count"
+end
+let middle = ($low + $high) / 2
+set middle = "$&middle"
+alterparam delta=$middle
+reset
+op
+let idd = i(vdd)
+echo "cmp_trip delta $middle vin $&v(in) idd $&idd"
+echo calcmp_finished
+.endc
+.end
+"""
+
+REFDIST_DECK = """\
+model refdist: copies of the reference
+{includes}
+.param selref=1 iin=10u
+Vdd vdd 0 {{vdd}}
+Vsel_ref lsel_ref 0 {{vdd*selref}}
+Xb_sel_ref lsel_ref 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
+
+* reference through 1 Gohm, the copies held at a cell input's voltage and
+* the sink at the comparator's
+Iref 0 srcref {{iin}}
+Rsrcref srcref 0 1G
+Vsenseref srcref iref 0
+Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
+Vical1 ical1 0 {vsite}
+Vical2 ical2 0 {vsite}
+Vical3 ical3 0 {vsite}
+Vical4 ical4 0 {vsite}
+Vicmp icmp 0 {vcmp}
+
+.control
+set num_threads=1
+option num_threads=1
+set numdgt=10
+* the copies at 10 and 9 uA, and the idle supply with sel_ref low
+{points}
+echo refdist_finished
+.endc
+.end
+"""
+
+REF_POINT = """\
+alterparam selref={selref}
+alterparam iin={iin}
+reset
+op
+let iin = i(vsenseref)
+let idd = i(vdd)
+echo "ref_point sel_ref {selref} iref $&iin viref $&v(iref) ical1 $&i(vical1) ical2 $&i(vical2) ical3 $&i(vical3) ical4 $&i(vical4) icmp $&i(vicmp) idd $&idd"
+"""
+
+AGREE_DECK = """\
+model agreement: {view}, calibrated, site 4 at 10 uA
+{includes}
+.model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["{image}"]
+{model_card}
+Vdd vdd 0 {{vdd}}
+
+* site currents through 1 Gohm and 0.5 pF, site 4 sensed
+{sites}
+Vsense4 src4 site4 0
+
+* reference and output load
+Iref 0 srcref 10u
+Rsrcref srcref 0 1G
+Csrcref srcref 0 0.5p
+Vsenseref srcref iref 0
+Vsenseout iout load 0
+Rload load bias 1k
+Cload load 0 2p
+Vload bias 0 0.6
+
+* clock and controls through 50 ohm, 10 ns edges, as in the function bench
+Vclk clkdrive 0 pulse(0 {{vdd}} 1u 10n 10n 0.99u 2u)
+Rclk clkdrive clk 50
+Vrst rstdrive 0 pwl(0 0 3u 0 3.01u {{vdd}})
+Rrst rstdrive rst_n 50
+Ven endrive 0 pwl(0 0 5.3u 0 5.31u {{vdd}})
+Ren endrive en 50
+Vhold holddrive 0 0
+Rhold holddrive hold 50
+
+{dut}
+Xlogic vdd 0 clk rst_n en hold cmp trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done firmax_logic
+
+.control
+{osdi}
+set num_threads=1
+option num_threads=1
+save {vectors}
+tran 10n {stop_us:g}u
+set wr_singlescale
+set wr_vecnames
+wrdata {waveform} {vectors}
+echo agree_finished
+.endc
+.end
+"""
+
+AGREE_VECTORS = (["v(vdd)", "v(done)", "i(vsenseout)", "i(vsense4)"]
+                 + [f"v(trim{bit})" for bit in range(5)])
+
+SITE_SOURCE = """\
+Isite{site} 0 {node} {current}
+Rsrc{site} {node} 0 1G
+Csrc{site} {node} 0 0.5p"""
+
+TRANSISTOR_DUT = ("Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 "
+                  "sel_ref sel_cmp cmp hot1 hot2 hot3 hot4 firmax_core")
+MODEL_NODES = ["vdd", "0", "site1", "site2", "site3", "site4", "iref", "iout",
+               "trim0", "trim1", "trim2", "trim3", "trim4", "sel_ref", "sel_cmp", "cmp",
+               "hot1", "hot2", "hot3", "hot4"]
+
+YIELD_DECK = """\
+model yield: transition point of {count} drawn dies, site 2 swept against site 1 at 10 uA
+.model firmax_va firmax_core
+Vdd vdd 0 {vdd}
+Vhigh high 0 {vdd}
+Vlow low 0 0
+Vload load 0 0.6
+
+* site 2 of every die follows the swept current through a current mirror
+Isweep 0 master 10u
+Vmaster master 0 0
+
+{dies}
+
+.control
+pre_osdi {osdi}
+set num_threads=1
+option num_threads=1
+save {vectors}
+dc isweep {start} {stop} {increment}
+set wr_singlescale
+set wr_vecnames
+wrdata {waveform} {vectors}
+echo yield_finished
+.endc
+.end
+"""
+
+DIE = """\
+I1_{k} 0 s1_{k} 10u
+F2_{k} 0 s2_{k} vmaster 1
+I3_{k} 0 s3_{k} 1u
+I4_{k} 0 s4_{k} 1u
+Iref_{k} 0 iref_{k} 10u
+{line}"""
+
+SWEEP = (9e-6, 11e-6, 5e-9)
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def run_ngspice(deck, finished):
+    return command_bench.run_ngspice(deck, deck.with_suffix(".log"), finished, progress)
+
+
+def mismatch_header(header, seed, folder):
+    """Write a copy of the run's header with the kit's mismatch on and a seed of the bench's."""
+    text = header.read_text()
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
+    seeded = re.compile(r"^(\.option\b.*?\bseed\s*=\s*)\d+", re.IGNORECASE | re.MULTILINE)
+    if not switch.search(text) or not seeded.search(text):
+        raise BenchError(f"the run's header {header} has no mismatch switch or seed to set")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    text = seeded.sub(rf"\g<1>{seed}", text)
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def logic_levels():
+    return LOGIC_LEVELS.format(bit_sources="\n".join(
+        BIT_SOURCE.format(bit=bit, weight=2 ** bit, double=2 ** (bit + 1)) for bit in range(5)))
+
+
+def write_block_decks(folder, header, netlist, core_open):
+    """Write the core, calcmp and refdist decks of one die into folder; refdist last."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+    (folder / "core_open.spice").write_text(core_open)
+    lines = includes(header, netlist, [], ROOT)
+    points = "\n".join(CORE_POINT.format(code=code, selcmp=selcmp, vload=vload)
+                       for code, selcmp, vload in CORE_POINTS)
+    core = CORE_DECK.format(includes=lines, logic=logic_levels(), points=points)
+    (folder / "core.sp").write_text(core)
+    (folder / "calcmp.sp").write_text(CALCMP_DECK.format(includes=lines))
+    return lines
+
+
+def run_blocks(folder, header, netlist, core_open, vdd):
+    """Run the three block decks of one die and return its block parameters."""
+    lines = write_block_decks(folder, header, netlist, core_open)
+    core = core_parameters(run_ngspice(folder / "core.sp", "core_finished"))
+    calcmp = calcmp_parameters(run_ngspice(folder / "calcmp.sp", "calcmp_finished"), vdd)
+    points = "\n".join(REF_POINT.format(selref=selref, iin=iin)
+                       for selref, iin in ((1, "10u"), (1, "9u"), (0, "10u")))
+    refdist_deck = REFDIST_DECK.format(includes=lines, vsite=f"{core['vsite']:.6g}",
+                                       vcmp=f"{calcmp['vcmp']:.6g}", points=points)
+    (folder / "refdist.sp").write_text(refdist_deck)
+    refdist = refdist_parameters(run_ngspice(folder / "refdist.sp", "refdist_finished"))
+    return {**core, **calcmp, **refdist}
+
+
+def run_agreement(work, header, netlist, parameters):
+    """Calibrate the transistors and the model alike and return both pin currents over site 4."""
+    sites = "\n".join(SITE_SOURCE.format(site=site, current=current,
+                                          node="src4" if site == 4 else f"site{site}")
+                      for site, current in SITES.items())
+    decks = {}
+    for view in ("transistors", "model"):
+        folder = work / f"agree_{view}"
+        folder.mkdir(exist_ok=True)
+        (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+        if view == "transistors":
+            lines = includes(header, netlist, ["wta_core", "firmax_core", "firmax_logic"], ROOT)
+            dut, card, osdi = TRANSISTOR_DUT, "", ""
+        else:
+            lines = includes(header, netlist, ["firmax_logic"], ROOT)
+            dut = instance_line("Ndut", MODEL_NODES, "firmax_va", parameters)
+            card, osdi = ".model firmax_va firmax_core", f"pre_osdi {OSDI}"
+        deck = folder / "agree.sp"
+        deck.write_text(AGREE_DECK.format(
+            view=view, includes=lines, image=COSIM_IMAGE, model_card=card, sites=sites, dut=dut,
+            osdi=osdi, vectors=" ".join(AGREE_VECTORS), stop_us=AGREE_STOP * 1e6,
+            waveform="agree.txt"))
+        (folder / "agree.txt").unlink(missing_ok=True)
+        decks[view] = deck
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {view: pool.submit(run_ngspice, deck, "agree_finished") for view, deck in decks.items()}
+        for future in futures.values():
+            future.result()
+
+    results = {}
+    for view, deck in decks.items():
+        data = read_wrdata(deck.parent / "agree.txt", AGREE_VECTORS)
+        time = data[next(iter(data))]
+        if time[-1] < AGREE_STOP * 0.999:
+            raise BenchError(f"the {view} run stops at {time[-1]:g} s")
+        vdd = data["v(vdd)"][-1]
+        if data["v(done)"][-1] < vdd / 2:
+            raise BenchError(f"the {view} run never finished its calibration")
+        code = sum(2 ** bit for bit in range(5) if data[f"v(trim{bit})"][-1] > vdd / 2)
+        pin = window_mean(time, data["i(vsenseout)"], *AGREE_WINDOW)
+        site = window_mean(time, data["i(vsense4)"], *AGREE_WINDOW)
+        results[view] = (pin, site, code)
+        progress(f"{view}: code {code}, I_MAX {pin * 1e6:.4f} uA with site 4 at {site * 1e6:.4f} uA")
+    return results
+
+
+def run_yield(work, nominal, sigma):
+    """Draw the dies, sweep them together and return their transition points."""
+    dies = draw_dies(nominal, sigma, DIES, DIE_SEED)
+    lines = []
+    for k, die in enumerate(dies):
+        parameters = instance_parameters(die)
+        nodes = ["vdd", "0", f"s1_{k}", f"s2_{k}", f"s3_{k}", f"s4_{k}", f"iref_{k}", "load",
+                 "low", "low", "low", "low", "high", "low", "low", f"cmp_{k}",
+                 f"hot1_{k}", f"hot2_{k}", f"hot3_{k}", f"hot4_{k}"]
+        lines.append(DIE.format(k=k, line=instance_line(f"Ndie{k}", nodes, "firmax_va", parameters)))
+    folder = work / "yield"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+    vectors = [f"v(hot2_{k})" for k in range(len(dies))]
+    vdd = float(command_bench.environment("SIGNOFF_VDD"))
+    deck = folder / "yield.sp"
+    deck.write_text(YIELD_DECK.format(
+        count=len(dies), vdd=vdd, dies="\n".join(lines), osdi=OSDI, vectors=" ".join(vectors),
+        start=SWEEP[0], stop=SWEEP[1], increment=SWEEP[2], waveform="yield.txt"))
+    (folder / "yield.txt").unlink(missing_ok=True)
+    run_ngspice(deck, "yield_finished")
+    data = read_wrdata(folder / "yield.txt", vectors)
+    swept = data[next(iter(data))]
+    return transition_points(swept, [data[name] for name in vectors], vdd / 2)
+
+
+def main():
+    try:
+        header, netlist, work, vdd = command_bench.signoff_run(progress)
+        for path, make in ((OSDI, "make model"), (COSIM_IMAGE, "make rtl")):
+            if not path.is_file():
+                raise BenchError(f"missing {path}, run {make} first")
+        core_open = open_core(subcircuit(netlist.read_text(), "wta_core"), progress)
+
+        # block runs of this die, then the short mismatch run
+        nominal = run_blocks(work / "blocks", header, netlist, core_open, vdd)
+        for name in sorted(nominal):
+            progress(f"block parameter {name} = {nominal[name]:.6g}")
+
+        def sample(seed):
+            folder = work / f"mismatch_{seed}"
+            folder.mkdir(exist_ok=True)
+            return run_blocks(folder, mismatch_header(header, seed, folder), netlist, core_open, vdd)
+
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            samples = list(pool.map(sample, MISMATCH_SEEDS))
+        sigma = spreads(samples, CORE + CALCMP + REFDIST)
+        for name in sorted(sigma):
+            progress(f"mismatch spread of {name} = {sigma[name]:.4g} over {len(samples)} samples")
+
+        # the model against the transistors
+        parameters = instance_parameters(nominal)
+        results = run_agreement(work, header, netlist, parameters)
+        model_pin, _, model_code = results["model"]
+        transistor_pin, _, transistor_code = results["transistors"]
+        error = 100 * abs(model_pin / transistor_pin - 1)
+
+        # drawn dies
+        points = transition_points_checked(run_yield(work, nominal, sigma))
+        share = yield_pct(points)
+    except (BenchError, CalibrationError, ModelError, OSError, ValueError) as error_raised:
+        print(f"model bench failed: {error_raised}", file=sys.stderr)
+        return 1
+
+    print(f"instance line: {instance_line('Ndut', MODEL_NODES, 'firmax_va', parameters)}")
+    print(f"imax_error_pct = {error:.4f}")
+    print(f"model_code = {model_code}")
+    print(f"transistor_code = {transistor_code}")
+    print(f"transition_offset_ua = {nominal['transition'] * 1e6:.4f}")
+    print(f"transition_sigma_ua = {sigma['transition'] * 1e6:.4f}")
+    print(f"yield_pct = {share:.1f}")
+    return 0
+
+
+def transition_points_checked(points):
+    """Report the drawn dies' transition points; a sweep that found none fails."""
+    found = points[~(points != points)]
+    if found.size == 0:
+        raise ModelError("no drawn die crossed within the sweep")
+    progress(f"{found.size} of {points.size} dies cross within the sweep, "
+             f"mean {found.mean() * 1e6:.4f} uA, sigma {found.std() * 1e6:.4f} uA")
+    return points
+
+
+if __name__ == "__main__":
+    sys.exit(main())
