@@ -1,0 +1,155 @@
+# Model bench: parameters from block runs, drawn dies and the yield
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model  # noqa: E402
+from command_bench import BenchError  # noqa: E402
+from model_params import (  # noqa: E402
+    ModelError, calcmp_parameters, core_parameters, draw_dies, instance_parameters, read_points,
+    refdist_parameters, spreads, transition_points, yield_pct)
+
+
+
+def core_lines(sum_current=10e-6, base=0.92, lsb=0.005, slice_=0.0025, kout=-0.01):
+    """Lines that the core deck would print for a DAC of known ratios."""
+    lines = []
+    for code, selcmp, vload in model.CORE_POINTS:
+        ratio = base + lsb * code
+        pin = 0.0 if selcmp else ratio * sum_current * (1 + kout * (vload - 0.6))
+        icmp = (ratio - slice_) * sum_current if selcmp else 0.0
+        lines.append(f"core_point code {code} sel_cmp {selcmp} vload {vload} pin {pin!r} "
+                     f"icmp {icmp!r} sum {sum_current!r} in4 0.73 in1 0.67 i4 1e-05 i1 5e-06 "
+                     f"idd -8e-05")
+    lines.append("core_trip low 1.0e-05 high 1.0002e-05 i1 1e-05 i2 1.0001e-05")
+    return lines
+
+
+def test_read_points_known_and_garbled():
+    points = read_points(["x", "cmp_trip delta 1e-9 vin 0.7 idd -1e-6", "other 1 2"], "cmp_trip")
+    assert points == [{"delta": 1e-9, "vin": 0.7, "idd": -1e-6}]
+    for line in ["cmp_trip delta", "cmp_trip delta abc", "cmp_trip delta nan", "cmp_trip"]:
+        with pytest.raises(ModelError):
+            read_points([line], "cmp_trip")
+
+
+def test_core_parameters_known_answer():
+    found = core_parameters(core_lines(sum_current=9.8e-6))
+    assert found["gain"] == pytest.approx(0.98)
+    assert found["base"] == pytest.approx(0.92)
+    for bit in range(5):
+        assert found[f"step{bit}"] == pytest.approx(0.005 * 2 ** bit)
+    assert found["slice"] == pytest.approx(0.0025)
+    assert found["kout"] == pytest.approx(-0.01)
+    assert found["transition"] == pytest.approx(0.0001e-5)
+    assert found["rsite"] == pytest.approx(0.06 / 5e-6)
+    assert found["idd_core"] == pytest.approx(8e-5)
+
+
+def test_core_parameters_missing_point_fails():
+    lines = [line for line in core_lines() if "code 8 " not in line]
+    with pytest.raises(ModelError):
+        core_parameters(lines)
+    with pytest.raises(ModelError):
+        core_parameters([line for line in core_lines() if not line.startswith("core_trip")])
+    with pytest.raises(ModelError):
+        core_parameters([])
+
+
+def test_calcmp_parameters_shunts():
+    # at vin = vdd / 2 the shunts cancel; at 0.6 V of 1.8 V they add 0.6 nA
+    found = calcmp_parameters(["cmp_trip delta 2e-9 vin 0.9 idd -1.5e-6"], vdd=1.8)
+    assert found["cmpos"] == pytest.approx(2e-9)
+    assert found["idd_calcmp"] == pytest.approx(1.5e-6)
+    found = calcmp_parameters(["cmp_trip delta 2e-9 vin 0.6 idd -1.5e-6"], vdd=1.8)
+    assert found["cmpos"] == pytest.approx(2.6e-9)
+    with pytest.raises(ModelError):
+        calcmp_parameters(["cmp_trip delta 2e-9 vin 0.6 idd -1e-6"] * 2, vdd=1.8)
+
+
+REF_LINES = [
+    "ref_point sel_ref 1 iref 9e-06 viref 0.75 ical1 9e-06 ical2 9e-07 ical3 9e-07 ical4 9e-07 icmp -9e-06 idd -1e-5",
+    "ref_point sel_ref 1 iref 1e-05 viref 0.76 ical1 1.01e-05 ical2 1e-06 ical3 1.02e-06 ical4 9.9e-07 icmp -9.9e-06 idd -2e-5",
+    "ref_point sel_ref 0 iref 1e-05 viref 0.76 ical1 0 ical2 0 ical3 0 ical4 0 icmp 0 idd -2e-6",
+]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_refdist_parameters_in_both_orders(order):
+    found = refdist_parameters(REF_LINES[::order])
+    assert found["kref1"] == pytest.approx(1.01)
+    assert found["kref3"] == pytest.approx(0.102)
+    assert found["ksink"] == pytest.approx(0.99)
+    assert found["rref"] == pytest.approx(0.01 / 1e-6)
+    assert found["idd_refdist"] == pytest.approx(2e-6)
+
+
+def test_refdist_parameters_missing_point_fails():
+    with pytest.raises(ModelError):
+        refdist_parameters(REF_LINES[:2])
+
+
+def test_transition_enters_as_offset_of_site_2():
+    block = {**core_parameters(core_lines()), "cmpos": 0.0, "vcmp": 0.7, "idd_calcmp": 1e-6,
+             **refdist_parameters(REF_LINES)}
+    block["transition"] = 0.2e-6
+    parameters = instance_parameters(block)
+    assert parameters["os2"] == pytest.approx(-0.2e-6)
+    assert parameters["os1"] == 0.0
+
+
+def test_spreads_and_draws():
+    samples = [{"gain": value, "transition": 0.0} for value in (0.99, 1.0, 1.01)]
+    sigma = spreads(samples, ["gain", "transition"])
+    assert sigma["gain"] == pytest.approx(0.01)
+    with pytest.raises(ModelError):
+        spreads(samples[:2], ["gain"])
+    dies = draw_dies({"gain": 1.0, "transition": 0.1e-6}, {"gain": 0.01, "transition": 0.2e-6},
+                     4000, seed=1)
+    differences = np.array([die["os1"] - die["os2"] for die in dies])
+    assert np.std(differences) == pytest.approx(0.2e-6, rel=0.05)
+    assert np.std([die["gain3"] for die in dies]) == pytest.approx(0.01, rel=0.05)
+    assert all(die["transition"] == 0.1e-6 for die in dies)
+    assert draw_dies({"gain": 1.0}, {"gain": 0.01}, 3, seed=7) == draw_dies({"gain": 1.0}, {"gain": 0.01}, 3, seed=7)
+
+
+def test_transition_points_known_crossing():
+    swept = np.linspace(9e-6, 11e-6, 201)
+    rising = np.where(swept > 10.3e-6, 1.8, 0.0)
+    falling = 1.8 - rising
+    high = np.full_like(swept, 1.8)
+    points = transition_points(swept, [rising, falling, high], 0.9)
+    assert points[0] == pytest.approx(10.305e-6, abs=6e-9)
+    assert math.isnan(points[1]) and math.isnan(points[2])
+    with pytest.raises(ModelError):
+        transition_points(swept, [rising[:-1]], 0.9)
+    with pytest.raises(ModelError):
+        transition_points(swept[::-1], [rising], 0.9)
+
+
+def test_yield_counts_window_in_both_orders():
+    points = np.array([10e-6, 10.49e-6, 9.4e-6, math.nan, 10.6e-6])
+    assert yield_pct(points) == pytest.approx(40.0)
+    assert yield_pct(points[::-1]) == pytest.approx(40.0)
+    with pytest.raises(ModelError):
+        yield_pct([])
+
+
+def test_mismatch_header(tmp_path):
+    header = tmp_path / "run_header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.option seed=1 reltol=1e-4\n.temp 27\n")
+    folder = tmp_path / "sample"
+    folder.mkdir()
+    text = model.mismatch_header(header, 1005, folder).read_text()
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".option seed=1005 reltol=1e-4" in text
+    header.write_text("* tt\n.temp 27\n")
+    with pytest.raises(BenchError):
+        model.mismatch_header(header, 1005, folder)
