@@ -72,7 +72,7 @@ main: netlists rtl
 	signoff sim signoff/firmax.toml func --corner tt
 
 # unit tests, then sign-off of every configuration
-test: netlists rtl layout
+test: netlists rtl layout model
 	python3 -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do \
