@@ -24,54 +24,71 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   electrical hot1, hot2, hot3, hot4;
 
   // inputs: each site pin and the reference pin as a diode, linear about 10 uA
-  (*type="instance"*) parameter real inom = 10e-6;              // current at which the pin voltages are given (A)
-  (*type="instance"*) parameter real vsite = 0.6 from (0:inf);  // cell input voltage at inom (V)
-  (*type="instance"*) parameter real rsite = 5e3 from (0:inf);  // cell input resistance about inom (ohm)
-  (*type="instance"*) parameter real vref = 0.7 from (0:inf);   // reference pin voltage at inom (V)
-  (*type="instance"*) parameter real rref = 5e3 from (0:inf);   // reference pin resistance about inom (ohm)
+  // current at which the pin voltages are given (A)
+  (*type="instance"*) parameter real inom = 10e-6;
+  // cell input voltage at inom (V)
+  (*type="instance"*) parameter real vsite = 0.732108 from (0:inf);
+  // cell input resistance about inom (ohm)
+  (*type="instance"*) parameter real rsite = 12307.1 from (0:inf);
+  // reference pin voltage at inom (V)
+  (*type="instance"*) parameter real vref = 0.761441 from (0:inf);
+  // reference pin resistance about inom (ohm)
+  (*type="instance"*) parameter real rref = 12289.1 from (0:inf);
 
   // maximum operator: each cell's output gain (sum over input) and the offset
   // added to the current that its comparator sees; the step's width is the
   // core comparator's resolution
-  (*type="instance"*) parameter real gain1 = 1.0 from (0:inf);
-  (*type="instance"*) parameter real gain2 = 1.0 from (0:inf);
-  (*type="instance"*) parameter real gain3 = 1.0 from (0:inf);
-  (*type="instance"*) parameter real gain4 = 1.0 from (0:inf);
-  (*type="instance"*) parameter real os1 = 0.0;                 // (A)
+  (*type="instance"*) parameter real gain1 = 1.00076 from (0:inf);
+  (*type="instance"*) parameter real gain2 = 1.00076 from (0:inf);
+  (*type="instance"*) parameter real gain3 = 1.00076 from (0:inf);
+  (*type="instance"*) parameter real gain4 = 1.00076 from (0:inf);
+  // (A)
+  (*type="instance"*) parameter real os1 = 0.0;
   (*type="instance"*) parameter real os2 = 0.0;
   (*type="instance"*) parameter real os3 = 0.0;
   (*type="instance"*) parameter real os4 = 0.0;
-  (*type="instance"*) parameter real wres = 5e-9 from (0:inf);  // (A)
+  // (A)
+  (*type="instance"*) parameter real wres = 1.95e-09 from (0:inf);
 
   // trim DAC: output over the sum current = base + the steps of the bits
   // that are set (nominally lsb * code), less the half-LSB slice while sel_cmp
   // is high; kout is its change with the pin voltage about vout0
-  (*type="instance"*) parameter real base = 0.9225 from (0:inf);
-  (*type="instance"*) parameter real step0 = 0.005 from [0:inf);
-  (*type="instance"*) parameter real step1 = 0.01 from [0:inf);
-  (*type="instance"*) parameter real step2 = 0.02 from [0:inf);
-  (*type="instance"*) parameter real step3 = 0.04 from [0:inf);
-  (*type="instance"*) parameter real step4 = 0.08 from [0:inf);
-  (*type="instance"*) parameter real slice = 0.0025 from [0:inf);
-  (*type="instance"*) parameter real kout = 0.0;                // (1/V)
-  (*type="instance"*) parameter real vout0 = 0.6;               // (V)
+  (*type="instance"*) parameter real base = 0.924512 from (0:inf);
+  (*type="instance"*) parameter real step0 = 0.00514545 from [0:inf);
+  (*type="instance"*) parameter real step1 = 0.0105327 from [0:inf);
+  (*type="instance"*) parameter real step2 = 0.021784 from [0:inf);
+  (*type="instance"*) parameter real step3 = 0.0435589 from [0:inf);
+  (*type="instance"*) parameter real step4 = 0.0871199 from [0:inf);
+  (*type="instance"*) parameter real slice = 0.00253825 from [0:inf);
+  // (1/V)
+  (*type="instance"*) parameter real kout = -0.000617388;
+  // (V)
+  (*type="instance"*) parameter real vout0 = 0.6;
 
   // reference distribution: copies of the current entering iref
-  (*type="instance"*) parameter real kref1 = 1.0 from [0:inf);  // site 1 copy
-  (*type="instance"*) parameter real kref2 = 0.1 from [0:inf);  // sites 2 to 4
-  (*type="instance"*) parameter real kref3 = 0.1 from [0:inf);
-  (*type="instance"*) parameter real kref4 = 0.1 from [0:inf);
-  (*type="instance"*) parameter real ksink = 1.0 from [0:inf);  // icmp sink
+  // site 1 copy
+  (*type="instance"*) parameter real kref1 = 1.00009 from [0:inf);
+  // sites 2 to 4
+  (*type="instance"*) parameter real kref2 = 0.100096 from [0:inf);
+  (*type="instance"*) parameter real kref3 = 0.100096 from [0:inf);
+  (*type="instance"*) parameter real kref4 = 0.100096 from [0:inf);
+  // icmp sink
+  (*type="instance"*) parameter real ksink = 0.999973 from [0:inf);
 
   // calibration comparator: net current into its input at which cmp turns,
   // its resolution, and the voltage at which it holds its input
-  (*type="instance"*) parameter real cmpos = 0.0;               // (A)
-  (*type="instance"*) parameter real cmpres = 2e-9 from (0:inf);// (A)
-  (*type="instance"*) parameter real vcmp = 0.6;                // (V)
+  // (A)
+  (*type="instance"*) parameter real cmpos = 1.0991e-11;
+  // (A)
+  (*type="instance"*) parameter real cmpres = 2e-9 from (0:inf);
+  // (V)
+  (*type="instance"*) parameter real vcmp = 0.723606;
 
   // supply current of the core, comparators and references, without the trim DAC
-  (*type="instance"*) parameter real idd0 = 80e-6 from [0:inf); // (A)
-  (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);// width of a logic input's threshold (V)
+  // (A)
+  (*type="instance"*) parameter real idd0 = 7.23235e-05 from [0:inf);
+  // width of a logic input's threshold (V)
+  (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);
 
   real supply, isite1, isite2, isite3, isite4, iin;
   real sr, sc, bit0, bit1, bit2, bit3, bit4, gdac, gdump;
