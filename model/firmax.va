@@ -42,12 +42,12 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   (*type="instance"*) parameter real gain2 = 1.00076 from (0:inf);
   (*type="instance"*) parameter real gain3 = 1.00076 from (0:inf);
   (*type="instance"*) parameter real gain4 = 1.00076 from (0:inf);
-  // (A)
+  // comparator offsets (A)
   (*type="instance"*) parameter real os1 = 0.0;
   (*type="instance"*) parameter real os2 = 0.0;
   (*type="instance"*) parameter real os3 = 0.0;
   (*type="instance"*) parameter real os4 = 0.0;
-  // (A)
+  // resolution (A)
   (*type="instance"*) parameter real wres = 1.95e-09 from (0:inf);
 
   // trim DAC: output over the sum current = base + the steps of the bits
@@ -60,9 +60,8 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   (*type="instance"*) parameter real step3 = 0.0435589 from [0:inf);
   (*type="instance"*) parameter real step4 = 0.0871199 from [0:inf);
   (*type="instance"*) parameter real slice = 0.00253825 from [0:inf);
-  // (1/V)
+  // output change with the pin voltage (1/V), and the voltage of no change (V)
   (*type="instance"*) parameter real kout = -0.000617388;
-  // (V)
   (*type="instance"*) parameter real vout0 = 0.6;
 
   // reference distribution: copies of the current entering iref
@@ -77,15 +76,14 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
 
   // calibration comparator: net current into its input at which cmp turns,
   // its resolution, and the voltage at which it holds its input
-  // (A)
+  // offset (A)
   (*type="instance"*) parameter real cmpos = 1.0991e-11;
-  // (A)
+  // resolution (A)
   (*type="instance"*) parameter real cmpres = 2e-9 from (0:inf);
-  // (V)
+  // input voltage (V)
   (*type="instance"*) parameter real vcmp = 0.723606;
 
-  // supply current of the core, comparators and references, without the trim DAC
-  // (A)
+  // supply current of the core, comparators and references, without the trim DAC (A)
   (*type="instance"*) parameter real idd0 = 7.23235e-05 from [0:inf);
   // width of a logic input's threshold (V)
   (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);
