@@ -6,7 +6,9 @@ module firmax_cal_tb;
 
   localparam real Period = 2000.0;
   localparam real SettleDelay = 300.0;
-  localparam real Reference = 1.0;
+  localparam real Reference = 10e-6;
+  localparam real OffsetSpread = 10e-9;
+  localparam int  StepsPerLsb = 20;
   localparam int  CyclesToDone = 10;
   localparam logic [4:0] ResetCode = 5'b10000;
 
@@ -17,14 +19,29 @@ module firmax_cal_tb;
   logic       cmp;
   logic       model_cmp = 1'b0;
   logic       cmp_unknown = 1'b0;
+  logic       cmp_at_edge;
   logic [4:0] trim;
   logic       sel_ref;
   logic       sel_cmp;
   logic       done;
 
-  real gain = 1.0;
-  int  checks = 0;
-  int  failures = 0;
+  // calibration path of the Verilog-A model, one plusarg each
+  real dac_base;
+  real dac_step [5];
+  real dac_slice;
+  real model_offset;
+  real resolution;
+  real sink_copy;
+  real site_copy;
+  real output_slope;
+  real comparator_voltage;
+  real pin_voltage;
+
+  real    gain = 1.0;
+  real    offset = 0.0;
+  integer random_seed = 1;
+  int     checks = 0;
+  int     failures = 0;
   logic [7:0] unknown_mask = 8'h00;
 
   firmax_cal dut (
@@ -41,31 +58,143 @@ module firmax_cal_tb;
 
   always #(Period / 2) clk = ~clk;
 
+  // read the model parameters
+  task automatic read_parameter(input string name, output real value);
+    if (!$value$plusargs({name, "=%g"}, value))
+      $fatal(1, "model parameter +%s is missing", name);
+    $display("model: %s = %.17g", name, value);
+  endtask
+
+  task automatic read_model();
+    read_parameter("base", dac_base);
+    // Icarus 13 crashes when a loop index selects the array element of an output
+    // argument, so the steps are read one by one.
+    read_parameter("step0", dac_step[0]);
+    read_parameter("step1", dac_step[1]);
+    read_parameter("step2", dac_step[2]);
+    read_parameter("step3", dac_step[3]);
+    read_parameter("step4", dac_step[4]);
+    read_parameter("slice", dac_slice);
+    read_parameter("cmpos", model_offset);
+    read_parameter("cmpres", resolution);
+    read_parameter("ksink", sink_copy);
+    read_parameter("kref1", site_copy);
+    read_parameter("kout", output_slope);
+    read_parameter("vcmp", comparator_voltage);
+    read_parameter("vout0", pin_voltage);
+  endtask
+
   // model the analog
-  // I_MAX relative to the reference. While sel_cmp is high the half-LSB slice
-  // is dumped, so the search rounds to the nearest code.
-  function automatic real output_current(input logic [4:0] code, input logic slice_dumped,
-                                         input real core_gain);
-    return (0.9225 + 0.005 * code - (slice_dumped ? 0.0025 : 0.0)) * core_gain;
+  // gain is the core's, I_MAX over the current of site 1, which carries kref1
+  // times the reference during the search. The pin is taken at vout0, while
+  // icmp sits at the comparator's own input voltage.
+  function automatic real dac_gain(input logic [4:0] code);
+    real total;
+    total = dac_base;
+    for (int k = 0; k < 5; k++)
+      if (code[k]) total += dac_step[k];
+    return total;
   endfunction
 
-  always @(trim, sel_cmp, gain)
-    model_cmp <= #(SettleDelay) output_current(trim, sel_cmp, gain) > Reference;
+  function automatic real pin_current(input logic [4:0] code, input real core_gain);
+    return dac_gain(code) * core_gain * site_copy * Reference;
+  endfunction
+
+  function automatic real icmp_current(input logic [4:0] code, input real core_gain);
+    return (dac_gain(code) - dac_slice) * core_gain * site_copy * Reference
+           * (1.0 + output_slope * (comparator_voltage - pin_voltage));
+  endfunction
+
+  // calcmp on the net current into icmp
+  // Within the resolution of the trip point the output is no valid logic
+  // level, so the bench takes a seeded random one there.
+  function automatic logic comparator_level();
+    real net;
+    net = (sel_cmp === 1'b1 ? icmp_current(trim, gain) : 0.0)
+          - (sel_ref === 1'b1 ? sink_copy * Reference : 0.0) - offset;
+    if (net > -resolution && net < resolution) return ($random(random_seed) & 1) != 0;
+    return net > 0.0;
+  endfunction
+
+  always @(trim, sel_cmp, sel_ref, gain, offset)
+    model_cmp <= #(SettleDelay) comparator_level();
 
   assign cmp = cmp_unknown ? 1'bx : model_cmp;
 
-  // exhaustive sweep of the codes
-  function automatic real code_error(input int code, input real core_gain);
+  // DAC gain at which the pin matches the reference
+  // Between codes the ideal position follows the codes' own outputs, and
+  // beyond the span it goes on at the mean step.
+  function automatic real target_gain(input real position);
+    real mean_step;
+    int  code;
+    mean_step = (dac_gain(5'd31) - dac_gain(5'd0)) / 31.0;
+    if (position <= 0.0) return dac_gain(5'd0) + position * mean_step;
+    if (position >= 31.0) return dac_gain(5'd31) + (position - 31.0) * mean_step;
+    code = int'($floor(position));
+    return dac_gain(code[4:0])
+           + (position - code) * (dac_gain(code[4:0] + 5'd1) - dac_gain(code[4:0]));
+  endfunction
+
+  function automatic real core_gain_at(input real position);
+    return 1.0 / (target_gain(position) * site_copy);
+  endfunction
+
+  // exhaustive sweep at the pin, hold high and no slice
+  function automatic real pin_error(input int code, input real core_gain);
     real error;
-    error = output_current(code[4:0], 1'b0, core_gain) - Reference;
+    error = pin_current(code[4:0], core_gain) - Reference;
     return error < 0.0 ? -error : error;
   endfunction
 
   function automatic int nearest_code(input real core_gain);
     int best = 0;
     for (int code = 1; code < 32; code++)
-      if (code_error(code, core_gain) < code_error(best, core_gain)) best = code;
+      if (pin_error(code, core_gain) < pin_error(best, core_gain)) best = code;
     return best;
+  endfunction
+
+  // target gain at which the search trips between high - 1 and high
+  // net is the current into icmp at code high, zero for the trip point itself
+  // and plus or minus the resolution for the edges of its undecided zone.
+  function automatic real search_trip(input int high, input real net);
+    return (dac_gain(high[4:0]) - dac_slice) * (1.0 + output_slope * (comparator_voltage - pin_voltage))
+           * Reference / (sink_copy * Reference + offset + net);
+  endfunction
+
+  function automatic real pin_boundary(input int high);
+    return 0.5 * (dac_gain(high[4:0] - 5'd1) + dac_gain(high[4:0]));
+  endfunction
+
+  // offset of the search's trip from the pin's rounding boundary, in steps
+  function automatic real trip_shift(input int high);
+    return (search_trip(high, 0.0) - pin_boundary(high))
+           / (dac_gain(high[4:0]) - dac_gain(high[4:0] - 5'd1));
+  endfunction
+
+  // true where the ideal position lies between the pin's rounding boundary
+  // and the search's trip (with its resolution), so either code may result
+  function automatic bit near_boundary(input int high, input real core_gain);
+    real target;
+    real lower;
+    real upper;
+    if (high < 1 || high > 31) return 1'b0;
+    target = 1.0 / (core_gain * site_copy);
+    lower = search_trip(high, resolution);
+    upper = search_trip(high, -resolution);
+    if (pin_boundary(high) < lower) lower = pin_boundary(high);
+    if (pin_boundary(high) > upper) upper = pin_boundary(high);
+    return target >= lower && target <= upper;
+  endfunction
+
+  // 0 for a wrong code, 1 for the nearest, 2 for the neighbour accepted near a boundary
+  function automatic int judge_code(input int code, input real core_gain);
+    int nearest;
+    int high;
+    nearest = nearest_code(core_gain);
+    if (pin_error(code, core_gain) <= pin_error(nearest, core_gain) + 1e-9 * Reference) return 1;
+    if (code != nearest + 1 && code != nearest - 1) return 0;
+    high = code > nearest ? code : nearest;
+    return near_boundary(high, core_gain) ? 2 : 0;
   endfunction
 
   // record one check
@@ -92,15 +221,18 @@ module firmax_cal_tb;
   endtask
 
   // step to just after the next rising edge
+  // cmp only moves SettleDelay after an input of the model, never at an edge,
+  // so the level sampled here is the one that the design took.
   task automatic next_edge();
     @(posedge clk);
+    cmp_at_edge = cmp;
     #10;
   endtask
 
   // run one calibration
-  // en rises at phase (a fraction of the period) after a rising edge, and the
-  // outputs are checked after every edge against the sequence and a reference
-  // search on the same model.
+  // en rises at phase (a fraction of the period) after a rising edge. The
+  // outputs are checked after every edge against the sequence, with each
+  // trial bit cleared or kept by the cmp level that the design sampled.
   task automatic calibrate(input real core_gain, input real phase, input logic hold_level,
                            output logic [4:0] result);
     logic [4:0] expected;
@@ -130,8 +262,7 @@ module firmax_cal_tb;
         expected = ResetCode;
         check_outputs(expected, 1'b1, 1'b1, 1'b0, when);
       end else if (edge_number <= 9) begin
-        if (output_current(expected, 1'b1, core_gain) > Reference)
-          expected[9 - edge_number] = 1'b0;
+        if (cmp_at_edge === 1'b1) expected[9 - edge_number] = 1'b0;
         if (edge_number < 9) expected[8 - edge_number] = 1'b1;
         check_outputs(expected, 1'b1, 1'b1, 1'b0, when);
       end else begin
@@ -158,31 +289,80 @@ module firmax_cal_tb;
     rst_n = 1'b1;
   endtask
 
-  // sweep the core gain in tenths of an LSB
-  task automatic sweep_gain();
+  // sweep the core gain over the span and past both ends
+  // Where the comparator offset puts the ideal position between the pin's
+  // rounding boundary and the search's trip, either code is accepted, because
+  // the specification's calibration row allows 1 LSB against the exhaustive
+  // sweep. Everywhere else the search must end on the nearest code.
+  task automatic sweep_gain(input real offset_value, input bit list_boundaries);
     logic [4:0] result;
     int         nearest;
+    int         verdict;
     int         count = 0;
     int         misses = 0;
+    int         near = 0;
+    int         neighbours = 0;
+    int         below = 0;
+    int         below_zero = 0;
+    int         above = 0;
+    int         above_top = 0;
+    int         worst = 0;
+    real        shift_low;
+    real        shift_high;
     real        position;
     real        core_gain;
     real        phase;
 
-    $display("gain sweep: ideal code -3.0 to 34.0 in steps of 0.1 LSB");
-    for (int tenth = -30; tenth <= 340; tenth++) begin
-      position = tenth / 10.0;
-      core_gain = Reference / (0.9225 + 0.005 * position);
-      phase = 0.05 + 0.9 * ((tenth * 37 + 10000) % 97) / 97.0;
+    offset = offset_value;
+    shift_low = trip_shift(1);
+    shift_high = shift_low;
+    for (int high = 2; high < 32; high++) begin
+      if (trip_shift(high) < shift_low) shift_low = trip_shift(high);
+      if (trip_shift(high) > shift_high) shift_high = trip_shift(high);
+    end
+    $display("gain sweep, comparator offset %+.1f nA: ideal code -3 to 34 in steps of 1/%0d LSB",
+             offset * 1e9, StepsPerLsb);
+    $display("  search trips %+.3f to %+.3f LSB from the pin's rounding boundaries",
+             shift_low, shift_high);
+
+    for (int index = -3 * StepsPerLsb; index <= 34 * StepsPerLsb; index++) begin
+      position = real'(index) / StepsPerLsb;
+      core_gain = core_gain_at(position);
+      phase = 0.05 + 0.9 * ((index * 37 + 10000) % 97) / 97.0;
       calibrate(core_gain, phase, 1'b0, result);
       nearest = nearest_code(core_gain);
+      verdict = judge_code(result, core_gain);
       count++;
-      if (code_error(result, core_gain) > code_error(nearest, core_gain) + 1e-12) misses++;
-      check(code_error(result, core_gain) <= code_error(nearest, core_gain) + 1e-12,
-            $sformatf("ideal code %.1f: search gave %0d, nearest is %0d", position, result, nearest));
-      if (tenth % 50 == 0)
-        $display("  ideal code %5.1f: search %2d, nearest %2d", position, result, nearest);
+
+      if (near_boundary(nearest, core_gain) || near_boundary(nearest + 1, core_gain)) begin
+        near++;
+        if (list_boundaries)
+          $display("  ideal code %6.2f: within the offset of a rounding boundary, search %2d, nearest %2d",
+                   position, result, nearest);
+      end
+      if (verdict == 2) neighbours++;
+      if (verdict == 0) misses++;
+      if (verdict != 1 && int'(result) - nearest > worst) worst = int'(result) - nearest;
+      if (verdict != 1 && nearest - int'(result) > worst) worst = nearest - int'(result);
+      if (position < 0.0) begin
+        below++;
+        if (result == 0) below_zero++;
+      end
+      if (position > 31.0) begin
+        above++;
+        if (result == 31) above_top++;
+      end
+
+      check(verdict != 0, $sformatf("offset %+.1f nA, ideal code %.2f: search gave %0d, nearest is %0d",
+                                    offset * 1e9, position, result, nearest));
+      if (index % (5 * StepsPerLsb) == 0)
+        $display("  ideal code %6.2f: search %2d, nearest %2d", position, result, nearest);
     end
-    $display("gain sweep: %0d calibrations, %0d off the nearest code", count, misses);
+
+    $display("  %0d calibrations, %0d wrong; %0d within the offset of a boundary, %0d of them on the neighbouring code",
+             count, misses, near, neighbours);
+    $display("  below the span %0d of %0d ended at 0, above it %0d of %0d at 31; code error at most %0d LSB",
+             below_zero, below, above_top, above, worst);
   endtask
 
   // hold keeps the sites on the reference
@@ -191,7 +371,7 @@ module firmax_cal_tb;
     logic [4:0] kept;
 
     $display("hold: sel_ref stays high after the search");
-    calibrate(1.0, 0.4, 1'b1, result);
+    calibrate(core_gain_at(15.3), 0.4, 1'b1, result);
     kept = trim;
     repeat (20) begin
       next_edge();
@@ -208,7 +388,7 @@ module firmax_cal_tb;
     $display("hold: raised during the search");
     en = 1'b0;
     repeat (3) next_edge();
-    gain = 1.01;
+    gain = core_gain_at(13.2);
     @(posedge clk);
     #(0.6 * Period);
     en = 1'b1;
@@ -234,7 +414,7 @@ module firmax_cal_tb;
     $display("reset: during the search");
     idle_inputs();
     repeat (3) next_edge();
-    gain = 0.95;
+    gain = core_gain_at(26.2);
     @(posedge clk);
     #(0.25 * Period);
     en = 1'b1;
@@ -255,7 +435,7 @@ module firmax_cal_tb;
     end
 
     $display("reset: after a search");
-    calibrate(1.04, 0.5, 1'b1, result);
+    calibrate(core_gain_at(7.8), 0.5, 1'b1, result);
     #(0.4 * Period);
     rst_n = 1'b0;
     #1;
@@ -310,9 +490,21 @@ module firmax_cal_tb;
     cmp_unknown = 1'b0;
   endtask
 
-  initial begin
+  // a search from 16 ends on an accepted code
+  task automatic test_restart(input real position, input real phase);
     logic [4:0] result;
-    int         unknown_outputs;
+    calibrate(core_gain_at(position), phase, 1'b0, result);
+    check(judge_code(result, core_gain_at(position)) != 0,
+          $sformatf("search at ideal code %.1f gave %0d, nearest is %0d", position, result,
+                    nearest_code(core_gain_at(position))));
+  endtask
+
+  initial begin
+    real wide_offset;
+    int  unknown_outputs;
+
+    read_model();
+    offset = model_offset;
 
     test_unknown_inputs();
 
@@ -324,15 +516,19 @@ module firmax_cal_tb;
       check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "idle before the first calibration");
     end
 
-    sweep_gain();
+    // sweep at the model's offset, then at its offset plus three spreads either way
+    sweep_gain(model_offset, 1'b1);
+    wide_offset = (model_offset < 0.0 ? -model_offset : model_offset) + 3.0 * OffsetSpread;
+    sweep_gain(wide_offset, 1'b0);
+    sweep_gain(-wide_offset, 1'b0);
+    offset = model_offset;
+
     test_hold();
     test_reset_mid_search();
 
     $display("restart: a second search starts from 16");
-    calibrate(Reference / (0.9225 + 0.005 * 3.2), 0.7, 1'b0, result);
-    check(result == 3, $sformatf("first search gave %0d, expected 3", result));
-    calibrate(Reference / (0.9225 + 0.005 * 27.8), 0.2, 1'b0, result);
-    check(result == 28, $sformatf("second search gave %0d, expected 28", result));
+    test_restart(3.2, 0.7);
+    test_restart(27.8, 0.2);
 
     unknown_outputs = 0;
     for (int i = 0; i < 8; i++) unknown_outputs += unknown_mask[i];
