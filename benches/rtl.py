@@ -18,7 +18,7 @@ PARAMETERS = ("base", "step0", "step1", "step2", "step3", "step4", "slice",
               "cmpos", "cmpres", "ksink", "kref1", "kout", "vcmp", "vout0")
 
 SUMMARY = re.compile(r"^summary: (\d+) checks, (\d+) failures, (\d+) unknown outputs$")
-ECHO = re.compile(r"^model: (\w+) = (\S+)$")
+ECHO = re.compile(r"^model: (\w+) (\S+)$")
 
 DECLARATION = re.compile(r"\bparameter\s+real\s+(\w+)\b(.*)$")
 ASSIGNMENT = re.compile(r"^\s*=\s*([^\s;]+)\s*(?:(?:from|exclude)\b[^;]*)?;\s*$")
@@ -130,7 +130,7 @@ def main(argv=None):
         values = read_model(options.model)
         print(f"model of the analog from {options.model}:", flush=True)
         for name, value in values.items():
-            print(f"  {name} = {value!r}", flush=True)
+            print(f"  {name}: {value!r}", flush=True)
 
         # compile
         options.build.mkdir(parents=True, exist_ok=True)

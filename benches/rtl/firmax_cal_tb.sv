@@ -62,7 +62,7 @@ module firmax_cal_tb;
   task automatic read_parameter(input string name, output real value);
     if (!$value$plusargs({name, "=%g"}, value))
       $fatal(1, "model parameter +%s is missing", name);
-    $display("model: %s = %.17g", name, value);
+    $display("model: %s %.17g", name, value);
   endtask
 
   task automatic read_model();
