@@ -8,7 +8,7 @@ module firmax_cal_tb;
   localparam real SettleDelay = 300.0;
   localparam real Reference = 10e-6;
   localparam real OffsetSpread = 10e-9;
-  localparam int  StepsPerLsb = 20;
+  localparam int  StepsPerLsb = 10;
   localparam int  CyclesToDone = 10;
   localparam logic [4:0] ResetCode = 5'b10000;
 
