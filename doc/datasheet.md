@@ -42,6 +42,31 @@ Assert `rst_n` low for at least one clock after power-up, then give `en` a risin
 
 The trim DAC gives (0.9225 + 0.005 code) of the core current in normal operation. While the search runs, a quarter-percent slice is dumped, so the search ends on the code nearest the reference. With `hold` high the sites stay on the reference copies after the search, so you can measure the trimmed gain at `iout` against the current you put into `iref`.
 
+## Simulating firmax with its Verilog-A model
+
+`model/firmax.va` describes `firmax_core`, the analog part of firmax, as its equations: each site current through its selector, the maximum operator I = sum of I_i U(I_i - I) with a smooth step as wide as the core comparator's resolution, each cell's gain to the collecting mirror, each comparator's offset, the trim DAC (base plus the step of each set bit, less the half-LSB slice while `sel_cmp` is high, and its change with the pin voltage), the calibration comparator's offset, the reference copies and the supply current. Its ports are those of `firmax_core`, and the logic's signals are voltages. It is continuous in time and has no dynamics: I_MAX, `cmp` and the flags follow their inputs at once.
+
+Compile it with OpenVAF (`make model` writes `build/model/firmax.osdi`, or `openvaf model/firmax.va -o firmax.osdi`), load the OSDI file before the circuit is read, and place one instance:
+
+```
+.control
+pre_osdi firmax.osdi
+.endc
+.model firmax_va firmax_core
+Nfirmax vdd vss site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4
++ sel_ref sel_cmp cmp hot1 hot2 hot3 hot4 firmax_va
+```
+
+Without parameters on the instance line the model is the typical corner's. For another corner, copy the parameters from the instance line that the model bench prints at that corner (`signoff sim signoff/firmax.toml model --corner CORNER`, in its run folder's `command.log`). The search logic is `rtl/firmax_cal.sv`; `spice/firmax_logic.spice` runs it in ngspice through d_cosim and kit buffers, as the function and model benches do. The PTAT cells are not in the model: feed the site pins with currents, or place `ptat` from `cells/`.
+
+The model bench takes every parameter from runs of the blocks at the run's corner (the core with the trim DAC, the calibration comparator and the reference distribution, with the drawn core's extraction), calibrates the model and the transistors with the same logic and site currents, and compares I_MAX with site 4 at 10 uA. It also runs the same blocks over eight seeded mismatch samples, draws 1000 dies of the model from the spread of each parameter, and counts the dies whose transition point lies within 10 uA +- 0.5 uA.
+
+The model does not hold:
+- settling, overshoot and the loop's stability, which the transistor benches give;
+- the loss of output current near 1.1 V on `iout` at the fast, hot, low-supply corner, beyond its linear term about 0.6 V;
+- the history of the flags at a tie: the model raises every tied flag at once;
+- noise, and the site selectors' own errors (it steers the site currents without loss).
+
 ## Characteristics
 
 The figures below are from `signoff run signoff/firmax.toml` on the commit that added them, in ngspice 45. The WTA core is simulated from the netlist that Magic extracts from its layout (capacitance only), and the other blocks from their schematics with junction areas and estimated wire loads between the blocks. The transition rows are over 30 seeded mismatch samples at each corner.
