@@ -115,6 +115,12 @@ def main():
             views = {"schematic" if view == "schematic" else view for view in views}
             views = {f"{core}, other blocks {view}" for core in cores for view in views}
         view = ", ".join(sorted(views)) + (", worst sample" if sampled else "")
+        # the model bench compares the Verilog-A model with the transistors,
+        # or draws dies of the model from the block runs
+        if row["figure"] == "model.imax_error_pct":
+            view = f"Verilog-A model against {view}"
+        elif bench == "model":
+            view = f"Verilog-A model, parameters from {view}"
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {name}{stretch} | {limit_text(row)} | {row.get('unit', '')} | "
               + " | ".join(cells) + f" | {view} |")
