@@ -27,7 +27,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review table i
 
 ## Results
 
-The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` (the run that CI makes), made on the commit that added it, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The logic rows come from the RTL in Icarus and from the OpenROAD flow. The Verilog-A model is not built yet, so no figure comes from a model.
+The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` (the run that CI makes), made on the commit that added it, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The logic rows come from the RTL in Icarus, around the calibration path of the Verilog-A model, and from the OpenROAD flow. The model rows compare the Verilog-A model, with its parameters from block runs at the same corner, against the transistors, and draw 1000 dies of the model.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | View |
 |---|---|---|---|---|---|---|---|---|
@@ -82,9 +82,9 @@ In `signoff/firmax.toml` wta_core is listed with its layout, so every bench of t
 
 ## What is open
 
-`signoff run signoff/firmax.toml` ends in SIGNOFF OPEN: everything that fails is on the list `signoff/pending`, which CI prints. That list holds the Verilog-A model with its row and its circuit fault, which are not built yet, and one missed row:
+`signoff run signoff/firmax.toml` ends in SIGNOFF OPEN: everything that fails is on the list `signoff/pending`, which CI prints. Every part of the specification is built, and the list holds one row, missed after four recorded attempts and kept in the configuration as out of reach with those attempts:
 
-- function_iout_range_fast: with site 4 at 20 uA, I_MAX into 1.1 V on `iout` is 4.9% low at ff_hot_lowvdd (fast, 1.6 V, 125 C), against 2%. The mirror and DAC units need about 0.55 V there, so the DAC's output cascode leaves saturation above about 0.9 V. The attempts so far are in doc/failures.md.
+- function_iout_range_fast: with site 4 at 20 uA, I_MAX into 1.1 V on `iout` is 4.9% low at ff_hot_lowvdd (fast, 1.6 V, 125 C), against 2%. The mirror and DAC units need about 0.55 V there, so the DAC's output cascode leaves saturation above about 0.9 V, and the drawn core's mirror output itself falls 1.7% from 10 to 20 uA at that corner. The attempts are in doc/failures.md (Trim DAC attempts on the fast, hot, low-supply output range).
 
 The crossing runs outside CI are recorded in [doc/crossings.md](doc/crossings.md).
 
@@ -96,6 +96,7 @@ The crossing runs outside CI are recorded in [doc/crossings.md](doc/crossings.md
 | ngspice 45 with XSPICE and d_cosim | Every analog bench, and the logic against the transistors |
 | xschem | Netlists of the leaf cells |
 | Icarus Verilog | The calibration logic in d_cosim and its self-checking bench |
+| OpenVAF | Compiles the Verilog-A model to an OSDI file for ngspice |
 | OpenROAD flow scripts, Yosys | The logic through the stock sky130hd flow |
 | Magic, Netgen, KLayout | Drawing the WTA core with the kit's device generators; DRC, LVS and extraction run by `signoff`; the layout picture |
 | Python 3 with numpy, scipy and pytest | Measurement code and its tests (matplotlib for `make plots` only, and KLayout's Python module for `make layout-plot`) |
@@ -108,7 +109,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 8 minutes and 11 seconds on 8 cores, nearly all of it in `signoff run`.
 
-`make layout` draws the WTA core, and `make layout-plot` redraws its picture in doc/ with KLayout's Python module (`PYTHON_EXE`, default `/opt/eda/bin/python3`).
+`make model` compiles the Verilog-A model to `build/model/firmax.osdi`. `make layout` draws the WTA core, and `make layout-plot` redraws its picture in doc/ with KLayout's Python module (`PYTHON_EXE`, default `/opt/eda/bin/python3`).
 
 `make design` runs the design benches that no row uses (the PTAT cell, refdist, sitesel and calcmp) and the all-four step on the schematic core at every corner, and `make plots` redraws the datasheet's curves. `make crossings` runs each block's shortest bench at the crossings outside the five corners and writes doc/crossings.md.
 
@@ -118,6 +119,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 |---|---|
 | `cells/` | xschem leaf cells and symbols. `trimdac`, `refdist`, `sitesel` and `calcmp` are typed out by the `*_gen.py` scripts beside them; the others are written directly. |
 | `layout/` | The Magic script that draws the WTA core |
+| `model/` | The Verilog-A model of `firmax_core` |
 | `spice/` | The hand-written levels `wta_core`, `firmax_core` and `firmax`, and the logic's bridge `firmax_logic` |
 | `rtl/` | The calibration logic `firmax_cal`, its d_cosim wrapper and the flow settings |
 | `benches/` | ngspice decks and command benches |
