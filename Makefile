@@ -96,3 +96,8 @@ crossings: netlists rtl
 plots: netlists rtl
 	signoff sim signoff/firmax.toml step allstep cal --samples 0 --out build/sim_plots
 	python3 scripts/plots.py build/sim_plots
+
+# records on the Verilog-A model, too long for CI; writes doc/records.md
+.PHONY: records
+records: netlists rtl layout model
+	python3 benches/records.py

@@ -440,6 +440,25 @@ def run_blocks(folder, header, netlist, core_open, vdd):
     return {**core, **calcmp, **refdist}
 
 
+def block_parameters(work, header, netlist, core_open, vdd):
+    """Run the blocks of this die and the short mismatch run; return the parameters and spreads."""
+    nominal = run_blocks(work / "blocks", header, netlist, core_open, vdd)
+    for name in sorted(nominal):
+        progress(f"block parameter {name} = {nominal[name]:.6g}")
+
+    def sample(seed):
+        folder = work / f"mismatch_{seed}"
+        folder.mkdir(exist_ok=True)
+        return run_blocks(folder, mismatch_header(header, seed, folder), netlist, core_open, vdd)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        samples = list(pool.map(sample, MISMATCH_SEEDS))
+    sigma = spreads(samples, CORE + CALCMP + REFDIST)
+    for name in sorted(sigma):
+        progress(f"mismatch spread of {name} = {sigma[name]:.4g} over {len(samples)} samples")
+    return nominal, sigma
+
+
 def run_agreement(work, header, netlist, parameters):
     """Calibrate the transistors and the model alike and return both pin currents over site 4."""
     sites = "\n".join(SITE_SOURCE.format(site=site, current=current,
@@ -520,22 +539,7 @@ def main():
             if not path.is_file():
                 raise BenchError(f"missing {path}, run {make} first")
         core_open = open_core(subcircuit(netlist.read_text(), "wta_core"), progress)
-
-        # block runs of this die, then the short mismatch run
-        nominal = run_blocks(work / "blocks", header, netlist, core_open, vdd)
-        for name in sorted(nominal):
-            progress(f"block parameter {name} = {nominal[name]:.6g}")
-
-        def sample(seed):
-            folder = work / f"mismatch_{seed}"
-            folder.mkdir(exist_ok=True)
-            return run_blocks(folder, mismatch_header(header, seed, folder), netlist, core_open, vdd)
-
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            samples = list(pool.map(sample, MISMATCH_SEEDS))
-        sigma = spreads(samples, CORE + CALCMP + REFDIST)
-        for name in sorted(sigma):
-            progress(f"mismatch spread of {name} = {sigma[name]:.4g} over {len(samples)} samples")
+        nominal, sigma = block_parameters(work, header, netlist, core_open, vdd)
 
         # the model against the transistors
         parameters = instance_parameters(nominal)
