@@ -16,6 +16,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
@@ -353,6 +355,9 @@ def bench():
         "within_1lsb_pct": shares["code"], "within_1pct_pct": shares["gain"],
         "gain_worst_pct": max(abs(gain) for gain in gains) if gains else None,
         "code_error_worst_lsb": max(codes) if codes else None,
+        "on_nearest_pct": 100.0 * codes.count(0) / len(rows),
+        "gain_mean_pct": float(np.mean(gains)) if gains else None,
+        "gain_sigma_pct": float(np.std(gains, ddof=1)) if len(gains) > 1 else None,
         "codes_off": sorted({(row["code"], row["nearest_code"]) for row in rows
                              if row["code"] is not None and abs(row["code"] - row["nearest_code"]) > 1}),
         "failures": failures, "agreement_pct": 100 * agreement if gains else None,
@@ -440,7 +445,13 @@ def optional(value, form, unit):
     return "none, every run failed" if value is None else f"{value:{form}}{unit}"
 
 
-def page(command, summary):
+def mean_and_sigma(summary):
+    if summary["gain_sigma_pct"] is None:
+        return "too few runs finished"
+    return f"{summary['gain_mean_pct']:.3f} and {summary['gain_sigma_pct']:.3f}% of reading"
+
+
+def page(command, summary, minutes):
     folder = RUN_FOLDER.relative_to(ROOT)
     seconds = summary["seconds"]
     seeds = summary["mismatch_seeds"]
@@ -480,28 +491,28 @@ def page(command, summary):
 
 This page is written by `make records` (benches/records.py) from its last run.
 
-The records here are too long for CI on transistors, so they run on the Verilog-A model of firmax_core (model/firmax.va) at the typical corner (tt, {summary['vdd']:g} V, 27 C). `make records` writes build/records/records.toml, which is signoff/firmax.toml with the records bench added, and runs
+The trim DAC's full linearity and the calibration over many dies are too long for CI on transistors, so they run on the Verilog-A model of firmax_core (model/firmax.va). Both records use the same {dies} dies, drawn from the block parameters at the typical corner (tt, {summary['vdd']:g} V, 27 C) and their mismatch spreads. `make records` writes build/records/records.toml, which is signoff/firmax.toml with the records bench added, and runs
 
 ```
 {' '.join(command)}
 ```
 
-Every figure below comes from the run folder {folder}, made on commit {commit()}. The bench's log is {folder}/command.log.
+Every figure below comes from the run folder {folder}, made on commit {commit()}, and the bench's log is {folder}/command.log. The whole run took {minutes:.1f} minutes.
 
 ## Drawn dies
 
-The bench runs the blocks of the calibration path on transistors through the run's header and netlist, exactly as the model bench does (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds {seeds[0]} to {seeds[-1]}, folders mismatch_*/) gives each parameter's spread. {dies} dies are drawn from these with seed {summary['die_seed']}, which are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. The blocks and the draws took {seconds['blocks']:.0f} s.
+The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds {seeds[0]} to {seeds[-1]}, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed {summary['die_seed']}, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from {len(seeds)} samples is itself uncertain by about a quarter, so the tails below are estimates. The blocks and the draws took {seconds['blocks']:.0f} s.
 
 ## Trim DAC linearity
 
-The code of every die is swept from 0 to 31 in one deck (folder linearity/), with site 1 on the 10 uA reference (sel_ref high, sel_cmp low) and iout held at 0.6 V through 1 kohm. Each die's LSB is (I31 - I0) / 31 from the pin currents at its own end points, and DNL and INL are taken against that line. The sweep took {seconds['linearity']:.0f} s.
+The code of every die is swept from 0 to 31 in one deck (folder linearity/), with site 1 on the 10 uA reference (sel_ref high, sel_cmp low) and iout held at 0.6 V through 1 kohm. Each die's LSB is (I31 - I0) / 31 from the pin currents at its own end points, and DNL and INL are taken against that line. The table gives the largest magnitude over the dies and the 99th percentile of each die's own largest magnitude. The sweep took {seconds['linearity']:.0f} s.
 
-| Figure | Worst over {dies} dies | 99th percentile |
+| Figure | Worst of {dies} dies | 99th percentile |
 |---|---|---|
 | DNL (LSB) | {summary['dnl_worst_lsb']:.3f} | {summary['dnl_p99_lsb']:.3f} |
 | INL (LSB) | {summary['inl_worst_lsb']:.3f} | {summary['inl_p99_lsb']:.3f} |
 
-{summary['monotonic_pct']:.1f}% of the dies are monotonic, that is, the pin current rises at every code. The worst DNL and INL of each die are in {folder}/linearity.csv and plotted below.
+{summary['monotonic_pct']:.1f}% of the dies are monotonic, that is, the pin current rises at every code. The worst DNL and INL of each die, with their signs, are in {folder}/linearity.csv and plotted below.
 
 ![Worst DNL and INL of each drawn die]({HISTOGRAM.name})
 
@@ -511,13 +522,15 @@ Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), wit
 
 | Figure | Value |
 |---|---|
+| Dies on their nearest code | {summary['on_nearest_pct']:.1f}% |
 | Dies within 1 LSB of their nearest code | {summary['within_1lsb_pct']:.1f}% |
 | Dies within 1% of reading after calibration | {summary['within_1pct_pct']:.1f}% |
 | Largest code error | {optional(summary['code_error_worst_lsb'], 'd', ' LSB')} |
+| Gain error after calibration, mean and sigma | {mean_and_sigma(summary)} |
 | Largest gain error | {optional(summary['gain_worst_pct'], '.3f', '% of reading')} |
 | Runs that failed | {len(failures)} |
 
-The specification asks for the final code within 1 LSB of the exhaustive sweep and for 1% of reading after calibration. Each die's result is in build/records/calibration.csv, with the columns die, code, nearest_code and gain_error_pct (signed, pin over reference less one).{agreement}
+The specification asks for the final code within 1 LSB of the exhaustive sweep and for a gain error of at most 1% of reading after calibration. Each die's result is in build/records/calibration.csv, with the columns die, code, nearest_code and gain_error_pct (signed, pin over reference less one).{agreement}
 
 ## Failures
 
@@ -532,7 +545,9 @@ def record():
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "records", "--corner", CORNER,
                "--out", str(RUNS.relative_to(ROOT))]
     progress(f"running {' '.join(command)}")
+    started = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    minutes = (time.monotonic() - started) / 60
     output = result.stdout + result.stderr
     (RECORDS / "signoff.log").write_text(output)
     print(output, end="")
@@ -548,7 +563,7 @@ def record():
     CALIBRATION_CSV.write_text((RUN_FOLDER / "calibration.csv").read_text())
     progress(f"wrote {CALIBRATION_CSV.relative_to(ROOT)}")
     draw_histogram(RUN_FOLDER / "linearity.csv", HISTOGRAM)
-    DOC.write_text(page(command, summary))
+    DOC.write_text(page(command, summary, minutes))
     progress(f"wrote {DOC.relative_to(ROOT)}")
     return 0
 
