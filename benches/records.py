@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""firmax records on the Verilog-A model
-
-`make records` runs this script without arguments. It writes a configuration
-that adds the records bench to signoff/firmax.toml, runs that bench at tt
-through `signoff sim`, and writes doc/records.md, the linearity histogram and
-build/records/calibration.csv from the run. With --bench it is the records
-bench itself, run by signoff with the run's header and netlist.
-"""
+"""firmax records on the Verilog-A model"""
 
 import csv
 import json
@@ -568,6 +561,7 @@ def record():
     return 0
 
 
+# The bench runs inside signoff with --bench; make records calls the script bare, to run it and report.
 if __name__ == "__main__":
     if sys.argv[1:] == ["--bench"]:
         try:
