@@ -384,7 +384,8 @@ def commit():
     def git(*arguments):
         return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     name = git("rev-parse", "--short", "HEAD") or "unknown"
-    return name + (" with uncommitted changes" if git("status", "--porcelain") else "")
+    changed = git("status", "--porcelain", "--", ".", *(f":!{path.relative_to(ROOT)}" for path in (DOC, HISTOGRAM)))
+    return name + (" with uncommitted changes" if changed else "")
 
 
 def failure_reason(output):
@@ -419,12 +420,12 @@ def draw_histogram(linearity, path):
     progress(f"wrote {path.relative_to(ROOT)}")
 
 
-def failed_page(command, reason):
+def failed_page(command, reason, made_on):
     return f"""# Model records
 
 This page is written by `make records` (benches/records.py) from its last run.
 
-The last run failed, so it holds no figures. It ran `{' '.join(command)}` on commit {commit()}, and the bench stopped with:
+The last run failed, so it holds no figures. It ran `{' '.join(command)}` on commit {made_on}, and the bench stopped with:
 
 ```
 {reason}
@@ -444,7 +445,7 @@ def mean_and_sigma(summary):
     return f"{summary['gain_mean_pct']:.3f} and {summary['gain_sigma_pct']:.3f}% of reading"
 
 
-def page(command, summary, minutes):
+def page(command, summary, minutes, made_on):
     folder = RUN_FOLDER.relative_to(ROOT)
     seconds = summary["seconds"]
     seeds = summary["mismatch_seeds"]
@@ -490,7 +491,7 @@ The trim DAC's full linearity and the calibration over many dies are too long fo
 {' '.join(command)}
 ```
 
-Every figure below comes from the run folder {folder}, made on commit {commit()}, and the bench's log is {folder}/command.log. The whole run took {minutes:.1f} minutes.
+Every figure below comes from the run folder {folder}, made on commit {made_on}, and the bench's log is {folder}/command.log. The whole run took {minutes:.1f} minutes.
 
 ## Drawn dies
 
@@ -532,6 +533,7 @@ The specification asks for the final code within 1 LSB of the exhaustive sweep a
 
 
 def record():
+    made_on = commit()
     RECORDS.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(CONFIG_TEXT)
     (RUN_FOLDER / "summary.json").unlink(missing_ok=True)
@@ -548,7 +550,7 @@ def record():
     summary_path = RUN_FOLDER / "summary.json"
     if result.returncode != 0 or not summary_path.is_file():
         reason = failure_reason(output)
-        DOC.write_text(failed_page(command, reason))
+        DOC.write_text(failed_page(command, reason, made_on))
         progress(f"the run failed ({reason}), written down in {DOC.relative_to(ROOT)}")
         return 1
 
@@ -556,7 +558,7 @@ def record():
     CALIBRATION_CSV.write_text((RUN_FOLDER / "calibration.csv").read_text())
     progress(f"wrote {CALIBRATION_CSV.relative_to(ROOT)}")
     draw_histogram(RUN_FOLDER / "linearity.csv", HISTOGRAM)
-    DOC.write_text(page(command, summary, minutes))
+    DOC.write_text(page(command, summary, minutes, made_on))
     progress(f"wrote {DOC.relative_to(ROOT)}")
     return 0
 
