@@ -394,7 +394,7 @@ def failure_reason(output):
         lines = [line for line in log.read_text(errors="replace").splitlines()
                  if line.startswith("records bench failed:")]
         if lines:
-            return lines[-1].split(":", 1)[1].strip()
+            return lines[-1].split(":", 1)[1].strip().replace(f"{ROOT}/", "")
     lines = [line for line in output.splitlines() if line.strip()]
     return " / ".join(lines[-3:]) or "signoff printed nothing"
 
