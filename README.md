@@ -99,7 +99,7 @@ The crossing runs outside CI are recorded in [doc/crossings.md](doc/crossings.md
 | OpenVAF | Compiles the Verilog-A model to an OSDI file for ngspice |
 | OpenROAD flow scripts, Yosys | The logic through the stock sky130hd flow |
 | Magic, Netgen, KLayout | Drawing the WTA core with the kit's device generators; DRC, LVS and extraction run by `signoff`; the layout picture |
-| Python 3 with numpy, scipy and pytest | Measurement code and its tests (matplotlib for `make plots` only, and KLayout's Python module for `make layout-plot`) |
+| Python 3 with numpy, scipy and pytest | Measurement code and its tests (matplotlib for `make plots` and `make records` only, and KLayout's Python module for `make layout-plot`) |
 
 The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
@@ -111,7 +111,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make model` compiles the Verilog-A model to `build/model/firmax.osdi`. `make layout` draws the WTA core, and `make layout-plot` redraws its picture in doc/ with KLayout's Python module (`PYTHON_EXE`, default `/opt/eda/bin/python3`).
 
-`make design` runs the design benches that no row uses (the PTAT cell, refdist, sitesel and calcmp) and the all-four step on the schematic core at every corner, and `make plots` redraws the datasheet's curves. `make crossings` runs each block's shortest bench at the crossings outside the five corners and writes doc/crossings.md.
+`make design` runs the design benches that no row uses (the PTAT cell, refdist, sitesel and calcmp) and the all-four step on the schematic core at every corner, and `make plots` redraws the datasheet's curves. `make records` runs the records too long for CI on the Verilog-A model (the trim DAC's linearity and the calibration of 1000 drawn dies) and writes [doc/records.md](doc/records.md). `make crossings` runs each block's shortest bench at the crossings outside the five corners and writes doc/crossings.md.
 
 ## Layout of the repository
 
