@@ -130,12 +130,7 @@ The row function_iout_range_fast is still missed with the trim DAC as it stands.
 
 The cause has two parts. The first is headroom. At this corner the pg units carry 20 uA with 0.70 V of gate drive, and a W=18.4 L=4 unit loses 2.0% of its current at 0.45 V and 4.8% at 0.40 V against 0.60 V. The unit, its cascode and the steering therefore need more than the 0.5 V left between vdd and 1.1 V on iout. The second part is outside the trim DAC. Operating points of firmax_core with code 16 show the output of pmirror falling 1.7% against the site current between 10 and 20 uA at ff_hot_lowvdd (0.4 to 0.8% at the other corners), because fb4 drops from 0.74 to 0.68 V while the input diode of copy A rises. The DAC's base branch follows that mirror output, so a DAC without any error of its own still leaves about 1.4 to 1.7% at 20 uA, and the W=1 L=10 bit units add 0.3 to 0.4% more, because they lose 4.6% against the W=20 L=4 unit between 10 and 20 uA.
 
-Four attempts were made. The operating points came from a firmax_core deck with the sites on ideal sources and the trim code held at 16, and they give the pin current over the current of the pmirror output unit (r) or the site (rsite). Only attempt 2 was run through the func bench.
-
-1. Own cascode bias. The DAC cascodes were taken off pc and driven from a swept voltage of 0.5 to 0.8 V, which bounds any bias that a replica inside the DAC could make. The best case (0.5 V) still gave a pin current of 0.988 times the mirror's input current at 20 uA into 1.1 V, against 1.022 at 10 uA into 0.7 V, which is 3.3% apart. A higher gate frees the cascode but starves the units, so every setting lost at least as much.
-2. Copy into an NMOS mirror and a low-overdrive output stage. The pg copy was landed on an NMOS diode near 0.6 V, mirrored 1:1 into a diode of W=40 L=1 lvt units, and copied to the pins through a cascode biased by a plain lvt diode. func at ff_hot_lowvdd read 1.77, 3.26, 2.70 and 4.28% in the order of the table, and 2.22% on the function row, all worse (build/sim_or_v1). The NMOS mirror lost 0.84% between 10 and 20 uA from its drain mismatch, and the output reference's cascode sat in triode, so the output stage lost another 1.5%.
-3. Bit units at the mirror's length. Bits from W=0.8 L=4 units lost 6.5% between 10 and 20 uA, worse than the W=1 L=10 units. A single transistor sweep at ff_hot_lowvdd, tt and ss_cold put W=4 L=20 at -0.27%, W=2 L=10 at -2.1% and W=4 L=4 at -2.0%, so the width sets the tracking. Bits of W=4 L=20 would add about 330 um2 to pg, which the loop and allstep rows were not checked against.
-4. Unit-element output stage. The copy was mirrored through NMOS with a low-voltage cascode into a reference of 50 lvt units (W=0.5 L=4, each 2% of I) with a cascode, and the base and every bit were built from the same unit with cascodes at L=4 biased by a two-transistor stack (a W=4 L=4 device in triode under a W=25 L=4 diode). At ss_cold r stayed within 0.6% of its value at 10 uA into 0.7 V over 10 to 20 uA and 0 to 1.1 V. At ff_hot_lowvdd r fell from 1.008 at 10 uA into 0.7 V to 0.984 at 20 uA into 1.1 V, because the units need 0.3 V there and the reference gate drive of 0.64 V leaves the output cascode too little room. With L=2 cascodes the ff_hot_lowvdd loss was 1.9%, but at ss_cold the units sat at 0.18 V and r moved 1.4% with iout. This stage adds about 1.5 I of supply current and was not run through func, cal, loop or allstep.
+Four attempts were made, each recorded in its own page under doc/attempts/ (iout_range_fast_1.md to iout_range_fast_4.md): 1, own cascode bias; 2, copy into an NMOS mirror and a low-overdrive output stage; 3, bit units at the mirror's length; 4, unit-element output stage. Only attempt 2 was run through the func bench.
 
 The committed DAC is unchanged, and the row stays listed as missed. Attempt 4 is the closest, and it still needs a unit bias that gives about 0.3 V at 125 C and 0.25 V at -40 C. Even then the row keeps only about 0.3% of margin at 20 uA unless the mirror output's 1.7% loss between 10 and 20 uA at this corner is reduced in the core.
 
