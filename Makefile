@@ -93,6 +93,25 @@ crossings: netlists rtl
 	python3 scripts/crossings.py
 
 # datasheet curves from a fresh run at every corner
-plots: netlists rtl
-	signoff sim signoff/firmax.toml step allstep cal --samples 0 --out build/sim_plots
-	python3 scripts/plots.py build/sim_plots
+# CALIBRATION=yes requires the model's calibration record, CALIBRATION=no leaves it out,
+# and the default draws its histogram when `make records` has written it.
+PLOTS_RUN := signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots
+CALIBRATION_RECORD := build/records/calibration.csv
+CALIBRATION ?= auto
+
+.PHONY: calibration-plot
+plots: netlists rtl layout
+	@if [ "$(CALIBRATION)" = yes ] && [ ! -f $(CALIBRATION_RECORD) ]; then \
+	  echo "plots: $(CALIBRATION_RECORD) is missing, run make records first"; exit 1; \
+	fi
+	$(PLOTS_RUN)
+	python3 scripts/plots.py curves build/sim_plots --command "$(PLOTS_RUN)"
+	@if [ "$(CALIBRATION)" = yes ] || { [ "$(CALIBRATION)" = auto ] && [ -f $(CALIBRATION_RECORD) ]; }; then \
+	  python3 scripts/plots.py calibration $(CALIBRATION_RECORD); \
+	else \
+	  echo "plots: no calibration histogram ($(CALIBRATION_RECORD) absent or CALIBRATION=no)"; \
+	fi
+
+# calibration histogram alone, from the record of `make records`
+calibration-plot:
+	python3 scripts/plots.py calibration $(CALIBRATION_RECORD)

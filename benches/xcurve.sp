@@ -59,7 +59,7 @@ let held_ua = 1e6 * i(vsense1)
 let swept_ua = 1e6 * i(vsense2)
 let imax_ua = 1e6 * i(vsenseout)
 let flag_v = v(hot2)
-wrdata xcurve.txt swept_ua held_ua imax_ua flag_v
+wrdata xcurve.txt swept_ua held_ua imax_ua flag_v v(vdd)
 
 * find where hot2 rises through half the supply
 let half = v(vdd)[0] / 2
