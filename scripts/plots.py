@@ -211,8 +211,9 @@ def site_current_plot(runs, command, out):
         axis.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("site current (uA)")
-    axis.set_title("PTAT cell into its selector and cell input, each corner's process, supply and passives",
-                   fontsize=8)
+    axis.set_title("PTAT cell into its selector and cell input, 6 to 15 uA dashed", fontsize=9)
+    axis.text(0.98, 0.1, "process, supply and passives of each corner", transform=axis.transAxes,
+              fontsize=7, ha="right", va="bottom")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     caption(figure, run_caption(command, runs, "ptat_temp"))
@@ -237,7 +238,7 @@ def calibration_plot(path, out):
     left.set_ylabel("dies")
     left.set_title(f"{100 * within_gain:.1f}% of {dies} dies within 1%", fontsize=9)
     span = int(max(2, np.abs(offsets).max()))
-    right.hist(offsets, bins=np.arange(-span - 0.5, span + 1.5))
+    right.hist(offsets, bins=np.arange(-span - 0.5, span + 1.5), rwidth=0.8)
     for limit in (-1.5, 1.5):
         right.axvline(limit, color="grey", linewidth=0.8, linestyle="--")
     right.set_xlabel("search code - nearest code (LSB)")
