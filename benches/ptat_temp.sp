@@ -27,8 +27,8 @@ option num_threads=1
 save i(vsite) i(vkick)
 
 * sweep the temperature
-* Every point restarts from gmin stepping under the sign-off's simulator mode, so each
-* one finds the running state through the cell's own start-up, with no history.
+* The cell has a second, zero-current solution. Only its own start-up keeps the
+* solver off it, so a point that lands there fails the run below.
 dc temp -40 125 5
 let site_ua = 1e6 * i(vsite)
 let kick_na = 1e9 * i(vkick)
