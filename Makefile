@@ -93,11 +93,22 @@ crossings: netlists rtl
 	python3 scripts/crossings.py
 
 # datasheet curves from a fresh run at every corner
-plots: netlists rtl
-	signoff sim signoff/firmax.toml step allstep cal --samples 0 --out build/sim_plots
-	python3 scripts/plots.py build/sim_plots
-
 # records on the Verilog-A model, too long for CI; writes doc/records.md
 .PHONY: records
 records: netlists rtl layout model
 	python3 benches/records.py
+
+# the datasheet's curves from fresh runs, the calibration histogram from the
+# model's calibration record, which the records remake first
+PLOTS_RUN := signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots
+CALIBRATION_RECORD := build/records/calibration.csv
+
+.PHONY: calibration-plot
+plots: netlists rtl layout records
+	$(PLOTS_RUN)
+	python3 scripts/plots.py curves build/sim_plots --command "$(PLOTS_RUN)"
+	python3 scripts/plots.py calibration $(CALIBRATION_RECORD)
+
+# calibration histogram alone, from the record of `make records`
+calibration-plot:
+	python3 scripts/plots.py calibration $(CALIBRATION_RECORD)
