@@ -2,7 +2,7 @@
 
 firmax reports the hottest of four sites on a SKY130 die as a current. You place one PTAT cell at each site and the core near them. The core passes the largest site current to `iout`, so a single ADC channel or comparator on `iout` sees the hottest spot at all times, including short local hot spots that a multiplexed scan would miss.
 
-The site current is about 9.5 uA at 27 C on a typical die and rises with temperature (6.6 uA at -40 C on a slow die, 14.0 uA at 125 C on a fast one). After calibration the gain from the hottest site current to `iout` is one, within the limits below.
+The site current is about 9.5 uA at 27 C on a typical die and rises with temperature (6.6 uA at -40 C on a slow die with high passives, 14.0 to 14.1 uA at 125 C with low passives). After calibration the gain from the hottest site current to `iout` is one, within the limits below.
 
 ## Pins
 
@@ -69,7 +69,7 @@ The model does not hold:
 
 ## Characteristics
 
-The figures below are from `signoff run signoff/firmax.toml` on the commit that added them, in ngspice 45. The WTA core is simulated from the netlist that Magic extracts from its layout (capacitance only), and the other blocks from their schematics with junction areas and estimated wire loads between the blocks. The transition rows are over 30 seeded mismatch samples at each corner.
+Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone, {RUN}), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. The transition rows are over 30 seeded mismatch samples at each corner.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -79,30 +79,68 @@ The figures below are from `signoff run signoff/firmax.toml` on the commit that 
 | ff_hot_lowvdd | fast | 1.6 V | 125 C | low |
 | ss_cold_lowrc | slow | 1.6 V | -40 C | low |
 
-| Parameter | Condition | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | Limit |
-|---|---|---|---|---|---|---|---|
-| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.89% | 1.09% | 0.73% | 0.74% | 1.09% | 2.5% of 20 uA |
-| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.49% | 0.42% | 0.85% | 1.16% | 0.42% | 2% |
-| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.87% | | 4.93% | | 2% |
-| Gain error after calibration | site 1 on the reference | 0.12% | 0.11% | 0.11% | 0.08% | 0.11% | 1% |
-| Gain error after calibration, 10 mismatch samples | worst sample | 0.42% | | | | | 1% |
-| Gain error before calibration | code 16 | 1.25% | 0.67% | 1.64% | 1.26% | 0.67% | reported |
-| Calibration, en to done | 500 kHz clock | 10 cycles | 10 | 10 | 10 | 10 | 12 cycles |
-| Search code against an exhaustive sweep | | 0 LSB | 0 | 0 | 0 | 0 | 1 LSB |
-| Settling to 1% | one site 5 to 15 uA, another at 10 uA | 0.66 us | 0.74 us | 0.59 us | 0.62 us | 0.56 us | 1 us |
-| Overshoot | all sites 10 to 20 uA | 0.3% | 0.0% | 2.3% | 3.4% | 5.6% | 20% |
-| Settling to 1% | all sites 10 to 20 uA | 0.07 us | 0.07 us | 0.11 us | 0.12 us | 0.09 us | 1 us |
-| Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 67.1 deg | 54.9 deg | 56.1 deg | 53.3 deg | 51.8 deg | 45 deg |
-| Loop phase margin at 1 uA | four equal inputs | 50.1 deg | 56.9 deg | 51.3 deg | 60.8 deg | 44.3 deg | reported |
-| PTAT start-up to 95% | 1 us supply ramp, slowest site | 2.9 us | 4.6 us | 2.1 us | 2.8 us | 4.3 us | 20 us |
-| Site current | nominal die | 9.47 uA | 6.61 uA | 14.03 uA | 13.68 uA | 8.89 uA | 6 to 15 uA |
-| Site current over mismatch | 30 samples, four sites each | | 6.12 uA least | 14.78 uA most | | | 6 to 15 uA |
-| Time for all tied flags to rise | nominal die | 129 us | 203 us | 53 us | 51 us | 161 us | 500 us |
-| Supply power after calibration | sites on their PTAT cells | 306 uW | | | | | 420 uW at tt |
+| Parameter | Condition | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | Limit | View |
+|---|---|---|---|---|---|---|---|---|
+| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.89% | 1.09% | 0.73% | 0.74% | 1.09% | 2.5% of 20 uA | extracted core |
+| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.49% | 0.42% | 0.85% | 1.16% | 0.42% | 2% | extracted core |
+| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.87% | | 4.93% (not met) | | 2% | extracted core |
+| Gain error after calibration | site 1 on the reference | 0.12% | 0.11% | 0.11% | 0.08% | 0.11% | 1% | extracted core |
+| Gain error after calibration, 10 mismatch samples | worst sample | 0.42% | | | | | 1% | extracted core |
+| Gain error before calibration | code 16 | 1.25% | 0.67% | 1.64% | 1.26% | 0.67% | reported | extracted core |
+| Calibration, en to done | 500 kHz clock | 10 cycles | 10 | 10 | 10 | 10 | 12 cycles | extracted core |
+| Search code against an exhaustive sweep | | 0 LSB | 0 | 0 | 0 | 0 | 1 LSB | extracted core |
+| Settling to 1% | one site 5 to 15 uA, another at 10 uA | 0.66 us | 0.74 us | 0.59 us | 0.62 us | 0.56 us | 1 us | extracted core |
+| Overshoot | all sites 10 to 20 uA | 0.3% | 0.0% | 2.3% | 3.4% | 5.6% | 20% | extracted core |
+| Settling to 1% | all sites 10 to 20 uA | 0.07 us | 0.07 us | 0.11 us | 0.12 us | 0.09 us | 1 us | extracted core |
+| Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 67.1 deg | 54.9 deg | 56.1 deg | 53.3 deg | 51.8 deg | 45 deg | extracted core |
+| Loop phase margin at 1 uA | four equal inputs | 50.1 deg | 56.9 deg | 51.3 deg | 60.8 deg | 44.3 deg | reported | extracted core |
+| PTAT start-up to 95% | 1 us supply ramp, slowest site | 2.9 us | 4.6 us | 2.1 us | 2.8 us | 4.3 us | 20 us | extracted core |
+| Site current | nominal die | 9.47 uA | 6.61 uA | 14.03 uA | 13.68 uA | 8.89 uA | 6 to 15 uA | extracted core |
+| Site current over mismatch | 30 samples, four sites each | | 6.12 uA least | 14.78 uA most | | | 6 to 15 uA | extracted core |
+| Time for all tied flags to rise | nominal die | 129 us | 203 us | 53 us | 51 us | 161 us | 500 us | extracted core |
+| Supply power after calibration | sites on their PTAT cells | 306 uW | | | | | 420 uW at tt | extracted core |
+| Model against transistors | I_MAX after calibration, site 4 at 10 uA | 0.0007% | 0.0010% | 0.0154% | 0.0145% | 0.0010% | 1% | model against extracted core |
+| Code found by the model and by the transistors | same calibration | 14, 14 | 15, 15 | 13, 13 | 14, 14 | 15, 15 | | model against extracted core |
+| Model yield of the transition row | 1000 drawn dies within 10 uA +- 0.5 uA | 100% | 100% | 100% | 100% | 100% | 99% (stretch) | model |
 
-The output range at the fast, hot, low-supply corner is not met: with site 4 at 20 uA, I_MAX into 1.1 V on `iout` is 4.9% low at ff_hot_lowvdd. At 125 C on a fast die the mirror and DAC units need about 0.55 V of drain voltage, so the DAC's output cascode leaves saturation above about 0.9 V on `iout`. Keep `iout` at or below 0.9 V where the die can be fast, hot and at 1.6 V at once, or see the open items of the README.
+The output range at the fast, hot, low-supply corner is not met: with site 4 at 20 uA, I_MAX into 1.1 V on `iout` is 4.9% low at ff_hot_lowvdd. At 125 C on a fast die the mirror and DAC units need about 0.55 V of drain voltage, so the DAC's output cascode leaves saturation above about 0.9 V on `iout`, and the collecting mirror's output itself falls 1.7% between 10 and 20 uA there. Keep `iout` at or below 0.9 V where the die can be fast, hot and at 1.6 V at once. Four attempts to close it are recorded in the project (doc/attempts/), and the row stays printed as unmet.
 
 The loop margin at 1 uA is reported and not held to 45 degrees, and the lowest, 44.3 degrees at ss_cold_lowrc, lies just under it.
+
+### Model parameters
+
+The model bench's block runs in the same run give these parameters (printed by `scripts/model_table.py` from the run's logs). The spreads are over the bench's eight seeded mismatch samples, so each is itself uncertain by about a quarter; the transition row's own 30 samples give the transition error above.
+
+| Parameter | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
+|---|---|---|---|---|---|
+| Core gain, sum over winning input | 1.0008 | 0.9973 | 0.9970 | 0.9939 | 0.9973 |
+| Core gain spread, one sigma (%) | 0.93 | 1.18 | 0.74 | 0.73 | 1.18 |
+| Transition offset (nA) | -2.9 | -2.9 | -4.9 | -6.8 | -2.9 |
+| Transition spread, one sigma (nA) | 125.5 | 155.2 | 101.4 | 101.4 | 155.2 |
+| DAC base (of the sum current) | 0.9245 | 0.9281 | 0.9275 | 0.9272 | 0.9281 |
+| DAC LSB, bit 0 (%) | 0.515 | 0.486 | 0.527 | 0.527 | 0.486 |
+| DAC bit 4 over 16 bit-0 steps | 1.058 | 1.049 | 1.081 | 1.081 | 1.049 |
+| Half-LSB slice (%) | 0.254 | 0.240 | 0.258 | 0.259 | 0.240 |
+| Site 1 reference copy | 1.0001 | 0.9997 | 1.0009 | 1.0005 | 0.9997 |
+| icmp sink copy | 1.0000 | 0.9999 | 1.0000 | 0.9999 | 0.9999 |
+| Calibration comparator offset (nA) | 0.01 | 0.00 | -1.52 | 1.11 | 0.00 |
+| Calibration comparator input (V) | 0.724 | 0.677 | 0.751 | 0.658 | 0.677 |
+| Cell input voltage at 10 uA (V) | 0.732 | 0.771 | 0.689 | 0.689 | 0.771 |
+
+The DAC's bit 4 is 5 to 8% larger than sixteen bit-0 steps, because the bit-0 unit is a series stack of long devices that tracks the mirror's unit less well. The calibration absorbs this, and the records below show the DAC monotonic on every drawn die.
+
+### Records on the model
+
+`make records` runs two records too long for CI on the model at the typical corner, with 1000 dies drawn from the block parameters and their spreads (the yield figure's dies). Its last run is in [records.md](records.md), which names its run folder and commit.
+
+| Record | Figure | Value |
+|---|---|---|
+| Trim DAC linearity | DNL, worst of 1000 dies / 99th percentile | 0.71 / 0.58 LSB |
+| | INL, worst / 99th percentile | 0.36 / 0.32 LSB |
+| | dies monotonic | 100% |
+| Calibration with the logic in d_cosim | dies on their nearest code / within 1 LSB | 82.8% / 100% |
+| | gain error after calibration, mean and sigma | -0.02% and 0.20% of reading |
+| | largest gain error | 0.68% of reading (limit 1%) |
 
 ## Crossings
 
@@ -110,13 +148,31 @@ Each block's shortest bench was also run at seven crossings of the specification
 
 ## Curves
 
+Every curve is drawn by `make plots` from fresh runs, and each picture carries the command and the run folders that made it: `signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots` for the transistor curves (extracted core, other blocks schematic, no mismatch), and `make records` for the model's calibration histogram. The figures quoted here are from the run of `make plots` on the commit that added them.
+
+![I_MAX against the swept input near the transition](transition.png)
+
+Site 1 is held at 10 uA and site 2 swept from 9 to 11 uA in 10 nA steps, with code 16 (bench xcurve). At every corner I_MAX stays at the held current until site 2 passes it, then follows site 2, and hot2 rises at 9.994 uA (within the 10 nA step). The offset between the curves is the untrimmed gain at code 16.
+
+![Site current against temperature](site_current.png)
+
+Each PTAT cell's current into its selector and cell input from -40 to 125 C (bench ptat_temp), at the process, supply and passives of each corner. It lies between 6.6 uA (slow, -40 C) and 14.1 uA. The highest nominal current is on a slow die with low passives at 125 C (14.08 uA, the ss_cold_lowrc curve at its hot end), which is not a sign-off corner; the fast, hot corner reads 14.03 uA, and its 30 mismatch samples reach 14.78 uA against 15 uA.
+
 ![I_MAX after a step of one site and of all four sites](steps.png)
 
-The step responses above are from `make plots` (benches step and allstep at the five corners, extracted core, no mismatch). The step of one site from 5 to 15 uA settles in 0.56 to 0.74 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. All four sites stepped together settle in about 0.1 us. `make design` runs the same four-site step on the schematic core as well.
+The step of one site from 5 to 15 uA settles in 0.56 to 0.74 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. All four sites stepped together settle in about 0.1 us. `make design` runs the same four-site step on the schematic core as well.
 
 ![Trim DAC transfer](trim.png)
 
-The trim DAC's transfer is from the same run (the exhaustive sweep of the cal bench, site 1 on the reference). It is monotonic at every corner, and its span covers the untrimmed gain error at each corner.
+The trim DAC's transfer is the exhaustive sweep of the cal bench, site 1 on the reference. It is monotonic at every corner, and its span covers the untrimmed gain error at each corner.
+
+![Calibration of 1000 drawn dies on the model](calibration.png)
+
+The calibration record of `make records`: 1000 dies of the Verilog-A model, drawn at the typical corner from the block parameters and their mismatch spreads, each calibrated by the logic in d_cosim. Every die ends within 1 LSB of its nearest code and within 0.68% of reading.
+
+![Worst DNL and INL of each drawn die](records_linearity.png)
+
+The trim DAC's linearity over the same 1000 dies, from the same record.
 
 ## Layout
 
