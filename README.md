@@ -23,7 +23,7 @@ The core is the modular current-mode maximum operator of Serrano and Linares-Bar
                                               +------------+--> sel_ref
 ```
 
-The datasheet is [doc/datasheet.md](doc/datasheet.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and the failures met while building are in [doc/failures.md](doc/failures.md).
+The project's sign-off is the command `signoff` (`signoff run signoff/firmax.toml`), and only a run whose last line is `SIGNOFF PASS` is signed off. The datasheet, with the Verilog-A model's use, is [doc/datasheet.md](doc/datasheet.md). The design review table is [doc/design_review.rst](doc/design_review.rst), and the failures met while building are in [doc/failures.md](doc/failures.md).
 
 ## Results
 
