@@ -111,7 +111,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make model` compiles the Verilog-A model to `build/model/firmax.osdi`. `make layout` draws the WTA core, and `make layout-plot` redraws its picture in doc/ with KLayout's Python module (`PYTHON_EXE`, default `/opt/eda/bin/python3`).
 
-`make design` runs the design benches that no row uses (the PTAT cell, refdist, sitesel and calcmp) and the all-four step on the schematic core at every corner, and `make plots` redraws the datasheet's curves. `make records` runs the records too long for CI on the Verilog-A model (the trim DAC's linearity and the calibration of 1000 drawn dies) and writes [doc/records.md](doc/records.md). `make crossings` runs each block's shortest bench at the crossings outside the five corners and writes doc/crossings.md.
+`make design` runs the design benches that no row uses (the PTAT cell, refdist, sitesel and calcmp) and the all-four step on the schematic core at every corner, and `make plots` remakes the model records and redraws the datasheet's curves from fresh runs (the transition, the site current over temperature, the step responses, the trim DAC's transfer and the calibration histogram). `make records` runs the records too long for CI on the Verilog-A model (the trim DAC's linearity and the calibration of 1000 drawn dies) and writes [doc/records.md](doc/records.md). `make crossings` runs each block's shortest bench at the crossings outside the five corners and writes doc/crossings.md.
 
 ## Layout of the repository
 
@@ -126,4 +126,4 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 | `scripts/` | Measurement code, the command benches' shared helpers, the datasheet plots, the layout picture, the crossing runs and the results table |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | The configurations of the macro and of the drawn core, the copy of the locked limits, the pending list, and the crossings' configuration under `signoff/crossings/` |
-| `doc/` | Datasheet, design review, failures, crossings |
+| `doc/` | Datasheet, design review, failures, crossings, the model records, and the recorded attempts at the open row under `doc/attempts/` |
