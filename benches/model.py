@@ -19,6 +19,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd().resolve()
 sys.path.insert(0, str(ROOT / "scripts"))
 
@@ -532,6 +534,16 @@ def run_yield(work, nominal, sigma):
     return transition_points(swept, [data[name] for name in vectors], vdd / 2)
 
 
+def transition_points_checked(points):
+    """Report the drawn dies' transition points; a sweep that found none fails."""
+    found = points[np.isfinite(points)]
+    if found.size == 0:
+        raise ModelError("no drawn die crossed within the sweep")
+    progress(f"{found.size} of {points.size} dies cross within the sweep, "
+             f"mean {found.mean() * 1e6:.4f} uA, sigma {found.std() * 1e6:.4f} uA")
+    return points
+
+
 def main():
     try:
         header, netlist, work, vdd = command_bench.signoff_run(progress)
@@ -563,16 +575,6 @@ def main():
     print(f"transition_sigma_ua = {sigma['transition'] * 1e6:.4f}")
     print(f"yield_pct = {share:.1f}")
     return 0
-
-
-def transition_points_checked(points):
-    """Report the drawn dies' transition points; a sweep that found none fails."""
-    found = points[~(points != points)]
-    if found.size == 0:
-        raise ModelError("no drawn die crossed within the sweep")
-    progress(f"{found.size} of {points.size} dies cross within the sweep, "
-             f"mean {found.mean() * 1e6:.4f} uA, sigma {found.std() * 1e6:.4f} uA")
-    return points
 
 
 if __name__ == "__main__":
