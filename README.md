@@ -88,6 +88,18 @@ In `signoff/firmax.toml` wta_core is listed with its layout, so every bench of t
 
 The crossing runs outside CI are recorded in [doc/crossings.md](doc/crossings.md).
 
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds and reruns at every corner; it must turn a passing row into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `miller_cap_oversized.patch` | the Miller capacitor drawn 30 x 30 um instead of 20 x 28 um, in schematic and layout | settle_step |
+| `site_dump_gate.patch` | the site selector's site-to-dump NMOS gated by the inverted select, so the dump diode takes part of each site current in normal operation | model_agreement: the model, whose parameter runs leave the selectors out, keeps I_MAX at 10 uA while the transistors fall to 5.4 uA, and model.imax_error_pct moves from 0.0007% to about 86% at tt |
+| `cmp_sense_inverted.patch` | the search logic reads cmp inverted | logic_bench |
+| `mirror_cascode_gate.patch` (drawn core) | the mirror's cascode gates wired to pg in the layout | LVS of `signoff/wta_core.toml` |
+
+
 ## Tools
 
 | Tool | Used for |
