@@ -27,7 +27,7 @@ The project's sign-off is the command `signoff` (`signoff run signoff/firmax.tom
 
 ## Results
 
-The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` (the run that CI makes), made on the commit that added it, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The logic rows come from the RTL in Icarus, around the calibration path of the Verilog-A model, and from the OpenROAD flow. The model rows compare the Verilog-A model, with its parameters from block runs at the same corner, against the transistors, and draw 1000 dies of the model.
+The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` in the run of `.ci/run` on a clean clone of commit 5edff3d, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The logic rows come from the RTL in Icarus, around the calibration path of the Verilog-A model, and from the OpenROAD flow. The model rows compare the Verilog-A model, with its parameters from block runs at the same corner, against the transistors, and draw 1000 dies of the model.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | View |
 |---|---|---|---|---|---|---|---|---|
@@ -45,6 +45,8 @@ The table below is printed by `scripts/results_table.py` from the report of `sig
 | settle_common | at most 1 | us | 0.07291 | 0.06961 | 0.1132 | 0.1218 | 0.08633 | extracted core, other blocks schematic |
 | loop_phase_margin | at least 45 | deg | 67.12 | 54.92 | 56.11 | 53.27 | 51.78 | extracted core, other blocks schematic |
 | ptat_startup | at most 20 | us | 2.936 | 4.591 | 2.118 | 2.808 | 4.291 | extracted core, other blocks schematic |
+| model_agreement | at most 1 | % of reading | 0.0007 | 0.001 | 0.0154 | 0.0145 | 0.001 | Verilog-A model against extracted core, other blocks schematic |
+| model_yield (stretch) | at least 99 | % | 100 | 100 | 100 | 100 | 100 | Verilog-A model, parameters from extracted core, other blocks schematic |
 | logic_bench | at most 0 | checks | 0 |  |  |  |  | configured |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | configured |
 | flow_setup | at least 0 | ns | 1598 |  |  |  |  | configured |
@@ -62,7 +64,7 @@ The table below is printed by `scripts/results_table.py` from the report of `sig
 | gain_error_mismatch | at most 1 | % of reading | 0.4202 |  |  |  |  | extracted core, other blocks schematic, worst sample |
 | transition error, abs(mean) + sigma | at most 2.5 (stretch 1.5) | % of 20 uA | 0.8911 | 1.094 | 0.7322 | 0.7418 | 1.094 | goal of the run |
 
-Every row holds at the five corners except function_iout_range_fast, which stands in `signoff/pending` with its figure (see below). The transition error is at most 1.09%, within the stretch goal of 1.5% at every corner. The step responses, the trim DAC's transfer and the layout are plotted in the datasheet. The all-four step on the schematic core, as the specification states it, is run by `make design`. In its run on the commit that added this table it overshoots by 0.58, 0.10, 2.80, 4.10 and 6.50% and settles to 1% in 0.07, 0.07, 0.12, 0.12 and 0.09 us (tt, ss_cold, ff_hot, ff_hot_lowvdd, ss_cold_lowrc), against 20% and 1 us.
+Every row holds at the five corners except function_iout_range_fast, which stands in `signoff/pending` with its figure and is recorded as out of reach after four attempts (see below). The Verilog-A model agrees with the transistors within 0.016% on I_MAX at 10 uA, and every one of its 1000 drawn dies has its transition within 10 uA +- 0.5 uA at every corner. The transition error is at most 1.09%, within the stretch goal of 1.5% at every corner. The transition, the site current over temperature, the step responses, the trim DAC's transfer, the model's calibration histogram and the layout are plotted in the datasheet. The all-four step on the schematic core, as the specification states it, is run by `make design`. In its run on commit 4bafee7, whose circuits are those of today, it overshoots by 0.58, 0.10, 2.80, 4.10 and 6.50% and settles to 1% in 0.07, 0.07, 0.12, 0.12 and 0.09 us (tt, ss_cold, ff_hot, ff_hot_lowvdd, ss_cold_lowrc), against 20% and 1 us.
 
 ## Drawn core
 
@@ -119,7 +121,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
 
-`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 8 minutes and 11 seconds on 8 cores, nearly all of it in `signoff run`.
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 11 minutes and 1 second on 8 cores (commit 5edff3d), nearly all of it in `signoff run`.
 
 `make model` compiles the Verilog-A model to `build/model/firmax.osdi`. `make layout` draws the WTA core, and `make layout-plot` redraws its picture in doc/ with KLayout's Python module (`PYTHON_EXE`, default `/opt/eda/bin/python3`).
 
