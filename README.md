@@ -64,7 +64,7 @@ The table below is printed by `scripts/results_table.py` from the report of `sig
 | gain_error_mismatch | at most 1 | % of reading | 0.4202 |  |  |  |  | extracted core, other blocks schematic, worst sample |
 | transition error, abs(mean) + sigma | at most 2.5 (stretch 1.5) | % of 20 uA | 0.8911 | 1.094 | 0.7322 | 0.7418 | 1.094 | goal of the run |
 
-Every row holds at the five corners except function_iout_range_fast, which stands in `signoff/pending` with its figure and is recorded as out of reach after four attempts (see below). The Verilog-A model agrees with the transistors within 0.016% on I_MAX at 10 uA, and every one of its 1000 drawn dies has its transition within 10 uA +- 0.5 uA at every corner. The transition error is at most 1.09%, within the stretch goal of 1.5% at every corner. The transition, the site current over temperature, the step responses, the trim DAC's transfer, the model's calibration histogram and the layout are plotted in the datasheet. The all-four step on the schematic core, as the specification states it, is run by `make design`. In its run on commit 4bafee7, whose circuits are those of today, it overshoots by 0.58, 0.10, 2.80, 4.10 and 6.50% and settles to 1% in 0.07, 0.07, 0.12, 0.12 and 0.09 us (tt, ss_cold, ff_hot, ff_hot_lowvdd, ss_cold_lowrc), against 20% and 1 us.
+Every row holds at the five corners except function_iout_range_fast, which stands in `signoff/pending` with its figure and is recorded as out of reach after four attempts (see below). The Verilog-A model agrees with the transistors within 0.016% on I_MAX at 10 uA, and every one of its 1000 drawn dies has its transition within 10 uA +- 0.5 uA at every corner. The transition error is at most 1.09%, within the stretch goal of 1.5% at every corner. The transition, the site current over temperature, the step responses, the trim DAC's transfer, the model's calibration histogram and the layout are plotted in the datasheet. The all-four step on the schematic core, as the specification states it, is run by `make design`. In its run on commit 81808f3 (`signoff sim signoff/firmax.toml allstep --schematic --samples 0`) it overshoots by 0.58, 0.10, 2.80, 4.10 and 6.50% and settles to 1% in 0.07, 0.07, 0.12, 0.12 and 0.09 us (tt, ss_cold, ff_hot, ff_hot_lowvdd, ss_cold_lowrc), against 20% and 1 us.
 
 ## Drawn core
 
