@@ -7,7 +7,9 @@
 //
 // Parameters come from block runs of the transistor circuit at one corner
 // (the model bench writes them into the instance line). The defaults are the
-// typical corner's, from the run named in doc/datasheet.md (Verilog-A model).
+// typical corner's: the instance line that the model bench printed at tt in
+// the clean-clone CI run of commit 5edff3d, rounded to six digits. The
+// comparator offsets os1..os4 default to zero there.
 // Every parameter is an instance parameter, so that one .model card serves
 // many drawn dies.
 
