@@ -4,14 +4,14 @@ ptat: site current of one PTAT cell into its selector and cell input
 vdd vdd 0 {vdd}
 xptat vdd 0 site ptat
 
-* load the site line with its selector and the WTA cell input diode
+* load the site line with its selector and the WTA cell input diode (W=12 L=6, as in wta_cell)
 rwire site line 200
 cwire line 0 0.2p
 xselect vdd 0 line ical pass sel_ref sitesel
 xbuffer 0 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
 rical ical 0 1G
 vsite pass diode 0
-xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 L=3 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8 L=6 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * copy the start-up devices
 * Replicas of the kick device MS and the wake pull-down MX are biased from the cell's own

@@ -167,3 +167,6 @@ The sizes were swept with the bench deck run directly at the four crossings and 
 - Skewing the threshold stage alone (MP3 L=2) mends fs_hot but leaves the sf_cold overdrive, because MP2 still clamps icmp at 1 V.
 - MP2 at W=1 L=0.5 with MP3 L=2 mends sf_cold (0.8 us after overdrive) but at 125 C x rises to within 0.2 V of its level in the other state, and fs_hot, ff_hot and ff_hot_lowvdd fail.
 - MP3 at L=1 or MN3 at L=8 draws up to 8 uA at ff_hot, and some of these settings leave the copy stage undecided there.
+
+## Stale cell-input load in the PTAT design benches
+The design benches ptat and ptat_temp, which no row uses, loaded the PTAT cell with an input diode of W=6 L=3, the wta_cell input diode before it was resized to W=12 L=6 for matching. The ratio W/L is the same, so the diode's voltage and the cascoded cell's current moved little, but the load was not the next stage as drawn. Both benches now load the cell with W=12 L=6, and the site-current curve in the datasheet was drawn again from a fresh run. The rows on the site current (ptat_current_min and ptat_current_max and their mismatch rows) come from the startup bench, which runs the whole macro, and were never affected.
