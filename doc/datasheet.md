@@ -148,7 +148,7 @@ Each block's shortest bench was also run at seven crossings of the specification
 
 ## Curves
 
-Every curve is drawn by `make plots` from fresh runs, and each picture carries the command and the run folders that made it: `signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots` for the transistor curves (extracted core, other blocks schematic, no mismatch), and `make records` for the model's calibration histogram. The figures quoted here are from the run of `make plots` on the commit that added them.
+Every curve is drawn by `make plots` from fresh runs, and each picture carries the command and the run folders that made it: `signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots` for the transistor curves (extracted core, other blocks schematic, no mismatch), and `make records` for the model's calibration histogram. The figures quoted here are from the run of `make plots` on commit e4fa5c9.
 
 ![I_MAX against the swept input near the transition](transition.png)
 

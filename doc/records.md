@@ -8,15 +8,15 @@ The trim DAC's full linearity and the calibration over many dies are too long fo
 signoff sim build/records/records.toml records --corner tt --out build/records/sim
 ```
 
-Every figure below comes from the run folder build/records/sim/spec/records/tt, made on commit a4b17ee, and the bench's log is build/records/sim/spec/records/tt/command.log. The whole run took 2.3 minutes.
+Every figure below comes from the run folder build/records/sim/spec/records/tt, made on commit e4fa5c9, and the bench's log is build/records/sim/spec/records/tt/command.log. The whole run took 2.4 minutes.
 
 ## Drawn dies
 
-The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds 1001 to 1008, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed 2026, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from 8 samples is itself uncertain by about a quarter, so the tails below are estimates. The blocks and the draws took 50 s.
+The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds 1001 to 1008, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed 2026, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from 8 samples is itself uncertain by about a quarter, so the tails below are estimates. The blocks and the draws took 47 s.
 
 ## Trim DAC linearity
 
-The code of every die is swept from 0 to 31 in one deck (folder linearity/), with site 1 on the 10 uA reference (sel_ref high, sel_cmp low) and iout held at 0.6 V through 1 kohm. Each die's LSB is (I31 - I0) / 31 from the pin currents at its own end points, and DNL and INL are taken against that line. The table gives the largest magnitude over the dies and the 99th percentile of each die's own largest magnitude. The sweep took 6 s.
+The code of every die is swept from 0 to 31 in one deck (folder linearity/), with site 1 on the 10 uA reference (sel_ref high, sel_cmp low) and iout held at 0.6 V through 1 kohm. Each die's LSB is (I31 - I0) / 31 from the pin currents at its own end points, and DNL and INL are taken against that line. The table gives the largest magnitude over the dies and the 99th percentile of each die's own largest magnitude. The sweep took 5 s.
 
 | Figure | Worst of 1000 dies | 99th percentile |
 |---|---|---|
@@ -29,7 +29,7 @@ The code of every die is swept from 0 to 31 in one deck (folder linearity/), wit
 
 ## Calibration
 
-Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from 26 to 30 us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The 1000 searches took 83 s, two at a time.
+Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from 26 to 30 us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The 1000 searches took 92 s, two at a time.
 
 | Figure | Value |
 |---|---|
