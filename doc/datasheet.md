@@ -69,7 +69,7 @@ The model does not hold:
 
 ## Characteristics
 
-Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit 5edff3d), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. The transition rows are over 30 seeded mismatch samples at each corner.
+Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit 33d85fc), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. The transition rows are over 30 seeded mismatch samples at each corner.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
