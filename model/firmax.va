@@ -9,9 +9,9 @@
 // (the model bench writes them into the instance line). The defaults are the
 // typical corner's: the instance line that the model bench printed at tt in
 // the clean-clone CI runs of commits 5edff3d and 33d85fc (the same line),
-// rounded to six digits, except
-// the comparator offsets os1..os4, which default to zero (that line gives
-// os2 = 2.93 nA, the transition offset of -2.9 nA).
+// rounded to six digits, except the comparator offsets os1..os4, which
+// default to zero (that line gives os2 = 2.93 nA, the transition offset of
+// -2.9 nA).
 // Every parameter is an instance parameter, so that one .model card serves
 // many drawn dies.
 
