@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ptat sitesel wta_cell pmirror trimdac calcmp refdist
+CELLS := ptat sitesel wta_cell pmirror trimdac calcmp refdist corebias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -51,12 +51,14 @@ Xcore vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 summ sumc wta_core_o
 * output copy and calibration blocks
 Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
 Xcmp vdd 0 icmp cmp calcmp
-Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
+Xbias vdd 0 ibias ncg corebias
+Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias ncg refok refdist
 
 * estimated wire loads of firmax_core
 Cwire_pg pg 0 100f
 Cwire_pc pc 0 50f
 Cwire_ibias ibias 0 100f
+Cwire_ncg ncg 0 100f
 Cwire_icmp icmp 0 30f
 
 * loop break at the sum node

@@ -79,10 +79,11 @@ Rin3 in3 0 1G
 Iin4 0 in4 10u
 Rin4 in4 0 1G
 
-* bias from refdist, its copies held at a cell input's voltage
+* bias from corebias, and refdist with its copies held at a cell input's voltage
 Iref 0 iref 10u
 Rsrcref iref 0 1G
-Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmpr ibias refdist
+Xbias vdd 0 ibias ncg corebias
+Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmpr ibias ncg refok refdist
 Vical1 ical1 0 0.6
 Vical2 ical2 0 0.6
 Vical3 ical3 0 0.6
@@ -258,7 +259,8 @@ Xb_sel_ref lsel_ref 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
 Iref 0 srcref {{iin}}
 Rsrcref srcref 0 1G
 Vsenseref srcref iref 0
-Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
+Xbias vdd 0 ibias ncg corebias
+Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias ncg refok refdist
 Vical1 ical1 0 {vsite}
 Vical2 ical2 0 {vsite}
 Vical3 ical3 0 {vsite}

@@ -44,7 +44,7 @@ include = "signoff/firmax.toml"
 [[bench]]
 name = "records"
 command = "python3 benches/records.py --bench"
-cell = ["ptat", "sitesel", "wta_core", "trimdac", "calcmp", "refdist"]
+cell = ["ptat", "sitesel", "wta_core", "trimdac", "calcmp", "refdist", "corebias"]
 minutes = 20
 """
 

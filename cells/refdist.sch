@@ -15,8 +15,10 @@ C {opin.sym} -300 -290 0 0 {name=p6 lab=ical2}
 C {opin.sym} -300 -260 0 0 {name=p7 lab=ical3}
 C {opin.sym} -300 -230 0 0 {name=p8 lab=ical4}
 C {iopin.sym} -300 -200 0 0 {name=p9 lab=icmp}
-C {opin.sym} -300 -170 0 0 {name=p10 lab=ibias}
-T {input diode and cascode} 0 -90 0 0 0.3 0.3 {}
+C {ipin.sym} -300 -170 0 0 {name=p10 lab=ibias}
+C {ipin.sym} -300 -140 0 0 {name=p11 lab=ncg}
+C {opin.sym} -300 -110 0 0 {name=p12 lab=refok}
+T {input diode, self-cascode} 0 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MNI1 L=20 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=nin}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=iref}
@@ -47,12 +49,12 @@ C {lab_pin.sym} 80 170 0 0 {name=l18 lab=iref}
 C {lab_pin.sym} 120 200 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 120 170 0 1 {name=l20 lab=vss}
 T {matched unit} 190 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 170 0 0 {name=MNIC L=2 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 170 0 0 {name=MNIC L=1.5 W=200 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 140 0 1 {name=l21 lab=iref}
-C {lab_pin.sym} 500 170 0 0 {name=l22 lab=ncg}
+C {lab_pin.sym} 500 170 0 0 {name=l22 lab=iref}
 C {lab_pin.sym} 540 200 0 1 {name=l23 lab=nin}
 C {lab_pin.sym} 540 170 0 1 {name=l24 lab=vss}
-T {wide cascode, 0.1 V saturation} 610 130 0 0 0.2 0.2 {}
+T {lvt cascode gated by the pin, needs no bias and holds the units near 0.3 V} 610 130 0 0 0.2 0.2 {}
 T {icmp sink, calibration only} 0 390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 480 0 0 {name=MNS1 L=20 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 450 0 1 {name=l25 lab=ncmp}
@@ -84,18 +86,18 @@ C {lab_pin.sym} 80 650 0 0 {name=l42 lab=iref}
 C {lab_pin.sym} 120 680 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 120 650 0 1 {name=l44 lab=vss}
 T {matched unit} 190 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 650 0 0 {name=MNSC L=2 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 650 0 0 {name=MNSC L=1.5 W=200 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 620 0 1 {name=l45 lab=nsink}
-C {lab_pin.sym} 500 650 0 0 {name=l46 lab=ncg}
+C {lab_pin.sym} 500 650 0 0 {name=l46 lab=iref}
 C {lab_pin.sym} 540 680 0 1 {name=l47 lab=ncmp}
 C {lab_pin.sym} 540 650 0 1 {name=l48 lab=vss}
-T {same as the input cascode} 610 610 0 0 0.2 0.2 {}
+T {replica of the input cascode, so the units see its drain voltage} 610 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 650 0 0 {name=MSSN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 620 0 1 {name=l49 lab=nsink}
 C {lab_pin.sym} 920 650 0 0 {name=l50 lab=sel_ref}
 C {lab_pin.sym} 960 680 0 1 {name=l51 lab=icmp}
 C {lab_pin.sym} 960 650 0 1 {name=l52 lab=vss}
-T {series switch, keeps ncg static} 1030 610 0 0 0.2 0.2 {}
+T {series switch} 1030 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 650 0 0 {name=MSSP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 620 0 1 {name=l53 lab=icmp}
 C {lab_pin.sym} 1340 650 0 0 {name=l54 lab=selb}
@@ -133,12 +135,12 @@ C {lab_pin.sym} 80 1130 0 0 {name=l74 lab=iref}
 C {lab_pin.sym} 120 1160 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 120 1130 0 1 {name=l76 lab=vss}
 T {matched unit} 190 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1130 0 0 {name=MNCC L=2 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1130 0 0 {name=MNCC L=1.5 W=200 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 1100 0 1 {name=l77 lab=ncasc}
-C {lab_pin.sym} 500 1130 0 0 {name=l78 lab=ncg}
+C {lab_pin.sym} 500 1130 0 0 {name=l78 lab=iref}
 C {lab_pin.sym} 540 1160 0 1 {name=l79 lab=ncopy}
 C {lab_pin.sym} 540 1130 0 1 {name=l80 lab=vss}
-T {same as the input cascode} 610 1090 0 0 0.2 0.2 {}
+T {replica of the input cascode} 610 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 940 1130 0 0 {name=MSC L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 1100 0 1 {name=l81 lab=ncasc}
 C {lab_pin.sym} 920 1130 0 0 {name=l82 lab=sel_ref}
@@ -224,77 +226,80 @@ C {lab_pin.sym} 960 2370 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 920 2400 0 0 {name=l134 lab=pg}
 C {lab_pin.sym} 960 2430 0 1 {name=l135 lab=ical4}
 C {lab_pin.sym} 960 2400 0 1 {name=l136 lab=vdd}
-T {bias line, always on} 0 2620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2710 0 0 {name=MNB L=20 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2680 0 1 {name=l137 lab=nbias}
-C {lab_pin.sym} 80 2710 0 0 {name=l138 lab=iref}
+T {PMOS cascode bias from corebias} 0 2620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2710 0 0 {name=MNP L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2680 0 1 {name=l137 lab=npc}
+C {lab_pin.sym} 80 2710 0 0 {name=l138 lab=ncg}
 C {lab_pin.sym} 120 2740 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 120 2710 0 1 {name=l140 lab=vss}
-T {1 uA, width trimmed for narrow-channel shift} 190 2670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 2710 0 0 {name=MNBC L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 2680 0 1 {name=l141 lab=ibias}
-C {lab_pin.sym} 500 2710 0 0 {name=l142 lab=ncg}
-C {lab_pin.sym} 540 2740 0 1 {name=l143 lab=nbias}
+T {copy of the corebias ncg diode, 1 uA at 27 C} 190 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2710 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 2680 0 1 {name=l141 lab=npc}
+C {lab_pin.sym} 500 2710 0 0 {name=l142 lab=sel_ref}
+C {lab_pin.sym} 540 2740 0 1 {name=l143 lab=pcg}
 C {lab_pin.sym} 540 2710 0 1 {name=l144 lab=vss}
-T {one tenth of the main cascode} 610 2670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 2710 0 0 {name=MPB L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {series switch} 610 2670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 2710 0 0 {name=MPP L=16 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 960 2680 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 920 2710 0 0 {name=l146 lab=ibias}
-C {lab_pin.sym} 960 2740 0 1 {name=l147 lab=ibias}
+C {lab_pin.sym} 920 2710 0 0 {name=l146 lab=pcg}
+C {lab_pin.sym} 960 2740 0 1 {name=l147 lab=pcg}
 C {lab_pin.sym} 960 2710 0 1 {name=l148 lab=vdd}
-T {ibias unit, 1 uA} 1030 2670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2710 0 0 {name=MPG L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 2680 0 1 {name=l149 lab=vdd}
-C {lab_pin.sym} 1340 2710 0 0 {name=l150 lab=ibias}
-C {lab_pin.sym} 1380 2740 0 1 {name=l151 lab=ncg}
-C {lab_pin.sym} 1380 2710 0 1 {name=l152 lab=vdd}
-T {ibias unit feeding the cascode bias} 1450 2670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2880 0 0 {name=MNG L=20 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 2850 0 1 {name=l153 lab=ncg}
-C {lab_pin.sym} 80 2880 0 0 {name=l154 lab=ncg}
-C {lab_pin.sym} 120 2910 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 120 2880 0 1 {name=l156 lab=vss}
-T {long diode, puts the mirror drains near 0.3 V} 190 2840 0 0 0.2 0.2 {}
-T {PMOS cascode bias} 0 3100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3190 0 0 {name=MNP L=20 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3160 0 1 {name=l157 lab=npcg}
-C {lab_pin.sym} 80 3190 0 0 {name=l158 lab=iref}
-C {lab_pin.sym} 120 3220 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 120 3190 0 1 {name=l160 lab=vss}
-T {1 uA copy} 190 3150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3190 0 0 {name=MNPC L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3160 0 1 {name=l161 lab=npc}
-C {lab_pin.sym} 500 3190 0 0 {name=l162 lab=ncg}
-C {lab_pin.sym} 540 3220 0 1 {name=l163 lab=npcg}
-C {lab_pin.sym} 540 3190 0 1 {name=l164 lab=vss}
-T {one tenth of the main cascode} 610 3150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 3190 0 0 {name=MSP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3160 0 1 {name=l165 lab=npc}
-C {lab_pin.sym} 920 3190 0 0 {name=l166 lab=sel_ref}
-C {lab_pin.sym} 960 3220 0 1 {name=l167 lab=pcg}
-C {lab_pin.sym} 960 3190 0 1 {name=l168 lab=vss}
-T {series switch} 1030 3150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 3190 0 0 {name=MPP L=16 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 3160 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 1340 3190 0 0 {name=l170 lab=pcg}
-C {lab_pin.sym} 1380 3220 0 1 {name=l171 lab=pcg}
-C {lab_pin.sym} 1380 3190 0 1 {name=l172 lab=vdd}
-T {long diode, 0.45 to 0.6 V across the PMOS units} 1450 3150 0 0 0.2 0.2 {}
+T {long diode, 0.35 to 0.6 V across the PMOS units} 1030 2670 0 0 0.2 0.2 {}
+T {reference detector} 0 2930 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3020 0 0 {name=MNR L=20 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 2990 0 1 {name=l149 lab=sense}
+C {lab_pin.sym} 80 3020 0 0 {name=l150 lab=iref}
+C {lab_pin.sym} 120 3050 0 1 {name=l151 lab=vss}
+C {lab_pin.sym} 120 3020 0 1 {name=l152 lab=vss}
+T {one input unit, 2 uA at the full reference} 190 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3020 0 0 {name=MPR L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 2990 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 500 3020 0 0 {name=l154 lab=ibias}
+C {lab_pin.sym} 540 3050 0 1 {name=l155 lab=rtop}
+C {lab_pin.sym} 540 3020 0 1 {name=l156 lab=vdd}
+T {ibias unit, so refok trips near half the reference} 610 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3020 0 0 {name=MPRS L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 2990 0 1 {name=l157 lab=rtop}
+C {lab_pin.sym} 920 3020 0 0 {name=l158 lab=selb}
+C {lab_pin.sym} 960 3050 0 1 {name=l159 lab=sense}
+C {lab_pin.sym} 960 3020 0 1 {name=l160 lab=vdd}
+T {off while sel_ref is low} 1030 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 3020 0 0 {name=MOP1 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 2990 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 1340 3020 0 0 {name=l162 lab=selb}
+C {lab_pin.sym} 1380 3050 0 1 {name=l163 lab=nor}
+C {lab_pin.sym} 1380 3020 0 1 {name=l164 lab=vdd}
+T {NOR of sense and selb, long devices limit the crossover current} 1450 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3190 0 0 {name=MOP2 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3160 0 1 {name=l165 lab=nor}
+C {lab_pin.sym} 80 3190 0 0 {name=l166 lab=sense}
+C {lab_pin.sym} 120 3220 0 1 {name=l167 lab=refok}
+C {lab_pin.sym} 120 3190 0 1 {name=l168 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3190 0 0 {name=MON1 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3160 0 1 {name=l169 lab=refok}
+C {lab_pin.sym} 500 3190 0 0 {name=l170 lab=selb}
+C {lab_pin.sym} 540 3220 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 540 3190 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 940 3190 0 0 {name=MON2 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 3160 0 1 {name=l173 lab=refok}
+C {lab_pin.sym} 920 3190 0 0 {name=l174 lab=sense}
+C {lab_pin.sym} 960 3220 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 960 3190 0 1 {name=l176 lab=vss}
 T {select inverter and pg pull-up} 0 3410 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 3500 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3470 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 80 3500 0 0 {name=l174 lab=sel_ref}
-C {lab_pin.sym} 120 3530 0 1 {name=l175 lab=selb}
-C {lab_pin.sym} 120 3500 0 1 {name=l176 lab=vdd}
+C {lab_pin.sym} 120 3470 0 1 {name=l177 lab=vdd}
+C {lab_pin.sym} 80 3500 0 0 {name=l178 lab=sel_ref}
+C {lab_pin.sym} 120 3530 0 1 {name=l179 lab=selb}
+C {lab_pin.sym} 120 3500 0 1 {name=l180 lab=vdd}
 T {sel_ref inverter} 190 3460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 3500 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3470 0 1 {name=l177 lab=selb}
-C {lab_pin.sym} 500 3500 0 0 {name=l178 lab=sel_ref}
-C {lab_pin.sym} 540 3530 0 1 {name=l179 lab=vss}
-C {lab_pin.sym} 540 3500 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 540 3470 0 1 {name=l181 lab=selb}
+C {lab_pin.sym} 500 3500 0 0 {name=l182 lab=sel_ref}
+C {lab_pin.sym} 540 3530 0 1 {name=l183 lab=vss}
+C {lab_pin.sym} 540 3500 0 1 {name=l184 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 940 3500 0 0 {name=MSU L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3470 0 1 {name=l181 lab=vdd}
-C {lab_pin.sym} 920 3500 0 0 {name=l182 lab=sel_ref}
-C {lab_pin.sym} 960 3530 0 1 {name=l183 lab=pg}
-C {lab_pin.sym} 960 3500 0 1 {name=l184 lab=vdd}
+C {lab_pin.sym} 960 3470 0 1 {name=l185 lab=vdd}
+C {lab_pin.sym} 920 3500 0 0 {name=l186 lab=sel_ref}
+C {lab_pin.sym} 960 3530 0 1 {name=l187 lab=pg}
+C {lab_pin.sym} 960 3500 0 1 {name=l188 lab=vdd}
 T {long pull-up, low leakage at 125 C} 1030 3460 0 0 0.2 0.2 {}

@@ -12,14 +12,14 @@ unit_p = (10, 20)
 def units(prefix, model, wl, d, g, s, b, note, count=4):
     return [(f'{prefix}{i}', model, wl[0], wl[1], d, g, s, b, note if i == 1 else 'matched unit') for i in range(1, count + 1)]
 groups = [
- ('input diode and cascode', units('MNI', N, unit_n, 'nin', 'iref', 'vss', 'vss', '5 units, 600 um2 per side, 0.16% ratio sigma', 5) + [
-   ('MNIC', N, 40, 2, 'iref', 'ncg', 'nin', 'vss', 'wide cascode, 0.1 V saturation')]),
+ ('input diode, self-cascode', units('MNI', N, unit_n, 'nin', 'iref', 'vss', 'vss', '5 units, 600 um2 per side, 0.16% ratio sigma', 5) + [
+   ('MNIC', NL, 200, 1.5, 'iref', 'iref', 'nin', 'vss', 'lvt cascode gated by the pin, needs no bias and holds the units near 0.3 V')]),
  ('icmp sink, calibration only', units('MNS', N, unit_n, 'ncmp', 'iref', 'vss', 'vss', 'same unit as the input', 5) + [
-   ('MNSC', N, 40, 2, 'nsink', 'ncg', 'ncmp', 'vss', 'same as the input cascode'),
-   ('MSSN', N, 2, 0.15, 'nsink', 'sel_ref', 'icmp', 'vss', 'series switch, keeps ncg static'),
+   ('MNSC', NL, 200, 1.5, 'nsink', 'iref', 'ncmp', 'vss', 'replica of the input cascode, so the units see its drain voltage'),
+   ('MSSN', N, 2, 0.15, 'nsink', 'sel_ref', 'icmp', 'vss', 'series switch'),
    ('MSSP', PL, 4, 0.35, 'nsink', 'selb', 'icmp', 'vdd', 'lvt half for icmp near vdd - 0.5 V')]),
  ('copy into the PMOS diode', units('MNC', N, unit_n, 'ncopy', 'iref', 'vss', 'vss', 'same unit as the input', 5) + [
-   ('MNCC', N, 40, 2, 'ncasc', 'ncg', 'ncopy', 'vss', 'same as the input cascode'),
+   ('MNCC', NL, 200, 1.5, 'ncasc', 'iref', 'ncopy', 'vss', 'replica of the input cascode'),
    ('MSC', N, 2, 0.15, 'ncasc', 'sel_ref', 'pg', 'vss', 'series switch, pg stays below 1.3 V')]),
  ('PMOS diode, low-voltage cascode', units('MPD', PL, unit_p, 'pdiode', 'pg', 'vdd', 'vdd', 'lvt for headroom at ss -40 C, 800 um2 per side') + [
    ('MPDC', PL, 40, 2, 'pg', 'pcg', 'pdiode', 'vdd', 'wide cascode, 0.1 V saturation')]),
@@ -29,26 +29,27 @@ groups = [
    ('MPS2', PL, 3.9, 20, 'ical2', 'pg', 'vdd', 'vdd', 'one tenth of the diode, plain copy'),
    ('MPS3', PL, 3.9, 20, 'ical3', 'pg', 'vdd', 'vdd', ''),
    ('MPS4', PL, 3.9, 20, 'ical4', 'pg', 'vdd', 'vdd', '')]),
- ('bias line, always on', [
-   ('MNB', N, 3.2, 20, 'nbias', 'iref', 'vss', 'vss', '1 uA, width trimmed for narrow-channel shift'),
-   ('MNBC', N, 4, 2, 'ibias', 'ncg', 'nbias', 'vss', 'one tenth of the main cascode'),
-   ('MPB', PL, 2, 8, 'ibias', 'ibias', 'vdd', 'vdd', 'ibias unit, 1 uA'),
-   ('MPG', PL, 2, 8, 'ncg', 'ibias', 'vdd', 'vdd', 'ibias unit feeding the cascode bias'),
-   ('MNG', N, 1, 20, 'ncg', 'ncg', 'vss', 'vss', 'long diode, puts the mirror drains near 0.3 V')]),
- ('PMOS cascode bias', [
-   ('MNP', N, 3.2, 20, 'npcg', 'iref', 'vss', 'vss', '1 uA copy'),
-   ('MNPC', N, 4, 2, 'npc', 'ncg', 'npcg', 'vss', 'one tenth of the main cascode'),
+ ('PMOS cascode bias from corebias', [
+   ('MNP', N, 1, 20, 'npc', 'ncg', 'vss', 'vss', 'copy of the corebias ncg diode, 1 uA at 27 C'),
    ('MSP', N, 1, 0.15, 'npc', 'sel_ref', 'pcg', 'vss', 'series switch'),
-   ('MPP', PL, 1, 16, 'pcg', 'pcg', 'vdd', 'vdd', 'long diode, 0.45 to 0.6 V across the PMOS units')]),
+   ('MPP', PL, 1, 16, 'pcg', 'pcg', 'vdd', 'vdd', 'long diode, 0.35 to 0.6 V across the PMOS units')]),
+ ('reference detector', [
+   ('MNR', N, unit_n[0], unit_n[1], 'sense', 'iref', 'vss', 'vss', 'one input unit, 2 uA at the full reference'),
+   ('MPR', PL, 2, 8, 'rtop', 'ibias', 'vdd', 'vdd', 'ibias unit, so refok trips near half the reference'),
+   ('MPRS', P, 1, 0.5, 'sense', 'selb', 'rtop', 'vdd', 'off while sel_ref is low'),
+   ('MOP1', P, 1, 1, 'nor', 'selb', 'vdd', 'vdd', 'NOR of sense and selb, long devices limit the crossover current'),
+   ('MOP2', P, 1, 1, 'refok', 'sense', 'nor', 'vdd', ''),
+   ('MON1', N, 0.5, 1, 'refok', 'selb', 'vss', 'vss', ''),
+   ('MON2', N, 0.5, 1, 'refok', 'sense', 'vss', 'vss', '')]),
  ('select inverter and pg pull-up', [
    ('MIP', P, 1, 0.15, 'selb', 'sel_ref', 'vdd', 'vdd', 'sel_ref inverter'),
    ('MIN', N, 0.5, 0.15, 'selb', 'sel_ref', 'vss', 'vss', ''),
    ('MSU', P, 0.5, 1, 'pg', 'sel_ref', 'vdd', 'vdd', 'long pull-up, low leakage at 125 C')]),
 ]
 ports = [('vdd', 'io'), ('vss', 'io'), ('iref', 'in'), ('sel_ref', 'in'), ('ical1', 'out'), ('ical2', 'out'),
-         ('ical3', 'out'), ('ical4', 'out'), ('icmp', 'io'), ('ibias', 'out')]
+         ('ical3', 'out'), ('ical4', 'out'), ('icmp', 'io'), ('ibias', 'in'), ('ncg', 'in'), ('refok', 'out')]
 schematic(sys.argv[1] + '/refdist.sch', 'Reference distribution', ports, groups)
 symbol_ordered(sys.argv[1] + '/refdist.sym', [
  ('vdd', 'inout', 'top'), ('vss', 'inout', 'bottom'), ('iref', 'in', 'left'), ('sel_ref', 'in', 'left'),
  ('ical1', 'out', 'right'), ('ical2', 'out', 'right'), ('ical3', 'out', 'right'), ('ical4', 'out', 'right'),
- ('icmp', 'inout', 'left'), ('ibias', 'out', 'right')])
+ ('icmp', 'inout', 'left'), ('ibias', 'in', 'left'), ('ncg', 'in', 'left'), ('refok', 'out', 'right')])

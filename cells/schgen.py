@@ -2,13 +2,16 @@
 HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PINS = {'n': {'d': (20, -30), 'g': (-20, 0), 's': (20, 30), 'b': (20, 0)},
         'p': {'s': (20, -30), 'g': (-20, 0), 'd': (20, 30), 'b': (20, 0)}}
+# resistor pins: (name, model, W, L, p, '', m, body, note)
+RES_PINS = {'p': (0, -30), 'm': (0, 30), 'b': (-20, 0)}
 
 def fmt(v):
     return ('%g' % v)
 
 def schematic(path, title, ports, groups, columns=4):
     """ports: list of (name, kind); groups: list of (label, [devices]);
-    device: (name, model, W, L, d, g, s, b, note)."""
+    device: (name, model, W, L, d, g, s, b, note), or for a resistor
+    (name, model, W, L, p, '', m, body, note)."""
     out = [HEAD.rstrip('\n')]
     out.append('T {%s} 0 -520 0 0 0.4 0.4 {}' % title)
     generator = path.rsplit('/', 1)[-1].replace('.sch', '_gen.py')
@@ -26,6 +29,14 @@ def schematic(path, title, ports, groups, columns=4):
         for k, (name, model, w, l, d, g, s, b, note) in enumerate(devices):
             x = 100 + (k % columns) * 420
             y = y0 + (k // columns) * 170
+            if model.startswith('res'):
+                out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s W=%s L=%s model=%s spiceprefix=X mult=1}'
+                           % (model, x, y, name, fmt(w), fmt(l), model))
+                for term, (dx, dy) in RES_PINS.items():
+                    lab(x + dx, y + dy, {'p': d, 'm': s, 'b': b}[term], dx >= 0)
+                if note:
+                    out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 90, y - 40))
+                continue
             kind = 'n' if model.startswith('nfet') else 'p'
             out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=1 mult=1 model=%s spiceprefix=X}'
                        % (model, x, y, name, fmt(l), fmt(w), model))
