@@ -1,4 +1,4 @@
-step: settling of I_MAX after one site steps from 5 to 15 uA
+step: settling of I_MAX after one site steps from 5 to 15 uA and back
 .include spice/wta_core.spice
 .include spice/firmax_core.spice
 
@@ -14,7 +14,7 @@ Xb_sel_ref 0 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
 Xb_sel_cmp 0 0 0 vdd vdd sel_cmp sky130_fd_sc_hd__buf_2
 
 * site currents through 1 Gohm and 0.5 pF, sensed at each pin
-Isite1 0 src1 pwl(0 5u 1u 5u 1.01u 15u)
+Isite1 0 src1 pwl(0 5u 1u 5u 1.01u 15u 4u 15u 4.01u 5u)
 Rsrc1 src1 0 1G
 Csrc1 src1 0 0.5p
 Vsense1 src1 site1 0
@@ -49,8 +49,8 @@ set num_threads=1
 option num_threads=1
 save i(vsenseout)
 
-* step site 1 at 1 us
-tran 2n 5u
+* step site 1 up at 1 us and down at 4 us
+tran 2n 8u
 wrdata step.txt i(vsenseout)
 .endc
 .end

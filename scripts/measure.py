@@ -269,6 +269,22 @@ def overshoot_pct(t, y, t_step, initial, final):
     return float(max(0.0, 100.0 * (peak - sign * final) / abs(final - initial)))
 
 
+def delay_to_half(t, y, t_step, initial, final):
+    """Time from t_step until y first passes halfway from initial to final, in the step's direction."""
+    t, y = _pair("time", t, "waveform", y)
+    _increasing("time", t)
+    t_step = _finite_scalar("step time", t_step)
+    initial = _finite_scalar("initial value", initial)
+    final = _finite_scalar("final value", final)
+    if final == initial:
+        raise ValueError(f"initial and final values are equal ({final:g}), no step to measure")
+    after = _after(t, t_step)
+    found = _crossings(t[after], y[after], 0.5 * (initial + final), final > initial)
+    if found.size == 0:
+        raise ValueError(f"never passes {0.5 * (initial + final):g} after {t_step:g} s")
+    return float(found[0] - t_step)
+
+
 def rise_time_to(t, y, fraction, reference, t_start=0.0):
     """Time after t_start at which y last rises through fraction * reference and stays above it."""
     t, y = _pair("time", t, "waveform", y)

@@ -60,9 +60,30 @@ def check_levels(time, output, options):
 
 def step(options):
     data = load(options.file, ["imax"])
-    final = check_levels(data["x"], data["imax"], options)
-    settle = measure.settle_time(data["x"], data["imax"], options.t_step, final=final)
-    figure("settle_us", settle * 1e6)
+    time, output = data["x"], data["imax"]
+    if options.t_fall is None:
+        final = check_levels(time, output, options)
+        figure("settle_us", measure.settle_time(time, output, options.t_step, final=final) * 1e6)
+        return
+
+    # split the record at the falling step
+    if options.t_fall <= options.t_step:
+        raise ValueError(f"--t-fall {options.t_fall:g} s must come after --t-step {options.t_step:g} s")
+    rising = time < options.t_fall
+    final = check_levels(time[rising], output[rising], options)
+    figure("settle_us", measure.settle_time(time[rising], output[rising], options.t_step, final=final) * 1e6)
+    figure("delay_rise_ns", measure.delay_to_half(time[rising], output[rising], options.t_step,
+                                                  options.initial, options.final) * 1e9)
+
+    # falling step back to the held site
+    falling = argparse.Namespace(t_step=options.t_fall, initial=options.final, final=options.initial,
+                                 tolerance=options.tolerance)
+    settled = check_levels(time, output, falling)
+    figure("settle_fall_us", measure.settle_time(time, output, options.t_fall, final=settled) * 1e6)
+    figure("delay_fall_ns", measure.delay_to_half(time, output, options.t_fall, options.final,
+                                                  options.initial) * 1e9)
+    figure("undershoot_pct", measure.overshoot_pct(time, output, options.t_fall, options.final, settled))
+    figure("fall_lowest_ua", output[time >= options.t_fall].min() * 1e6)
 
 
 def allstep(options):
@@ -164,6 +185,9 @@ def parser():
         command.add_argument("--final", type=float, required=True, help="nominal output after the step (A)")
         command.add_argument("--tolerance", type=float, default=0.1,
                              help="allowed distance of either end from its nominal, as a fraction of the step")
+        if name == "step":
+            command.add_argument("--t-fall", type=float,
+                                 help="time (s) of a falling step from the final level back to the initial one")
         command.set_defaults(run=step if name == "step" else allstep)
 
     command = benches.add_parser("startup", help="start-up time of the four site currents")

@@ -346,3 +346,24 @@ def test_read_print_and_rails(tmp_path):
         measure.read_print(path)
     with pytest.raises(ValueError, match="no such file"):
         measure.read_print(tmp_path / "missing.txt")
+
+
+# Delay to half of a step
+
+@pytest.mark.parametrize("initial, final", [(10e-6, 15e-6), (15e-6, 10e-6)])
+def test_delay_to_half_first_order(initial, final):
+    t = np.linspace(0, 3e-6, 30001)
+    tau = 0.2e-6
+    y = first_order(t, 1e-6, initial, final, tau)
+    assert measure.delay_to_half(t, y, 1e-6, initial, final) == pytest.approx(tau * math.log(2), rel=1e-3)
+
+
+def test_delay_to_half_needs_the_right_direction():
+    t = np.linspace(0, 3e-6, 3001)
+    y = first_order(t, 1e-6, 10e-6, 15e-6, 0.1e-6)
+    with pytest.raises(ValueError):
+        measure.delay_to_half(t, y, 1e-6, 15e-6, 10e-6)
+    with pytest.raises(ValueError):
+        measure.delay_to_half(t, y, 1e-6, 10e-6, 10e-6)
+    with pytest.raises(ValueError):
+        measure.delay_to_half(t[:1], y[:1], 1e-6, 10e-6, 15e-6)

@@ -86,6 +86,57 @@ def test_step_rejects_wrong_levels(tmp_path, capsys, initial, final):
     assert figures == {}
 
 
+def rise_and_fall(t, tau_rise, tau_fall, dip=0.0, t_dip=0.3e-6):
+    # Site 1 steps 5 to 15 uA at 1 us and back at 4 us, site 2 holds 10 uA
+    y = np.where(t < 4e-6, first_order(t, 1e-6, 10e-6, 15e-6, tau_rise),
+                 first_order(t, 4e-6, 15e-6, 10e-6, tau_fall))
+    # I_MAX follows the falling site below the held one for a while
+    late = (t >= 4e-6) & (t < 4e-6 + t_dip)
+    return y - np.where(late, dip * np.sin(np.pi * (t - 4e-6) / t_dip), 0.0)
+
+
+def test_step_rise_and_fall(tmp_path, capsys):
+    t = np.linspace(0, 8e-6, 16001)
+    path = write_pairs(tmp_path / "step.txt", t, rise_and_fall(t, 0.15e-6, 0.1e-6))
+    code, figures = run(capsys, "step", path, *STEP, "--t-fall", 4e-6)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(0.15 * math.log(5 / 0.15), rel=2e-3)
+    assert figures["delay_rise_ns"] == pytest.approx(150 * math.log(2), rel=2e-3)
+    assert figures["delay_fall_ns"] == pytest.approx(100 * math.log(2), rel=2e-3)
+    assert figures["settle_fall_us"] == pytest.approx(0.1 * math.log(5 / 0.1), rel=2e-3)
+    assert figures["undershoot_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_step_fall_with_undershoot(tmp_path, capsys):
+    t = np.linspace(0, 8e-6, 16001)
+    y = rise_and_fall(t, 0.1e-6, 0.05e-6, dip=4e-6, t_dip=0.6e-6)
+    path = write_pairs(tmp_path / "step.txt", t, y)
+    code, figures = run(capsys, "step", path, *STEP, "--t-fall", 4e-6)
+    assert code == 0
+    lowest = y[t >= 4e-6].min()
+    assert lowest < 7e-6
+    assert figures["undershoot_pct"] == pytest.approx(100 * (10e-6 - lowest) / 5e-6, rel=1e-3)
+    assert figures["fall_lowest_ua"] == pytest.approx(lowest * 1e6, rel=1e-6)
+    assert figures["settle_fall_us"] > 0.5
+
+
+def test_step_fall_that_never_returns_fails(tmp_path, capsys):
+    # The held site never takes over after the fall, so I_MAX follows site 1 down to 5 uA
+    t = np.linspace(0, 8e-6, 16001)
+    y = np.where(t < 4e-6, first_order(t, 1e-6, 10e-6, 15e-6, 0.1e-6), first_order(t, 4e-6, 15e-6, 5e-6, 0.1e-6))
+    path = write_pairs(tmp_path / "step.txt", t, y)
+    code, figures = run(capsys, "step", path, *STEP, "--t-fall", 4e-6)
+    assert code != 0
+
+
+def test_step_fall_before_rise_fails(tmp_path, capsys):
+    t = np.linspace(0, 8e-6, 8001)
+    path = write_pairs(tmp_path / "step.txt", t, rise_and_fall(t, 0.1e-6, 0.1e-6))
+    code, figures = run(capsys, "step", path, *STEP, "--t-fall", 0.5e-6)
+    assert code != 0
+    assert figures == {}
+
+
 def test_allstep_overshoot_and_settling(tmp_path, capsys):
     t = np.linspace(0, 3e-6, 12001)
     zeta, natural = 0.5, 2 * math.pi * 3e6
