@@ -15,10 +15,11 @@ INPUT = 10e-6
 YIELD_WINDOW = 0.5e-6
 
 # Parameters of model/firmax.va that the block runs give
-CORE = ["vsite", "rsite", "gain", "transition", "base", "step0", "step1", "step2", "step3",
-        "step4", "slice", "kout", "idd_core"]
+CORE = ["vsite", "rsite", "gain", "gslope", "transition", "idd_core"]
+DAC = ["base", "step0", "step1", "step2", "step3", "step4", "slice", "kout", "dslope"]
 CALCMP = ["cmpos", "vcmp", "idd_calcmp"]
-REFDIST = ["vref", "rref", "kref1", "kref2", "kref3", "kref4", "ksink", "idd_refdist"]
+REFDIST = ["vref", "rref", "kref1", "kref2", "kref3", "kref4", "ksink", "irefok", "idd_refdist"]
+BIAS = ["idd_bias"]
 
 
 class ModelError(Exception):
@@ -67,60 +68,117 @@ def _field(point, name, tag):
     return point[name]
 
 
-def core_parameters(lines):
-    """Return the core's and the trim DAC's parameters from the core deck's output.
+def _line_at(xs, ys, x0):
+    """Value and slope at x0 of the least-squares line through the points."""
+    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
+    if xs.size < 2 or np.ptp(xs) <= 0:
+        raise ModelError("a fit needs two points or more at different currents")
+    slope, offset = np.polyfit(xs, ys, 1)
+    return float(offset + slope * x0), float(slope)
 
-    core_point: code, sel_cmp, vload, pin (A into the load), icmp (A into the
-    held icmp node), sum (A through the mirror's input), in4 and in1 (V), i4 and
-    i1 (A entering those inputs), idd (A). core_trip: low and high of the last
-    window of the transition search, i1 and i2 (A entering the held and the
-    swept input at its middle).
+
+def core_parameters(lines, inom=INPUT):
+    """Return the core's parameters from the core deck's output.
+
+    core_point: i4 (the bench's nominal site-4 current), i4in and i1 (A entering
+    site 4 and site 1), in4 and in1 (V), idac (A that the core sends into the
+    trim DAC's input), idd (A). The points sweep site 4 with the others lower,
+    and the gain, the site input and the supply are lines fitted through them
+    and read at inom. core_trip: low and high of the last window of the
+    transition search, i1 and i2 (A entering the held and the swept input at
+    its middle).
     """
     tag = "core_point"
     points = read_points(lines, tag)
-    if not points:
-        raise ModelError("the core deck printed no points")
-
-    def ratio(point, name):
-        total = _field(point, "sum", tag)
-        if total <= 0:
-            raise ModelError(f"the sum current is {total} A, the core does not run")
-        return _field(point, name, tag) / total
-
-    zero = _one(points, tag, code=0, sel_cmp=0, vload=0.6)
-    base = ratio(zero, "pin")
-    steps = []
-    for bit in range(5):
-        point = _one(points, tag, code=2 ** bit, sel_cmp=0, vload=0.6)
-        steps.append(ratio(point, "pin") - base)
-    middle = _one(points, tag, code=16, sel_cmp=0, vload=0.6)
-    steered = _one(points, tag, code=16, sel_cmp=1, vload=0.6)
-    low = _one(points, tag, code=16, sel_cmp=0, vload=0.4)
-    high = _one(points, tag, code=16, sel_cmp=0, vload=0.8)
-
-    i4, i1 = _field(middle, "i4", tag), _field(middle, "i1", tag)
-    if i4 <= i1:
-        raise ModelError("the winning input does not carry the larger current")
-    pin = _field(middle, "pin", tag)
-    if pin <= 0:
-        raise ModelError(f"the pin current is {pin} A at code 16")
+    if len(points) < 3:
+        raise ModelError(f"the core deck printed {len(points)} points, at least 3 needed")
+    current = np.array([_field(point, "i4in", tag) for point in points])
+    if np.any(current <= 0):
+        raise ModelError("a site-4 current is not positive")
+    for point in points:
+        if _field(point, "i1", tag) >= _field(point, "i4in", tag):
+            raise ModelError("the winning input does not carry the larger current")
+    idac = np.array([_field(point, "idac", tag) for point in points])
+    if np.any(idac <= 0):
+        raise ModelError("the core sends no current into the trim DAC")
+    gain, gain_slope = _line_at(current, idac / current, inom)
+    vsite, rsite = _line_at(current, [_field(point, "in4", tag) for point in points], inom)
+    idd, _ = _line_at(current, [-_field(point, "idd", tag) for point in points], inom)
 
     trips = read_points(lines, "core_trip")
     if len(trips) != 1:
         raise ModelError(f"expected one core_trip line, found {len(trips)}")
     trip = trips[0]
     return {
-        "vsite": _field(middle, "in4", tag),
-        "rsite": (_field(middle, "in4", tag) - _field(middle, "in1", tag)) / (i4 - i1),
-        "gain": _field(middle, "sum", tag) / i4,
+        "vsite": vsite,
+        "rsite": rsite,
+        "gain": gain,
+        "gslope": gain_slope / gain,
         "transition": _field(trip, "i2", "core_trip") - _field(trip, "i1", "core_trip"),
         "wres": _field(trip, "high", "core_trip") - _field(trip, "low", "core_trip"),
-        "base": base,
-        **{f"step{bit}": step for bit, step in enumerate(steps)},
-        "slice": ratio(middle, "pin") - ratio(steered, "icmp"),
-        "kout": (_field(high, "pin", tag) - _field(low, "pin", tag)) / (0.4 * pin),
-        "idd_core": -_field(middle, "idd", tag),
+        "idd_core": idd,
     }
+
+
+def dac_parameters(lines, inom=INPUT):
+    """Return the trim DAC's parameters from the DAC deck's output.
+
+    dac_point: code, sel_cmp, vload, iin (A entering the DAC's input), pin (A
+    into the load), icmp (A into the held icmp node). base and the five steps
+    are the least-squares fit over every code at 0.6 V; the slice is the pin
+    against icmp at code 16; kout is the pin's change from 0.4 to 0.8 V, and
+    dslope the ratio's change with the input current, both at code 16.
+    """
+    tag = "dac_point"
+    points = read_points(lines, tag)
+    if not points:
+        raise ModelError("the DAC deck printed no points")
+
+    def ratio(point, name):
+        current = _field(point, "iin", tag)
+        if current <= 0:
+            raise ModelError(f"the DAC's input current is {current} A")
+        return _field(point, name, tag) / current
+
+    sweep = [point for point in points
+             if point.get("sel_cmp") == 0 and abs(point.get("vload", 0) - 0.6) < 1e-9
+             and abs(point.get("iin", 0) - inom) < 0.05 * inom]
+    codes = sorted(int(round(_field(point, "code", tag))) for point in sweep)
+    if codes != list(range(32)):
+        raise ModelError(f"the code sweep holds {len(codes)} points, expected codes 0 to 31 once each")
+    design = np.array([[1.0] + [float((int(round(point["code"])) >> bit) & 1) for bit in range(5)]
+                       for point in sweep])
+    fit, *_ = np.linalg.lstsq(design, np.array([ratio(point, "pin") for point in sweep]), rcond=None)
+
+    middle = _one(sweep, tag, code=16)
+    steered = _one(points, tag, code=16, sel_cmp=1)
+    low = _one(points, tag, code=16, sel_cmp=0, vload=0.4)
+    high = _one(points, tag, code=16, sel_cmp=0, vload=0.8)
+    currents = [point for point in points
+                if point.get("code") == 16 and point.get("sel_cmp") == 0
+                and abs(point.get("vload", 0) - 0.6) < 1e-9]
+    if len(currents) < 2:
+        raise ModelError("the DAC deck printed code 16 at one input current only")
+    level, slope = _line_at([_field(point, "iin", tag) for point in currents],
+                            [ratio(point, "pin") for point in currents], inom)
+    return {
+        "base": float(fit[0]),
+        **{f"step{bit}": float(fit[bit + 1]) for bit in range(5)},
+        "slice": ratio(middle, "pin") - ratio(steered, "icmp"),
+        "kout": (ratio(high, "pin") - ratio(low, "pin")) / (0.4 * ratio(middle, "pin")),
+        "dslope": slope / level,
+    }
+
+
+def corebias_parameters(lines):
+    """Return the bias cell's own supply from its deck: bias_point idd (A)."""
+    points = read_points(lines, "bias_point")
+    if len(points) != 1:
+        raise ModelError(f"expected one bias_point line, found {len(points)}")
+    idd = -_field(points[0], "idd", "bias_point")
+    if idd <= 0:
+        raise ModelError(f"the bias cell draws {idd} A, it does not run")
+    return {"idd_bias": idd}
 
 
 def calcmp_parameters(lines, vdd, shunt=1e9):
@@ -144,7 +202,8 @@ def refdist_parameters(lines):
 
     ref_point: sel_ref, iref (A entering the pin), viref (V), ical1..ical4 (A
     out of each copy), icmp (A into the held icmp node, negative for a sink),
-    idd (A).
+    idd (A). refok_trip: iin, the current entering iref at which refok rises,
+    from the middle of the last window of a search with sel_ref high.
     """
     tag = "ref_point"
     points = read_points(lines, tag)
@@ -167,6 +226,12 @@ def refdist_parameters(lines):
     }
     for site in range(1, 5):
         parameters[f"kref{site}"] = _field(upper, f"ical{site}", tag) / iref
+    trips = read_points(lines, "refok_trip")
+    if len(trips) != 1:
+        raise ModelError(f"expected one refok_trip line, found {len(trips)}")
+    parameters["irefok"] = _field(trips[0], "iin", "refok_trip")
+    if not 0 < parameters["irefok"] < iref:
+        raise ModelError(f"refok rises at {parameters['irefok']} A, outside 0 to the reference")
     return parameters
 
 
@@ -175,8 +240,10 @@ def instance_parameters(block, inom=INPUT):
 
     The transition offset is the swept site's need above the held one, so it
     enters as a negative offset of site 2's comparator. The model adds the DAC's
-    own supply, so idd0 holds the rest: core and bias less the DAC's branches
-    (at code 16, base + steps + slice of the sum current), comparator.
+    own branches to the supply, so idd0 holds the rest: the core deck's supply
+    (core, bias cell and DAC at code 16) less the DAC's branches (base, steps
+    and slice of the DAC's input), the comparator, and refdist with sel_ref low
+    less the bias cell that both decks hold.
     """
     total_dac = (block["base"] + sum(block[f"step{bit}"] for bit in range(5)) + block["slice"])
     parameters = {
@@ -184,9 +251,11 @@ def instance_parameters(block, inom=INPUT):
         "vref": block["vref"], "rref": block["rref"],
         "os1": block.get("os1", 0.0), "os2": block.get("os2", 0.0) - block["transition"],
         "os3": block.get("os3", 0.0), "os4": block.get("os4", 0.0),
-        "base": block["base"], "slice": block["slice"], "kout": block["kout"],
-        "ksink": block["ksink"], "cmpos": block["cmpos"], "vcmp": block["vcmp"],
-        "idd0": block["idd_core"] - total_dac * block["gain"] * inom + block["idd_calcmp"],
+        "gslope": block["gslope"],
+        "base": block["base"], "slice": block["slice"], "kout": block["kout"], "dslope": block["dslope"],
+        "ksink": block["ksink"], "irefok": block["irefok"], "cmpos": block["cmpos"], "vcmp": block["vcmp"],
+        "idd0": (block["idd_core"] - total_dac * block["gain"] * inom + block["idd_calcmp"]
+                 + block["idd_refdist"] - block["idd_bias"]),
     }
     for cell in range(1, 5):
         parameters[f"gain{cell}"] = block.get(f"gain{cell}", block["gain"])
@@ -276,3 +345,23 @@ def yield_pct(points, held=INPUT, window=YIELD_WINDOW):
         raise ModelError("no dies to count")
     inside = np.isfinite(points) & (np.abs(points - held) <= window)
     return 100.0 * float(np.count_nonzero(inside)) / points.size
+
+
+def yield_bound_pct(mean, sigma, samples, held=INPUT, window=YIELD_WINDOW, confidence=0.95):
+    """Return the one-sided lower confidence bound of a normal yield, in percent.
+
+    The transition point is taken as normal about held + mean. Its sigma,
+    estimated from samples draws, is replaced by its upper confidence bound
+    sigma sqrt((n - 1) / chi2(1 - confidence, n - 1)), and the share of that
+    normal within held +- window is returned. The mean's own uncertainty is
+    left out.
+    """
+    from scipy.stats import chi2, norm
+
+    if samples < 2:
+        raise ModelError(f"{samples} samples give no spread")
+    if not (math.isfinite(mean) and math.isfinite(sigma)) or sigma <= 0:
+        raise ModelError(f"the transition spread must be positive and finite, got {sigma}")
+    upper = sigma * math.sqrt((samples - 1) / chi2.ppf(1 - confidence, samples - 1))
+    inside = norm.cdf((window - mean) / upper) - norm.cdf((-window - mean) / upper)
+    return 100.0 * float(inside)

@@ -13,22 +13,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 from model_params import (  # noqa: E402
-    ModelError, calcmp_parameters, core_parameters, draw_dies, instance_parameters, read_points,
-    refdist_parameters, spreads, transition_points, yield_pct)
+    ModelError, calcmp_parameters, core_parameters, corebias_parameters, dac_parameters, draw_dies,
+    instance_parameters, read_points, refdist_parameters, spreads, transition_points, yield_bound_pct,
+    yield_pct)
 
 
 
-def core_lines(sum_current=10e-6, base=0.92, lsb=0.005, slice_=0.0025, kout=-0.01):
-    """Lines that the core deck would print for a DAC of known ratios."""
+CORE_CURRENTS = [5e-6, 8e-6, 12e-6, 17e-6]
+
+
+def core_lines(gain=0.98, slope=-2e3, vsite=0.73, rsite=12e3, idd=8e-5, currents=CORE_CURRENTS):
+    """Lines that the core deck would print for a core of known gain, slope and input."""
     lines = []
-    for code, selcmp, vload in model.CORE_POINTS:
-        ratio = base + lsb * code
-        pin = 0.0 if selcmp else ratio * sum_current * (1 + kout * (vload - 0.6))
-        icmp = (ratio - slice_) * sum_current if selcmp else 0.0
-        lines.append(f"core_point code {code} sel_cmp {selcmp} vload {vload} pin {pin!r} "
-                     f"icmp {icmp!r} sum {sum_current!r} in4 0.73 in1 0.67 i4 1e-05 i1 5e-06 "
-                     f"idd -8e-05")
+    for current in currents:
+        ratio = gain * (1 + slope * (current - 10e-6))
+        lines.append(f"core_point i4 {current!r} i4in {current!r} i1 {0.5 * current!r} "
+                     f"in4 {vsite + rsite * (current - 10e-6)!r} in1 0.6 idac {ratio * current!r} "
+                     f"idd {-(idd + 2 * (current - 10e-6))!r}")
     lines.append("core_trip low 1.0e-05 high 1.0002e-05 i1 1e-05 i2 1.0001e-05")
+    return lines
+
+
+def dac_lines(base=0.92, steps=(0.005, 0.0101, 0.0199, 0.04, 0.081), slice_=0.0025, kout=-0.01,
+              slope=1e3, iin=10e-6):
+    """Lines that the DAC deck would print for a DAC of known, unequal bit weights."""
+
+    def ratio(code, current):
+        level = base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+        return level * (1 + slope * (current - 10e-6))
+
+    lines = [f"dac_point code {code} sel_cmp 0 vload 0.6 iin {iin!r} pin {ratio(code, iin) * iin!r} icmp 0"
+             for code in range(32)]
+    middle = ratio(16, iin)
+    lines.append(f"dac_point code 16 sel_cmp 1 vload 0.6 iin {iin!r} pin 0 icmp {(middle - slice_) * iin!r}")
+    for vload in (0.4, 0.8):
+        pin = middle * iin * (1 + kout * (vload - 0.6))
+        lines.append(f"dac_point code 16 sel_cmp 0 vload {vload} iin {iin!r} pin {pin!r} icmp 0")
+    for current in (5e-6, 17e-6):
+        lines.append(f"dac_point code 16 sel_cmp 0 vload 0.6 iin {current!r} "
+                     f"pin {ratio(16, current) * current!r} icmp 0")
     return lines
 
 
@@ -41,26 +64,55 @@ def test_read_points_known_and_garbled():
 
 
 def test_core_parameters_known_answer():
-    found = core_parameters(core_lines(sum_current=9.8e-6))
+    found = core_parameters(core_lines())
     assert found["gain"] == pytest.approx(0.98)
-    assert found["base"] == pytest.approx(0.92)
-    for bit in range(5):
-        assert found[f"step{bit}"] == pytest.approx(0.005 * 2 ** bit)
-    assert found["slice"] == pytest.approx(0.0025)
-    assert found["kout"] == pytest.approx(-0.01)
-    assert found["transition"] == pytest.approx(0.0001e-5)
-    assert found["rsite"] == pytest.approx(0.06 / 5e-6)
+    assert found["gslope"] == pytest.approx(-2e3)
+    assert found["vsite"] == pytest.approx(0.73)
+    assert found["rsite"] == pytest.approx(12e3)
     assert found["idd_core"] == pytest.approx(8e-5)
+    assert found["transition"] == pytest.approx(0.0001e-5)
+    # the points in reverse order give the same fit
+    assert core_parameters(core_lines()[-2::-1] + core_lines()[-1:]) == pytest.approx(found)
 
 
 def test_core_parameters_missing_point_fails():
-    lines = [line for line in core_lines() if "code 8 " not in line]
     with pytest.raises(ModelError):
-        core_parameters(lines)
+        core_parameters(core_lines(currents=CORE_CURRENTS[:2]))
     with pytest.raises(ModelError):
         core_parameters([line for line in core_lines() if not line.startswith("core_trip")])
     with pytest.raises(ModelError):
         core_parameters([])
+    # a core that sends nothing into the DAC
+    with pytest.raises(ModelError):
+        core_parameters(core_lines(gain=0.0))
+
+
+def test_dac_parameters_known_answer():
+    found = dac_parameters(dac_lines())
+    assert found["base"] == pytest.approx(0.92)
+    for bit, step in enumerate((0.005, 0.0101, 0.0199, 0.04, 0.081)):
+        assert found[f"step{bit}"] == pytest.approx(step)
+    assert found["slice"] == pytest.approx(0.0025)
+    assert found["kout"] == pytest.approx(-0.01)
+    assert found["dslope"] == pytest.approx(1e3)
+    assert dac_parameters(dac_lines()[::-1]) == pytest.approx(found)
+
+
+def test_dac_parameters_need_every_code():
+    lines = dac_lines()
+    with pytest.raises(ModelError):
+        dac_parameters([line for line in lines if not line.startswith("dac_point code 7 ")])
+    with pytest.raises(ModelError):
+        dac_parameters(lines + [lines[3]])
+    with pytest.raises(ModelError):
+        dac_parameters([line for line in lines if "iin 1.7e-05" not in line and "iin 5e-06" not in line])
+
+
+def test_corebias_parameters():
+    assert corebias_parameters(["bias_point idd -3e-06"]) == {"idd_bias": pytest.approx(3e-6)}
+    for lines in ([], ["bias_point idd 1e-9"], ["bias_point idd -3e-06"] * 2):
+        with pytest.raises(ModelError):
+            corebias_parameters(lines)
 
 
 def test_calcmp_parameters_shunts():
@@ -78,6 +130,7 @@ REF_LINES = [
     "ref_point sel_ref 1 iref 9e-06 viref 0.75 ical1 9e-06 ical2 9e-07 ical3 9e-07 ical4 9e-07 icmp -9e-06 idd -1e-5",
     "ref_point sel_ref 1 iref 1e-05 viref 0.76 ical1 1.01e-05 ical2 1e-06 ical3 1.02e-06 ical4 9.9e-07 icmp -9.9e-06 idd -2e-5",
     "ref_point sel_ref 0 iref 1e-05 viref 0.76 ical1 0 ical2 0 ical3 0 ical4 0 icmp 0 idd -2e-6",
+    "refok_trip iin 5.2e-06",
 ]
 
 
@@ -89,16 +142,21 @@ def test_refdist_parameters_in_both_orders(order):
     assert found["ksink"] == pytest.approx(0.99)
     assert found["rref"] == pytest.approx(0.01 / 1e-6)
     assert found["idd_refdist"] == pytest.approx(2e-6)
+    assert found["irefok"] == pytest.approx(5.2e-6)
 
 
 def test_refdist_parameters_missing_point_fails():
     with pytest.raises(ModelError):
-        refdist_parameters(REF_LINES[:2])
+        refdist_parameters(REF_LINES[:2] + REF_LINES[3:])
+    with pytest.raises(ModelError):
+        refdist_parameters(REF_LINES[:3])
+    with pytest.raises(ModelError):
+        refdist_parameters(REF_LINES[:3] + ["refok_trip iin 2e-05"])
 
 
 def test_transition_enters_as_offset_of_site_2():
-    block = {**core_parameters(core_lines()), "cmpos": 0.0, "vcmp": 0.7, "idd_calcmp": 1e-6,
-             **refdist_parameters(REF_LINES)}
+    block = {**core_parameters(core_lines()), **dac_parameters(dac_lines()), "cmpos": 0.0, "vcmp": 0.7,
+             "idd_calcmp": 1e-6, **refdist_parameters(REF_LINES), "idd_bias": 1e-6}
     block["transition"] = 0.2e-6
     parameters = instance_parameters(block)
     assert parameters["os2"] == pytest.approx(-0.2e-6)
@@ -153,3 +211,19 @@ def test_mismatch_header(tmp_path):
     header.write_text("* tt\n.temp 27\n")
     with pytest.raises(BenchError):
         model.mismatch_header(header, 1005, folder)
+
+
+def test_yield_bound_known_answers():
+    # with many samples the bound tends to the plain normal share: 2 sigma gives 95.45%
+    assert yield_bound_pct(0.0, 0.25e-6, 10**7) == pytest.approx(95.45, abs=0.05)
+    # 30 samples widen sigma by sqrt(29 / chi2(0.05, 29)) = 1.2797
+    assert yield_bound_pct(0.0, 0.25e-6, 30) == pytest.approx(100 * (2 * 0.5 * (1 + math.erf(
+        2 / 1.2797 / math.sqrt(2))) - 1), abs=0.05)
+    # an offset mean lowers it, in either direction
+    assert yield_bound_pct(0.1e-6, 0.2e-6, 30) == pytest.approx(yield_bound_pct(-0.1e-6, 0.2e-6, 30))
+    assert yield_bound_pct(0.1e-6, 0.2e-6, 30) < yield_bound_pct(0.0, 0.2e-6, 30)
+    for sigma in (0.0, -1e-7, math.nan):
+        with pytest.raises(ModelError):
+            yield_bound_pct(0.0, sigma, 30)
+    with pytest.raises(ModelError):
+        yield_bound_pct(0.0, 1e-7, 1)

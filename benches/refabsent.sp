@@ -1,0 +1,116 @@
+refabsent: calibration without the reference, then with it arriving in mid-search
+.include spice/wta_core.spice
+.include spice/firmax_core.spice
+.include spice/firmax_logic.spice
+.model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/firmax_cal.vvp"]
+
+Vdd vdd 0 {vdd}
+.param arrive=40u
+
+* PTAT cells at sites 1 to 3 on their estimated site wires
+Xptat1 vdd 0 tap1 ptat
+Rwire1 tap1 site1 200
+Cwire1 site1 0 0.2p
+Xptat2 vdd 0 tap2 ptat
+Rwire2 tap2 site2 200
+Cwire2 site2 0 0.2p
+Xptat3 vdd 0 tap3 ptat
+Rwire3 tap3 site3 200
+Cwire3 site3 0 0.2p
+
+* site 4 from the bench through 1 Gohm and 0.5 pF
+Isite4 0 src4 18u
+Rsrc4 src4 0 1G
+Csrc4 src4 0 0.5p
+Vsense4 src4 site4 0
+
+* reference absent until arrive, through a source clamped one junction above vdd
+* The search decides bits 4 to 0 on the clock edges at 15 to 23 us, so 18 us
+* lands in mid-search and 40 us after it.
+Iref 0 srcref pwl(0 0 {arrive} 0 {arrive+10n} 10u)
+Rsrcref srcref 0 1G
+Csrcref srcref 0 0.5p
+Xclamp srcref vdd sky130_fd_pr__diode_pw2nd_05v5 area=1e12 perim=4e6
+Vsenseref srcref iref 0
+
+* output load
+Vsenseout iout load 0
+Rload load bias 1k
+Cload load 0 2p
+Vload bias 0 0.6
+
+* clock and controls through 50 ohm, 10 ns edges
+Vclk clkdrive 0 pulse(0 {vdd} 1u 10n 10n 0.99u 2u)
+Rclk clkdrive clk 50
+Vrst rstdrive 0 pwl(0 0 3u 0 3.01u {vdd})
+Rrst rstdrive rst_n 50
+Ven endrive 0 pwl(0 0 5.3u 0 5.31u {vdd})
+Ren endrive en 50
+Vhold holddrive 0 0
+Rhold holddrive hold 50
+
+Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp refok
++ hot1 hot2 hot3 hot4 firmax_core
+Xlogic vdd 0 clk rst_n en hold cmp refok trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done calfail
++ firmax_logic
+
+.control
+set num_threads=1
+option num_threads=1
+save i(vsenseout) i(vsense4) v(done) v(calfail) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+
+tran 10n 60u
+
+* the search ends, flagged
+let threshold = v(vdd)[0] / 2
+set threshold = "$&threshold"
+meas tran done_at when v(done)=$threshold rise=1
+meas tran calfail_level avg v(calfail) from=55u to=60u
+let calfail = calfail_level / v(vdd)[0] + 0 * done_at
+print calfail
+
+* code before the search and at the end
+let weights = vector(5)
+let weights[0] = 1
+let weights[1] = 2
+let weights[2] = 4
+let weights[3] = 8
+let weights[4] = 16
+meas tran before0 find v(trim0) at=5u
+meas tran before1 find v(trim1) at=5u
+meas tran before2 find v(trim2) at=5u
+meas tran before3 find v(trim3) at=5u
+meas tran before4 find v(trim4) at=5u
+meas tran after0 find v(trim0) at=59u
+meas tran after1 find v(trim1) at=59u
+meas tran after2 find v(trim2) at=59u
+meas tran after3 find v(trim3) at=59u
+meas tran after4 find v(trim4) at=59u
+let bits_before = vector(5)
+let bits_before[0] = before0
+let bits_before[1] = before1
+let bits_before[2] = before2
+let bits_before[3] = before3
+let bits_before[4] = before4
+let bits_after = vector(5)
+let bits_after[0] = after0
+let bits_after[1] = after1
+let bits_after[2] = after2
+let bits_after[3] = after3
+let bits_after[4] = after4
+let code_before = 5 * mean(weights * (bits_before > threshold))
+let code_after = 5 * mean(weights * (bits_after > threshold))
+let code_change_lsb = abs(code_after - code_before)
+print code_before code_after code_change_lsb
+
+* I_MAX at the kept code against the same code before the search
+meas tran imax_before avg i(vsenseout) from=4u to=5.2u
+meas tran isite_before avg i(vsense4) from=4u to=5.2u
+meas tran imax_after avg i(vsenseout) from=55u to=60u
+meas tran isite_after avg i(vsense4) from=55u to=60u
+let imax_untrimmed_pct = 100 * abs(imax_before / isite_before - 1)
+let imax_error_pct = 100 * abs(imax_after / isite_after - 1)
+let imax_shift_pct = 100 * abs((imax_after / isite_after) / (imax_before / isite_before) - 1)
+print imax_untrimmed_pct imax_error_pct imax_shift_pct
+.endc
+.end
