@@ -20,10 +20,16 @@ module firmax_cal_tb;
   logic       model_cmp = 1'b0;
   logic       cmp_unknown = 1'b0;
   logic       cmp_at_edge;
+  logic       reference_on = 1'b1;
+  logic       refok;
+  logic       refok_unknown = 1'b0;
+  logic [1:0] refok_seen = 2'b00;
+  logic       refok_at_edge;
   logic [4:0] trim;
   logic       sel_ref;
   logic       sel_cmp;
   logic       done;
+  logic       calfail;
 
   // calibration path of the Verilog-A model, one plusarg each
   real dac_base;
@@ -42,7 +48,12 @@ module firmax_cal_tb;
   integer random_seed = 1;
   int     checks = 0;
   int     failures = 0;
-  logic [7:0] unknown_mask = 8'h00;
+  logic [8:0] unknown_mask = 9'h000;
+
+  // reference level in the cycle after each edge of a calibration, set at
+  // 0.4 of the period after the edge (index 0 from the rise of en)
+  logic       reference_plan [0:CyclesToDone + 2];
+  logic       search_failed;
 
   firmax_cal dut (
     .clk     (clk),
@@ -50,10 +61,12 @@ module firmax_cal_tb;
     .en      (en),
     .hold    (hold),
     .cmp     (cmp),
+    .refok   (refok),
     .trim    (trim),
     .sel_ref (sel_ref),
     .sel_cmp (sel_cmp),
-    .done    (done)
+    .done    (done),
+    .calfail (calfail)
   );
 
   always #(Period / 2) clk = ~clk;
@@ -107,19 +120,30 @@ module firmax_cal_tb;
 
   // calcmp on the net current into icmp
   // Within the resolution of the trip point the output is no valid logic
-  // level, so the bench takes a seeded random one there.
+  // level, so the bench takes a seeded random one there. Without the
+  // reference both the site-1 copy and the sink carry nothing.
   function automatic logic comparator_level();
     real net;
-    net = (sel_cmp === 1'b1 ? icmp_current(trim, gain) : 0.0)
-          - (sel_ref === 1'b1 ? sink_copy * Reference : 0.0) - offset;
+    real present;
+    present = reference_on === 1'b1 ? 1.0 : 0.0;
+    net = present * ((sel_cmp === 1'b1 ? icmp_current(trim, gain) : 0.0)
+                     - (sel_ref === 1'b1 ? sink_copy * Reference : 0.0)) - offset;
     if (net > -resolution && net < resolution) return ($random(random_seed) & 1) != 0;
     return net > 0.0;
   endfunction
 
-  always @(trim, sel_cmp, sel_ref, gain, offset)
+  always @(trim, sel_cmp, sel_ref, gain, offset, reference_on)
     model_cmp <= #(SettleDelay) comparator_level();
 
   assign cmp = cmp_unknown ? 1'bx : model_cmp;
+
+  // refok follows the reference, as refdist's detector does
+  assign refok = refok_unknown ? 1'bx : reference_on;
+
+  // two-stage view of refok, the level that a decision at an edge reads
+  always @(posedge clk or negedge rst_n)
+    if (rst_n === 1'b0) refok_seen <= 2'b00;
+    else refok_seen <= {refok_seen[0], refok};
 
   // DAC gain at which the pin matches the reference
   // Between codes the ideal position follows the codes' own outputs, and
@@ -207,16 +231,19 @@ module firmax_cal_tb;
   endtask
 
   task automatic check_outputs(input logic [4:0] code, input logic ref_level,
-                               input logic cmp_level, input logic done_level, input string when);
-    check(trim === code && sel_ref === ref_level && sel_cmp === cmp_level && done === done_level,
-          $sformatf("%s: trim %b sel_ref %b sel_cmp %b done %b, expected %b %b %b %b", when,
-                    trim, sel_ref, sel_cmp, done, code, ref_level, cmp_level, done_level));
+                               input logic cmp_level, input logic done_level,
+                               input logic fail_level, input string when);
+    check(trim === code && sel_ref === ref_level && sel_cmp === cmp_level && done === done_level
+          && calfail === fail_level,
+          $sformatf("%s: trim %b sel_ref %b sel_cmp %b done %b calfail %b, expected %b %b %b %b %b",
+                    when, trim, sel_ref, sel_cmp, done, calfail,
+                    code, ref_level, cmp_level, done_level, fail_level));
   endtask
 
   task automatic note_unknown_outputs();
-    logic [7:0] outputs;
-    outputs = {trim, sel_ref, sel_cmp, done};
-    for (int i = 0; i < 8; i++)
+    logic [8:0] outputs;
+    outputs = {trim, sel_ref, sel_cmp, done, calfail};
+    for (int i = 0; i < 9; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_mask[i] = 1'b1;
   endtask
 
@@ -226,18 +253,39 @@ module firmax_cal_tb;
   task automatic next_edge();
     @(posedge clk);
     cmp_at_edge = cmp;
+    refok_at_edge = refok_seen[1];
     #10;
   endtask
 
+  // keep the reference through the whole search
+  task automatic plan_reference_on();
+    for (int n = 0; n <= CyclesToDone + 2; n++) reference_plan[n] = 1'b1;
+  endtask
+
+  // reference level n edges into the search: first low from edge first_low
+  // up to edge last_low, high otherwise
+  task automatic plan_reference_low(input int first_low, input int last_low);
+    for (int n = 0; n <= CyclesToDone + 2; n++)
+      reference_plan[n] = n < first_low || n > last_low;
+  endtask
+
   // run one calibration
-  // en rises at phase (a fraction of the period) after a rising edge. The
-  // outputs are checked after every edge against the sequence, with each
-  // trial bit cleared or kept by the cmp level that the design sampled.
+  // en rises at phase (a fraction of the period) after a rising edge, and the
+  // reference follows reference_plan. The outputs are checked after every
+  // edge against the sequence, with each trial bit cleared or kept by the cmp
+  // level that the design sampled. A decision that reads refok low through its
+  // synchroniser, or an end code of 0 or 31, fails the search, which then
+  // restores the code from before it. result is the search's own end code and
+  // search_failed its verdict.
   task automatic calibrate(input real core_gain, input real phase, input logic hold_level,
                            output logic [4:0] result);
     logic [4:0] expected;
+    logic [4:0] code_before;
     logic       ref_before;
     logic       done_before;
+    logic       fail_before;
+    logic       missed;
+    logic       failed;
     int         cycles;
     string      when;
 
@@ -247,32 +295,45 @@ module firmax_cal_tb;
     repeat (3) next_edge();
     ref_before = sel_ref;
     done_before = done;
+    fail_before = calfail;
+    code_before = trim;
     expected = trim;
+    missed = 1'b0;
+    failed = 1'b0;
     @(posedge clk);
     #(phase * Period);
     en = 1'b1;
+    reference_on = reference_plan[0];
 
     cycles = 0;
     for (int edge_number = 1; edge_number <= CyclesToDone + 2; edge_number++) begin
       next_edge();
       when = $sformatf("gain %f edge %0d", core_gain, edge_number);
       if (edge_number <= 2) begin
-        check_outputs(expected, ref_before, 1'b0, done_before, when);
+        check_outputs(expected, ref_before, 1'b0, done_before, fail_before, when);
       end else if (edge_number <= 4) begin
         expected = ResetCode;
-        check_outputs(expected, 1'b1, 1'b1, 1'b0, when);
+        check_outputs(expected, 1'b1, 1'b1, 1'b0, fail_before, when);
       end else if (edge_number <= 9) begin
         if (cmp_at_edge === 1'b1) expected[9 - edge_number] = 1'b0;
         if (edge_number < 9) expected[8 - edge_number] = 1'b1;
-        check_outputs(expected, 1'b1, 1'b1, 1'b0, when);
+        if (refok_at_edge !== 1'b1) missed = 1'b1;
+        check_outputs(expected, 1'b1, 1'b1, 1'b0, fail_before, when);
       end else begin
-        check_outputs(expected, hold_level, 1'b0, 1'b1, when);
+        if (edge_number == CyclesToDone) begin
+          result = expected;
+          failed = missed || expected == 5'd0 || expected == 5'd31;
+          if (failed) expected = code_before;
+        end
+        check_outputs(expected, hold_level, 1'b0, 1'b1, failed, when);
       end
       if (done === 1'b1 && cycles == 0 && edge_number > 2) cycles = edge_number;
+      #(0.4 * Period - 10);
+      reference_on = reference_plan[edge_number];
     end
     check(cycles == CyclesToDone,
           $sformatf("gain %f: done after %0d cycles, expected %0d", core_gain, cycles, CyclesToDone));
-    result = trim;
+    search_failed = failed;
   endtask
 
   // hold a known level on the inputs
@@ -280,6 +341,8 @@ module firmax_cal_tb;
     en = 1'b0;
     hold = 1'b0;
     cmp_unknown = 1'b0;
+    refok_unknown = 1'b0;
+    reference_on = 1'b1;
   endtask
 
   task automatic apply_reset();
@@ -307,6 +370,7 @@ module firmax_cal_tb;
     int         above = 0;
     int         above_top = 0;
     int         worst = 0;
+    int         restored = 0;
     real        shift_low;
     real        shift_high;
     real        position;
@@ -333,6 +397,7 @@ module firmax_cal_tb;
       nearest = nearest_code(core_gain);
       verdict = judge_code(result, core_gain);
       count++;
+      if (search_failed) restored++;
 
       if (near_boundary(nearest, core_gain) || near_boundary(nearest + 1, core_gain)) begin
         near++;
@@ -363,6 +428,7 @@ module firmax_cal_tb;
              count, misses, near, neighbours);
     $display("  below the span %0d of %0d ended at 0, above it %0d of %0d at 31; code error at most %0d LSB",
              below_zero, below, above_top, above, worst);
+    $display("  %0d searches ended at 0 or 31 and restored the code before them", restored);
   endtask
 
   // hold keeps the sites on the reference
@@ -375,13 +441,13 @@ module firmax_cal_tb;
     kept = trim;
     repeat (20) begin
       next_edge();
-      check_outputs(kept, 1'b1, 1'b0, 1'b1, "hold high after the search");
+      check_outputs(kept, 1'b1, 1'b0, 1'b1, 1'b0, "hold high after the search");
     end
     #(0.5 * Period);
     hold = 1'b0;
     for (int edge_number = 1; edge_number <= 4; edge_number++) begin
       next_edge();
-      check_outputs(kept, edge_number < 3, 1'b0, 1'b1,
+      check_outputs(kept, edge_number < 3, 1'b0, 1'b1, 1'b0,
                     $sformatf("edge %0d after hold falls", edge_number));
     end
 
@@ -395,7 +461,7 @@ module firmax_cal_tb;
     repeat (5) next_edge();
     hold = 1'b1;
     repeat (CyclesToDone - 5) next_edge();
-    check_outputs(trim, 1'b1, 1'b0, 1'b1, "hold raised at edge 5");
+    check_outputs(trim, 1'b1, 1'b0, 1'b1, 1'b0, "hold raised at edge 5");
     hold = 1'b0;
     repeat (4) next_edge();
     check(sel_ref === 1'b0, "sel_ref still high after hold fell");
@@ -423,15 +489,15 @@ module firmax_cal_tb;
     #(0.4 * Period);
     rst_n = 1'b0;
     #1;
-    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "at once after reset mid-search");
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "at once after reset mid-search");
     repeat (2) next_edge();
-    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "reset held over two edges");
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "reset held over two edges");
     en = 1'b0;
     #(0.3 * Period);
     rst_n = 1'b1;
     repeat (6) begin
       next_edge();
-      check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "idle after reset with en low");
+      check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "idle after reset with en low");
     end
 
     $display("reset: after a search");
@@ -439,13 +505,13 @@ module firmax_cal_tb;
     #(0.4 * Period);
     rst_n = 1'b0;
     #1;
-    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "at once after reset when done");
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "at once after reset when done");
     en = 1'b0;
     hold = 1'b0;
     #(Period);
     rst_n = 1'b1;
     repeat (3) next_edge();
-    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "idle after reset when done");
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "idle after reset when done");
 
     $display("reset: en held high through reset");
     #(0.4 * Period);
@@ -457,7 +523,7 @@ module firmax_cal_tb;
     for (int edge_number = 1; edge_number <= CyclesToDone; edge_number++) begin
       next_edge();
       if (edge_number == 3)
-        check_outputs(ResetCode, 1'b1, 1'b1, 1'b0, "edge 3 after reset with en high");
+        check_outputs(ResetCode, 1'b1, 1'b1, 1'b0, 1'b0, "edge 3 after reset with en high");
     end
     check(done === 1'b1 && sel_cmp === 1'b0, "no search after reset with en high");
   endtask
@@ -468,6 +534,7 @@ module firmax_cal_tb;
     en = 1'bx;
     hold = 1'bx;
     cmp_unknown = 1'b1;
+    refok_unknown = 1'b1;
     rst_n = 1'bx;
     #(0.3 * Period);
     rst_n = 1'b0;
@@ -477,7 +544,7 @@ module firmax_cal_tb;
       next_edge();
       note_unknown_outputs();
     end
-    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "in reset with unknown inputs");
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "in reset with unknown inputs");
     en = 1'b0;
     hold = 1'b0;
     #(0.3 * Period);
@@ -486,8 +553,9 @@ module firmax_cal_tb;
       next_edge();
       note_unknown_outputs();
     end
-    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "after reset, cmp still unknown");
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "after reset, cmp and refok still unknown");
     cmp_unknown = 1'b0;
+    refok_unknown = 1'b0;
   endtask
 
   // a search from 16 ends on an accepted code
@@ -499,12 +567,133 @@ module firmax_cal_tb;
                     nearest_code(core_gain_at(position))));
   endtask
 
+  // one search with its verdict and the code that it must leave
+  task automatic expect_search(input real position, input logic hold_level, input bit failing,
+                               input logic [4:0] code, input string what);
+    logic [4:0] result;
+    calibrate(core_gain_at(position), 0.3, hold_level, result);
+    check(search_failed == failing && trim === code && calfail === failing && done === 1'b1,
+          $sformatf("%s: search %0d, trim %0d calfail %b done %b, expected trim %0d calfail %b",
+                    what, result, trim, calfail, done, code, failing));
+  endtask
+
+  // a search without the reference at any decision fails and keeps the code
+  // The offset gives calcmp a known level without the reference: cmp stays
+  // high (the search runs to 0) for a negative offset and low (towards 31)
+  // for a positive one. Either is 0.08 LSB at the reference.
+  task automatic test_reference();
+    logic [4:0] good;
+    logic [4:0] result;
+    int         decision;
+    int         change;
+    string      what;
+
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      offset = sign * 2.0 * resolution;
+      $display("reference: lost, arriving and missing for one cycle at each decision, cmp %s without it",
+               sign < 0 ? "high" : "low");
+      plan_reference_on();
+      calibrate(core_gain_at(12.2), 0.3, 1'b0, result);
+      check(!search_failed && calfail === 1'b0 && judge_code(trim, core_gain_at(12.2)) != 0,
+            $sformatf("good search at ideal code 12.2 gave %0d with calfail %b", trim, calfail));
+      good = trim;
+
+      for (int bit_number = 4; bit_number >= 0; bit_number--) begin
+        // A level set after edge n reaches the decision at edge n + 3 through
+        // the two-stage synchroniser.
+        decision = 9 - bit_number;
+        change = decision - 3;
+
+        what = $sformatf("reference lost before the decision of bit %0d", bit_number);
+        plan_reference_low(change, CyclesToDone + 2);
+        expect_search(20.2, 1'b0, 1'b1, good, what);
+
+        what = $sformatf("reference missing at the decision of bit %0d alone", bit_number);
+        plan_reference_low(change, change);
+        expect_search(20.2, 1'b0, 1'b1, good, what);
+
+        what = $sformatf("reference arriving in time for the decision of bit %0d", bit_number);
+        plan_reference_low(0, change - 1);
+        if (bit_number == 4) begin
+          calibrate(core_gain_at(20.2), 0.3, 1'b0, result);
+          check(!search_failed && calfail === 1'b0 && judge_code(trim, core_gain_at(20.2)) != 0,
+                $sformatf("%s: trim %0d calfail %b", what, trim, calfail));
+          plan_reference_on();
+          expect_search(12.2, 1'b0, 1'b0, good, "good search after the reference arrived in time");
+        end else begin
+          expect_search(20.2, 1'b0, 1'b1, good, what);
+        end
+      end
+      plan_reference_on();
+      expect_search(12.2, 1'b0, 1'b0, good, "good search after the failures");
+    end
+    offset = model_offset;
+
+    $display("reference: absent through a whole search with hold high");
+    plan_reference_low(0, CyclesToDone + 2);
+    expect_search(20.2, 1'b1, 1'b1, good, "reference absent with hold high");
+    plan_reference_on();
+    repeat (3) next_edge();
+    check_outputs(good, 1'b1, 1'b0, 1'b1, 1'b1, "hold still high after a failed search");
+    hold = 1'b0;
+    repeat (3) next_edge();
+    check_outputs(good, 1'b0, 1'b0, 1'b1, 1'b1, "hold low after a failed search");
+
+    $display("reference: present, the search ends at code 0 and at 31");
+    expect_search(0.2, 1'b0, 1'b1, good, "search ending at code 0");
+    expect_search(30.8, 1'b0, 1'b1, good, "search ending at code 31");
+    expect_search(-2.0, 1'b0, 1'b1, good, "search below the span");
+    expect_search(33.0, 1'b0, 1'b1, good, "search above the span");
+
+    $display("reference: a good search clears calfail and keeps its code");
+    calibrate(core_gain_at(9.2), 0.6, 1'b0, result);
+    check(!search_failed && calfail === 1'b0 && trim === result && judge_code(trim, core_gain_at(9.2)) != 0,
+          $sformatf("recovery at ideal code 9.2: trim %0d calfail %b", trim, calfail));
+    good = trim;
+
+    $display("reference: gated after the search");
+    reference_on = 1'b0;
+    repeat (6) begin
+      next_edge();
+      check_outputs(good, 1'b0, 1'b0, 1'b1, 1'b0, "reference gated after a good search");
+    end
+    reference_on = 1'b1;
+
+    $display("reference: a restart in mid-search keeps the code from before it");
+    offset = -2.0 * resolution;
+    gain = core_gain_at(25.2);
+    en = 1'b0;
+    repeat (3) next_edge();
+    #(0.3 * Period);
+    en = 1'b1;
+    reference_on = 1'b0;
+    repeat (4) next_edge();
+    en = 1'b0;
+    next_edge();
+    en = 1'b1;
+    repeat (2) next_edge();
+    check(sel_cmp === 1'b1 && trim === 5'b00010, $sformatf("search at %b before the restart", trim));
+    repeat (CyclesToDone) next_edge();
+    check_outputs(good, 1'b0, 1'b0, 1'b1, 1'b1, "restarted search without the reference");
+    reference_on = 1'b1;
+    offset = model_offset;
+
+    $display("reference: reset clears calfail and sets code 16");
+    apply_reset();
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "after reset with calfail high");
+    plan_reference_low(0, CyclesToDone + 2);
+    expect_search(7.2, 1'b0, 1'b1, ResetCode, "first search after reset without the reference");
+    plan_reference_on();
+    expect_search(7.2, 1'b0, 1'b0, nearest_code(core_gain_at(7.2)), "recovery after reset");
+  endtask
+
   initial begin
     real wide_offset;
     int  unknown_outputs;
 
     read_model();
     offset = model_offset;
+    plan_reference_on();
 
     test_unknown_inputs();
 
@@ -513,7 +702,7 @@ module firmax_cal_tb;
     apply_reset();
     repeat (5) begin
       next_edge();
-      check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, "idle before the first calibration");
+      check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "idle before the first calibration");
     end
 
     // sweep at the model's offset, then at its offset plus three spreads either way
@@ -530,8 +719,10 @@ module firmax_cal_tb;
     test_restart(3.2, 0.7);
     test_restart(27.8, 0.2);
 
+    test_reference();
+
     unknown_outputs = 0;
-    for (int i = 0; i < 8; i++) unknown_outputs += unknown_mask[i];
+    for (int i = 0; i < 9; i++) unknown_outputs += unknown_mask[i];
     $display("summary: %0d checks, %0d failures, %0d unknown outputs", checks, failures,
              unknown_outputs);
     $finish;
