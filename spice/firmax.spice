@@ -1,7 +1,7 @@
 * firmax macro
 * Four PTAT cells at the sites, each on its own estimated site wire, the core
 * and the calibration logic.
-.subckt firmax vdd vss iref iout clk rst_n en hold done hot1 hot2 hot3 hot4
+.subckt firmax vdd vss iref iout clk rst_n en hold done calfail hot1 hot2 hot3 hot4
 
 * PTAT cells at the sites
 Xptat1 vdd vss tap1 ptat
@@ -20,7 +20,7 @@ Rwire4 tap4 site4 200
 Cwire4 site4 vss 0.2p
 
 Xcore vdd vss site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4
-+ sel_ref sel_cmp cmp hot1 hot2 hot3 hot4 firmax_core
-Xlogic vdd vss clk rst_n en hold cmp trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done
-+ firmax_logic
++ sel_ref sel_cmp cmp refok hot1 hot2 hot3 hot4 firmax_core
+Xlogic vdd vss clk rst_n en hold cmp refok trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done
++ calfail firmax_logic
 .ends
