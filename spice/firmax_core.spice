@@ -2,7 +2,7 @@
 * The WTA core with its site selectors, trim DAC, calibration comparator and
 * reference distribution. The logic inputs arrive from kit buffers.
 .subckt firmax_core vdd vss site1 site2 site3 site4 iref iout
-+ trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp hot1 hot2 hot3 hot4
++ trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp refok hot1 hot2 hot3 hot4
 
 * site selectors
 Xsel1 vdd vss site1 ical1 in1 sel_ref sitesel
