@@ -45,9 +45,10 @@ Ren endrive en 50
 Vhold holddrive 0 0
 Rhold holddrive hold 50
 
-Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp
+Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp refok
 + hot1 hot2 hot3 hot4 firmax_core
-Xlogic vdd 0 clk rst_n en hold cmp trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done firmax_logic
+Xlogic vdd 0 clk rst_n en hold cmp refok trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done calfail
++ firmax_logic
 
 .control
 set num_threads=1

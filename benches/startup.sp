@@ -51,7 +51,7 @@ Xb_trim4 vdd 0 0 vdd vdd trim4 sky130_fd_sc_hd__buf_2
 Xb_sel_ref 0 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
 Xb_sel_cmp 0 0 0 vdd vdd sel_cmp sky130_fd_sc_hd__buf_2
 
-Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp
+Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp refok
 + hot1 hot2 hot3 hot4 firmax_core
 
 .control

@@ -41,7 +41,7 @@ Rload load bias 1k
 Cload load 0 2p
 Vload bias 0 0.6
 
-Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp
+Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp refok
 + hot1 hot2 hot3 hot4 firmax_core
 
 .control
