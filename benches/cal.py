@@ -60,7 +60,7 @@ Ren endrive en 50
 Vhold holddrive 0 pwl(0 {{vdd}} {hold_fall_us:g}u {{vdd}} {hold_end_us:g}u 0)
 Rhold holddrive hold 50
 
-Xdut vdd 0 iref iout clk rst_n en hold done hot1 hot2 hot3 hot4 firmax
+Xdut vdd 0 iref iout clk rst_n en hold done calfail hot1 hot2 hot3 hot4 firmax
 
 * integrate with gear
 * The trapezoidal rule rings from step to step on the output load after each
@@ -83,7 +83,7 @@ echo search_finished
 .end
 """
 
-SEARCH_VECTORS = (["v(vdd)", "i(vdd)", "v(clk)", "v(en)", "v(hold)", "v(done)",
+SEARCH_VECTORS = (["v(vdd)", "i(vdd)", "v(clk)", "v(en)", "v(hold)", "v(done)", "v(calfail)",
                    "i(vsenseout)", "i(vsenseref)"]
                   + [f"v(xdut.trim{bit})" for bit in range(5)]
                   + ["v(xdut.sel_ref)", "v(xdut.sel_cmp)", "v(xdut.cmp)", "v(xdut.xcore.icmp)"]
@@ -94,11 +94,11 @@ cal sweep: every trim code with the reference at the pin
 {includes}
 .param code=16
 
-* logic replaced by its own eight buffers, in the same order, on fixed levels
+* logic replaced by its own nine buffers, in the same order, on fixed levels
 * The macro is otherwise the one that the search runs, so that a Monte Carlo
 * sample draws the same mismatch for every device in both decks. The code sets
 * trim0 to trim4, sel_ref is high and sel_cmp low, so the output reaches the pin.
-.subckt firmax_logic vdd vss clk rst_n en hold cmp trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done
+.subckt firmax_logic vdd vss clk rst_n en hold cmp refok trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done calfail
 {bit_sources}
 Vhigh high vss {{vdd}}
 xtrim4 level4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
@@ -109,6 +109,7 @@ xtrim0 level0 vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 xsel_ref high vss vss vdd vdd sel_ref sky130_fd_sc_hd__buf_2
 xsel_cmp vss vss vss vdd vdd sel_cmp sky130_fd_sc_hd__buf_2
 xdone vss vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+xcalfail vss vss vss vdd vdd calfail sky130_fd_sc_hd__buf_2
 .ends
 
 Vdd vdd 0 {{vdd}}
@@ -128,7 +129,7 @@ Vload bias 0 0.6
 * controls held low
 Vlow low 0 0
 
-Xdut vdd 0 iref iout low low low low done hot1 hot2 hot3 hot4 firmax
+Xdut vdd 0 iref iout low low low low done calfail hot1 hot2 hot3 hot4 firmax
 
 .control
 set num_threads=1
@@ -164,6 +165,26 @@ def includes(header, netlist, levels):
     return command_bench.includes(header, netlist, levels, ROOT)
 
 
+def write_decks(work, header, netlist, image=COSIM_IMAGE):
+    """Write the search and sweep decks into the run folder; return their paths."""
+    sim_image = command_bench.cosim_image(image, work)
+    waveform = work / "search.txt"
+    waveform.unlink(missing_ok=True)
+    search = work / "search.sp"
+    search.write_text(SEARCH_DECK.format(
+        includes=includes(header, netlist, LEVELS), image=sim_image,
+        hold_fall_us=HOLD_FALL * 1e6, hold_end_us=HOLD_FALL * 1e6 + 0.01,
+        stop_us=SEARCH_STOP * 1e6, waveform=waveform.name, vectors=" ".join(SEARCH_VECTORS)))
+
+    sweep = work / "sweep.sp"
+    sweep.write_text(SWEEP_DECK.format(
+        includes=includes(header, netlist, ["wta_core", "firmax_core", "firmax"]),
+        bit_sources="\n".join(BIT_SOURCE.format(bit=bit, weight=2 ** bit, double=2 ** (bit + 1))
+                              for bit in range(5)),
+        codes=" ".join(str(code) for code in range(32))))
+    return search, sweep, waveform
+
+
 def measure_search(waveform, vdd_expected):
     data = read_wrdata(waveform, SEARCH_VECTORS)
     time = data[next(iter(data))]
@@ -190,8 +211,12 @@ def measure_search(waveform, vdd_expected):
         raise CalibrationError(f"the code moves after done: {readings}")
     code = readings["window start"]
 
-    # check the sequence of the selects
+    # check that the search kept its own code
     middle = sum(GAIN_WINDOW) / 2
+    if value_at(time, data["v(calfail)"], middle) > vdd / 2:
+        raise CalibrationError(f"calfail is high after the search, which restored code {code}")
+
+    # check the sequence of the selects
     if value_at(time, data["v(xdut.sel_ref)"], middle) < vdd / 2:
         raise CalibrationError("sel_ref is low after the search although hold is high")
     if value_at(time, data["v(xdut.sel_cmp)"], middle) > vdd / 2:
@@ -228,25 +253,7 @@ def measure_search(waveform, vdd_expected):
 def main():
     try:
         header, netlist, work, vdd = command_bench.signoff_run(progress)
-        if not COSIM_IMAGE.is_file():
-            raise BenchError(f"missing {COSIM_IMAGE}, run make rtl first")
-
-        # write the search deck
-        waveform = work / "search.txt"
-        waveform.unlink(missing_ok=True)
-        search = work / "search.sp"
-        search.write_text(SEARCH_DECK.format(
-            includes=includes(header, netlist, LEVELS), image=COSIM_IMAGE,
-            hold_fall_us=HOLD_FALL * 1e6, hold_end_us=HOLD_FALL * 1e6 + 0.01,
-            stop_us=SEARCH_STOP * 1e6, waveform=waveform.name, vectors=" ".join(SEARCH_VECTORS)))
-
-        # write the sweep deck
-        sweep = work / "sweep.sp"
-        sweep.write_text(SWEEP_DECK.format(
-            includes=includes(header, netlist, ["wta_core", "firmax_core", "firmax"]),
-            bit_sources="\n".join(BIT_SOURCE.format(bit=bit, weight=2 ** bit, double=2 ** (bit + 1))
-                                  for bit in range(5)),
-            codes=" ".join(str(code) for code in range(32))))
+        search, sweep, waveform = write_decks(work, header, netlist)
 
         # run the search and measure it
         run_ngspice(search, work / "search.log", "search_finished")

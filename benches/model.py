@@ -318,7 +318,8 @@ Vhold holddrive 0 0
 Rhold holddrive hold 50
 
 {dut}
-Xlogic vdd 0 clk rst_n en hold cmp trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done firmax_logic
+Xlogic vdd 0 clk rst_n en hold cmp refok trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done calfail
++ firmax_logic
 
 .control
 {osdi}
@@ -334,7 +335,7 @@ echo agree_finished
 .end
 """
 
-AGREE_VECTORS = (["v(vdd)", "v(done)", "i(vsenseout)", "i(vsense4)"]
+AGREE_VECTORS = (["v(vdd)", "v(done)", "v(calfail)", "i(vsenseout)", "i(vsense4)"]
                  + [f"v(trim{bit})" for bit in range(5)])
 
 SITE_SOURCE = """\
@@ -343,9 +344,9 @@ Rsrc{site} {node} 0 1G
 Csrc{site} {node} 0 0.5p"""
 
 TRANSISTOR_DUT = ("Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 "
-                  "sel_ref sel_cmp cmp hot1 hot2 hot3 hot4 firmax_core")
+                  "sel_ref sel_cmp cmp refok hot1 hot2 hot3 hot4 firmax_core")
 MODEL_NODES = ["vdd", "0", "site1", "site2", "site3", "site4", "iref", "iout",
-               "trim0", "trim1", "trim2", "trim3", "trim4", "sel_ref", "sel_cmp", "cmp",
+               "trim0", "trim1", "trim2", "trim3", "trim4", "sel_ref", "sel_cmp", "cmp", "refok",
                "hot1", "hot2", "hot3", "hot4"]
 
 YIELD_DECK = """\
@@ -461,8 +462,8 @@ def block_parameters(work, header, netlist, core_open, vdd):
     return nominal, sigma
 
 
-def run_agreement(work, header, netlist, parameters):
-    """Calibrate the transistors and the model alike and return both pin currents over site 4."""
+def write_agreement_decks(work, header, netlist, parameters, image=COSIM_IMAGE):
+    """Write the agreement decks of the transistors and the model; return them by view."""
     sites = "\n".join(SITE_SOURCE.format(site=site, current=current,
                                           node="src4" if site == 4 else f"site{site}")
                       for site, current in SITES.items())
@@ -471,6 +472,7 @@ def run_agreement(work, header, netlist, parameters):
         folder = work / f"agree_{view}"
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+        sim_image = command_bench.cosim_image(image, folder)
         if view == "transistors":
             lines = includes(header, netlist, ["wta_core", "firmax_core", "firmax_logic"], ROOT)
             dut, card, osdi = TRANSISTOR_DUT, "", ""
@@ -480,12 +482,17 @@ def run_agreement(work, header, netlist, parameters):
             card, osdi = ".model firmax_va firmax_core", f"pre_osdi {OSDI}"
         deck = folder / "agree.sp"
         deck.write_text(AGREE_DECK.format(
-            view=view, includes=lines, image=COSIM_IMAGE, model_card=card, sites=sites, dut=dut,
+            view=view, includes=lines, image=sim_image, model_card=card, sites=sites, dut=dut,
             osdi=osdi, vectors=" ".join(AGREE_VECTORS), stop_us=AGREE_STOP * 1e6,
             waveform="agree.txt"))
         (folder / "agree.txt").unlink(missing_ok=True)
         decks[view] = deck
+    return decks
 
+
+def run_agreement(work, header, netlist, parameters):
+    """Calibrate the transistors and the model alike and return both pin currents over site 4."""
+    decks = write_agreement_decks(work, header, netlist, parameters)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {view: pool.submit(run_ngspice, deck, "agree_finished") for view, deck in decks.items()}
         for future in futures.values():
@@ -500,6 +507,8 @@ def run_agreement(work, header, netlist, parameters):
         vdd = data["v(vdd)"][-1]
         if data["v(done)"][-1] < vdd / 2:
             raise BenchError(f"the {view} run never finished its calibration")
+        if data["v(calfail)"][-1] > vdd / 2:
+            raise BenchError(f"the {view} run's search failed and restored its code")
         code = sum(2 ** bit for bit in range(5) if data[f"v(trim{bit})"][-1] > vdd / 2)
         pin = window_mean(time, data["i(vsenseout)"], *AGREE_WINDOW)
         site = window_mean(time, data["i(vsense4)"], *AGREE_WINDOW)
@@ -515,7 +524,7 @@ def run_yield(work, nominal, sigma):
     for k, die in enumerate(dies):
         parameters = instance_parameters(die)
         nodes = ["vdd", "0", f"s1_{k}", f"s2_{k}", f"s3_{k}", f"s4_{k}", f"iref_{k}", "load",
-                 "low", "low", "low", "low", "high", "low", "low", f"cmp_{k}",
+                 "low", "low", "low", "low", "high", "low", "low", f"cmp_{k}", f"refok_{k}",
                  f"hot1_{k}", f"hot2_{k}", f"hot3_{k}", f"hot4_{k}"]
         lines.append(DIE.format(k=k, line=instance_line(f"Ndie{k}", nodes, "firmax_va", parameters)))
     folder = work / "yield"

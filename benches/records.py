@@ -135,19 +135,21 @@ Vhold holddrive 0 {vdd}
 Rhold holddrive hold 50
 
 {line}
-Xlogic vdd 0 clk rst_n en hold cmp trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done firmax_logic_model
+Xlogic vdd 0 clk rst_n en hold cmp refok trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done calfail
++ firmax_logic_model
 
 .control
 pre_osdi {osdi}
 set num_threads=1
 option num_threads=1
-save i(vsenseout) i(vsenseref) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save i(vsenseout) i(vsenseref) v(done) v(calfail) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 tran 10n {stop}
 meas tran pin avg i(vsenseout) from={start} to={end}
 meas tran reference avg i(vsenseref) from={start} to={end}
 meas tran done_at when v(done)={half} rise=1
+meas tran calfail find v(calfail) at={end}
 {finds}
-echo "die_result pin $&pin reference $&reference done_at $&done_at {found}"
+echo "die_result pin $&pin reference $&reference done_at $&done_at calfail $&calfail {found}"
 echo search_finished
 .endc
 .end
@@ -173,9 +175,9 @@ def sites(suffix, capacitors=False):
     return "\n".join(lines)
 
 
-def model_nodes(suffix, trims, sel_ref, sel_cmp, cmp):
+def model_nodes(suffix, trims, sel_ref, sel_cmp, cmp, refok):
     return (["vdd", "0"] + [f"s{site}{suffix}" for site in range(1, 5)]
-            + [f"iref{suffix}", f"iout{suffix}"] + trims + [sel_ref, sel_cmp, cmp]
+            + [f"iref{suffix}", f"iout{suffix}"] + trims + [sel_ref, sel_cmp, cmp, refok]
             + [f"hot{site}{suffix}" for site in range(1, 5)])
 
 
@@ -188,8 +190,8 @@ def run_transfers(folder, parameters, vdd):
     dies = []
     for k, values in enumerate(parameters):
         suffix = f"_{k}"
-        line = instance_line(f"Ndie{k}", model_nodes(suffix, trims, "high", "low", f"cmp{suffix}"),
-                             "firmax_va", values)
+        nodes = model_nodes(suffix, trims, "high", "low", f"cmp{suffix}", f"refok{suffix}")
+        line = instance_line(f"Ndie{k}", nodes, "firmax_va", values)
         dies.append(SWEEP_DIE.format(k=k, sites=sites(suffix), line=line))
 
     # write the waveforms in chunks to keep control lines short
@@ -218,16 +220,23 @@ def run_transfers(folder, parameters, vdd):
 
 
 # Calibration of one die
-def search_deck(folder, die, values, vdd):
+def calibration_folder(folder, image=COSIM_IMAGE):
+    """Prepare the folder of the dies' searches; return the image's name for sim_args."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+    return command_bench.cosim_image(image, folder)
+
+
+def search_deck(folder, die, values, vdd, image=COSIM_IMAGE.name):
     line = instance_line("Ndie", model_nodes("", [f"trim{bit}" for bit in range(5)],
-                                             "sel_ref", "sel_cmp", "cmp"), "firmax_va", values)
+                                             "sel_ref", "sel_cmp", "cmp", "refok"), "firmax_va", values)
     moments = {"start": GAIN_WINDOW[0], "end": GAIN_WINDOW[1]}
     finds = "\n".join(f"meas tran {label}{bit} find v(trim{bit}) at={moment:g}"
                       for label, moment in moments.items() for bit in range(5))
     found = " ".join(f"{label}{bit} $&{label}{bit}" for label in moments for bit in range(5))
     deck = folder / f"die_{die:04d}.sp"
     deck.write_text(SEARCH_DECK.format(
-        die=die, logic=LOGIC, image=COSIM_IMAGE, vdd=vdd, sites=sites("", capacitors=True),
+        die=die, logic=LOGIC, image=image, vdd=vdd, sites=sites("", capacitors=True),
         line=line, osdi=OSDI, stop=f"{SEARCH_STOP:g}", start=f"{GAIN_WINDOW[0]:g}",
         end=f"{GAIN_WINDOW[1]:g}",
         half=vdd / 2, finds=finds, found=found))
@@ -240,7 +249,7 @@ def measure_search(lines, vdd):
     if len(points) != 1:
         raise ModelError(f"expected one die_result line, found {len(points)}")
     point = points[0]
-    needed = ["pin", "reference", "done_at"] + [f"{label}{bit}" for label in ("start", "end")
+    needed = ["pin", "reference", "done_at", "calfail"] + [f"{label}{bit}" for label in ("start", "end")
                                                  for bit in range(5)]
     missing = [name for name in needed if name not in point]
     if missing:
@@ -250,13 +259,15 @@ def measure_search(lines, vdd):
     codes = [decode_code([point[f"{label}{bit}"] for bit in range(5)], vdd) for label in ("start", "end")]
     if codes[0] != codes[1]:
         raise CalibrationError(f"the code moves from {codes[0]} to {codes[1]} in the window")
+    if point["calfail"] > vdd / 2:
+        raise CalibrationError(f"calfail is high, so the search failed and restored code {codes[0]}")
     if point["reference"] <= 0 or point["pin"] <= 0:
         raise CalibrationError("the pin or reference current does not flow")
     return codes[0], point["pin"], point["reference"]
 
 
-def run_search(folder, die, values, vdd):
-    deck = search_deck(folder, die, values, vdd)
+def run_search(folder, die, values, vdd, image):
+    deck = search_deck(folder, die, values, vdd, image)
     try:
         lines = command_bench.run_ngspice(deck, deck.with_suffix(".log"), "search_finished", quiet)
         return {"die": die, **dict(zip(("code", "pin", "reference"), measure_search(lines, vdd)))}
@@ -265,11 +276,10 @@ def run_search(folder, die, values, vdd):
 
 
 def run_searches(folder, parameters, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+    image = calibration_folder(folder)
     results = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(run_search, folder, die, values, vdd)
+        futures = [pool.submit(run_search, folder, die, values, vdd, image)
                    for die, values in enumerate(parameters)]
         for future in futures:
             results.append(future.result())

@@ -2,7 +2,7 @@
 //
 // The macro as its equations, for system simulation and for records too long
 // to run on transistors. Its ports are those of the SPICE level firmax_core;
-// the logic's signals (trim0..trim4, sel_ref, sel_cmp, cmp) are voltages.
+// the logic's signals (trim0..trim4, sel_ref, sel_cmp, cmp, refok) are voltages.
 // Continuous time only: no cross, timer, transition, idtmod or absdelay.
 //
 // Parameters come from block runs of the transistor circuit at one corner
@@ -18,13 +18,13 @@
 `include "disciplines.vams"
 
 module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
-                   trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp, cmp,
+                   trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp, cmp, refok,
                    hot1, hot2, hot3, hot4);
   inout vdd, vss, site1, site2, site3, site4, iref, iout;
   input trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp;
-  output cmp, hot1, hot2, hot3, hot4;
+  output cmp, refok, hot1, hot2, hot3, hot4;
   electrical vdd, vss, site1, site2, site3, site4, iref, iout;
-  electrical trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp, cmp;
+  electrical trim0, trim1, trim2, trim3, trim4, sel_ref, sel_cmp, cmp, refok;
   electrical hot1, hot2, hot3, hot4;
 
   // inputs: each site pin and the reference pin as a diode, linear about 10 uA
@@ -86,6 +86,10 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   (*type="instance"*) parameter real cmpres = 2e-9 from (0:inf);
   // input voltage (V)
   (*type="instance"*) parameter real vcmp = 0.723606;
+
+  // reference detector: refok is high while the current entering iref
+  // exceeds half of inom; width of its threshold (A)
+  (*type="instance"*) parameter real okres = 0.1e-6 from (0:inf);
 
   // supply current of the core, comparators and references, without the trim DAC (A)
   (*type="instance"*) parameter real idd0 = 7.23235e-05 from [0:inf);
@@ -193,6 +197,9 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
     // calibration comparator: icmp against the sink's copy of the reference
     isink = ksink * iin;
     V(cmp, vss) <+ supply * step((icmp - sr * isink - cmpos) / cmpres);
+
+    // reference detector
+    V(refok, vss) <+ supply * step((iin - 0.5 * inom) / okres);
 
     // pins and supply; the DAC's unused branches and the calibration path
     // return to vss

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -64,6 +65,21 @@ def includes(header, netlist, levels, root):
     if not re.search(r"^\s*\.param\b.*\bvdd\s*=", header.read_text(), re.IGNORECASE | re.MULTILINE):
         lines.append(f".param vdd={float(environment('SIGNOFF_VDD'))}")
     return "\n".join(lines)
+
+
+def cosim_image(image, folder):
+    """Copy the logic's image into a deck's folder and return its name for sim_args.
+
+    ngspice lowercases an absolute sim_args path, so a checkout whose path
+    holds a capital letter would lose the image. The deck names the copy
+    relatively instead, and ngspice runs in the deck's folder.
+    """
+    image = Path(image)
+    if not image.is_file():
+        raise BenchError(f"missing {image}, run make rtl first")
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(image, folder / image.name)
+    return image.name
 
 
 def run_ngspice(deck, log, finished, progress):

@@ -160,6 +160,7 @@ def test_search_log_known_answer():
     ("records_search_twice.log", ModelError),
     ("records_search_code_moves.log", CalibrationError),
     ("records_search_late.log", CalibrationError),
+    ("records_search_calfail.log", CalibrationError),
 ])
 def test_search_log_fails_on_bad_runs(name, error):
     with pytest.raises(error):
