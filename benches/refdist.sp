@@ -13,8 +13,14 @@ Rref src 0 1G
 Cref src 0 0.5p
 Vref src iref 0
 
-* cell with its real loads: wta_cell input diodes and icmp held at 0.9 V
-X1 vdd 0 iref sel ical1 ical2 ical3 ical4 icmp ibias refdist
+* core bias with its own supply sense and wire loads
+Vbias vdd vddb 0
+Xb1 vddb 0 ibias ncg corebias
+Cib ibias 0 100f
+Cncg ncg 0 100f
+
+* cell with its real loads: wta_cell input diodes and icmp held at 0.6 V
+X1 vdd 0 iref sel ical1 ical2 ical3 ical4 icmp ibias ncg refok refdist
 V1 ical1 load1 0
 V2 ical2 load2 0
 V3 ical3 load3 0
@@ -23,7 +29,7 @@ XL1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
 XL2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
 XL3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
 XL4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 W=12 L=6
-Vcmp icmp 0 0.9
+Vcmp icmp 0 0.6
 
 * one ibias unit as a consumer would copy it
 XU unit ibias vb vb sky130_fd_pr__pfet_01v8_lvt W=2 L=8
@@ -36,7 +42,10 @@ Iref2 0 src2 10u
 Rref2 src2 0 1G
 Cref2 src2 0 0.5p
 Vref2 src2 iref2 0
-X2 vdd2 0 iref2 sel2 f1 f2 f3 f4 fcmp ibias2 refdist
+Xb2 vdd2 0 ibias2 ncg2 corebias
+Cib2 ibias2 0 100f
+Cncg2 ncg2 0 100f
+X2 vdd2 0 iref2 sel2 f1 f2 f3 f4 fcmp ibias2 ncg2 ok2 refdist
 Vf1 f1 0 0.6
 Vf2 f2 0 0.6
 Vf3 f3 0 0.6
@@ -51,6 +60,9 @@ option method=gear
 tran 10n 25u
 meas tran idd_low avg i(vdd) from=4u to=5u
 meas tran idd_high avg i(vdd) from=24u to=25u
+meas tran icore avg i(vbias) from=24u to=25u
+meas tran refok_low avg v(refok) from=4u to=5u
+meas tran refok_high avg v(refok) from=24u to=25u
 meas tran iin avg i(vref) from=24u to=25u
 meas tran i1 avg i(v1) from=24u to=25u
 meas tran i2 avg i(v2) from=24u to=25u
@@ -72,7 +84,10 @@ let ical3_error_pct = (10*i3/iin - 1)*100
 let ical4_error_pct = (10*i4/iin - 1)*100
 let sink_load_error_pct = (-isink/iin - 1)*100
 let ibias_copy_ua = iunit*1e6
-print bias_low_ua bias_high_ua ical1_ua ical2_ua ical3_ua ical4_ua
+let corebias_ua = icore*1e6
+let refok_deselected = refok_low / {vdd}
+let refok_selected = refok_high / {vdd}
+print bias_low_ua bias_high_ua corebias_ua ical1_ua ical2_ua ical3_ua ical4_ua refok_deselected refok_selected
 print ical1_error_pct ical2_error_pct ical3_error_pct ical4_error_pct sink_load_error_pct ibias_copy_ua viref vical1
 
 * settling after sel_ref rises, to 0.1 %
@@ -85,7 +100,11 @@ let settle_ical1_us = (t_ical1 - 5.01u)*1e6
 print settle_sink_us settle_ical1_us
 
 * sink against the current entering iref, and ical outputs at 0.6 V
+* The second cell's bias is checked, because an operating point can rest in the
+* beta multiplier's zero-current state.
 op
+let bias2_v = v(vdd2) - v(ibias2)
+print bias2_v
 let sink_error_0v5_pct = (-i(vfcmp)/i(vref2) - 1)*100
 let ical1_error_0v6_pct = (i(vf1)/i(vref2) - 1)*100
 let ical2_error_0v6_pct = (10*i(vf2)/i(vref2) - 1)*100
@@ -113,5 +132,17 @@ alter vfcmp dc=$&top
 op
 let sink_error_top_pct = (-i(vfcmp)/i(vref2) - 1)*100
 print sink_error_top_pct
+
+* reference detector threshold, iref swept up with the outputs at 0.6 V
+alter vfcmp dc=0.6
+alter vf1 dc=0.6
+alter vf2 dc=0.6
+alter vf3 dc=0.6
+alter vf4 dc=0.6
+dc iref2 0 10u 20n
+let half = {vdd} / 2
+meas dc refok_trip when v(ok2)=half rise=1
+let refok_trip_ua = refok_trip * 1e6
+print refok_trip_ua
 .endc
 .end

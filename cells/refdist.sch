@@ -239,12 +239,12 @@ C {lab_pin.sym} 500 2710 0 0 {name=l142 lab=sel_ref}
 C {lab_pin.sym} 540 2740 0 1 {name=l143 lab=pcg}
 C {lab_pin.sym} 540 2710 0 1 {name=l144 lab=vss}
 T {series switch} 610 2670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 2710 0 0 {name=MPP L=16 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 2710 0 0 {name=MPP L=16 W=1.25 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 960 2680 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 920 2710 0 0 {name=l146 lab=pcg}
 C {lab_pin.sym} 960 2740 0 1 {name=l147 lab=pcg}
 C {lab_pin.sym} 960 2710 0 1 {name=l148 lab=vdd}
-T {long diode, 0.35 to 0.6 V across the PMOS units} 1030 2670 0 0 0.2 0.2 {}
+T {long diode, 0.3 V across the PMOS units at ss -40 C and 0.13 V across their diode cascode at ff 125 C} 1030 2670 0 0 0.2 0.2 {}
 T {reference detector} 0 2930 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 3020 0 0 {name=MNR L=20 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2990 0 1 {name=l149 lab=sense}

@@ -32,7 +32,7 @@ groups = [
  ('PMOS cascode bias from corebias', [
    ('MNP', N, 1, 20, 'npc', 'ncg', 'vss', 'vss', 'copy of the corebias ncg diode, 1 uA at 27 C'),
    ('MSP', N, 1, 0.15, 'npc', 'sel_ref', 'pcg', 'vss', 'series switch'),
-   ('MPP', PL, 1, 16, 'pcg', 'pcg', 'vdd', 'vdd', 'long diode, 0.35 to 0.6 V across the PMOS units')]),
+   ('MPP', PL, 1.25, 16, 'pcg', 'pcg', 'vdd', 'vdd', 'long diode, 0.3 V across the PMOS units at ss -40 C and 0.13 V across their diode cascode at ff 125 C')]),
  ('reference detector', [
    ('MNR', N, unit_n[0], unit_n[1], 'sense', 'iref', 'vss', 'vss', 'one input unit, 2 uA at the full reference'),
    ('MPR', PL, 2, 8, 'rtop', 'ibias', 'vdd', 'vdd', 'ibias unit, so refok trips near half the reference'),

@@ -18,7 +18,6 @@ Xdac vdd vss pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
 Xcmp vdd vss icmp cmp calcmp
 
 * self-biased core bias and the reference distribution
-* refok stays internal until the logic takes it.
 Xbias vdd vss ibias ncg corebias
 Xref vdd vss iref sel_ref ical1 ical2 ical3 ical4 icmp ibias ncg refok refdist
 
