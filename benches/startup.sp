@@ -1,4 +1,4 @@
-startup: PTAT cells of the macro after a 1 us supply ramp
+startup: PTAT cells and core bias of the macro after a 1 us supply ramp
 .include spice/wta_core.spice
 .include spice/firmax_core.spice
 
@@ -30,10 +30,8 @@ Cwire4 line4 0 0.2p
 Vsite4 line4 site4 0
 
 * reference and output load
-* The bench reference comes up with the supply. A reference at full current
-* into an unpowered input cascode would charge iref through the 1 Gohm source
-* far past the rail.
-Iref 0 srcref pwl(0 0 1u 10u)
+* The iref input is a diode to vss, so the reference is on before the supply.
+Iref 0 srcref 10u
 Rsrcref srcref 0 1G
 Csrcref srcref 0 0.5p
 Vsenseref srcref iref 0
@@ -54,6 +52,12 @@ Xb_sel_cmp 0 0 0 vdd vdd sel_cmp sky130_fd_sc_hd__buf_2
 Xdut vdd 0 site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp cmp refok
 + hot1 hot2 hot3 hot4 firmax_core
 
+* probe the core bias with one more ibias unit on its gate line
+* Its drain sits at vss, so it conducts from the start of the ramp, and its gate
+* adds about 0.2 pF to the line, which slows the start-up if anything.
+Xprobe probe xdut.ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=8
+Vprobe probe 0 0
+
 .control
 set num_threads=1
 option num_threads=1
@@ -66,6 +70,8 @@ let running[1] = i(vsite2)
 let running[2] = i(vsite3)
 let running[3] = i(vsite4)
 print running
+let bias_running = i(vprobe)
+print bias_running
 
 * set the 95% thresholds
 * A site that carries less than 1 uA at full supply has not started, so its threshold is
@@ -86,6 +92,11 @@ let level = threshold[2]
 set threshold3 = $&level
 let level = threshold[3]
 set threshold4 = $&level
+if bias_running < 0.1e-6
+  let bias_running = 1
+end
+let level = 0.95 * bias_running
+set bias_threshold = $&level
 
 * run the supply ramp
 * integrate with gear, which steps through the low-supply part of the ramp
@@ -99,6 +110,11 @@ meas tran reach3 when i(vsite3)=$threshold3 rise=last
 meas tran reach4 when i(vsite4)=$threshold4 rise=last
 let t95_us = 1e6 * max(max(reach1, reach2), max(reach3, reach4))
 print t95_us
+
+* core bias to 95% of its running current
+meas tran bias_reach when i(vprobe)=$bias_threshold rise=last
+let bias_t95_us = 1e6 * bias_reach
+print bias_t95_us
 
 * average the settled currents
 meas tran settled1 avg i(vsite1) from=29u to=30u
