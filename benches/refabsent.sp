@@ -30,7 +30,9 @@ Vsense4 src4 site4 0
 Iref 0 srcref pwl(0 0 {arrive} 0 {arrive+10n} 10u)
 Rsrcref srcref 0 1G
 Csrcref srcref 0 0.5p
-Xclamp srcref vdd sky130_fd_pr__diode_pw2nd_05v5 area=1e12 perim=4e6
+* The clamp's area and perimeter are in the kit's micron units (1 um by 1 um,
+* 10 uA at about 0.7 V). SI values vanish under the kit's scale of 1e-6.
+Xclamp srcref vdd sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 Vsenseref srcref iref 0
 
 * output load
@@ -59,14 +61,15 @@ set num_threads=1
 option num_threads=1
 save i(vsenseout) i(vsense4) v(done) v(calfail) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 
-tran 10n 60u
+option method=gear
+tran 10n 60u 0 20n
 
 * the search ends, flagged
 let threshold = v(vdd)[0] / 2
 set threshold = "$&threshold"
 meas tran done_at when v(done)=$threshold rise=1
 meas tran calfail_level avg v(calfail) from=55u to=60u
-let calfail = calfail_level / v(vdd)[0] + 0 * done_at
+let calfail = (calfail_level / v(vdd)[0] gt 0.5) + 0 * done_at
 print calfail
 
 * code before the search and at the end
@@ -98,8 +101,8 @@ let bits_after[1] = after1
 let bits_after[2] = after2
 let bits_after[3] = after3
 let bits_after[4] = after4
-let code_before = 5 * mean(weights * (bits_before > threshold))
-let code_after = 5 * mean(weights * (bits_after > threshold))
+let code_before = 5 * mean(weights * (bits_before gt threshold))
+let code_after = 5 * mean(weights * (bits_after gt threshold))
 let code_change_lsb = abs(code_after - code_before)
 print code_before code_after code_change_lsb
 

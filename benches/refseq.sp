@@ -31,7 +31,9 @@ Vsense4 src4 site4 0
 Iref 0 srcref pwl(0 0 11u 0 11.01u 10u 60u 10u 60.01u 0)
 Rsrcref srcref 0 1G
 Csrcref srcref 0 0.5p
-Xclamp srcref vdd sky130_fd_pr__diode_pw2nd_05v5 area=1e12 perim=4e6
+* The clamp's area and perimeter are in the kit's micron units (1 um by 1 um,
+* 10 uA at about 0.7 V). SI values vanish under the kit's scale of 1e-6.
+Xclamp srcref vdd sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4
 Vsenseref srcref iref 0
 
 * output load
@@ -70,7 +72,7 @@ let threshold = vdd_settled / 2
 set threshold = "$&threshold"
 meas tran done_at when v(done)=$threshold rise=1
 meas tran calfail_level avg v(calfail) from=50u to=55u
-let calfail = calfail_level / vdd_settled + 0 * done_at
+let calfail = (calfail_level / vdd_settled gt 0.5) + 0 * done_at
 print calfail
 
 * I_MAX against site 4 with the reference on, then gated off

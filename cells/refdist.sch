@@ -245,7 +245,7 @@ C {lab_pin.sym} 920 2710 0 0 {name=l146 lab=pcg}
 C {lab_pin.sym} 960 2740 0 1 {name=l147 lab=pcg}
 C {lab_pin.sym} 960 2710 0 1 {name=l148 lab=vdd}
 T {long diode, 0.3 V across the PMOS units at ss -40 C and 0.13 V across their diode cascode at ff 125 C} 1030 2670 0 0 0.2 0.2 {}
-T {reference detector} 0 2930 0 0 0.3 0.3 {}
+T {reference detector, always on} 0 2930 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 3020 0 0 {name=MNR L=20 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2990 0 1 {name=l149 lab=sense}
 C {lab_pin.sym} 80 3020 0 0 {name=l150 lab=iref}
@@ -255,51 +255,35 @@ T {one input unit, 2 uA at the full reference} 190 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3020 0 0 {name=MPR L=8 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 2990 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 500 3020 0 0 {name=l154 lab=ibias}
-C {lab_pin.sym} 540 3050 0 1 {name=l155 lab=rtop}
+C {lab_pin.sym} 540 3050 0 1 {name=l155 lab=sense}
 C {lab_pin.sym} 540 3020 0 1 {name=l156 lab=vdd}
 T {ibias unit, so refok trips near half the reference} 610 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 3020 0 0 {name=MPRS L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 2990 0 1 {name=l157 lab=rtop}
-C {lab_pin.sym} 920 3020 0 0 {name=l158 lab=selb}
-C {lab_pin.sym} 960 3050 0 1 {name=l159 lab=sense}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3020 0 0 {name=MOP L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 2990 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 920 3020 0 0 {name=l158 lab=sense}
+C {lab_pin.sym} 960 3050 0 1 {name=l159 lab=refok}
 C {lab_pin.sym} 960 3020 0 1 {name=l160 lab=vdd}
-T {off while sel_ref is low} 1030 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 3020 0 0 {name=MOP1 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 2990 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 1340 3020 0 0 {name=l162 lab=selb}
-C {lab_pin.sym} 1380 3050 0 1 {name=l163 lab=nor}
-C {lab_pin.sym} 1380 3020 0 1 {name=l164 lab=vdd}
-T {NOR of sense and selb, long devices limit the crossover current} 1450 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3190 0 0 {name=MOP2 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3160 0 1 {name=l165 lab=nor}
-C {lab_pin.sym} 80 3190 0 0 {name=l166 lab=sense}
-C {lab_pin.sym} 120 3220 0 1 {name=l167 lab=refok}
-C {lab_pin.sym} 120 3190 0 1 {name=l168 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3190 0 0 {name=MON1 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3160 0 1 {name=l169 lab=refok}
-C {lab_pin.sym} 500 3190 0 0 {name=l170 lab=selb}
-C {lab_pin.sym} 540 3220 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 540 3190 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 3190 0 0 {name=MON2 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3160 0 1 {name=l173 lab=refok}
-C {lab_pin.sym} 920 3190 0 0 {name=l174 lab=sense}
-C {lab_pin.sym} 960 3220 0 1 {name=l175 lab=vss}
-C {lab_pin.sym} 960 3190 0 1 {name=l176 lab=vss}
-T {select inverter and pg pull-up} 0 3410 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3500 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3470 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 80 3500 0 0 {name=l178 lab=sel_ref}
-C {lab_pin.sym} 120 3530 0 1 {name=l179 lab=selb}
-C {lab_pin.sym} 120 3500 0 1 {name=l180 lab=vdd}
-T {sel_ref inverter} 190 3460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3500 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3470 0 1 {name=l181 lab=selb}
-C {lab_pin.sym} 500 3500 0 0 {name=l182 lab=sel_ref}
-C {lab_pin.sym} 540 3530 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 540 3500 0 1 {name=l184 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 3500 0 0 {name=MSU L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3470 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 920 3500 0 0 {name=l186 lab=sel_ref}
-C {lab_pin.sym} 960 3530 0 1 {name=l187 lab=pg}
-C {lab_pin.sym} 960 3500 0 1 {name=l188 lab=vdd}
-T {long pull-up, low leakage at 125 C} 1030 3460 0 0 0.2 0.2 {}
+T {long devices limit the crossover current while iref ramps} 1030 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 3020 0 0 {name=MON L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 2990 0 1 {name=l161 lab=refok}
+C {lab_pin.sym} 1340 3020 0 0 {name=l162 lab=sense}
+C {lab_pin.sym} 1380 3050 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1380 3020 0 1 {name=l164 lab=vss}
+T {select inverter and pg pull-up} 0 3240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3330 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3300 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 80 3330 0 0 {name=l166 lab=sel_ref}
+C {lab_pin.sym} 120 3360 0 1 {name=l167 lab=selb}
+C {lab_pin.sym} 120 3330 0 1 {name=l168 lab=vdd}
+T {sel_ref inverter} 190 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3330 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3300 0 1 {name=l169 lab=selb}
+C {lab_pin.sym} 500 3330 0 0 {name=l170 lab=sel_ref}
+C {lab_pin.sym} 540 3360 0 1 {name=l171 lab=vss}
+C {lab_pin.sym} 540 3330 0 1 {name=l172 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3330 0 0 {name=MSU L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 3300 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 920 3330 0 0 {name=l174 lab=sel_ref}
+C {lab_pin.sym} 960 3360 0 1 {name=l175 lab=pg}
+C {lab_pin.sym} 960 3330 0 1 {name=l176 lab=vdd}
+T {long pull-up, low leakage at 125 C} 1030 3290 0 0 0.2 0.2 {}

@@ -33,14 +33,11 @@ groups = [
    ('MNP', N, 1, 20, 'npc', 'ncg', 'vss', 'vss', 'copy of the corebias ncg diode, 1 uA at 27 C'),
    ('MSP', N, 1, 0.15, 'npc', 'sel_ref', 'pcg', 'vss', 'series switch'),
    ('MPP', PL, 1.25, 16, 'pcg', 'pcg', 'vdd', 'vdd', 'long diode, 0.3 V across the PMOS units at ss -40 C and 0.13 V across their diode cascode at ff 125 C')]),
- ('reference detector', [
+ ('reference detector, always on', [
    ('MNR', N, unit_n[0], unit_n[1], 'sense', 'iref', 'vss', 'vss', 'one input unit, 2 uA at the full reference'),
-   ('MPR', PL, 2, 8, 'rtop', 'ibias', 'vdd', 'vdd', 'ibias unit, so refok trips near half the reference'),
-   ('MPRS', P, 1, 0.5, 'sense', 'selb', 'rtop', 'vdd', 'off while sel_ref is low'),
-   ('MOP1', P, 1, 1, 'nor', 'selb', 'vdd', 'vdd', 'NOR of sense and selb, long devices limit the crossover current'),
-   ('MOP2', P, 1, 1, 'refok', 'sense', 'nor', 'vdd', ''),
-   ('MON1', N, 0.5, 1, 'refok', 'selb', 'vss', 'vss', ''),
-   ('MON2', N, 0.5, 1, 'refok', 'sense', 'vss', 'vss', '')]),
+   ('MPR', PL, 2, 8, 'sense', 'ibias', 'vdd', 'vdd', 'ibias unit, so refok trips near half the reference'),
+   ('MOP', P, 1, 1, 'refok', 'sense', 'vdd', 'vdd', 'long devices limit the crossover current while iref ramps'),
+   ('MON', N, 0.5, 1, 'refok', 'sense', 'vss', 'vss', '')]),
  ('select inverter and pg pull-up', [
    ('MIP', P, 1, 0.15, 'selb', 'sel_ref', 'vdd', 'vdd', 'sel_ref inverter'),
    ('MIN', N, 0.5, 0.15, 'selb', 'sel_ref', 'vss', 'vss', ''),
