@@ -2,7 +2,10 @@ refabsent: calibration without the reference, then with it arriving in mid-searc
 .include spice/wta_core.spice
 .include spice/firmax_core.spice
 .include spice/firmax_logic.spice
-.model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/firmax_cal.vvp"]
+* The logic answers 30 ns after an input edge, more than the largest time step,
+* so d_cosim never cuts a step short. A cut step that ngspice then backs up
+* past the logic's own time stops Icarus with a time reversal.
+.model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/firmax_cal.vvp"] delay=30n
 
 Vdd vdd 0 {vdd}
 .param arrive=40u

@@ -2,7 +2,10 @@ refseq: reference arriving after the supply, calibration, then the reference gat
 .include spice/wta_core.spice
 .include spice/firmax_core.spice
 .include spice/firmax_logic.spice
-.model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/firmax_cal.vvp"]
+* The logic answers 30 ns after an input edge, more than the largest time step,
+* so d_cosim never cuts a step short. A cut step that ngspice then backs up
+* past the logic's own time stops Icarus with a time reversal.
+.model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/firmax_cal.vvp"] delay=30n
 
 * supply ramped in 1 us through its source resistance
 Vramp ramp 0 pwl(0 0 1u {vdd})

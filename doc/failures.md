@@ -51,7 +51,7 @@ Averaged 5 to 9 us after sel_ref fell, the supply read 1.7% low at tt, because t
 signoff runs ngspice in its HSPICE-compatible mode, where every point of a DC sweep restarts with gmin stepping. A sweep of 160 points took about 110 s a sample, and with the first sweep window the fine sweep could miss the transition. The xsel bench now bisects operating points (14 of them), about 3 s a sample.
 
 ## Start-up bench stalled at ff_hot
-With the 10 uA reference at full current from t = 0 the iref node ran far above the rail through the 1 Gohm source while the input cascode was unpowered, and the transient stopped with a time step too small near 0.2 V of supply. The bench reference now ramps with the supply, as a bench reference powered from the same rail would.
+With the 10 uA reference at full current from t = 0 the iref node ran far above the rail through the 1 Gohm source while the input cascode was unpowered, and the transient stopped with a time step too small near 0.2 V of supply. The bench reference then ramped with the supply, as a bench reference powered from the same rail would. Since the iref input became a diode to vss that needs no bias, the reference is on from t = 0 again and the bench runs at every corner.
 
 ## d_cosim runs one analysis only
 The start-up bench needs an operating point before its transient, and the second analysis stopped with "This VVP simulation has already run". The start-up bench drives the logic's reset state through the kit buffers instead of running the logic.
@@ -63,6 +63,18 @@ The flags bench found four flags high with four equal sites because it solved a 
 The extracted core carries 34 to 43 fF of wiring on each fb line, where the schematic assumed 20 fF, and Magic adds 36 fF between the two plates of each MIM capacitor on top of the device itself. With the extracted core in place of wta_cell and pmirror (wta_core listed with its layout in a copy of signoff/firmax.toml), the four-site step overshoots by 12.1% at ss_cold, against 2.3% on the schematic, and by 27.0% at ss_cold_lowrc, where the schematic already gives 22.6% against the limit of 20%. The 5 to 15 uA step still settles in 0.42 to 0.55 us at the five corners. The overshoot climbs steeply with this load. On the schematic at ss_cold, 0, 20 and 40 fF on each fb line give 1.6%, 2.3% and 7.1%, and removing only the fb wiring from the extraction (keeping the plate coupling) gives 2.0%.
 
 Four layout changes were tried at ss_cold. Placing the fb spine next to the devices, the comparator devices nearest the spines and the capacitor's top-plate tap at its near edge cut the fb wiring of cell 1 from 50 to 36 fF and the overshoot from 14.1% to 12.3%. Moving the Miller network under each cell, the mirror cascodes next to the channel and the mirror spines between cells 2 and 3 left it at 12.2%. Spacing the fb lines of the channel wider and away from the bias line gave 12.7%, and giving the fb lines the tracks nearest each row gave 12.1%. The remaining fix is in the circuit: the Miller network must be sized against the extracted fb load, which the ss_cold_lowrc case needs in any event.
+
+## Reference detector gated by sel_ref
+A refok that rose only with sel_ref made every calibration fail, because the logic reads refok through a two-stage synchroniser, so the first decision sees refok from the edge at which sel_ref rose. The detector is always on: one input unit of refdist against one ibias unit (1 uA), with a long-channel inverter. It draws that 1 uA while the reference is present and nothing while it is absent.
+
+## Site-1 copy cascode at ff and 125 C
+With the pcg diode at W=1 L=16 the diode-side cascode of the site-1 copy had 0.09 V across it at ff_hot, and the copy came out 0.17% high. A longer cascode (L=4) changed nothing and slowed the settling to 2.8 us. The diode is W=1.25 L=16, which leaves 0.13 V on that cascode at ff_hot and 0.31 V across the PMOS units at ss_cold, and the copy error into a cell input is -0.09% to +0.13% over the corners.
+
+## Reference clamp diode
+The kit diode at the symbol's default area (1e12) gave a singular matrix, and SI values (area=1e-12) conduct nothing under the kit's scale of 1e-6. The clamp in the late-reference decks is area=1 perim=4 in micron units, which carries 10 uA at about 0.7 V.
+
+## Time reversal in d_cosim
+With the reference arriving in mid-search, Icarus stopped with "time reversal in Icarus Shim VPI" at 19 us at ss_cold, ff_hot_lowvdd and ss_cold_lowrc. When the logic answers later than its output delay (1 ns by default) after an input edge, d_cosim cuts the time step short, and ngspice then backed up to a time before the one that Icarus had already reached. The reference decks give d_cosim a delay of 30 ns, longer than their largest time step of 20 ns, so no step is cut.
 
 ## Loop dynamics, step benches and matching
 
