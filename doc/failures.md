@@ -68,13 +68,13 @@ Four layout changes were tried at ss_cold. Placing the fb spine next to the devi
 A refok that rose only with sel_ref made every calibration fail, because the logic reads refok through a two-stage synchroniser, so the first decision sees refok from the edge at which sel_ref rose. The detector is always on: one input unit of refdist against one ibias unit (1 uA), with a long-channel inverter. It draws that 1 uA while the reference is present and nothing while it is absent.
 
 ## Site-1 copy cascode at ff and 125 C
-With the pcg diode at W=1 L=16 the diode-side cascode of the site-1 copy had 0.09 V across it at ff_hot, and the copy came out 0.17% high. A longer cascode (L=4) changed nothing and slowed the settling to 2.8 us. The diode is W=1.25 L=16, which leaves 0.13 V on that cascode at ff_hot and 0.31 V across the PMOS units at ss_cold, and the copy error into a cell input is -0.09% to +0.13% over the corners.
+With the pcg diode at W=1 L=16 the diode-side cascode of the site-1 copy had 0.09 V across it at ff_hot, and the copy came out 0.17% high. A longer cascode (L=4) changed nothing and slowed the settling to 2.8 us. The diode is W=1.25 L=16, which leaves 0.13 V on that cascode at ff_hot and 0.31 V across the PMOS units at ss_cold, and the copy error into a cell input is -0.09% to +0.14% over the corners.
 
 ## Reference clamp diode
 The kit diode at the symbol's default area (1e12) gave a singular matrix, and SI values (area=1e-12) conduct nothing under the kit's scale of 1e-6. The clamp in the late-reference decks is area=1 perim=4 in micron units, which carries 10 uA at about 0.7 V.
 
 ## Time reversal in d_cosim
-With the reference arriving in mid-search, Icarus stopped with "time reversal in Icarus Shim VPI" at 19 us at ss_cold, ff_hot_lowvdd and ss_cold_lowrc. When the logic answers later than its output delay (1 ns by default) after an input edge, d_cosim cuts the time step short, and ngspice then backed up to a time before the one that Icarus had already reached. The reference decks give d_cosim a delay of 30 ns, longer than their largest time step of 20 ns, so no step is cut.
+With the reference arriving in mid-search, Icarus stopped with "time reversal in Icarus Shim VPI" at 19 us at ss_cold, ff_hot_lowvdd and ss_cold_lowrc. When a time step ends more than the model's output delay (1 ns by default) after an answer of the logic, d_cosim cuts the step short, and here ngspice then backed up to a time before the one that Icarus had already reached. The reference decks give d_cosim a delay of 30 ns, longer than their largest time step of 20 ns, so no step is cut.
 
 ## Loop dynamics, step benches and matching
 
