@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""firmax model bench
-
-Runs the blocks of the calibration path at the run's corner (the core with the
-trim DAC, the calibration comparator, the reference distribution), turns them
-into the parameters of the Verilog-A model (model/firmax.va), and writes them
-into the model's instance line. The model and the transistors (firmax_core
-with the run's view of the core) then calibrate with the same logic and the
-same site currents, and I_MAX is compared with site 4 at 10 uA.
-
-A short seeded mismatch run of the same blocks gives each parameter's spread,
-from which 1000 dies of the model are drawn. Each die's transition point (site
-2 swept against site 1 held at 10 uA) is read from one sweep of all dies at
-once, and the share within 10 uA +- 0.5 uA is the yield.
-"""
+"""firmax model bench"""
 
 import re
 import sys
@@ -28,23 +15,85 @@ import command_bench  # noqa: E402
 from command_bench import BenchError, includes, open_core, subcircuit  # noqa: E402
 from calibration import CalibrationError, read_wrdata, window_mean  # noqa: E402
 from model_params import (  # noqa: E402
-    CALCMP, CORE, REFDIST, ModelError, calcmp_parameters, core_parameters, draw_dies,
-    instance_line, instance_parameters, refdist_parameters, spreads, transition_points, yield_pct)
+    BIAS, CALCMP, CORE, DAC, REFDIST, ModelError,
+    calcmp_parameters, check_figures, core_parameters, corebias_parameters, dac_parameters,
+    draw_dies, instance_line, instance_parameters, refdist_parameters, spreads, transition_points,
+    yield_bound_pct, yield_pct)
 
 OSDI = ROOT / "build" / "model" / "firmax.osdi"
 COSIM_IMAGE = ROOT / "build" / "rtl" / "firmax_cal.vvp"
 
-# Mismatch run: fixed seeds of the bench's own, kept apart from the seeds of
+# Block instances
+# The ports between the core, the trim DAC, the bias and refdist are changing.
+# Each block's instance lines stand here alone, so that a change of ports
+# touches these templates and nothing else. With the split bias and the idac
+# interface they become:
+#   BIAS     Xbias vdd 0 ibias ncg corebias
+#   CORE     Xcore vdd 0 in1 in2 in3 in4 ibias core_idac hot1 hot2 hot3 hot4 wta_core
+#            Vidac core_idac idac 0
+#            Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
+#   DAC_FEED Ifeed 0 feed {iin}
+#            Rfeed feed 0 1G
+#            Vidac feed idac 0
+#            Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
+#   REFDIST  Xbias vdd 0 ibias ncg corebias
+#            Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias ncg refok refdist
+# Every deck senses the trim DAC's input current in Vidac.
+BIAS_BLOCK = """\
+* bias: refdist on a reference of its own, its copies off
+Ibias_ref 0 bias_iref 10u
+Rbias_ref bias_iref 0 1G
+Xbias vdd 0 bias_iref 0 bias_ical1 bias_ical2 bias_ical3 bias_ical4 bias_icmp ibias refdist
+Vbias_ical1 bias_ical1 0 0.6
+Vbias_ical2 bias_ical2 0 0.6
+Vbias_ical3 bias_ical3 0 0.6
+Vbias_ical4 bias_ical4 0 0.6
+Vbias_icmp bias_icmp 0 0.6"""
+
+CORE_BLOCK = """\
+* core with its sum node opened by a 0 V source, and the trim DAC on its gate lines
+Xcore vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 summ sumc wta_core_open
+Vidac summ sumc 0
+Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac"""
+
+DAC_FEED = """\
+* DAC input from the core's collecting mirror, site 4 carrying iin
+Ifeed1 0 in1 1u
+Rfeed1 in1 0 1G
+Ifeed2 0 in2 1u
+Rfeed2 in2 0 1G
+Ifeed3 0 in3 1u
+Rfeed3 in3 0 1G
+Ifeed4 0 in4 {iin}
+Rfeed4 in4 0 1G
+""" + BIAS_BLOCK + "\n" + CORE_BLOCK
+
+REFDIST_BLOCK = "Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist"
+
+CALCMP_BLOCK = "Xcmp vdd 0 in cmp calcmp"
+
+# Mismatch runs: fixed seeds of the bench's own, kept apart from the seeds of
 # the sign-off's sample runs by an offset
-MISMATCH_SEEDS = [1001 + sample for sample in range(8)]
+MISMATCH_SEEDS = [1001 + sample for sample in range(30)]
 DIES = 1000
 DIE_SEED = 2026
 WORKERS = 2
 
-# Sites of the agreement runs: site 4 wins at 10 uA, the others well below
+# Block operating points
+CORE_CURRENTS = ["5u", "8u", "12u", "17u"]
+DAC_CURRENTS = ["5u", "17u"]
+DAC_LOADS = [0.4, 0.8]
+VOUT0 = 0.6
+
+# Sites of the calibrated agreement runs: site 4 wins at 10 uA, the others well below
 SITES = {1: "5u", 2: "6u", 3: "7u", 4: "10u"}
 AGREE_STOP = 40e-6
 AGREE_WINDOW = (36e-6, 40e-6)
+
+# Check points, away from every block run: site 4 and the pin voltage
+CHECK_SITES = ["6u", "15u", "20u"]
+CHECK_OTHERS = ["2u", "3u", "4u"]
+CHECK_LOADS = [0, 1.1]
 
 LOGIC_LEVELS = """\
 * logic levels through kit buffers, set by code, sel_cmp and sel_ref
@@ -62,57 +111,51 @@ Xb_sel_ref lsel_ref 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
 
 BIT_SOURCE = "Vbit{bit} level{bit} 0 {{vdd*(floor(code/{weight})-2*floor(code/{double}))}}"
 
-CORE_DECK = """\
-model core: wta_core and trim DAC, with the sum current sensed
-{includes}
-.include core_open.spice
-.param code=16 selcmp=0 selref=0 vload=0.6
-Vdd vdd 0 {{vdd}}
-{logic}
-* cell inputs through 1 Gohm: site 4 wins, site 1 stands for the losers
-Iin1 0 in1 5u
-Rin1 in1 0 1G
-Iin2 0 in2 5u
-Rin2 in2 0 1G
-Iin3 0 in3 5u
-Rin3 in3 0 1G
-Iin4 0 in4 10u
-Rin4 in4 0 1G
-
-* bias from refdist, its copies held at a cell input's voltage
-Iref 0 iref 10u
-Rsrcref iref 0 1G
-Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmpr ibias refdist
-Vical1 ical1 0 0.6
-Vical2 ical2 0 0.6
-Vical3 ical3 0 0.6
-Vical4 ical4 0 0.6
-Vicmpr icmpr 0 0.6
-
-* core with its sum node opened by a 0 V source, and the trim DAC
-Xcore vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 summ sumc wta_core_open
-Vsum summ sumc 0
-Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
-Vsenseout iout load 0
-Rload load bias 1k
-Vload bias 0 {{vload}}
-Vicmp icmp 0 0.6
-
-.control
+CONTROL_START = """\
 set num_threads=1
 option num_threads=1
 option itl1=500
-set numdgt=10
+set numdgt=10"""
 
-* each bit alone, no bit, and code 16 steered and into two loads
+CORE_DECK = """\
+model core: wta_core with its bias and the trim DAC, site 4 swept
+{includes}
+.include core_open.spice
+.param code=16 selcmp=0 selref=0
+Vdd vdd 0 {{vdd}}
+{logic}
+* cell inputs through 1 Gohm, each sensed
+Iin1 0 src1 5u
+Rin1 src1 0 1G
+Vsense1 src1 in1 0
+Iin2 0 src2 5u
+Rin2 src2 0 1G
+Vsense2 src2 in2 0
+Iin3 0 src3 5u
+Rin3 src3 0 1G
+Vsense3 src3 in3 0
+Iin4 0 src4 10u
+Rin4 src4 0 1G
+Vsense4 src4 in4 0
+
+{bias}
+
+{core}
+
+* DAC output into the pin load, icmp held at the pin voltage
+Vsenseout iout load 0
+Rload load vpin 1k
+Vload vpin 0 {vout0}
+Vicmp icmp 0 {vout0}
+
+.control
+{control}
+
+* gain and input over site 4, the others at half of it
 {points}
 
 * transition: site 2 swept against site 1 held at 10 uA, the others at 1 uA,
-* code 16, solved afresh at each point by bisection
-alterparam code=16
-alterparam selcmp=0
-alterparam vload=0.6
-reset
+* solved afresh at each point by bisection
 alter iin1 dc = 10u
 alter iin3 dc = 1u
 alter iin4 dc = 1u
@@ -150,8 +193,8 @@ let middle = ($low + $high) / 2
 set middle = "$&middle"
 alter iin2 dc = $middle
 op
-let i1 = 10u - v(in1) / 1G
-let i2 = $middle - v(in2) / 1G
+let i1 = i(vsense1)
+let i2 = i(vsense2)
 echo "core_trip low $low high $high i1 $&i1 i2 $&i2"
 echo core_finished
 .endc
@@ -159,22 +202,67 @@ echo core_finished
 """
 
 CORE_POINT = """\
-alterparam code={code}
-alterparam selcmp={selcmp}
-alterparam vload={vload}
-reset
+alter iin1 dc = {half}
+alter iin2 dc = {half}
+alter iin3 dc = {half}
+alter iin4 dc = {current}
 op
-let pin = i(vsenseout)
-let icmpc = i(vicmp)
-let isum = i(vsum)
-let i4 = 10u - v(in4) / 1G
-let i1 = 5u - v(in1) / 1G
+let i4in = i(vsense4)
+let i1 = i(vsense1)
+let idac = i(vidac)
 let idd = i(vdd)
-echo "core_point code {code} sel_cmp {selcmp} vload {vload} pin $&pin icmp $&icmpc sum $&isum in4 $&v(in4) in1 $&v(in1) i4 $&i4 i1 $&i1 idd $&idd"
+echo "core_point i4 {amps:g} i4in $&i4in i1 $&i1 in4 $&v(in4) in1 $&v(in1) idac $&idac idd $&idd"
 """
 
-CORE_POINTS = [(0, 0, 0.6), (1, 0, 0.6), (2, 0, 0.6), (4, 0, 0.6), (8, 0, 0.6),
-               (16, 0, 0.6), (16, 1, 0.6), (16, 0, 0.4), (16, 0, 0.8)]
+DAC_DECK = """\
+model trim DAC: every code on its own input current
+{includes}
+.include core_open.spice
+.param code=16 selcmp=0 selref=0 iin=10u
+Vdd vdd 0 {{vdd}}
+{logic}
+{feed}
+
+* output into the pin load
+* icmp is held at the pin's voltage, so that the slice is the steering alone;
+* the model carries icmp to the comparator's voltage through kout.
+Vsenseout iout load 0
+Rload load vpin 1k
+Vload vpin 0 {vout0}
+Vicmp icmp 0 {vout0}
+
+.control
+{control}
+
+* every code into 0.6 V
+{codes}
+
+* code 16 steered to icmp, and into two loads
+{steered}
+
+* code 16 at two more input currents
+{currents}
+echo dac_finished
+.endc
+.end
+"""
+
+DAC_POINT = """\
+op
+let iin = i(vidac)
+let pin = i(vsenseout)
+let icmpc = i(vicmp)
+echo "dac_point code {code} sel_cmp {selcmp} vload {vload} iin $&iin pin $&pin icmp $&icmpc"
+"""
+
+# Codes, selects and loads change by alter, which keeps the circuit; only the
+# input current is a parameter, whose change needs a reset.
+DAC_ALTER = "alter {source} dc = {value:.6g}"
+
+DAC_CURRENT = """\
+alterparam iin={iin}
+reset
+""" + DAC_POINT
 
 CALCMP_DECK = """\
 model calcmp: offset of the calibration comparator
@@ -191,15 +279,12 @@ Rsink in 0 1G
 Idelta 0 in {{delta}}
 
 * comparator with a logic input as its load
-X1 vdd 0 in cmp calcmp
+{calcmp}
 XLN load cmp 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15
 XLP load cmp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 
 .control
-set num_threads=1
-option num_threads=1
-option itl1=500
-set numdgt=10
+{control}
 set low = -200e-9
 set high = 200e-9
 alterparam delta=$low
@@ -245,8 +330,25 @@ echo calcmp_finished
 .end
 """
 
+BIAS_DECK = """\
+model bias: supply of the bias cell alone
+{includes}
+Vdd vdd 0 {{vdd}}
+
+{bias}
+
+.control
+{control}
+op
+let idd = i(vdd)
+echo "bias_point idd $&idd"
+echo bias_finished
+.endc
+.end
+"""
+
 REFDIST_DECK = """\
-model refdist: copies of the reference
+model refdist: copies of the reference and the reference detector
 {includes}
 .param selref=1 iin=10u
 Vdd vdd 0 {{vdd}}
@@ -258,7 +360,7 @@ Xb_sel_ref lsel_ref 0 0 vdd vdd sel_ref sky130_fd_sc_hd__buf_2
 Iref 0 srcref {{iin}}
 Rsrcref srcref 0 1G
 Vsenseref srcref iref 0
-Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
+{refdist}
 Vical1 ical1 0 {vsite}
 Vical2 ical2 0 {vsite}
 Vical3 ical3 0 {vsite}
@@ -266,11 +368,51 @@ Vical4 ical4 0 {vsite}
 Vicmp icmp 0 {vcmp}
 
 .control
-set num_threads=1
-option num_threads=1
-set numdgt=10
-* the copies at 10 and 9 uA, and the idle supply with sel_ref low
+{control}
+
+* copies at 10 and 9 uA, and the idle supply with sel_ref low
 {points}
+
+* current at which refok rises, sel_ref high, by bisection
+alterparam selref=1
+alterparam iin=10u
+reset
+set low = 1e-6
+set high = 10e-6
+alter iref dc = $low
+op
+let threshold = v(vdd) / 2
+set threshold = "$&threshold"
+if v(refok) > $threshold
+  echo "error: refok high at the low end"
+  quit 1
+end
+alter iref dc = $high
+op
+if v(refok) < $threshold
+  echo "error: refok never rises"
+  quit 1
+end
+set count = 0
+while $count < 12
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter iref dc = $middle
+  op
+  if v(refok) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+  let count = $count + 1
+  set count = "$&count"
+end
+let middle = ($low + $high) / 2
+set middle = "$&middle"
+alter iref dc = $middle
+op
+let iin = i(vsenseref)
+echo "refok_trip iin $&iin"
 echo refdist_finished
 .endc
 .end
@@ -349,6 +491,65 @@ MODEL_NODES = ["vdd", "0", "site1", "site2", "site3", "site4", "iref", "iout",
                "trim0", "trim1", "trim2", "trim3", "trim4", "sel_ref", "sel_cmp", "cmp", "refok",
                "hot1", "hot2", "hot3", "hot4"]
 
+CHECK_DECK = """\
+model check: transistors and model side by side at points that no block run uses
+{includes}
+.model firmax_va firmax_core
+.param code={code} selcmp=0 selref=0 vload=0.6 i1=2u i2=3u i3=4u i4=10u
+Vdd vdd 0 {{vdd}}
+{logic}
+* output loads of both views on one bias
+Vload vpin 0 {{vload}}
+
+{views}
+
+.control
+pre_osdi {osdi}
+{control}
+{points}
+echo check_finished
+.endc
+.end
+"""
+
+CHECK_VIEW = """\
+* {view}: sites and reference through 1 Gohm, sensed, and the pin load
+Isite1{suffix} 0 {prefix}src1 {{i1}}
+Rsite1{suffix} {prefix}src1 0 1G
+Vsense1{suffix} {prefix}src1 {prefix}site1 0
+Isite2{suffix} 0 {prefix}src2 {{i2}}
+Rsite2{suffix} {prefix}src2 0 1G
+Vsense2{suffix} {prefix}src2 {prefix}site2 0
+Isite3{suffix} 0 {prefix}src3 {{i3}}
+Rsite3{suffix} {prefix}src3 0 1G
+Vsense3{suffix} {prefix}src3 {prefix}site3 0
+Isite4{suffix} 0 {prefix}src4 {{i4}}
+Rsite4{suffix} {prefix}src4 0 1G
+Vsense4{suffix} {prefix}src4 {prefix}site4 0
+Iref{suffix} 0 {prefix}srcref 10u
+Rref{suffix} {prefix}srcref 0 1G
+Vsenseref{suffix} {prefix}srcref {prefix}iref 0
+Vpin{suffix} {prefix}iout {prefix}load 0
+Rload{suffix} {prefix}load vpin 1k
+{dut}"""
+
+CHECK_POINT = """\
+alterparam code={code}
+alterparam selref={selref}
+alterparam vload={vload}
+alterparam i1={i1}
+alterparam i2={i2}
+alterparam i3={i3}
+alterparam i4={i4}
+reset
+op
+let tpin = i(vpin_t)
+let tin = i({sense}_t)
+let mpin = i(vpin_m)
+let min = i({sense}_m)
+echo "check_point i4 {amps:g} vload {vload} sel_ref {selref} code {code} tpin $&tpin tin $&tin mpin $&mpin min $&min"
+"""
+
 YIELD_DECK = """\
 model yield: transition point of {count} drawn dies, site 2 swept against site 1 at 10 uA
 .model firmax_va firmax_core
@@ -415,36 +616,72 @@ def logic_levels():
         BIT_SOURCE.format(bit=bit, weight=2 ** bit, double=2 ** (bit + 1)) for bit in range(5)))
 
 
-def write_block_decks(folder, header, netlist, core_open):
-    """Write the core, calcmp and refdist decks of one die into folder; refdist last."""
+def amps(current):
+    """Return a current written in microamperes with the suffix u, or 0, in amperes."""
+    return float(current[:-1]) * 1e-6 if current.endswith("u") else float(current)
+
+
+def half(current):
+    """Return half of a current written in microamperes with the suffix u, in the same form."""
+    return f"{amps(current) * 1e6 / 2:g}u"
+
+
+def write_block_decks(folder, header, netlist, core_open, vdd):
+    """Write the decks of one die that need no other block's result; return their include lines."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
     (folder / "core_open.spice").write_text(core_open)
     lines = includes(header, netlist, [], ROOT)
-    points = "\n".join(CORE_POINT.format(code=code, selcmp=selcmp, vload=vload)
-                       for code, selcmp, vload in CORE_POINTS)
-    core = CORE_DECK.format(includes=lines, logic=logic_levels(), points=points)
-    (folder / "core.sp").write_text(core)
-    (folder / "calcmp.sp").write_text(CALCMP_DECK.format(includes=lines))
+
+    # core over site 4
+    points = "\n".join(CORE_POINT.format(current=current, half=half(current), amps=amps(current))
+                       for current in CORE_CURRENTS)
+    (folder / "core.sp").write_text(CORE_DECK.format(
+        includes=lines, logic=logic_levels(), bias=BIAS_BLOCK, core=CORE_BLOCK, vout0=VOUT0,
+        control=CONTROL_START, points=points))
+
+    # trim DAC over its codes
+    def bits(code):
+        return "\n".join(DAC_ALTER.format(source=f"vbit{bit}", value=vdd * (code >> bit & 1)) for bit in range(5))
+
+    codes = "\n".join(bits(code) + "\n" + DAC_POINT.format(code=code, selcmp=0, vload=VOUT0)
+                      for code in range(32))
+    steered = [bits(16), DAC_ALTER.format(source="vsel_cmp", value=vdd),
+               DAC_POINT.format(code=16, selcmp=1, vload=VOUT0), DAC_ALTER.format(source="vsel_cmp", value=0)]
+    for vload in DAC_LOADS:
+        steered += [DAC_ALTER.format(source="vload", value=vload), DAC_POINT.format(code=16, selcmp=0, vload=vload)]
+    steered.append(DAC_ALTER.format(source="vload", value=VOUT0))
+    currents = "\n".join(DAC_CURRENT.format(iin=iin, code=16, selcmp=0, vload=VOUT0) for iin in DAC_CURRENTS)
+    (folder / "dac.sp").write_text(DAC_DECK.format(
+        includes=lines, logic=logic_levels(), feed=DAC_FEED, vout0=VOUT0, control=CONTROL_START,
+        codes=codes, steered="\n".join(steered), currents=currents))
+
+    (folder / "calcmp.sp").write_text(CALCMP_DECK.format(
+        includes=lines, calcmp=CALCMP_BLOCK, control=CONTROL_START))
+    (folder / "bias.sp").write_text(BIAS_DECK.format(includes=lines, bias=BIAS_BLOCK, control=CONTROL_START))
     return lines
 
 
 def run_blocks(folder, header, netlist, core_open, vdd):
-    """Run the three block decks of one die and return its block parameters."""
-    lines = write_block_decks(folder, header, netlist, core_open)
+    """Run the block decks of one die and return its block parameters."""
+    lines = write_block_decks(folder, header, netlist, core_open, vdd)
     core = core_parameters(run_ngspice(folder / "core.sp", "core_finished"))
+    dac = dac_parameters(run_ngspice(folder / "dac.sp", "dac_finished"))
     calcmp = calcmp_parameters(run_ngspice(folder / "calcmp.sp", "calcmp_finished"), vdd)
+    bias = corebias_parameters(run_ngspice(folder / "bias.sp", "bias_finished"))
+
+    # refdist with its copies at the core's input voltage and the sink at the comparator's
     points = "\n".join(REF_POINT.format(selref=selref, iin=iin)
                        for selref, iin in ((1, "10u"), (1, "9u"), (0, "10u")))
-    refdist_deck = REFDIST_DECK.format(includes=lines, vsite=f"{core['vsite']:.6g}",
-                                       vcmp=f"{calcmp['vcmp']:.6g}", points=points)
-    (folder / "refdist.sp").write_text(refdist_deck)
+    (folder / "refdist.sp").write_text(REFDIST_DECK.format(
+        includes=lines, refdist=REFDIST_BLOCK, vsite=f"{core['vsite']:.6g}",
+        vcmp=f"{calcmp['vcmp']:.6g}", control=CONTROL_START, points=points))
     refdist = refdist_parameters(run_ngspice(folder / "refdist.sp", "refdist_finished"))
-    return {**core, **calcmp, **refdist}
+    return {**core, **dac, **calcmp, **bias, **refdist}
 
 
 def block_parameters(work, header, netlist, core_open, vdd):
-    """Run the blocks of this die and the short mismatch run; return the parameters and spreads."""
+    """Run the blocks of this die and the seeded mismatch runs; return the parameters and spreads."""
     nominal = run_blocks(work / "blocks", header, netlist, core_open, vdd)
     for name in sorted(nominal):
         progress(f"block parameter {name} = {nominal[name]:.6g}")
@@ -456,9 +693,12 @@ def block_parameters(work, header, netlist, core_open, vdd):
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         samples = list(pool.map(sample, MISMATCH_SEEDS))
-    sigma = spreads(samples, CORE + CALCMP + REFDIST)
+    sigma = spreads(samples, CORE + DAC + CALCMP + REFDIST + BIAS)
     for name in sorted(sigma):
         progress(f"mismatch spread of {name} = {sigma[name]:.4g} over {len(samples)} samples")
+    transitions = np.array([sample["transition"] for sample in samples])
+    progress(f"transition over {len(samples)} samples: mean {transitions.mean() * 1e9:.2f} nA, "
+             f"sigma {transitions.std(ddof=1) * 1e9:.2f} nA")
     return nominal, sigma
 
 
@@ -491,7 +731,7 @@ def write_agreement_decks(work, header, netlist, parameters, image=COSIM_IMAGE):
 
 
 def run_agreement(work, header, netlist, parameters):
-    """Calibrate the transistors and the model alike and return both pin currents over site 4."""
+    """Calibrate the transistors and the model alike; return each view's pin, site 4 and code."""
     decks = write_agreement_decks(work, header, netlist, parameters)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {view: pool.submit(run_ngspice, deck, "agree_finished") for view, deck in decks.items()}
@@ -512,9 +752,46 @@ def run_agreement(work, header, netlist, parameters):
         code = sum(2 ** bit for bit in range(5) if data[f"v(trim{bit})"][-1] > vdd / 2)
         pin = window_mean(time, data["i(vsenseout)"], *AGREE_WINDOW)
         site = window_mean(time, data["i(vsense4)"], *AGREE_WINDOW)
+        if pin <= 0 or site <= 0:
+            raise BenchError(f"the {view} run's pin or site 4 carries no current")
         results[view] = (pin, site, code)
         progress(f"{view}: code {code}, I_MAX {pin * 1e6:.4f} uA with site 4 at {site * 1e6:.4f} uA")
     return results
+
+
+def check_points(code):
+    """Return the operating points of the check deck: sites, loads, then every code on the reference."""
+    others = {f"i{site}": current for site, current in zip((1, 2, 3), CHECK_OTHERS)}
+    points = [{"code": code, "selref": 0, "vload": VOUT0, **others, "i4": current}
+              for current in CHECK_SITES]
+    points += [{"code": code, "selref": 0, "vload": vload, **others, "i4": "10u"} for vload in CHECK_LOADS]
+    points += [{"code": each, "selref": 1, "vload": VOUT0, **others, "i4": "0"} for each in range(32)]
+    return points
+
+
+def write_check_deck(work, header, netlist, parameters, code):
+    """Write the deck that holds both views at the check points, at one code for both."""
+    folder = work / "check"
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+    views = []
+    for view, suffix, prefix in (("transistors", "_t", "t"), ("model", "_m", "m")):
+        nodes = [prefix + node if node in ("site1", "site2", "site3", "site4", "iref", "iout", "cmp",
+                                           "refok", "hot1", "hot2", "hot3", "hot4") else node
+                 for node in MODEL_NODES]
+        if view == "transistors":
+            dut = f"Xdut{suffix} " + " ".join(nodes) + " firmax_core"
+        else:
+            dut = instance_line(f"Ndut{suffix}", nodes, "firmax_va", parameters)
+        views.append(CHECK_VIEW.format(view=view, suffix=suffix, prefix=prefix, dut=dut))
+    points = "\n".join(CHECK_POINT.format(**point, amps=amps(point["i4"]),
+                                           sense="vsenseref" if point["selref"] else "vsense4")
+                       for point in check_points(code))
+    deck = folder / "check.sp"
+    deck.write_text(CHECK_DECK.format(
+        includes=includes(header, netlist, ["wta_core", "firmax_core"], ROOT), code=code,
+        logic=logic_levels(), views="\n\n".join(views), osdi=OSDI, control=CONTROL_START, points=points))
+    return deck
 
 
 def run_yield(work, nominal, sigma):
@@ -562,27 +839,40 @@ def main():
         core_open = open_core(subcircuit(netlist.read_text(), "wta_core"), progress)
         nominal, sigma = block_parameters(work, header, netlist, core_open, vdd)
 
-        # the model against the transistors
+        # calibrate both views at site 4 at 10 uA
         parameters = instance_parameters(nominal)
         results = run_agreement(work, header, netlist, parameters)
-        model_pin, _, model_code = results["model"]
-        transistor_pin, _, transistor_code = results["transistors"]
-        error = 100 * abs(model_pin / transistor_pin - 1)
+        model_pin, model_site, model_code = results["model"]
+        transistor_pin, transistor_site, transistor_code = results["transistors"]
+        error = 100 * abs((model_pin / model_site) / (transistor_pin / transistor_site) - 1)
+
+        # compare both views where no block run looked, at the transistors' code
+        deck = write_check_deck(work, header, netlist, parameters, transistor_code)
+        checks = check_figures(run_ngspice(deck, "check_finished"))
+        for name, value in checks.items():
+            progress(f"{name} = {value:.4f} at code {transistor_code}")
 
         # drawn dies
         points = transition_points_checked(run_yield(work, nominal, sigma))
         share = yield_pct(points)
+        bound = yield_bound_pct(nominal["transition"], sigma["transition"], len(MISMATCH_SEEDS))
     except (BenchError, CalibrationError, ModelError, OSError, ValueError) as error_raised:
         print(f"model bench failed: {error_raised}", file=sys.stderr)
         return 1
 
+    progress("the yield bound is a normal tail with the transition sigma at its upper 95% bound "
+             f"over {len(MISMATCH_SEEDS)} samples")
     print(f"instance line: {instance_line('Ndut', MODEL_NODES, 'firmax_va', parameters)}")
     print(f"imax_error_pct = {error:.4f}")
+    for name, value in checks.items():
+        print(f"{name} = {value:.4f}")
+    print(f"imax_error_max_pct = {max([error, *checks.values()]):.4f}")
     print(f"model_code = {model_code}")
     print(f"transistor_code = {transistor_code}")
     print(f"transition_offset_ua = {nominal['transition'] * 1e6:.4f}")
     print(f"transition_sigma_ua = {sigma['transition'] * 1e6:.4f}")
     print(f"yield_pct = {share:.1f}")
+    print(f"yield_bound_pct = {bound:.1f}")
     return 0
 
 

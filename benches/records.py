@@ -3,6 +3,7 @@
 
 import csv
 import json
+import math
 import subprocess
 import sys
 import time
@@ -505,7 +506,7 @@ Every figure below comes from the run folder {folder}, made on commit {made_on},
 
 ## Drawn dies
 
-The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds {seeds[0]} to {seeds[-1]}, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed {summary['die_seed']}, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from {len(seeds)} samples is itself uncertain by about a quarter, so the tails below are estimates. The blocks and the draws took {seconds['blocks']:.0f} s.
+The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds {seeds[0]} to {seeds[-1]}, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed {summary['die_seed']}, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from {len(seeds)} samples is itself uncertain by about {100 / math.sqrt(2 * (len(seeds) - 1)):.0f}%, so the tails below are estimates. The blocks and the draws took {seconds['blocks']:.0f} s.
 
 ## Trim DAC linearity
 

@@ -11,7 +11,9 @@
 // the clean-clone CI runs of commits 5edff3d and 33d85fc (the same line),
 // rounded to six digits, except the comparator offsets os1..os4, which
 // default to zero (that line gives os2 = 2.93 nA, the transition offset of
-// -2.9 nA).
+// -2.9 nA), and gslope, dslope and irefok, which that line did not hold.
+// Their defaults give no change of gain with current and refok at half of
+// inom.
 // Every parameter is an instance parameter, so that one .model card serves
 // many drawn dies.
 
@@ -53,6 +55,8 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   (*type="instance"*) parameter real os4 = 0.0;
   // resolution (A)
   (*type="instance"*) parameter real wres = 1.95e-09 from (0:inf);
+  // relative change of every cell's gain per ampere of its input about inom (1/A)
+  (*type="instance"*) parameter real gslope = 0.0;
 
   // trim DAC: output over the sum current = base + the steps of the bits
   // that are set (nominally lsb * code), less the half-LSB slice while sel_cmp
@@ -67,6 +71,8 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   // output change with the pin voltage (1/V), and the voltage of no change (V)
   (*type="instance"*) parameter real kout = -0.000617388;
   (*type="instance"*) parameter real vout0 = 0.6;
+  // relative change of the DAC's ratio per ampere of its input about inom (1/A)
+  (*type="instance"*) parameter real dslope = 0.0;
 
   // reference distribution: copies of the current entering iref
   // site 1 copy
@@ -88,7 +94,10 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   (*type="instance"*) parameter real vcmp = 0.723606;
 
   // reference detector: refok is high while the current entering iref
-  // exceeds half of inom; width of its threshold (A)
+  // exceeds irefok
+  // threshold (A)
+  (*type="instance"*) parameter real irefok = 5e-6 from (0:inf);
+  // width of the threshold (A)
   (*type="instance"*) parameter real okres = 0.1e-6 from (0:inf);
 
   // supply current of the core, comparators and references, without the trim DAC (A)
@@ -101,7 +110,7 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   real x1, x2, x3, x4, y1, y2, y3, y4;
   real lo, hi, mid, f, fprime, level;
   real u1, u2, u3, u4, s1, s2, s3, s4;
-  real isum, idac, ipin, icmp, isink, total;
+  real g1, g2, g3, g4, isum, ratio, idac, ipin, icmp, isink, total;
   integer k;
 
   // smooth unit step, 0 to 1 over a width of about one unit
@@ -177,7 +186,11 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
     s2 = y2 * step(u2) / max(level, 1e-15);
     s3 = y3 * step(u3) / max(level, 1e-15);
     s4 = y4 * step(u4) / max(level, 1e-15);
-    isum = s1 * gain1 * x1 + s2 * gain2 * x2 + s3 * gain3 * x3 + s4 * gain4 * x4;
+    g1 = gain1 * (1 + gslope * (x1 - inom));
+    g2 = gain2 * (1 + gslope * (x2 - inom));
+    g3 = gain3 * (1 + gslope * (x3 - inom));
+    g4 = gain4 * (1 + gslope * (x4 - inom));
+    isum = s1 * g1 * x1 + s2 * g2 * x2 + s3 * g3 * x3 + s4 * g4 * x4;
 
     // winner flags: a switch conducts from one resolution below the level,
     // so a tie (each cell about half a resolution below it) keeps every tied
@@ -189,7 +202,8 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
 
     // trim DAC and output steering
     gdac = base + step0 * bit0 + step1 * bit1 + step2 * bit2 + step3 * bit3 + step4 * bit4;
-    idac = (gdac - slice * sc) * isum;
+    ratio = 1 + dslope * (isum - inom);
+    idac = (gdac - slice * sc) * ratio * isum;
     ipin = (1 - sc) * idac * (1 + kout * (V(iout, vss) - vout0));
     icmp = sc * idac * (1 + kout * (vcmp - vout0));
     I(vdd, iout) <+ ipin;
@@ -199,7 +213,7 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
     V(cmp, vss) <+ supply * step((icmp - sr * isink - cmpos) / cmpres);
 
     // reference detector
-    V(refok, vss) <+ supply * step((iin - 0.5 * inom) / okres);
+    V(refok, vss) <+ supply * step((iin - irefok) / okres);
 
     // pins and supply; the DAC's unused branches and the calibration path
     // return to vss
@@ -208,7 +222,7 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
     I(site3, vss) <+ isite3;
     I(site4, vss) <+ isite4;
     I(iref, vss) <+ iin;
-    total = (base + step0 + step1 + step2 + step3 + step4 + slice) * isum;
+    total = (base + step0 + step1 + step2 + step3 + step4 + slice) * ratio * isum;
     gdump = total - ipin;
     I(vdd, vss) <+ idd0 + gdump;
   end

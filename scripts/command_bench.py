@@ -83,17 +83,23 @@ def cosim_image(image, folder):
 
 
 def run_ngspice(deck, log, finished, progress):
-    """Run one deck in batch and return its log lines; any sign of failure raises."""
+    """Run one deck in batch and return its output lines; any sign of failure raises.
+
+    The messages go to a file of their own beside the log, because ngspice
+    writes them unbuffered while its output is buffered, so that a shared file
+    can get a message in the middle of an output line.
+    """
     progress(f"running ngspice on {deck.name}")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
+    messages = log.with_name(log.name + ".err")
+    with open(log, "w") as handle, open(messages, "w") as errors:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=errors)
     lines = log.read_text(errors="replace").splitlines()
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    failures = [line for line in lines if FAILURE.search(line)]
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}, see {log} and {messages}")
+    failures = [line for line in lines + messages.read_text(errors="replace").splitlines()
+                if FAILURE.search(line)]
     if failures:
-        raise BenchError(f"{deck.name} failed: {failures[0].strip()} (see {log})")
+        raise BenchError(f"{deck.name} failed: {failures[0].strip()} (see {log} and {messages})")
     if not any(line.strip() == finished for line in lines):
         raise BenchError(f"{deck.name} did not reach its end, see {log}")
     return lines

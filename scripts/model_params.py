@@ -267,6 +267,58 @@ def instance_parameters(block, inom=INPUT):
     return parameters
 
 
+def _error_pct(point, tag):
+    """Model's gain against the transistors' at one point, in percent of reading."""
+    gains = []
+    for view in ("t", "m"):
+        pin, current = _field(point, f"{view}pin", tag), _field(point, f"{view}in", tag)
+        if pin <= 0 or current <= 0:
+            raise ModelError(f"a {tag} line has no current at the pin or the input: {point}")
+        gains.append(pin / current)
+    return 100.0 * abs(gains[1] / gains[0] - 1)
+
+
+def _load_name(vload):
+    text = f"{vload:g}"
+    return text.replace(".", "v") if "." in text else f"{text}v"
+
+
+def check_figures(lines, vout0=0.6):
+    """Return the agreement of model and transistors at the check deck's points.
+
+    check_point: i4 (site 4's nominal current), vload, sel_ref, code, and for
+    each view (t for transistors, m for the model) pin and in, the pin current
+    and the current entering the compared input (site 4, or iref with sel_ref
+    high). Each figure is the model's gain against the transistors' in
+    percent: one for each site-4 current into vout0, one for each other pin
+    voltage, and the largest over the code sweep with sel_ref high, which must
+    hold every code once.
+    """
+    tag = "check_point"
+    points = read_points(lines, tag)
+    sites = sorted((point for point in points if _field(point, "sel_ref", tag) == 0
+                    and abs(_field(point, "vload", tag) - vout0) < 1e-9),
+                   key=lambda point: _field(point, "i4", tag))
+    loads = sorted((point for point in points if _field(point, "sel_ref", tag) == 0
+                    and abs(point["vload"] - vout0) >= 1e-9), key=lambda point: point["vload"])
+    sweep = [point for point in points if point["sel_ref"] == 1]
+    if not sites or not loads:
+        raise ModelError(f"the check deck printed {len(sites)} site points and {len(loads)} load points")
+    codes = sorted(int(round(_field(point, "code", tag))) for point in sweep)
+    if codes != list(range(32)):
+        raise ModelError(f"the code sweep holds {len(codes)} points, expected codes 0 to 31 once each")
+
+    figures = {}
+    for point in sites:
+        figures[f"imax_error_{point['i4'] * 1e6:g}ua_pct"] = _error_pct(point, tag)
+    for point in loads:
+        figures[f"imax_error_{_load_name(point['vload'])}_pct"] = _error_pct(point, tag)
+    if len(figures) != len(sites) + len(loads):
+        raise ModelError("two check points give the same figure")
+    figures["code_sweep_error_max_pct"] = max(_error_pct(point, tag) for point in sweep)
+    return figures
+
+
 def instance_line(name, nodes, model, parameters):
     """Return an ngspice instance line of the model with every parameter written out."""
     values = " ".join(f"{key}={value:.9g}" for key, value in parameters.items())

@@ -7,17 +7,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 from model_params import (  # noqa: E402
-    ModelError, calcmp_parameters, core_parameters, corebias_parameters, dac_parameters, draw_dies,
-    instance_parameters, read_points, refdist_parameters, spreads, transition_points, yield_bound_pct,
+    ModelError, calcmp_parameters, check_figures, core_parameters, corebias_parameters, dac_parameters,
+    draw_dies, instance_parameters, read_points, refdist_parameters, spreads, transition_points, yield_bound_pct,
     yield_pct)
-
-
 
 CORE_CURRENTS = [5e-6, 8e-6, 12e-6, 17e-6]
 
@@ -227,3 +226,85 @@ def test_yield_bound_known_answers():
             yield_bound_pct(0.0, sigma, 30)
     with pytest.raises(ModelError):
         yield_bound_pct(0.0, 1e-7, 1)
+
+
+def check_lines(site_errors=(0.1, -0.2, 0.4), load_errors=(0.05, -0.3), code_errors=None):
+    """Lines that the check deck would print, the model's gain off the transistors' by known percentages."""
+    code_errors = code_errors if code_errors is not None else [0.01 * (code % 7) for code in range(32)]
+
+    def line(i4, vload, sel_ref, code, error, tin):
+        tpin = 1.01 * tin
+        mpin = tpin * (1 + error / 100)
+        return (f"check_point i4 {i4!r} vload {vload} sel_ref {sel_ref} code {code} "
+                f"tpin {tpin!r} tin {tin!r} mpin {mpin!r} min {tin!r}")
+
+    lines = [line(i4, 0.6, 0, 17, error, i4) for i4, error in zip((6e-6, 15e-6, 20e-6), site_errors)]
+    lines += [line(10e-6, vload, 0, 17, error, 10e-6) for vload, error in zip((0, 1.1), load_errors)]
+    lines += [line(0, 0.6, 1, code, error, 9.9993e-6) for code, error in enumerate(code_errors)]
+    return lines
+
+
+def test_check_figures_known_answer():
+    found = check_figures(check_lines())
+    assert list(found) == ["imax_error_6ua_pct", "imax_error_15ua_pct", "imax_error_20ua_pct",
+                           "imax_error_0v_pct", "imax_error_1v1_pct", "code_sweep_error_max_pct"]
+    assert found["imax_error_6ua_pct"] == pytest.approx(0.1)
+    assert found["imax_error_15ua_pct"] == pytest.approx(0.2)
+    assert found["imax_error_20ua_pct"] == pytest.approx(0.4)
+    assert found["imax_error_0v_pct"] == pytest.approx(0.05)
+    assert found["imax_error_1v1_pct"] == pytest.approx(0.3)
+    assert found["code_sweep_error_max_pct"] == pytest.approx(0.06)
+    # the worst code is found wherever it lies, and the order of the lines does not matter
+    errors = [0.0] * 32
+    errors[0], errors[31] = -0.5, 0.2
+    assert check_figures(check_lines(code_errors=errors))["code_sweep_error_max_pct"] == pytest.approx(0.5)
+    assert check_figures(check_lines()[::-1]) == pytest.approx(found)
+
+
+def test_check_figures_use_the_entering_currents():
+    # a model pin that follows its own, lower input current agrees exactly
+    lines = [line.replace("min 6e-06", "min 5.9e-06").replace(
+        f"mpin {1.01 * 6e-6 * 1.001!r}", f"mpin {1.01 * 5.9e-6!r}") for line in check_lines()]
+    assert check_figures(lines)["imax_error_6ua_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_check_figures_missing_or_garbled_fail():
+    lines = check_lines()
+    with pytest.raises(ModelError):
+        check_figures([line for line in lines if " code 12 " not in line])
+    with pytest.raises(ModelError):
+        check_figures(lines + [lines[-1]])
+    with pytest.raises(ModelError):
+        check_figures([line for line in lines if " sel_ref 1 " in line])
+    with pytest.raises(ModelError):
+        check_figures([line for line in lines if "vload 0.6" in line])
+    with pytest.raises(ModelError):
+        check_figures([lines[0].replace("tpin", "tpim")] + lines[1:])
+    with pytest.raises(ModelError):
+        check_figures([lines[0].split(" mpin ")[0] + " mpin 0 min 6e-06"] + lines[1:])
+    with pytest.raises(ModelError):
+        check_figures(lines[:1] + lines)
+    with pytest.raises(ModelError):
+        check_figures([])
+
+
+def full_block():
+    return {**core_parameters(core_lines()), **dac_parameters(dac_lines()), "cmpos": 0.0, "vcmp": 0.7,
+            "idd_calcmp": 1e-6, **refdist_parameters(REF_LINES), "idd_bias": 1e-6}
+
+
+def test_instance_parameters_carry_the_slopes_and_the_refok_threshold():
+    parameters = instance_parameters(full_block())
+    assert parameters["gslope"] == pytest.approx(-2e3)
+    assert parameters["dslope"] == pytest.approx(1e3)
+    assert parameters["irefok"] == pytest.approx(5.2e-6)
+
+
+def test_model_declares_every_instance_parameter():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("rtl_bench", ROOT / "benches" / "rtl.py")
+    rtl_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(rtl_bench)
+    names = list(instance_parameters(full_block()))
+    print("checking", len(names), "parameters against model/firmax.va")
+    assert set(rtl_bench.read_model(ROOT / "model" / "firmax.va", names)) == set(names)

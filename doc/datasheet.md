@@ -44,7 +44,7 @@ The trim DAC gives (0.9225 + 0.005 code) of the core current in normal operation
 
 ## Simulating firmax with its Verilog-A model
 
-`model/firmax.va` describes `firmax_core`, the analog part of firmax, as its equations: each site current through its selector, the maximum operator I = sum of I_i U(I_i - I) with a smooth step as wide as the core comparator's resolution, each cell's gain to the collecting mirror, each comparator's offset, the trim DAC (base plus the step of each set bit, less the half-LSB slice while `sel_cmp` is high, and its change with the pin voltage), the calibration comparator's offset, the reference copies and the supply current. Its ports are those of `firmax_core`, and the logic's signals are voltages. It is continuous in time and has no dynamics: I_MAX, `cmp` and the flags follow their inputs at once.
+`model/firmax.va` describes `firmax_core`, the analog part of firmax, as its equations: each site current through its selector, the maximum operator I = sum of I_i U(I_i - I) with a smooth step as wide as the core comparator's resolution, each cell's gain to the collecting mirror and its change with the cell's current, each comparator's offset, the trim DAC (base plus the step of each set bit, less the half-LSB slice while `sel_cmp` is high, and its change with the pin voltage and with its own input current), the calibration comparator's offset, the reference copies, the reference detector's threshold and the supply current. Its ports are those of `firmax_core`, and the logic's signals are voltages. It is continuous in time and has no dynamics: I_MAX, `cmp` and the flags follow their inputs at once.
 
 Compile it with OpenVAF (`make model` writes `build/model/firmax.osdi`, or `openvaf model/firmax.va -o firmax.osdi`), load the OSDI file before the circuit is read, and place one instance:
 
@@ -54,16 +54,27 @@ pre_osdi firmax.osdi
 .endc
 .model firmax_va firmax_core
 Nfirmax vdd vss site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4
-+ sel_ref sel_cmp cmp hot1 hot2 hot3 hot4 firmax_va
++ sel_ref sel_cmp cmp refok hot1 hot2 hot3 hot4 firmax_va
 ```
 
 Without parameters on the instance line the model is the typical corner's. For another corner, copy the parameters from the instance line that the model bench prints at that corner (`signoff sim signoff/firmax.toml model --corner CORNER`, in its run folder's `command.log`). The search logic is `rtl/firmax_cal.sv`; `spice/firmax_logic.spice` runs it in ngspice through d_cosim and kit buffers, as the function and model benches do. The PTAT cells are not in the model: feed the site pins with currents, or place `ptat` from `cells/`.
 
-The model bench takes every parameter from runs of the blocks at the run's corner (the core with the trim DAC, the calibration comparator and the reference distribution, with the drawn core's extraction), calibrates the model and the transistors with the same logic and site currents, and compares I_MAX with site 4 at 10 uA. It also runs the same blocks over eight seeded mismatch samples, draws 1000 dies of the model from the spread of each parameter, and counts the dies whose transition point lies within 10 uA +- 0.5 uA.
+The model bench takes every parameter from runs of the blocks at the run's corner, each under its own conditions and with the drawn core's extraction:
+
+| Block run | Conditions | Parameters |
+|---|---|---|
+| Core with its bias and the trim DAC as load | site 4 at 5, 8, 12 and 17 uA, the others at half of it; site 2 swept past site 1 at 10 uA | gain and its slope, site input, transition offset, supply |
+| Trim DAC | every code on a 10 uA input into 0.6 V; code 16 steered to `icmp`, into 0.4 and 0.8 V, and on 5 and 17 uA | base, steps, slice, output slope, slope with the input current |
+| Calibration comparator | balanced 10 uA source and sink, swept apart | offset, input voltage, supply |
+| Reference distribution | 9 and 10 uA with `sel_ref` high, 10 uA with it low, and `iref` swept for `refok` | copies, sink, pin, refok threshold, idle supply |
+| Bias cell | alone | supply |
+
+It calibrates the model and the transistors with the same logic and site currents and compares I_MAX with site 4 at 10 uA. It then compares both, at the transistors' code, where no block run looked: site 4 at 6, 15 and 20 uA with the others at 2, 3 and 4 uA, `iout` at 0 and 1.1 V with site 4 at 10 uA, and every code with site 1 on the reference (the cal bench's sweep). It also runs the blocks over 30 seeded mismatch samples, draws 1000 dies of the model from the spread of each parameter, and counts the dies whose transition point lies within 10 uA +- 0.5 uA. Beside that yield it prints a lower bound, the share of a normal transition within the window with its sigma raised to the upper 95% bound that 30 samples allow. Both are normal tails, not counts of transistor runs.
 
 The model does not hold:
 - settling, overshoot and the loop's stability, which the transistor benches give;
 - the loss of output current near 1.1 V on `iout` at the fast, hot, low-supply corner, beyond its linear term about 0.6 V;
+- the curvature of the gain over the site current, beyond the straight lines fitted from 5 to 17 uA;
 - the history of the flags at a tie: the model raises every tied flag at once;
 - noise, and the site selectors' own errors (it steers the site currents without loss).
 
