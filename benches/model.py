@@ -662,10 +662,12 @@ def write_block_decks(folder, header, netlist, core_open, vdd):
     return lines
 
 
-def run_blocks(folder, header, netlist, core_open, vdd):
-    """Run the block decks of one die and return its block parameters."""
+def run_blocks(folder, header, netlist, core_open, vdd, core_only=False):
+    """Run the block decks of one die, or its core deck alone, and return its block parameters."""
     lines = write_block_decks(folder, header, netlist, core_open, vdd)
     core = core_parameters(run_ngspice(folder / "core.sp", "core_finished"))
+    if core_only:
+        return core
     dac = dac_parameters(run_ngspice(folder / "dac.sp", "dac_finished"))
     calcmp = calcmp_parameters(run_ngspice(folder / "calcmp.sp", "calcmp_finished"), vdd)
     bias = corebias_parameters(run_ngspice(folder / "bias.sp", "bias_finished"))
@@ -680,8 +682,12 @@ def run_blocks(folder, header, netlist, core_open, vdd):
     return {**core, **dac, **calcmp, **bias, **refdist}
 
 
-def block_parameters(work, header, netlist, core_open, vdd):
-    """Run the blocks of this die and the seeded mismatch runs; return the parameters and spreads."""
+def block_parameters(work, header, netlist, core_open, vdd, every_spread=True):
+    """Run the blocks of this die and the seeded mismatch runs; return the parameters and spreads.
+
+    Without every_spread the mismatch runs hold the core deck alone, which
+    gives every spread that the transition needs.
+    """
     nominal = run_blocks(work / "blocks", header, netlist, core_open, vdd)
     for name in sorted(nominal):
         progress(f"block parameter {name} = {nominal[name]:.6g}")
@@ -689,11 +695,12 @@ def block_parameters(work, header, netlist, core_open, vdd):
     def sample(seed):
         folder = work / f"mismatch_{seed}"
         folder.mkdir(exist_ok=True)
-        return run_blocks(folder, mismatch_header(header, seed, folder), netlist, core_open, vdd)
+        return run_blocks(folder, mismatch_header(header, seed, folder), netlist, core_open, vdd,
+                          core_only=not every_spread)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         samples = list(pool.map(sample, MISMATCH_SEEDS))
-    sigma = spreads(samples, CORE + DAC + CALCMP + REFDIST + BIAS)
+    sigma = spreads(samples, CORE + DAC + CALCMP + REFDIST + BIAS if every_spread else CORE)
     for name in sorted(sigma):
         progress(f"mismatch spread of {name} = {sigma[name]:.4g} over {len(samples)} samples")
     transitions = np.array([sample["transition"] for sample in samples])
@@ -837,7 +844,7 @@ def main():
             if not path.is_file():
                 raise BenchError(f"missing {path}, run {make} first")
         core_open = open_core(subcircuit(netlist.read_text(), "wta_core"), progress)
-        nominal, sigma = block_parameters(work, header, netlist, core_open, vdd)
+        nominal, sigma = block_parameters(work, header, netlist, core_open, vdd, every_spread=False)
 
         # calibrate both views at site 4 at 10 uA
         parameters = instance_parameters(nominal)

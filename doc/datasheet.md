@@ -69,7 +69,7 @@ The model bench takes every parameter from runs of the blocks at the run's corne
 | Reference distribution | 9 and 10 uA with `sel_ref` high, 10 uA with it low, and `iref` swept for `refok` | copies, sink, pin, refok threshold, idle supply |
 | Bias cell | alone | supply |
 
-It calibrates the model and the transistors with the same logic and site currents and compares I_MAX with site 4 at 10 uA. It then compares both, at the transistors' code, where no block run looked: site 4 at 6, 15 and 20 uA with the others at 2, 3 and 4 uA, `iout` at 0 and 1.1 V with site 4 at 10 uA, and every code with site 1 on the reference (the cal bench's sweep). It also runs the blocks over 30 seeded mismatch samples, draws 1000 dies of the model from the spread of each parameter, and counts the dies whose transition point lies within 10 uA +- 0.5 uA. Beside that yield it prints a lower bound, the share of a normal transition within the window with its sigma raised to the upper 95% bound that 30 samples allow. Both are normal tails, not counts of transistor runs.
+It calibrates the model and the transistors with the same logic and site currents and compares I_MAX with site 4 at 10 uA. It then compares both, at the transistors' code, where no block run looked: site 4 at 6, 15 and 20 uA with the others at 2, 3 and 4 uA, `iout` at 0 and 1.1 V with site 4 at 10 uA, and every code with site 1 on the reference (the cal bench's sweep). It also runs the core deck over 30 seeded mismatch samples, draws 1000 dies of the model from the spread of each of the core's parameters, and counts the dies whose transition point lies within 10 uA +- 0.5 uA. Beside that yield it prints a lower bound, the share of a normal transition within the window with its sigma raised to the upper 95% bound that 30 samples allow. Both are normal tails, not counts of transistor runs.
 
 The model does not hold:
 - settling, overshoot and the loop's stability, which the transistor benches give;
