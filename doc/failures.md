@@ -170,3 +170,6 @@ The sizes were swept with the bench deck run directly at the four crossings and 
 
 ## Stale cell-input load in the PTAT design benches
 The design benches ptat and ptat_temp, which no row uses, loaded the PTAT cell with an input diode of W=6 L=3, the wta_cell input diode before it was resized to W=12 L=6 for matching. The ratio W/L is the same, so the diode's voltage and the cascoded cell's current moved little, but the load was not the next stage as drawn. Both benches now load the cell with W=12 L=6, and the site-current curve in the datasheet was drawn again from a fresh run. The rows on the site current (ptat_current_min and ptat_current_max and their mismatch rows) come from the startup bench, which runs the whole macro, and were never affected.
+
+## Block output cut by ngspice's notes
+In a mismatch run of the trim DAC deck a point's line read `icmp Note: Starting dynamic gmin stepping`, and the model bench failed on a garbled value. ngspice writes its notes unbuffered and its output buffered, so a note that lands in a shared log file can split an output line. The command benches now write ngspice's messages to a file of their own beside each log (`*.log.err`) and read the output lines from the log alone. Both files are still searched for errors.
