@@ -63,6 +63,7 @@ meas tran idd_high avg i(vdd) from=24u to=25u
 meas tran icore avg i(vbias) from=24u to=25u
 meas tran refok_low avg v(refok) from=4u to=5u
 meas tran refok_high avg v(refok) from=24u to=25u
+meas tran vdd_level avg v(vdd) from=24u to=25u
 meas tran iin avg i(vref) from=24u to=25u
 meas tran i1 avg i(v1) from=24u to=25u
 meas tran i2 avg i(v2) from=24u to=25u
@@ -85,9 +86,10 @@ let ical4_error_pct = (10*i4/iin - 1)*100
 let sink_load_error_pct = (-isink/iin - 1)*100
 let ibias_copy_ua = iunit*1e6
 let corebias_ua = icore*1e6
-let refok_deselected = refok_low / {vdd}
-let refok_selected = refok_high / {vdd}
-print bias_low_ua bias_high_ua corebias_ua ical1_ua ical2_ua ical3_ua ical4_ua refok_deselected refok_selected
+let refok_deselected = refok_low / vdd_level
+let refok_selected = refok_high / vdd_level
+print bias_low_ua bias_high_ua corebias_ua ical1_ua ical2_ua ical3_ua ical4_ua
+print refok_deselected refok_selected
 print ical1_error_pct ical2_error_pct ical3_error_pct ical4_error_pct sink_load_error_pct ibias_copy_ua viref vical1
 
 * settling after sel_ref rises, to 0.1 %
@@ -140,7 +142,7 @@ alter vf2 dc=0.6
 alter vf3 dc=0.6
 alter vf4 dc=0.6
 dc iref2 0 10u 20n
-let half = {vdd} / 2
+let half = v(vdd2)[0] / 2
 meas dc refok_trip when v(ok2)=half rise=1
 let refok_trip_ua = refok_trip * 1e6
 print refok_trip_ua
