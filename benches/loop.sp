@@ -46,16 +46,15 @@ Xsel1 vdd 0 site1 ical1 in1 sel_ref sitesel
 Xsel2 vdd 0 site2 ical2 in2 sel_ref sitesel
 Xsel3 vdd 0 site3 ical3 in3 sel_ref sitesel
 Xsel4 vdd 0 site4 ical4 in4 sel_ref sitesel
-Xcore vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 summ sumc wta_core_open
+Xcore vdd 0 in1 in2 in3 in4 ibias idac hot1 hot2 hot3 hot4 summ sumc wta_core_open
 
 * output copy and calibration blocks
-Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
+Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
 Xcmp vdd 0 icmp cmp calcmp
 Xref vdd 0 iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
 
 * estimated wire loads of firmax_core
-Cwire_pg pg 0 100f
-Cwire_pc pc 0 50f
+Cwire_idac idac 0 50f
 Cwire_ibias ibias 0 100f
 Cwire_icmp icmp 0 30f
 

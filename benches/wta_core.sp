@@ -27,24 +27,13 @@ Rbias ibias 0 1G
 XMbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 + nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* output copy: one collecting mirror output, drawn as the layout draws it (two
-* halves of the unit and of its cascode), into the pin bias of 0.6 V.
-* Keep these at the size of the pmirror units and cascodes, or the row reads
-* their ratio instead of the core's error.
-XMcopy1 copy pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XMcopy2 copy pg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XMcascode1 iout pc copy vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XMcascode2 iout pc copy vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-Vsenseout iout load 0
+* output copy: the fifth mirror output, idac, into the pin bias of 0.6 V
+Vsenseout idac load 0
 Rload load bias 1k
 Cload load 0 2p
 Vload bias 0 0.6
 
-Xdut vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 wta_core
+Xdut vdd 0 in1 in2 in3 in4 ibias idac hot1 hot2 hot3 hot4 wta_core
 
 .control
 set num_threads=1

@@ -8,7 +8,8 @@ def fmt(v):
 
 def schematic(path, title, ports, groups, columns=4):
     """ports: list of (name, kind); groups: list of (label, [devices]);
-    device: (name, model, W, L, d, g, s, b, note)."""
+    device: (name, model, W, L, d, g, s, b, note). A resistor takes its two ends
+    in d and g and its body in s; a capacitor its two plates in d and g."""
     out = [HEAD.rstrip('\n')]
     out.append('T {%s} 0 -520 0 0 0.4 0.4 {}' % title)
     generator = path.rsplit('/', 1)[-1].replace('.sch', '_gen.py')
@@ -26,12 +27,26 @@ def schematic(path, title, ports, groups, columns=4):
         for k, (name, model, w, l, d, g, s, b, note) in enumerate(devices):
             x = 100 + (k % columns) * 420
             y = y0 + (k // columns) * 170
-            kind = 'n' if model.startswith('nfet') else 'p'
-            out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=1 mult=1 model=%s spiceprefix=X}'
-                       % (model, x, y, name, fmt(l), fmt(w), model))
-            nets = {'d': d, 'g': g, 's': s, 'b': b}
-            for term, (dx, dy) in PINS[kind].items():
-                lab(x + dx, y + dy, nets[term], dx > 0)
+            if model.startswith('res_'):
+                # resistor: d and g name the P and M ends, s the body
+                out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s W=%s L=%s model=%s spiceprefix=X mult=1}'
+                           % (model, x, y, name, fmt(w), fmt(l), model))
+                lab(x, y - 30, d, True)
+                lab(x, y + 30, g, True)
+                lab(x - 20, y, s, False)
+            elif model.startswith('cap_'):
+                # capacitor: d and g name the c0 and c1 plates
+                out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s W=%s L=%s MF=1 model=%s spiceprefix=X}'
+                           % (model, x, y, name, fmt(w), fmt(l), model))
+                lab(x, y - 30, d, True)
+                lab(x, y + 30, g, True)
+            else:
+                kind = 'n' if model.startswith('nfet') else 'p'
+                out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=1 mult=1 model=%s spiceprefix=X}'
+                           % (model, x, y, name, fmt(l), fmt(w), model))
+                nets = {'d': d, 'g': g, 's': s, 'b': b}
+                for term, (dx, dy) in PINS[kind].items():
+                    lab(x + dx, y + dy, nets[term], dx > 0)
             if note:
                 out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 90, y - 40))
         y0 += ((len(devices) + columns - 1) // columns) * 170 + 140

@@ -5,10 +5,10 @@ set size {
     wta_cell.M1  {12 6}
     wta_cell.M2  {12 6}
     wta_cell.M3  {13.2 6}
-    wta_cell.M4  {2 2}
+    wta_cell.M4  {3 2}
     wta_cell.M5  {1 0.75}
     wta_cell.M6  {1 0.75}
-    wta_cell.M7  {2 0.5}
+    wta_cell.M7  {0.42 1}
     wta_cell.M8  {2 0.5}
     wta_cell.M9  {2 2}
     wta_cell.M10 {0.42 8}
@@ -26,11 +26,12 @@ set size {
     pmirror.M8   {20 0.5}
     pmirror.M9   {20 4}
     pmirror.M10  {20 0.5}
-    pmirror.M11  {2 8}
-    pmirror.M12  {2 4}
-    pmirror.M13  {2 4}
-    pmirror.M14  {0.6 8}
-    pmirror.R1   {1 1}
+    pmirror.M11  {20 4}
+    pmirror.M12  {20 0.5}
+    pmirror.M13  {4 4}
+    pmirror.M14  {2 4}
+    pmirror.M15  {2 4}
+    pmirror.M16  {2 4}
 }
 
 # Matched devices are drawn as two halves, the zero resistor as two segments
@@ -38,7 +39,7 @@ set halves 2
 set resistor_segments 2
 
 # Spine order of the collecting mirror, fb lines nearest its devices
-set mirror_nets {vdd sum ibias pg pc nb a0 a1 a2 a3 a4 vss fb4 fb3 fb2 fb1}
+set mirror_nets {vdd sum pc nr a0 a1 a2 a3 a4 a5 idac vss fb4 fb3 fb2 fb1}
 
 # Track and spine pitch, wire widths
 set pitch 0.9
@@ -166,8 +167,8 @@ proc unique {items} {
 }
 
 # Draw one row of devices between a gate zone below and a drain zone above.
-# A device is {model drain gate source width length}, or {res_m1 top bottom
-# width length}. Returns the top of the drain zone.
+# A device is {model drain gate source width length}. Returns the top of the
+# drain zone.
 proc row {region name x y well devices} {
     global device_gap row_right tracks
 
@@ -175,14 +176,9 @@ proc row {region name x y well devices} {
     set gate_nets {}
     set drain_nets {}
     foreach device $devices {
-        if {[lindex $device 0] eq "res_m1"} {
-            lappend drain_nets [lindex $device 1]
-            lappend gate_nets [lindex $device 2]
-        } else {
-            lassign $device model drain gate source
-            lappend drain_nets $drain $source
-            lappend gate_nets $gate
-        }
+        lassign $device model drain gate source
+        lappend drain_nets $drain $source
+        lappend gate_nets $gate
     }
     set ring_net [expr {$well eq "n" ? "vdd" : "vss"}]
     # Give the fb lines the tracks nearest the row, to keep them short
@@ -201,16 +197,10 @@ proc row {region name x y well devices} {
     set tallest 0
     set placed {}
     foreach device $devices {
-        set model [lindex $device 0]
         lassign [lrange $device end-1 end] width length
         set tallest [expr {max($tallest, $width)}]
-        if {$model eq "res_m1"} {
-            set center_x [expr {$cursor + $width / 2.0 + 0.3}]
-            set cursor [expr {$center_x + $width / 2.0 + 0.3 + $device_gap}]
-        } else {
-            set center_x [expr {$cursor + $length / 2.0 + 0.29}]
-            set cursor [expr {$center_x + $length / 2.0 + 0.29 + $device_gap}]
-        }
+        set center_x [expr {$cursor + $length / 2.0 + 0.29}]
+        set cursor [expr {$center_x + $length / 2.0 + 0.29 + $device_gap}]
         lappend placed [list $center_x $device]
     }
     set ring_left $x
@@ -223,16 +213,8 @@ proc row {region name x y well devices} {
 
     foreach item $placed {
         lassign $item center_x device
-        set model [lindex $device 0]
         lassign [lrange $device end-1 end] width length
-        if {$model eq "res_m1"} {
-            lassign $device model top bottom
-            set center_y [expr {$body_bottom + $length / 2.0}]
-            place sky130_fd_pr__res_generic_m1 $center_x $center_y w $width l $length
-            connect ${name}_drain $top $center_x [expr {$center_y + $length / 2.0 + 0.14}] m1
-            connect ${name}_gate $bottom $center_x [expr {$center_y - $length / 2.0 - 0.14}] m1
-            continue
-        }
+
         # Draw only the bottom gate contact, so that drain and source leave upward
         lassign $device model drain gate source
         set poly_gap [expr {[string match pfet* $model] ? 0.32 : 0.275}]
@@ -370,14 +352,14 @@ proc pmirror {right y} {
     set spines($region) [concat $x $mirror_nets]
     set start [expr {$x + ([llength $spines($region)] - 1) * $pitch + 1.0}]
 
-    # Mirror the cascodes and units about the centre, output 4 outermost and the
-    # input in the middle, with a dummy at each end. The cascodes sit next to the
-    # channel to keep the fb lines short.
-    set outputs {fb4 fb3 fb2 fb1 sum}
+    # Mirror the cascodes and units about the centre, the trim DAC output
+    # outermost and the input in the middle, with a dummy at each end. The
+    # cascodes sit next to the channel to keep the fb lines short.
+    set outputs {idac fb4 fb3 fb2 fb1 sum}
     set units {}
     set cascodes {}
-    foreach out $outputs node {a4 a3 a2 a1 a0} unit {M9 M7 M5 M3 M1} cascode {M10 M8 M6 M4 M2} {
-        lappend units [concat pfet_01v8_lvt $node pg vdd [half pmirror.$unit]]
+    foreach out $outputs node {a5 a4 a3 a2 a1 a0} unit {M11 M9 M7 M5 M3 M1} cascode {M12 M10 M8 M6 M4 M2} {
+        lappend units [concat pfet_01v8_lvt $node sum vdd [half pmirror.$unit]]
         lappend cascodes [concat pfet_01v8_lvt $out pc $node [half pmirror.$cascode]]
     }
     foreach group {cascodes units} name {m_cascodes m_units} unit {M2 M1} {
@@ -387,14 +369,13 @@ proc pmirror {right y} {
         set y [row $region $name $start $y n $devices]
     }
 
-    # Place the cascode bias and the metal tie of the mirror input
+    # Place the replica unit and the cascode bias
     set y [row $region m_pbias $start $y n [list \
-        [concat pfet_01v8_lvt nb ibias vdd [size_of pmirror.M11]] \
-        [concat pfet_01v8_lvt pc pc vdd [size_of pmirror.M14]]]]
+        [concat pfet_01v8_lvt nr sum vdd [size_of pmirror.M13]] \
+        [concat pfet_01v8_lvt pc pc vdd [size_of pmirror.M16]]]]
     set y [row $region m_nbias $start $y p [list \
-        [concat nfet_01v8 nb nb vss [size_of pmirror.M12]] \
-        [concat nfet_01v8 pc nb vss [size_of pmirror.M13]] \
-        [concat res_m1 pg sum [size_of pmirror.R1]]]]
+        [concat nfet_01v8 nr nr vss [size_of pmirror.M14]] \
+        [concat nfet_01v8 pc nr vss [size_of pmirror.M15]]]]
     return $y
 }
 
@@ -504,7 +485,7 @@ puts "wta_core: labelling ports"
 foreach net {vdd vss ibias} {
     label_on $net m2 [expr {[lindex $channel_reach($net) 0] + $pitch / 2.0}] [dict get $channel_nets $net]
 }
-foreach net {in1 in2 in3 in4 hot1 hot2 hot3 hot4 pg pc} {
+foreach net {in1 in2 in3 in4 hot1 hot2 hot3 hot4 idac} {
     lassign $spine_end($net) spine_x spine_y
     label_on $net m3 $spine_x [expr {$spine_y - 0.1}]
 }

@@ -11,18 +11,17 @@ Xsel3 vdd vss site3 ical3 in3 sel_ref sitesel
 Xsel4 vdd vss site4 ical4 in4 sel_ref sitesel
 
 * maximum operator
-Xcore vdd vss in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 wta_core
+Xcore vdd vss in1 in2 in3 in4 ibias idac hot1 hot2 hot3 hot4 wta_core
 
 * output copy and calibration
-Xdac vdd vss pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
+Xdac vdd vss idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
 Xcmp vdd vss icmp cmp calcmp
 Xref vdd vss iref sel_ref ical1 ical2 ical3 ical4 icmp ibias refdist
 
 * estimated wire loads between the blocks
 * The drawn core's own wiring comes with its extraction. These stand for the
 * lines from the core to the trim DAC, refdist and calcmp, which are not drawn.
-Cwire_pg pg vss 100f
-Cwire_pc pc vss 50f
+Cwire_idac idac vss 50f
 Cwire_ibias ibias vss 100f
 Cwire_icmp icmp vss 30f
 .ends

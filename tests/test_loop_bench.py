@@ -11,24 +11,24 @@ import loop  # noqa: E402
 
 SCHEMATIC = """\
 * wta_core
-.subckt wta_core vdd vss in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4
+.subckt wta_core vdd vss in1 in2 in3 in4 ibias idac hot1 hot2 hot3 hot4
 X1 vdd vss in1 fb1 sum ibias hot1 wta_cell
 X2 vdd vss in2 fb2 sum ibias hot2 wta_cell
 X3 vdd vss in3 fb3 sum ibias hot3 wta_cell
 X4 vdd vss in4 fb4 sum ibias hot4 wta_cell
-Xmirror vdd vss sum fb1 fb2 fb3 fb4 ibias pg pc pmirror
+Xmirror vdd vss sum fb1 fb2 fb3 fb4 idac pmirror
 .ends
 """
 
 EXTRACTED = """\
-.subckt wta_core vdd vss in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4
+.subckt wta_core vdd vss in1 in2 in3 in4 ibias idac hot1 hot2 hot3 hot4
 X20 xmirror_a0 pc sum vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
-X35 x4_src x4_out sum vss sky130_fd_pr__nfet_01v8 w=2 l=2
-X72 x1_src x1_out sum vss sky130_fd_pr__nfet_01v8 w=2 l=2
-X75 sum x3_out x3_src vss sky130_fd_pr__nfet_01v8 w=2 l=2
-X98 x2_src x2_out sum vss sky130_fd_pr__nfet_01v8 w=2 l=2
+X35 x4_src x4_out sum vss sky130_fd_pr__nfet_01v8 w=3 l=2
+X72 x1_src x1_out sum vss sky130_fd_pr__nfet_01v8 w=3 l=2
+X75 sum x3_out x3_src vss sky130_fd_pr__nfet_01v8 w=3 l=2
+X98 x2_src x2_out sum vss sky130_fd_pr__nfet_01v8 w=3 l=2
 X99 x2_fb x2_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
-R64 pg sum sky130_fd_pr__res_generic_m1 w=1 l=1
+X64 xmirror_a5 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4
 Cw8 fb1 sum 4.2e-16
 .ends
 """
@@ -55,7 +55,7 @@ def test_extracted_switches_move_to_sumc():
     assert len(switches) == 4
     assert all("sumc" in line.split()[1:4] and "sum" not in line.split()[1:4] for line in switches)
     assert any(line.startswith("X20 xmirror_a0 pc sum ") for line in lines)
-    assert any(line.startswith("R64 pg sum ") for line in lines)
+    assert any(line.startswith("X64 xmirror_a5 sum vdd ") for line in lines)
     assert any(line.startswith("Cw8 fb1 sum ") for line in lines)
 
 
