@@ -104,4 +104,4 @@ C {lab_pin.sym} 1380 620 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1340 650 0 0 {name=l62 lab=pc}
 C {lab_pin.sym} 1380 680 0 1 {name=l63 lab=pc}
 C {lab_pin.sym} 1380 650 0 1 {name=l64 lab=vdd}
-T {leaves the units 0.3 to 0.5 V at 10 to 20 uA} 1450 610 0 0 0.2 0.2 {}
+T {leaves the units 0.27 to 0.52 V over the corners at 10 to 20 uA} 1450 610 0 0 0.2 0.2 {}

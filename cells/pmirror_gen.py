@@ -26,7 +26,7 @@ groups = [
    ('M13', PL, 4, 4, 'nr', 'sum', 'vdd', 'vdd', 'a fifth of a unit, so pc follows the knee as I moves'),
    ('M14', N, 2, 4, 'nr', 'nr', 'vss', 'vss', ''),
    ('M15', N, 2, 4, 'pc', 'nr', 'vss', 'vss', ''),
-   ('M16', PL, 2, 4, 'pc', 'pc', 'vdd', 'vdd', 'leaves the units 0.3 to 0.5 V at 10 to 20 uA')]),
+   ('M16', PL, 2, 4, 'pc', 'pc', 'vdd', 'vdd', 'leaves the units 0.27 to 0.52 V over the corners at 10 to 20 uA')]),
 ]
 ports = [('vdd', 'io'), ('vss', 'io'), ('sum', 'io'), ('o1', 'io'), ('o2', 'io'), ('o3', 'io'), ('o4', 'io'),
          ('idac', 'io')]

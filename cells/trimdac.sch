@@ -195,12 +195,12 @@ C {lab_pin.sym} 960 1100 0 1 {name=l132 lab=pcd}
 C {lab_pin.sym} 920 1130 0 0 {name=l133 lab=nr}
 C {lab_pin.sym} 960 1160 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 960 1130 0 1 {name=l135 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1130 0 0 {name=M34 L=4 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 1130 0 0 {name=M34 L=4 W=0.7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 1100 0 1 {name=l136 lab=vdd}
 C {lab_pin.sym} 1340 1130 0 0 {name=l137 lab=pcd}
 C {lab_pin.sym} 1380 1160 0 1 {name=l138 lab=pcd}
 C {lab_pin.sym} 1380 1130 0 1 {name=l139 lab=vdd}
-T {leaves the units about 0.25 V at 125 C and 0.3 V at -40 C} 1450 1090 0 0 0.2 0.2 {}
+T {leaves the units 0.2 to 0.37 V over the corners and currents} 1450 1090 0 0 0.2 0.2 {}
 T {base branch} 0 1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 1440 0 0 {name=M35 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 1410 0 1 {name=l140 lab=vdd}

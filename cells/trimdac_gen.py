@@ -65,7 +65,7 @@ replica = [
     (name(), PL, *UNIT, 'nr', 'pgd', 'vdd', 'vdd', 'replica unit, 4% of I, so pcd follows the knee as I moves'),
     (name(), NL, 4, 4, 'nr', 'nr', 'vss', 'vss', ''),
     (name(), NL, 4, 4, 'pcd', 'nr', 'vss', 'vss', ''),
-    (name(), PL, 0.5, 4, 'pcd', 'pcd', 'vdd', 'vdd', 'leaves the units about 0.25 V at 125 C and 0.3 V at -40 C'),
+    (name(), PL, 0.7, 4, 'pcd', 'pcd', 'vdd', 'vdd', 'leaves the units 0.2 to 0.37 V over the corners and currents'),
 ]
 
 # base and binary branches
