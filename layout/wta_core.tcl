@@ -420,6 +420,9 @@ proc finish_region {region} {
         }
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
+
+        # A spine that meets one track only (idac) is stretched to the metal3 minimum area
+        set high [expr {max($high, $low + 0.5)}]
         rect m3 [expr {$spine_x($net) - 0.15}] [expr {$low - 0.2}] \
             [expr {$spine_x($net) + 0.15}] [expr {$high + 0.2}]
         set spine_end($net) [list [layout_x $spine_x($net)] $low]
