@@ -32,12 +32,12 @@ C {lab_pin.sym} 920 0 0 0 {name=l10 lab=in}
 C {lab_pin.sym} 960 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 960 0 0 1 {name=l12 lab=vss}
 T {copy B, 10% wider so the winner regulates through its switch} 1030 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 0 0 0 {name=M4 L=2 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1360 0 0 0 {name=M4 L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l13 lab=sum}
 C {lab_pin.sym} 1340 0 0 0 {name=l14 lab=out}
 C {lab_pin.sym} 1380 30 0 1 {name=l15 lab=src}
 C {lab_pin.sym} 1380 0 0 1 {name=l16 lab=vss}
-T {switch, W/L 1.5 keeps its gate drive within the dead zone at 20 uA and 125 C} 1450 -40 0 0 0.2 0.2 {}
+T {switch, L=2 keeps g_on low; lvt keeps its gate drive inside the dead zone at 20 uA and 125 C} 1450 -40 0 0 0.2 0.2 {}
 T {current comparator} 0 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 310 0 0 {name=M5 L=0.75 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 280 0 1 {name=l17 lab=vdd}
@@ -67,13 +67,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 620 0 0 {name=C1 W=20 L=28 MF=1 model=cap_
 C {lab_pin.sym} 100 590 0 1 {name=l33 lab=fb}
 C {lab_pin.sym} 100 650 0 1 {name=l34 lab=zero}
 T {1.12 pF} 190 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 620 0 0 {name=R1 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 520 620 0 0 {name=R1 W=0.35 L=32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 590 0 1 {name=l35 lab=zero}
 C {lab_pin.sym} 520 650 0 1 {name=l36 lab=out}
 C {lab_pin.sym} 500 620 0 0 {name=l37 lab=vss}
-T {35 kohm zero; a larger R raises the loop gain above the zero at 20 uA} 610 580 0 0 0.2 0.2 {}
+T {32 kohm zero, set on the extracted core between ss_cold at 20 uA and ss_cold_lowrc at 5 uA} 610 580 0 0 0.2 0.2 {}
 T {switch detector and flag} 0 840 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 930 0 0 {name=M9 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 930 0 0 {name=M9 L=2 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 900 0 1 {name=l38 lab=det}
 C {lab_pin.sym} 80 930 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 120 960 0 1 {name=l40 lab=vss}

@@ -5,7 +5,7 @@ set size {
     wta_cell.M1  {12 6}
     wta_cell.M2  {12 6}
     wta_cell.M3  {13.2 6}
-    wta_cell.M4  {3 2}
+    wta_cell.M4  {2 2}
     wta_cell.M5  {1 0.75}
     wta_cell.M6  {1 0.75}
     wta_cell.M7  {0.42 1}
@@ -15,7 +15,7 @@ set size {
     wta_cell.M11 {0.42 4}
     wta_cell.M12 {0.42 4}
     wta_cell.C1  {20 28}
-    wta_cell.R1  {0.35 35}
+    wta_cell.R1  {0.35 32}
     pmirror.M1   {20 4}
     pmirror.M2   {20 0.5}
     pmirror.M3   {20 4}
@@ -329,8 +329,8 @@ proc wta_cell {index x} {
     set y [row $region c${index}_nmos $start $y p [list \
         [concat nfet_01v8_lvt $n(out) $n(fb) vss [size_of wta_cell.M6]] \
         [concat nfet_01v8 vdd $n(out) $n(fb) [size_of wta_cell.M7]] \
-        [concat nfet_01v8 sum $n(out) $n(src) [size_of wta_cell.M4]] \
-        [concat nfet_01v8 $n(det) $n(out) vss [size_of wta_cell.M9]] \
+        [concat nfet_01v8_lvt sum $n(out) $n(src) [size_of wta_cell.M4]] \
+        [concat nfet_01v8_lvt $n(det) $n(out) vss [size_of wta_cell.M9]] \
         [concat nfet_01v8 $n(hot) $n(det) vss [size_of wta_cell.M12]]]]
 
     # Place the comparator PMOS, detector load and flag inverter

@@ -128,7 +128,7 @@ def open_core(block, progress=None):
         fields = line.split()
         is_cell = len(fields) > 1 and fields[0][:1].upper() == "X" and fields[-1] == "wta_cell"
         is_switch = (len(fields) > 5 and fields[0][:1].upper() == "X"
-                     and fields[5] == "sky130_fd_pr__nfet_01v8" and "sum" in (fields[1], fields[3]))
+                     and fields[5].startswith("sky130_fd_pr__nfet_01v8") and "sum" in (fields[1], fields[3]))
         if is_cell:
             fields = [field if field != "sum" else "sumc" for field in fields]
             opened += 1

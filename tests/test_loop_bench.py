@@ -23,10 +23,10 @@ Xmirror vdd vss sum fb1 fb2 fb3 fb4 idac pmirror
 EXTRACTED = """\
 .subckt wta_core vdd vss in1 in2 in3 in4 ibias idac hot1 hot2 hot3 hot4
 X20 xmirror_a0 pc sum vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
-X35 x4_src x4_out sum vss sky130_fd_pr__nfet_01v8 w=3 l=2
-X72 x1_src x1_out sum vss sky130_fd_pr__nfet_01v8 w=3 l=2
-X75 sum x3_out x3_src vss sky130_fd_pr__nfet_01v8 w=3 l=2
-X98 x2_src x2_out sum vss sky130_fd_pr__nfet_01v8 w=3 l=2
+X35 x4_src x4_out sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+X72 x1_src x1_out sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+X75 sum x3_out x3_src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+X98 x2_src x2_out sum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 X99 x2_fb x2_in vss vss sky130_fd_pr__nfet_01v8 w=2 l=2
 X64 xmirror_a5 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4
 Cw8 fb1 sum 4.2e-16

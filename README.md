@@ -10,7 +10,7 @@ The core is the modular current-mode maximum operator of Serrano and Linares-Bar
  | ptat |--------->| sitesel |--->| wta_cell |<------|  pmirror  |
  |  x4  |  wire    |   x4    |    |    x4    |--sum->| LV cascode|
  +------+          +---------+    +----------+       +-----------+
-                     ^ ical1..4    | hot1..4          | pg, pc
+                     ^ ical1..4    | hot1..4          | idac
           iref  +---------+        v                  v
  bench ------->| refdist |--icmp sink--+        +---------+
  10 uA         +---------+  ibias      +------->| trimdac |----> iout
@@ -74,7 +74,7 @@ The WTA core (four `wta_cell` and `pmirror`) is drawn by one Magic script, `layo
 
 Each input cell is a column of rows, with the Miller capacitor and its zero resistor at the bottom. Cells 1 and 2 are drawn mirrored, so that every cell turns its port spines towards the collecting mirror. In the matched row the input diode M1 and its copies M2 (copy A) and M3 (copy B) are each split in two halves and interdigitated about the centre (M3 M1 M2 M2 M1 M3), with a dummy at each end. The collecting mirror sits above a channel of horizontal lines that join it to the cells. Its units and cascodes are split the same way and placed about the centre with the input in the middle (sum, then outputs 1 to 4 outward), with dummies at both ends. Every row has its own tap ring, a substrate ring around NMOS rows and an n-well ring around PMOS rows. Nets leave each device upward or downward to horizontal metal2 tracks, and each net's tracks are joined by one vertical metal3 spine.
 
-`signoff run signoff/wta_core.toml` checks the drawn core on its own and ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `build/netlist/wta_core.spice`, the capacitance extraction, one bench on the extracted netlist at the five corners (row copy_error), and a planted layout fault (`tests/faults/mirror_cascode_gate.patch`, the mirror's cascode gates wired to pg, caught by LVS). In its run on the commit that added this text the core covers 47,400 um2 (309 by 155 um) and its extracted wiring adds 1.21 pF in all. The row copy_error (an output copy of the extracted core against the current entering site 1, limit 1% of reading) reads:
+`signoff run signoff/wta_core.toml` checks the drawn core on its own and ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `build/netlist/wta_core.spice`, the capacitance extraction, one bench on the extracted netlist at the five corners (row copy_error), and a planted layout fault (`tests/faults/mirror_cascode_gate.patch`, the mirror's cascode gates wired to its gate line sum, caught by LVS). In its run on the commit that added this text the core covers 47,400 um2 (309 by 155 um) and its extracted wiring adds 1.21 pF in all. The row copy_error (an output copy of the extracted core against the current entering site 1, limit 1% of reading) reads:
 
 | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 | `miller_cap_oversized.patch` | the Miller capacitor drawn 30 x 30 um instead of 20 x 28 um, in schematic and layout | settle_step |
 | `site_dump_gate.patch` | the site selector's site-to-dump NMOS gated by the inverted select, so the dump diode takes part of each site current in normal operation | model_agreement: the model, whose parameter runs leave the selectors out, keeps I_MAX at 10 uA while the transistors fall to 5.4 uA, and model.imax_error_pct moves from 0.0007% to about 86% at tt |
 | `cmp_sense_inverted.patch` | the search logic reads cmp inverted | logic_bench |
-| `mirror_cascode_gate.patch` (drawn core) | the mirror's cascode gates wired to pg in the layout | LVS of `signoff/wta_core.toml` |
+| `mirror_cascode_gate.patch` (drawn core) | the mirror's cascode gates wired to its gate line sum in the layout | LVS of `signoff/wta_core.toml` |
 
 
 ## Tools
@@ -131,7 +131,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells and symbols. `trimdac`, `refdist`, `sitesel` and `calcmp` are typed out by the `*_gen.py` scripts beside them; the others are written directly. |
+| `cells/` | xschem leaf cells and symbols. `wta_cell`, `pmirror`, `trimdac`, `refdist`, `sitesel` and `calcmp` are typed out by the `*_gen.py` scripts beside them; `ptat` is written directly. |
 | `layout/` | The Magic script that draws the WTA core |
 | `model/` | The Verilog-A model of `firmax_core` |
 | `spice/` | The hand-written levels `wta_core`, `firmax_core` and `firmax`, and the logic's bridge `firmax_logic` |
