@@ -34,25 +34,19 @@ option num_threads=1
 op
 let gain_ref = i(vsenseout) / i(vsensein)
 print gain_ref
-let worst = 0
+set reference = "$&gain_ref"
 
-* every other point against it
-foreach current 10u 14u 18u 20u
-  foreach load 0 0.6 1.1
-    alterparam iin = $current
-    alterparam vload = $load
-    reset
-    op
-    let change = 100 * (i(vsenseout) / i(vsensein) / gain_ref - 1)
-    echo "trimdac: $current into $load V, gain change $&change %"
-    if abs(change) > abs(worst)
-      let worst = change
-    end
-  end
-end
+* 10 to 20 uA against 0, 0.55 and 1.1 V on the pin
+dc Iin 10u 20u 2.5u Vload 0 1.1 0.55
+let change = 100 * (i(vsenseout) / i(vsensein) / $reference - 1)
 
 * the largest change, signed
-let remirror_change_pct = worst
+let highest = vecmax(change)
+let lowest = vecmin(change)
+let remirror_change_pct = highest
+if abs(lowest) > abs(highest)
+  let remirror_change_pct = lowest
+end
 print remirror_change_pct
 .endc
 .end

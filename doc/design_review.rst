@@ -65,7 +65,7 @@ First review
      - serious
      - A 50 kohm res_high_po in series with a 0.8 pF Miller capacitor puts a zero
        on the sum-node pole, so a small capacitor serves both. The network is now
-       35 kohm with 1.12 pF (C2).
+       32 kohm with 1.12 pF (C2).
      - step, allstep and loop at every corner.
    * - R7
      - A standard PMOS collecting mirror leaves the sum node near 0.25 V at ss,
@@ -156,7 +156,7 @@ Review of the first cut
        transistors.
      - serious
      - The Miller network was sized at all five corners against both passive
-       corners: 1.12 pF (cap_mim_m3_1, 20 by 28 um) with 35 kohm, and a faster
+       corners: 1.12 pF (cap_mim_m3_1, 20 by 28 um) with 32 kohm, and a faster
        comparator inverter (L=0.75). The input mirror grew to W=12 L=6 for
        matching at the same time.
      - allstep (overshoot_common, settle_common) and loop (loop_phase_margin) at
@@ -194,11 +194,12 @@ Review of the first cut
        to 190 mV.
      - moderate
      - The output steering switches are NMOS W=4 L=0.5 and lvt PMOS W=8 L=0.35.
-       At ss_cold the output now loses 0.72% at 1.1 V with 20 uA. At 1.6 V and
-       125 C on a fast die the units need about 0.55 V and the output still
-       loses 3.9% at 1.1 V (18 uA), which stands as an open row.
-     - func at ss_cold with iout at 0 V and 1.1 V, at 18 and 20 uA
-       (function_iout_range).
+       The trim DAC then got its own re-mirror from a fifth mirror output, with
+       units of four times the mirror unit's W/L and cascode biases from replica
+       units. On the extracted core func reads at most 0.54% at ss_cold and
+       1.04% at 1.6 V and 125 C on a fast die, with 20 uA into 1.1 V.
+     - func at ss_cold and at ff_hot_lowvdd with iout at 0 V and 1.1 V, at 18
+       and 20 uA (function_iout_range, function_iout_range_fast).
    * - C7
      - calcmp's NMOS follower had its bulk on its input, which needs an isolated
        p-well that the schematic did not show.

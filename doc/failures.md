@@ -134,6 +134,40 @@ Four attempts were made, each recorded in its own page under doc/attempts/ (iout
 
 The committed DAC is unchanged, and the row stays listed as missed. Attempt 4 is the closest, and it still needs a unit bias that gives about 0.3 V at 125 C and 0.25 V at -40 C. Even then the row keeps only about 0.3% of margin at 20 uA unless the mirror output's 1.7% loss between 10 and 20 uA at this corner is reduced in the core.
 
+## Output stack redesigned for the fast, hot, low-supply corner
+The row function_iout_range_fast is now met. The collecting mirror has a fifth output, idac, that feeds a trim DAC with its own re-mirror, the mirror and the DAC take their cascode biases from replica units, and the input cell's switch no longer drives its comparator's follower into conduction. The sections below give what was found on the way.
+
+### Core gain fell because the feedback follower conducted
+The 1.9% loss of the core's gain from 10 to 20 uA at ff_hot_lowvdd was not a drain mismatch of the input copies. In operating points of wta_core with site 1 swept from 10 to 20 uA, the winner's comparator output rose from 1.05 to 1.28 V to give the switch (W=2 L=2) its gate drive at 125 C, while fb fell from 0.72 to 0.68 V. The NMOS feedback follower (W=2 L=0.5) then had 0.60 V of gate to source and passed 0.26 uA into fb at 20 uA (1 nA at 10 uA). Copy A sinks the mirror output plus that current, so the sum current settled 1.25% low. The drain mismatch of copy A against its diode cost only 0.33%, and the mirror's own output moved the opposite way by 0.36%.
+
+The switch and its detector are now nfet_01v8_lvt at the same W=2 L=2, which lowers the gate drive by the threshold difference with the same g_on, and the follower is W=0.42 L=1. The comparator output then rests at 0.94 to 1.16 V over 10 to 20 uA, the follower passes 5.5 nA at 20 uA, and the fifth output into 0.6 V changes by 0.34% from 10 to 20 uA at ff_hot_lowvdd (0.17% at ss_cold). A switch of standard Vt at W=3 did as well for the gain, but took the loop margin of the extracted core at ss_cold and 20 uA down to 30 degrees. A weaker follower alone left 68 nA. The copies of the input cell are not cascoded, because the remaining drain mismatch is about 0.3% and a cascode would need a bias inside every cell.
+
+### The DAC diode's cascode at 125 C
+At ff_hot_lowvdd the lvt units of W/L 20 need only 0.33 V of gate to source at 10 uA. The diode's own cascode, whose drain is the units' gate, is then in triode unless the units get less than about 0.2 V, and a triode cascode gives the diode units less drain voltage than the branch units. With pcd from a diode fed at a fixed fraction of I, the units sit at 0.21 to 0.37 V over the corners and currents, and the diode's cascode keeps about 0.1 V. Standard pfet_01v8 units would give the cascode more room at 125 C, but need 1.20 to 1.25 V of gate at ss_cold, which leaves the NMOS copy below them no room at 1.6 V.
+
+### Unit widths and fingers over the corners
+25 separate units of W=1.6 L=2 carried 51% more current than one W=40 L=2 device at the same gate voltage near threshold at tt, from the narrow-width shift of the threshold. One device of W=40 with nf=25 matched the separate units at tt but not at the corners (1.6% apart at ff_hot_lowvdd and 8% at ss_cold). Every PMOS unit of the DAC is therefore a separate instance of one width, and the sub-unit bits are series stacks of it.
+
+### NMOS re-mirror
+A self-cascode NMOS input (a wide device over a narrow one on a common gate) moved 0.6% from 10 to 20 uA at ff_hot_lowvdd, because its copy's drain sits 0.6 to 0.8 V above the diode's. The input is now a low-voltage cascode biased by the drop of the input current across an 11 kohm res_high_po, which needs no bias current and has no zero-current state. With the cascodes at W=96 L=2 the copy moves 0.15 to 0.2% (0.4% at L=1). An NMOS cascode biased from the PMOS side was not used, because it has a stable state with every current off.
+
+### Settling of the re-mirror
+The DAC's 81 units of W=3.2 L=4 put about 9 pF on pgd. Alone, the DAC settles to 1% after its input steps from 5 to 15 uA in 0.14 us at ss_cold and 0.23 us at ff_hot_lowvdd, against 0.08 and 0.16 us with units of L=2. The L=2 units lose about 0.5% more of the gain at ff_hot_lowvdd over the row's points, so the units stay at L=4, and the 5 to 15 uA step now settles in 0.58 to 0.74 us on the extracted core.
+
+### Loop margin after the mirror lost the DAC's gates
+The trim DAC's units no longer sit on the mirror's gate line, which took about 190 um2 of gate and the estimated 100 fF of wiring off the sum node. The sum-node pole moved up, and the 35 kohm zero no longer cancelled it. The extracted core gave 42.5 degrees at ss_cold and 20 uA. The zero was set on the extracted loop between that case and ss_cold_lowrc at 5 uA, which moves the other way: 30 kohm gave 55.2 and 48.0 degrees, 32 kohm 50.7 and 50.8 degrees, 35 kohm 42.5 and 54.6 degrees. The resistor is now W=0.35 L=32. The planted Miller fault (a 30 by 30 um capacitor) still fails settle_step, with 1.06 us at tt and 1.15 us at ss_cold on the extracted core.
+
+### Results
+The figures below come from `signoff sim signoff/firmax.toml BENCH --corner CORNER -j 2` on the extracted core, run folders build/sim_x3_BENCH_CORNER (cal with `--samples 0`, trimdac in build/sim_x3b_trimdac_CORNER). The function figures are func.imax_error_pct with site 4 at 18 and 20 uA and the pin at 0 and 1.1 V, and the re-mirror change is the trimdac bench's largest change of gain from 10 to 20 uA and 0 to 1.1 V against 10 uA into 0.6 V.
+
+| Corner | func 18 uA 0 V | 18 uA 1.1 V | 20 uA 0 V | 20 uA 1.1 V | re-mirror change (%) | loop margin (deg) | settle_step (us) | overshoot_common (%) | transition error (% of 20 uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.34 | 0.49 | 0.42 | 0.57 | -0.24 | 63.5 | 0.69 | 0.12 | 0.64 |
+| ss_cold | 0.21 | 0.47 | 0.29 | 0.54 | -0.21 | 50.6 | 0.74 | 0.05 | 0.80 |
+| ff_hot | 0.92 | 1.03 | 1.03 | 1.13 | -0.46 | 56.7 | 0.64 | 0.00 | 0.49 |
+| ff_hot_lowvdd | 0.51 | 0.82 | 0.66 | 1.04 | -0.67 | 53.8 | 0.66 | 0.00 | 0.50 |
+| ss_cold_lowrc | 0.12 | 0.38 | 0.20 | 0.44 | -0.24 | 50.8 | 0.58 | 0.05 | 0.80 |
+
 ## Calibration comparator at the sf and fs crossings
 
 The calcmp bench failed at two crossings outside the sign-off corners. At sf_cold the 10 nA fall took 2.2 us and the output never fell within 3 us after the 1 uA overdrive. At fs_hot the output rose after the +10 nA step, fell back to 0 V with the step still applied, and never fell for the -10 nA step. The whole calibration still ended on the sweep's code at both crossings.
