@@ -501,210 +501,255 @@ C {lab_pin.sym} 540 2770 0 1 {name=l371 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 2770 0 0 {name=M93 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 960 2740 0 1 {name=l372 lab=vdd}
 C {lab_pin.sym} 920 2770 0 0 {name=l373 lab=pgd}
-C {lab_pin.sym} 960 2800 0 1 {name=l374 lab=b3_a}
+C {lab_pin.sym} 960 2800 0 1 {name=l374 lab=b3_c0s0}
 C {lab_pin.sym} 960 2770 0 1 {name=l375 lab=vdd}
 T {bit 3, 4%} 1030 2730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2770 0 0 {name=M94 L=2 W=12.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 2740 0 1 {name=l376 lab=b3_a}
-C {lab_pin.sym} 1340 2770 0 0 {name=l377 lab=pcd}
-C {lab_pin.sym} 1380 2800 0 1 {name=l378 lab=b3}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2770 0 0 {name=M94 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 2740 0 1 {name=l376 lab=b3_c0s0}
+C {lab_pin.sym} 1340 2770 0 0 {name=l377 lab=pgd}
+C {lab_pin.sym} 1380 2800 0 1 {name=l378 lab=b3_a}
 C {lab_pin.sym} 1380 2770 0 1 {name=l379 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 2770 0 0 {name=M95 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1800 2740 0 1 {name=l380 lab=vdd}
 C {lab_pin.sym} 1760 2770 0 0 {name=l381 lab=pgd}
-C {lab_pin.sym} 1800 2800 0 1 {name=l382 lab=b4_a}
+C {lab_pin.sym} 1800 2800 0 1 {name=l382 lab=b3_c1s0}
 C {lab_pin.sym} 1800 2770 0 1 {name=l383 lab=vdd}
-T {bit 4, 8%} 1870 2730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 2770 0 0 {name=M96 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 2740 0 1 {name=l384 lab=vdd}
+C {lab_pin.sym} 2220 2740 0 1 {name=l384 lab=b3_c1s0}
 C {lab_pin.sym} 2180 2770 0 0 {name=l385 lab=pgd}
-C {lab_pin.sym} 2220 2800 0 1 {name=l386 lab=b4_a}
+C {lab_pin.sym} 2220 2800 0 1 {name=l386 lab=b3_a}
 C {lab_pin.sym} 2220 2770 0 1 {name=l387 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 2770 0 0 {name=M97 L=2 W=25.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2640 2740 0 1 {name=l388 lab=b4_a}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 2770 0 0 {name=M97 L=2 W=12.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2640 2740 0 1 {name=l388 lab=b3_a}
 C {lab_pin.sym} 2600 2770 0 0 {name=l389 lab=pcd}
-C {lab_pin.sym} 2640 2800 0 1 {name=l390 lab=b4}
+C {lab_pin.sym} 2640 2800 0 1 {name=l390 lab=b3}
 C {lab_pin.sym} 2640 2770 0 1 {name=l391 lab=vdd}
-T {bit and slice steering, transmission gate to the bus, nfet dump} 0 2990 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3080 0 0 {name=M98 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3050 0 1 {name=l392 lab=bus}
-C {lab_pin.sym} 80 3080 0 0 {name=l393 lab=trim0}
-C {lab_pin.sym} 120 3110 0 1 {name=l394 lab=b0}
-C {lab_pin.sym} 120 3080 0 1 {name=l395 lab=vss}
-T {L=0.5 keeps leakage low at 125 C} 190 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3080 0 0 {name=M99 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 3050 0 1 {name=l396 lab=b0}
-C {lab_pin.sym} 500 3080 0 0 {name=l397 lab=trim0_b}
-C {lab_pin.sym} 540 3110 0 1 {name=l398 lab=bus}
-C {lab_pin.sym} 540 3080 0 1 {name=l399 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 940 3080 0 0 {name=M100 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3050 0 1 {name=l400 lab=b0}
-C {lab_pin.sym} 920 3080 0 0 {name=l401 lab=trim0_b}
-C {lab_pin.sym} 960 3110 0 1 {name=l402 lab=vss}
-C {lab_pin.sym} 960 3080 0 1 {name=l403 lab=vss}
-T {dump} 1030 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 3080 0 0 {name=M101 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 3050 0 1 {name=l404 lab=bus}
-C {lab_pin.sym} 1340 3080 0 0 {name=l405 lab=trim1}
-C {lab_pin.sym} 1380 3110 0 1 {name=l406 lab=b1}
-C {lab_pin.sym} 1380 3080 0 1 {name=l407 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 3080 0 0 {name=M102 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1800 3050 0 1 {name=l408 lab=b1}
-C {lab_pin.sym} 1760 3080 0 0 {name=l409 lab=trim1_b}
-C {lab_pin.sym} 1800 3110 0 1 {name=l410 lab=bus}
-C {lab_pin.sym} 1800 3080 0 1 {name=l411 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 3080 0 0 {name=M103 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 3050 0 1 {name=l412 lab=b1}
-C {lab_pin.sym} 2180 3080 0 0 {name=l413 lab=trim1_b}
-C {lab_pin.sym} 2220 3110 0 1 {name=l414 lab=vss}
-C {lab_pin.sym} 2220 3080 0 1 {name=l415 lab=vss}
-T {dump} 2290 3040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 3080 0 0 {name=M104 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2640 3050 0 1 {name=l416 lab=bus}
-C {lab_pin.sym} 2600 3080 0 0 {name=l417 lab=trim2}
-C {lab_pin.sym} 2640 3110 0 1 {name=l418 lab=b2}
-C {lab_pin.sym} 2640 3080 0 1 {name=l419 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 3080 0 0 {name=M105 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3060 3050 0 1 {name=l420 lab=b2}
-C {lab_pin.sym} 3020 3080 0 0 {name=l421 lab=trim2_b}
-C {lab_pin.sym} 3060 3110 0 1 {name=l422 lab=bus}
-C {lab_pin.sym} 3060 3080 0 1 {name=l423 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3250 0 0 {name=M106 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3220 0 1 {name=l424 lab=b2}
-C {lab_pin.sym} 80 3250 0 0 {name=l425 lab=trim2_b}
-C {lab_pin.sym} 120 3280 0 1 {name=l426 lab=vss}
-C {lab_pin.sym} 120 3250 0 1 {name=l427 lab=vss}
-T {dump} 190 3210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3250 0 0 {name=M107 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3220 0 1 {name=l428 lab=bus}
-C {lab_pin.sym} 500 3250 0 0 {name=l429 lab=trim3}
-C {lab_pin.sym} 540 3280 0 1 {name=l430 lab=b3}
-C {lab_pin.sym} 540 3250 0 1 {name=l431 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 3250 0 0 {name=M108 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 960 3220 0 1 {name=l432 lab=b3}
-C {lab_pin.sym} 920 3250 0 0 {name=l433 lab=trim3_b}
-C {lab_pin.sym} 960 3280 0 1 {name=l434 lab=bus}
-C {lab_pin.sym} 960 3250 0 1 {name=l435 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 3250 0 0 {name=M109 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 3220 0 1 {name=l436 lab=b3}
-C {lab_pin.sym} 1340 3250 0 0 {name=l437 lab=trim3_b}
-C {lab_pin.sym} 1380 3280 0 1 {name=l438 lab=vss}
-C {lab_pin.sym} 1380 3250 0 1 {name=l439 lab=vss}
-T {dump} 1450 3210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 3250 0 0 {name=M110 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 3220 0 1 {name=l440 lab=bus}
-C {lab_pin.sym} 1760 3250 0 0 {name=l441 lab=trim4}
-C {lab_pin.sym} 1800 3280 0 1 {name=l442 lab=b4}
-C {lab_pin.sym} 1800 3250 0 1 {name=l443 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 3250 0 0 {name=M111 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 3220 0 1 {name=l444 lab=b4}
-C {lab_pin.sym} 2180 3250 0 0 {name=l445 lab=trim4_b}
-C {lab_pin.sym} 2220 3280 0 1 {name=l446 lab=bus}
-C {lab_pin.sym} 2220 3250 0 1 {name=l447 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 3250 0 0 {name=M112 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2640 3220 0 1 {name=l448 lab=b4}
-C {lab_pin.sym} 2600 3250 0 0 {name=l449 lab=trim4_b}
-C {lab_pin.sym} 2640 3280 0 1 {name=l450 lab=vss}
-C {lab_pin.sym} 2640 3250 0 1 {name=l451 lab=vss}
-T {dump} 2710 3210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 3250 0 0 {name=M113 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3060 3220 0 1 {name=l452 lab=bus}
-C {lab_pin.sym} 3020 3250 0 0 {name=l453 lab=sel_cmp_b}
-C {lab_pin.sym} 3060 3280 0 1 {name=l454 lab=slice}
-C {lab_pin.sym} 3060 3250 0 1 {name=l455 lab=vss}
-T {slice joins the bus in normal operation} 3130 3210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3420 0 0 {name=M114 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 120 3390 0 1 {name=l456 lab=slice}
-C {lab_pin.sym} 80 3420 0 0 {name=l457 lab=sel_cmp}
-C {lab_pin.sym} 120 3450 0 1 {name=l458 lab=bus}
-C {lab_pin.sym} 120 3420 0 1 {name=l459 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3420 0 0 {name=M115 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3390 0 1 {name=l460 lab=slice}
-C {lab_pin.sym} 500 3420 0 0 {name=l461 lab=sel_cmp}
-C {lab_pin.sym} 540 3450 0 1 {name=l462 lab=vss}
-C {lab_pin.sym} 540 3420 0 1 {name=l463 lab=vss}
-T {dump} 610 3380 0 0 0.2 0.2 {}
-T {output steering} 0 3640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3730 0 0 {name=M116 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3700 0 1 {name=l464 lab=iout}
-C {lab_pin.sym} 80 3730 0 0 {name=l465 lab=sel_cmp_b}
-C {lab_pin.sym} 120 3760 0 1 {name=l466 lab=bus}
-C {lab_pin.sym} 120 3730 0 1 {name=l467 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3730 0 0 {name=M117 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 3700 0 1 {name=l468 lab=bus}
-C {lab_pin.sym} 500 3730 0 0 {name=l469 lab=sel_cmp}
-C {lab_pin.sym} 540 3760 0 1 {name=l470 lab=iout}
-C {lab_pin.sym} 540 3730 0 1 {name=l471 lab=vdd}
-T {wide lvt half, 20 uA with 1.1 V on iout} 610 3690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 3730 0 0 {name=M118 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3700 0 1 {name=l472 lab=icmp}
-C {lab_pin.sym} 920 3730 0 0 {name=l473 lab=sel_cmp}
-C {lab_pin.sym} 960 3760 0 1 {name=l474 lab=bus}
-C {lab_pin.sym} 960 3730 0 1 {name=l475 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 3730 0 0 {name=M119 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1380 3700 0 1 {name=l476 lab=bus}
-C {lab_pin.sym} 1340 3730 0 0 {name=l477 lab=sel_cmp_b}
-C {lab_pin.sym} 1380 3760 0 1 {name=l478 lab=icmp}
-C {lab_pin.sym} 1380 3730 0 1 {name=l479 lab=vdd}
-T {same as the iout path} 1450 3690 0 0 0.2 0.2 {}
-T {complements of the logic inputs} 0 3950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 4040 0 0 {name=M120 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 4010 0 1 {name=l480 lab=vdd}
-C {lab_pin.sym} 80 4040 0 0 {name=l481 lab=trim0}
-C {lab_pin.sym} 120 4070 0 1 {name=l482 lab=trim0_b}
-C {lab_pin.sym} 120 4040 0 1 {name=l483 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 4040 0 0 {name=M121 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 4010 0 1 {name=l484 lab=trim0_b}
-C {lab_pin.sym} 500 4040 0 0 {name=l485 lab=trim0}
-C {lab_pin.sym} 540 4070 0 1 {name=l486 lab=vss}
-C {lab_pin.sym} 540 4040 0 1 {name=l487 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 4040 0 0 {name=M122 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 4010 0 1 {name=l488 lab=vdd}
-C {lab_pin.sym} 920 4040 0 0 {name=l489 lab=trim1}
-C {lab_pin.sym} 960 4070 0 1 {name=l490 lab=trim1_b}
-C {lab_pin.sym} 960 4040 0 1 {name=l491 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 4040 0 0 {name=M123 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 4010 0 1 {name=l492 lab=trim1_b}
-C {lab_pin.sym} 1340 4040 0 0 {name=l493 lab=trim1}
-C {lab_pin.sym} 1380 4070 0 1 {name=l494 lab=vss}
-C {lab_pin.sym} 1380 4040 0 1 {name=l495 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 4040 0 0 {name=M124 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1800 4010 0 1 {name=l496 lab=vdd}
-C {lab_pin.sym} 1760 4040 0 0 {name=l497 lab=trim2}
-C {lab_pin.sym} 1800 4070 0 1 {name=l498 lab=trim2_b}
-C {lab_pin.sym} 1800 4040 0 1 {name=l499 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 4040 0 0 {name=M125 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 4010 0 1 {name=l500 lab=trim2_b}
-C {lab_pin.sym} 2180 4040 0 0 {name=l501 lab=trim2}
-C {lab_pin.sym} 2220 4070 0 1 {name=l502 lab=vss}
-C {lab_pin.sym} 2220 4040 0 1 {name=l503 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2620 4040 0 0 {name=M126 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2640 4010 0 1 {name=l504 lab=vdd}
-C {lab_pin.sym} 2600 4040 0 0 {name=l505 lab=trim3}
-C {lab_pin.sym} 2640 4070 0 1 {name=l506 lab=trim3_b}
-C {lab_pin.sym} 2640 4040 0 1 {name=l507 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 4040 0 0 {name=M127 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3060 4010 0 1 {name=l508 lab=trim3_b}
-C {lab_pin.sym} 3020 4040 0 0 {name=l509 lab=trim3}
-C {lab_pin.sym} 3060 4070 0 1 {name=l510 lab=vss}
-C {lab_pin.sym} 3060 4040 0 1 {name=l511 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 4210 0 0 {name=M128 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 4180 0 1 {name=l512 lab=vdd}
-C {lab_pin.sym} 80 4210 0 0 {name=l513 lab=trim4}
-C {lab_pin.sym} 120 4240 0 1 {name=l514 lab=trim4_b}
-C {lab_pin.sym} 120 4210 0 1 {name=l515 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 4210 0 0 {name=M129 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 4180 0 1 {name=l516 lab=trim4_b}
-C {lab_pin.sym} 500 4210 0 0 {name=l517 lab=trim4}
-C {lab_pin.sym} 540 4240 0 1 {name=l518 lab=vss}
-C {lab_pin.sym} 540 4210 0 1 {name=l519 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 4210 0 0 {name=M130 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 4180 0 1 {name=l520 lab=vdd}
-C {lab_pin.sym} 920 4210 0 0 {name=l521 lab=sel_cmp}
-C {lab_pin.sym} 960 4240 0 1 {name=l522 lab=sel_cmp_b}
-C {lab_pin.sym} 960 4210 0 1 {name=l523 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 4210 0 0 {name=M131 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 4180 0 1 {name=l524 lab=sel_cmp_b}
-C {lab_pin.sym} 1340 4210 0 0 {name=l525 lab=sel_cmp}
-C {lab_pin.sym} 1380 4240 0 1 {name=l526 lab=vss}
-C {lab_pin.sym} 1380 4210 0 1 {name=l527 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 2770 0 0 {name=M98 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3060 2740 0 1 {name=l392 lab=vdd}
+C {lab_pin.sym} 3020 2770 0 0 {name=l393 lab=pgd}
+C {lab_pin.sym} 3060 2800 0 1 {name=l394 lab=b4_c0s0}
+C {lab_pin.sym} 3060 2770 0 1 {name=l395 lab=vdd}
+T {bit 4, 8%} 3130 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 2940 0 0 {name=M99 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 2910 0 1 {name=l396 lab=b4_c0s0}
+C {lab_pin.sym} 80 2940 0 0 {name=l397 lab=pgd}
+C {lab_pin.sym} 120 2970 0 1 {name=l398 lab=b4_a}
+C {lab_pin.sym} 120 2940 0 1 {name=l399 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2940 0 0 {name=M100 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 2910 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 500 2940 0 0 {name=l401 lab=pgd}
+C {lab_pin.sym} 540 2970 0 1 {name=l402 lab=b4_c1s0}
+C {lab_pin.sym} 540 2940 0 1 {name=l403 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 2940 0 0 {name=M101 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 2910 0 1 {name=l404 lab=b4_c1s0}
+C {lab_pin.sym} 920 2940 0 0 {name=l405 lab=pgd}
+C {lab_pin.sym} 960 2970 0 1 {name=l406 lab=b4_a}
+C {lab_pin.sym} 960 2940 0 1 {name=l407 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 2940 0 0 {name=M102 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 2910 0 1 {name=l408 lab=vdd}
+C {lab_pin.sym} 1340 2940 0 0 {name=l409 lab=pgd}
+C {lab_pin.sym} 1380 2970 0 1 {name=l410 lab=b4_c2s0}
+C {lab_pin.sym} 1380 2940 0 1 {name=l411 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 2940 0 0 {name=M103 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1800 2910 0 1 {name=l412 lab=b4_c2s0}
+C {lab_pin.sym} 1760 2940 0 0 {name=l413 lab=pgd}
+C {lab_pin.sym} 1800 2970 0 1 {name=l414 lab=b4_a}
+C {lab_pin.sym} 1800 2940 0 1 {name=l415 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 2940 0 0 {name=M104 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 2910 0 1 {name=l416 lab=vdd}
+C {lab_pin.sym} 2180 2940 0 0 {name=l417 lab=pgd}
+C {lab_pin.sym} 2220 2970 0 1 {name=l418 lab=b4_c3s0}
+C {lab_pin.sym} 2220 2940 0 1 {name=l419 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2620 2940 0 0 {name=M105 L=4 W=3.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2640 2910 0 1 {name=l420 lab=b4_c3s0}
+C {lab_pin.sym} 2600 2940 0 0 {name=l421 lab=pgd}
+C {lab_pin.sym} 2640 2970 0 1 {name=l422 lab=b4_a}
+C {lab_pin.sym} 2640 2940 0 1 {name=l423 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 2940 0 0 {name=M106 L=2 W=25.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3060 2910 0 1 {name=l424 lab=b4_a}
+C {lab_pin.sym} 3020 2940 0 0 {name=l425 lab=pcd}
+C {lab_pin.sym} 3060 2970 0 1 {name=l426 lab=b4}
+C {lab_pin.sym} 3060 2940 0 1 {name=l427 lab=vdd}
+T {bit and slice steering, transmission gate to the bus, nfet dump} 0 3160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3250 0 0 {name=M107 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3220 0 1 {name=l428 lab=bus}
+C {lab_pin.sym} 80 3250 0 0 {name=l429 lab=trim0}
+C {lab_pin.sym} 120 3280 0 1 {name=l430 lab=b0}
+C {lab_pin.sym} 120 3250 0 1 {name=l431 lab=vss}
+T {L=0.5 keeps leakage low at 125 C} 190 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3250 0 0 {name=M108 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 3220 0 1 {name=l432 lab=b0}
+C {lab_pin.sym} 500 3250 0 0 {name=l433 lab=trim0_b}
+C {lab_pin.sym} 540 3280 0 1 {name=l434 lab=bus}
+C {lab_pin.sym} 540 3250 0 1 {name=l435 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 940 3250 0 0 {name=M109 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 3220 0 1 {name=l436 lab=b0}
+C {lab_pin.sym} 920 3250 0 0 {name=l437 lab=trim0_b}
+C {lab_pin.sym} 960 3280 0 1 {name=l438 lab=vss}
+C {lab_pin.sym} 960 3250 0 1 {name=l439 lab=vss}
+T {dump} 1030 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 3250 0 0 {name=M110 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 3220 0 1 {name=l440 lab=bus}
+C {lab_pin.sym} 1340 3250 0 0 {name=l441 lab=trim1}
+C {lab_pin.sym} 1380 3280 0 1 {name=l442 lab=b1}
+C {lab_pin.sym} 1380 3250 0 1 {name=l443 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 3250 0 0 {name=M111 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1800 3220 0 1 {name=l444 lab=b1}
+C {lab_pin.sym} 1760 3250 0 0 {name=l445 lab=trim1_b}
+C {lab_pin.sym} 1800 3280 0 1 {name=l446 lab=bus}
+C {lab_pin.sym} 1800 3250 0 1 {name=l447 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 3250 0 0 {name=M112 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 3220 0 1 {name=l448 lab=b1}
+C {lab_pin.sym} 2180 3250 0 0 {name=l449 lab=trim1_b}
+C {lab_pin.sym} 2220 3280 0 1 {name=l450 lab=vss}
+C {lab_pin.sym} 2220 3250 0 1 {name=l451 lab=vss}
+T {dump} 2290 3210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 3250 0 0 {name=M113 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 3220 0 1 {name=l452 lab=bus}
+C {lab_pin.sym} 2600 3250 0 0 {name=l453 lab=trim2}
+C {lab_pin.sym} 2640 3280 0 1 {name=l454 lab=b2}
+C {lab_pin.sym} 2640 3250 0 1 {name=l455 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 3250 0 0 {name=M114 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3060 3220 0 1 {name=l456 lab=b2}
+C {lab_pin.sym} 3020 3250 0 0 {name=l457 lab=trim2_b}
+C {lab_pin.sym} 3060 3280 0 1 {name=l458 lab=bus}
+C {lab_pin.sym} 3060 3250 0 1 {name=l459 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3420 0 0 {name=M115 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3390 0 1 {name=l460 lab=b2}
+C {lab_pin.sym} 80 3420 0 0 {name=l461 lab=trim2_b}
+C {lab_pin.sym} 120 3450 0 1 {name=l462 lab=vss}
+C {lab_pin.sym} 120 3420 0 1 {name=l463 lab=vss}
+T {dump} 190 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3420 0 0 {name=M116 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3390 0 1 {name=l464 lab=bus}
+C {lab_pin.sym} 500 3420 0 0 {name=l465 lab=trim3}
+C {lab_pin.sym} 540 3450 0 1 {name=l466 lab=b3}
+C {lab_pin.sym} 540 3420 0 1 {name=l467 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 3420 0 0 {name=M117 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 960 3390 0 1 {name=l468 lab=b3}
+C {lab_pin.sym} 920 3420 0 0 {name=l469 lab=trim3_b}
+C {lab_pin.sym} 960 3450 0 1 {name=l470 lab=bus}
+C {lab_pin.sym} 960 3420 0 1 {name=l471 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 3420 0 0 {name=M118 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 3390 0 1 {name=l472 lab=b3}
+C {lab_pin.sym} 1340 3420 0 0 {name=l473 lab=trim3_b}
+C {lab_pin.sym} 1380 3450 0 1 {name=l474 lab=vss}
+C {lab_pin.sym} 1380 3420 0 1 {name=l475 lab=vss}
+T {dump} 1450 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 3420 0 0 {name=M119 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 3390 0 1 {name=l476 lab=bus}
+C {lab_pin.sym} 1760 3420 0 0 {name=l477 lab=trim4}
+C {lab_pin.sym} 1800 3450 0 1 {name=l478 lab=b4}
+C {lab_pin.sym} 1800 3420 0 1 {name=l479 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 3420 0 0 {name=M120 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2220 3390 0 1 {name=l480 lab=b4}
+C {lab_pin.sym} 2180 3420 0 0 {name=l481 lab=trim4_b}
+C {lab_pin.sym} 2220 3450 0 1 {name=l482 lab=bus}
+C {lab_pin.sym} 2220 3420 0 1 {name=l483 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 3420 0 0 {name=M121 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 3390 0 1 {name=l484 lab=b4}
+C {lab_pin.sym} 2600 3420 0 0 {name=l485 lab=trim4_b}
+C {lab_pin.sym} 2640 3450 0 1 {name=l486 lab=vss}
+C {lab_pin.sym} 2640 3420 0 1 {name=l487 lab=vss}
+T {dump} 2710 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 3420 0 0 {name=M122 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 3390 0 1 {name=l488 lab=bus}
+C {lab_pin.sym} 3020 3420 0 0 {name=l489 lab=sel_cmp_b}
+C {lab_pin.sym} 3060 3450 0 1 {name=l490 lab=slice}
+C {lab_pin.sym} 3060 3420 0 1 {name=l491 lab=vss}
+T {slice joins the bus in normal operation} 3130 3380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 3590 0 0 {name=M123 L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 120 3560 0 1 {name=l492 lab=slice}
+C {lab_pin.sym} 80 3590 0 0 {name=l493 lab=sel_cmp}
+C {lab_pin.sym} 120 3620 0 1 {name=l494 lab=bus}
+C {lab_pin.sym} 120 3590 0 1 {name=l495 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3590 0 0 {name=M124 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3560 0 1 {name=l496 lab=slice}
+C {lab_pin.sym} 500 3590 0 0 {name=l497 lab=sel_cmp}
+C {lab_pin.sym} 540 3620 0 1 {name=l498 lab=vss}
+C {lab_pin.sym} 540 3590 0 1 {name=l499 lab=vss}
+T {dump} 610 3550 0 0 0.2 0.2 {}
+T {output steering} 0 3810 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3900 0 0 {name=M125 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3870 0 1 {name=l500 lab=iout}
+C {lab_pin.sym} 80 3900 0 0 {name=l501 lab=sel_cmp_b}
+C {lab_pin.sym} 120 3930 0 1 {name=l502 lab=bus}
+C {lab_pin.sym} 120 3900 0 1 {name=l503 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 3900 0 0 {name=M126 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 3870 0 1 {name=l504 lab=bus}
+C {lab_pin.sym} 500 3900 0 0 {name=l505 lab=sel_cmp}
+C {lab_pin.sym} 540 3930 0 1 {name=l506 lab=iout}
+C {lab_pin.sym} 540 3900 0 1 {name=l507 lab=vdd}
+T {wide lvt half, 20 uA with 1.1 V on iout} 610 3860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 3900 0 0 {name=M127 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 3870 0 1 {name=l508 lab=icmp}
+C {lab_pin.sym} 920 3900 0 0 {name=l509 lab=sel_cmp}
+C {lab_pin.sym} 960 3930 0 1 {name=l510 lab=bus}
+C {lab_pin.sym} 960 3900 0 1 {name=l511 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 3900 0 0 {name=M128 L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1380 3870 0 1 {name=l512 lab=bus}
+C {lab_pin.sym} 1340 3900 0 0 {name=l513 lab=sel_cmp_b}
+C {lab_pin.sym} 1380 3930 0 1 {name=l514 lab=icmp}
+C {lab_pin.sym} 1380 3900 0 1 {name=l515 lab=vdd}
+T {same as the iout path} 1450 3860 0 0 0.2 0.2 {}
+T {complements of the logic inputs} 0 4120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 4210 0 0 {name=M129 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4180 0 1 {name=l516 lab=vdd}
+C {lab_pin.sym} 80 4210 0 0 {name=l517 lab=trim0}
+C {lab_pin.sym} 120 4240 0 1 {name=l518 lab=trim0_b}
+C {lab_pin.sym} 120 4210 0 1 {name=l519 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4210 0 0 {name=M130 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4180 0 1 {name=l520 lab=trim0_b}
+C {lab_pin.sym} 500 4210 0 0 {name=l521 lab=trim0}
+C {lab_pin.sym} 540 4240 0 1 {name=l522 lab=vss}
+C {lab_pin.sym} 540 4210 0 1 {name=l523 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 4210 0 0 {name=M131 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 4180 0 1 {name=l524 lab=vdd}
+C {lab_pin.sym} 920 4210 0 0 {name=l525 lab=trim1}
+C {lab_pin.sym} 960 4240 0 1 {name=l526 lab=trim1_b}
+C {lab_pin.sym} 960 4210 0 1 {name=l527 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 4210 0 0 {name=M132 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 4180 0 1 {name=l528 lab=trim1_b}
+C {lab_pin.sym} 1340 4210 0 0 {name=l529 lab=trim1}
+C {lab_pin.sym} 1380 4240 0 1 {name=l530 lab=vss}
+C {lab_pin.sym} 1380 4210 0 1 {name=l531 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 4210 0 0 {name=M133 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1800 4180 0 1 {name=l532 lab=vdd}
+C {lab_pin.sym} 1760 4210 0 0 {name=l533 lab=trim2}
+C {lab_pin.sym} 1800 4240 0 1 {name=l534 lab=trim2_b}
+C {lab_pin.sym} 1800 4210 0 1 {name=l535 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 4210 0 0 {name=M134 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 4180 0 1 {name=l536 lab=trim2_b}
+C {lab_pin.sym} 2180 4210 0 0 {name=l537 lab=trim2}
+C {lab_pin.sym} 2220 4240 0 1 {name=l538 lab=vss}
+C {lab_pin.sym} 2220 4210 0 1 {name=l539 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 4210 0 0 {name=M135 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2640 4180 0 1 {name=l540 lab=vdd}
+C {lab_pin.sym} 2600 4210 0 0 {name=l541 lab=trim3}
+C {lab_pin.sym} 2640 4240 0 1 {name=l542 lab=trim3_b}
+C {lab_pin.sym} 2640 4210 0 1 {name=l543 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 4210 0 0 {name=M136 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 4180 0 1 {name=l544 lab=trim3_b}
+C {lab_pin.sym} 3020 4210 0 0 {name=l545 lab=trim3}
+C {lab_pin.sym} 3060 4240 0 1 {name=l546 lab=vss}
+C {lab_pin.sym} 3060 4210 0 1 {name=l547 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 4380 0 0 {name=M137 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 4350 0 1 {name=l548 lab=vdd}
+C {lab_pin.sym} 80 4380 0 0 {name=l549 lab=trim4}
+C {lab_pin.sym} 120 4410 0 1 {name=l550 lab=trim4_b}
+C {lab_pin.sym} 120 4380 0 1 {name=l551 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 520 4380 0 0 {name=M138 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 4350 0 1 {name=l552 lab=trim4_b}
+C {lab_pin.sym} 500 4380 0 0 {name=l553 lab=trim4}
+C {lab_pin.sym} 540 4410 0 1 {name=l554 lab=vss}
+C {lab_pin.sym} 540 4380 0 1 {name=l555 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 4380 0 0 {name=M139 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 4350 0 1 {name=l556 lab=vdd}
+C {lab_pin.sym} 920 4380 0 0 {name=l557 lab=sel_cmp}
+C {lab_pin.sym} 960 4410 0 1 {name=l558 lab=sel_cmp_b}
+C {lab_pin.sym} 960 4380 0 1 {name=l559 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 4380 0 0 {name=M140 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 4350 0 1 {name=l560 lab=sel_cmp_b}
+C {lab_pin.sym} 1340 4380 0 0 {name=l561 lab=sel_cmp}
+C {lab_pin.sym} 1380 4410 0 1 {name=l562 lab=vss}
+C {lab_pin.sym} 1380 4380 0 1 {name=l563 lab=vss}

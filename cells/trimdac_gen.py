@@ -18,14 +18,17 @@ BASE_UNITS = 23
 # per cent of density error moves their gate voltage by well under a millivolt.
 CASCODE_W, CASCODE_L = 12.8, 2
 
-# name, parallel units, series units, weight
+# name, parallel columns, series units, weight. The two upper bits are columns
+# of two units in series like bit 2, because a stack gives a few per cent less
+# than its share of a single unit, and the steps at codes 8 and 16 would then
+# be about 0.2% of reading too large.
 BRANCHES = [
     ('slice', 1, 16, 'half LSB, 0.25%, dumped while sel_cmp is high'),
     ('b0', 1, 8, 'bit 0, 0.5%'),
     ('b1', 1, 4, 'bit 1, 1%'),
     ('b2', 1, 2, 'bit 2, 2%'),
-    ('b3', 1, 1, 'bit 3, 4%'),
-    ('b4', 2, 1, 'bit 4, 8%'),
+    ('b3', 2, 2, 'bit 3, 4%'),
+    ('b4', 4, 2, 'bit 4, 8%'),
 ]
 
 count = [0]
@@ -80,7 +83,7 @@ for branch, parallel, series, weight in BRANCHES:
             note = weight if column == 0 and part == 0 else ''
             bits.append((name(), PL, *UNIT, drain, 'pgd', source, 'vdd', note))
             source = drain
-    bits.append(cascode(branch, f'{branch}_a', parallel))
+    bits.append(cascode(branch, f'{branch}_a', max(1, parallel // series)))
 
 # steering of the trim bits and of the slice
 steering = []
