@@ -24,38 +24,23 @@ OSDI = ROOT / "build" / "model" / "firmax.osdi"
 COSIM_IMAGE = ROOT / "build" / "rtl" / "firmax_cal.vvp"
 
 # Block instances
-# The ports between the core and the trim DAC are changing. Each block's
-# instance lines stand here alone, so that a change of ports touches these
-# templates and nothing else. With the idac interface they become:
-#   CORE     Xcore vdd 0 in1 in2 in3 in4 ibias core_idac hot1 hot2 hot3 hot4 wta_core
-#            Vidac core_idac idac 0
-#            Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
-#   DAC_FEED Ifeed 0 feed {iin}
-#            Rfeed feed 0 1G
-#            Vidac feed idac 0
-#            Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac
 # Every deck senses the trim DAC's input current in Vidac.
 BIAS_BLOCK = """\
 * bias: the core bias cell
 Xbias vdd 0 ibias ncg corebias"""
 
 CORE_BLOCK = """\
-* core with its sum node opened by a 0 V source, and the trim DAC on its gate lines
-Xcore vdd 0 in1 in2 in3 in4 ibias pg pc hot1 hot2 hot3 hot4 summ sumc wta_core_open
-Vidac summ sumc 0
-Xdac vdd 0 pg pc trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac"""
+* core, with the trim DAC on its fifth mirror output
+Xcore vdd 0 in1 in2 in3 in4 ibias core_idac hot1 hot2 hot3 hot4 wta_core
+Vidac core_idac idac 0
+Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac"""
 
 DAC_FEED = """\
-* DAC input from the core's collecting mirror, site 4 carrying iin
-Ifeed1 0 in1 1u
-Rfeed1 in1 0 1G
-Ifeed2 0 in2 1u
-Rfeed2 in2 0 1G
-Ifeed3 0 in3 1u
-Rfeed3 in3 0 1G
-Ifeed4 0 in4 {iin}
-Rfeed4 in4 0 1G
-""" + BIAS_BLOCK + "\n" + CORE_BLOCK
+* DAC input from a source of its own
+Ifeed 0 feed {iin}
+Rfeed feed 0 1G
+Vidac feed idac 0
+Xdac vdd 0 idac trim0 trim1 trim2 trim3 trim4 sel_cmp iout icmp trimdac"""
 
 REFDIST_BLOCK = """\
 Xbias vdd 0 ibias ncg corebias

@@ -15,7 +15,7 @@ pair += [(f'M2{letter}', N, 54, 1.5, 'ibias', 'ngate', 'degen', 'vss', 'eight un
 
 # degeneration resistor in series segments
 nodes = ['degen'] + [f'res{i}' for i in range(1, 8)] + ['vss']
-resistor = [(f'R{i + 1}', R, 0.69, 17.6, nodes[i], '', nodes[i + 1], 'vss',
+resistor = [(f'R{i + 1}', R, 0.69, 17.6, nodes[i], nodes[i + 1], 'vss', '',
              '8 x 17.6 um at W 0.69, 1 uA = n VT ln 8 / R at 27 C' if i == 0 else '') for i in range(8)]
 
 groups = [
