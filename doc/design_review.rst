@@ -208,3 +208,131 @@ Review of the first cut
        isolated p-well is needed. The PMOS follower keeps its own n-well on its
        source.
      - cal at the five corners; the calcmp design bench.
+
+Review of the drawn core, the model and the plan for bias and output
+--------------------------------------------------------------------
+
+The landing with the drawn core and the Verilog-A model was simulated by three
+more reviewers (cases D1 to D8, each shown by one bench or one small deck at one
+corner), and the plan's sections on bias, the reference and the output stack
+were read by one more (cases E2 to E5, by reading and arithmetic). Case E1
+belongs to power-down, which is not built yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A reference arriving 9 us after a 1 us supply ramp, from a source whose
+       compliance is the supply, left refdist's bias loop in its zero-current
+       state at ss_cold: iref sat at 2.28 V, I_MAX was 0.13 uA, and at tt a
+       calibration after it left I_MAX 79% low.
+     - serious
+     - Every bias of the core comes from corebias, a weak-inversion beta
+       multiplier with its own start-up (pair of 1 and 8 units of nfet W=54
+       L=1.5 on 8 res_high_po segments, about 1 uA at tt). The iref input is a
+       self-cascode whose cascode gate sits on the pin, so it conducts whenever
+       vdd is up, and iref feeds only the reference copies, the icmp sink and
+       the refok detector.
+     - refseq (late_reference, late_reference_pin, late_reference_calfail,
+       gated_reference) and startup (bias_startup) at the five corners; the
+       corebias design bench with 1 us and 10 ms supply ramps.
+   * - D2
+     - With the reference absent at en, the search ended at code 0 with done
+       high, and I_MAX read 7.8% low once the reference was present.
+     - serious
+     - firmax_cal fails a search that ends at code 0 or 31 or takes any
+       decision with refok low, restores the code from before the search and
+       raises calfail, which falls at the end of the next search that succeeds.
+     - refabsent (reference_absent_calfail, reference_absent_code,
+       reference_absent_imax) with the reference arriving at 18 us and 40 us, at
+       the five corners; the rtl bench (logic_bench) with refok falling and
+       rising at each decision edge; logic_reset in Icarus; the flow.
+   * - D3
+     - model_agreement could not see a slip in a block, because the parameters
+       were measured at the point that was compared. A trim DAC base unit
+       narrowed from W=18.4 to 16.4 um agreed within 0.0005%.
+     - serious
+     - Each block is characterised under its own conditions: the core over a
+       current sweep of 5 to 17 uA, the trim DAC over its 32 codes from its own
+       input, calcmp, refdist with a bisection of refok, and corebias. The model
+       is compared with the whole circuit at points that no block run uses.
+     - model (model_agreement at 10 uA; model_agreement_unfitted on the largest
+       of site 4 at 6, 15 and 20 uA, iout at 0 and 1.1 V and the 32-code sweep)
+       at the five corners.
+   * - D4
+     - cal, model and records failed in a checkout whose path holds a capital
+       letter, because ngspice lowercases an absolute d_cosim image path.
+     - serious
+     - The benches copy the logic's image into each run folder and name it
+       relatively, and ngspice runs in that folder.
+     - tests of the generated decks that fail on an absolute image path; a run
+       of the cal and model benches from a checkout whose path has capitals and
+       a space.
+   * - D5
+     - function_iout_range_fast was recorded as out of reach before the units'
+       overdrive was lowered. STACK_FIX_CASE
+     - serious
+     - STACK_FIX
+     - func (function_iout_range_fast at ff_hot_lowvdd, function_iout_range at
+       ss_cold) with loop, step, allstep and xsel at the five corners; the trim
+       DAC design bench.
+   * - D6
+     - The model yield of 100% drew each die's transition from eight block
+       samples, whose sigma was 0.89 times the transistors' 30-sample sigma.
+     - moderate
+     - The model bench draws the transition from 30 seeded mismatch samples of
+       the core deck at each corner and prints a one-sided 95% confidence bound
+       (upper-95% sigma by chi-square) beside the yield. The datasheet says the
+       figure is a normal tail.
+     - model (model_yield, with yield_bound_pct printed) at the five corners.
+   * - D7
+     - With the hottest site falling from 15 to 5 uA and another at 10 uA,
+       I_MAX followed the falling site down to 4.5 to 4.9 uA for about 0.3 us,
+       and no row covered a falling step.
+     - moderate
+     - The step bench runs the falling step too and prints its settling, its
+       undershoot and the delay to 50% of each step. The datasheet gives them.
+     - step (settle_step_falling, 1% within 1 us) at the five corners.
+   * - D8
+     - The delay of I_MAX to 50% of a 5 to 15 uA step was 274 to 455 ns, most of
+       it the losing comparator slewing out of its clamp.
+     - minor
+     - DELAY_FIX
+     - step (delay_rise_ns printed) at the five corners.
+   * - E2
+     - With corebias holding the cascode of the iref input, a reference left on
+       while corebias is off would charge the pin above vdd.
+     - serious
+     - The iref input needs no bias: its cascode gate is the pin itself.
+     - refseq (late_reference_pin, the pin's margin below vdd from the end of
+       the supply ramp until the reference is gated off) at the five corners.
+   * - E3
+     - pmirror's units at four times W/L in the same area would raise the
+       transition sigma at ss_cold from about 155 to 251 nA.
+     - serious
+     - pmirror keeps its units. The trim DAC has its own re-mirror of
+       low-overdrive units, whose gain error the calibration removes.
+     - xsel (the transition rows and goal) and func at the five corners.
+   * - E4
+     - A reference arriving in mid-search left bits 4 to 1 decided on zero
+       current, so the code ended at 30 (8% high) with calfail low.
+     - serious
+     - refdist gives refok from an always-on detector (one input unit against
+       one ibias unit), high above about half of the reference. The logic
+       synchronises it and fails a search with any decision taken while it is
+       low.
+     - refabsent with the reference arriving at 18 us (mid-search); the rtl
+       bench at each decision edge.
+   * - E5
+     - pmirror's cascode bias taken from corebias would follow the site current
+       only loosely and take compliance from the output at ff_hot.
+     - serious
+     - PC_FIX
+     - func (function_iout_range, function_iout_range_fast) at ss_cold and
+       ff_hot_lowvdd.
