@@ -196,8 +196,8 @@ Review of the first cut
      - The output steering switches are NMOS W=4 L=0.5 and lvt PMOS W=8 L=0.35.
        The trim DAC then got its own re-mirror from a fifth mirror output, with
        units of four times the mirror unit's W/L and cascode biases from replica
-       units. On the extracted core func reads at most 0.54% at ss_cold and
-       1.04% at 1.6 V and 125 C on a fast die, with 20 uA into 1.1 V.
+       units. On the extracted core func reads at most 0.45% at ss_cold and
+       1.24% at 1.6 V and 125 C on a fast die, with 20 uA into 1.1 V.
      - func at ss_cold and at ff_hot_lowvdd with iout at 0 V and 1.1 V, at 18
        and 20 uA (function_iout_range, function_iout_range_fast).
    * - C7

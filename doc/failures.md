@@ -152,21 +152,26 @@ At ff_hot_lowvdd the lvt units of W/L 20 need only 0.33 V of gate to source at 1
 A self-cascode NMOS input (a wide device over a narrow one on a common gate) moved 0.6% from 10 to 20 uA at ff_hot_lowvdd, because its copy's drain sits 0.6 to 0.8 V above the diode's. The input is now a low-voltage cascode biased by the drop of the input current across an 11 kohm res_high_po, which needs no bias current and has no zero-current state. With the cascodes at W=96 L=2 the copy moves 0.15 to 0.2% (0.4% at L=1). An NMOS cascode biased from the PMOS side was not used, because it has a stable state with every current off.
 
 ### Settling of the re-mirror
-The DAC's 81 units of W=3.2 L=4 put about 9 pF on pgd. Alone, the DAC settles to 1% after its input steps from 5 to 15 uA in 0.14 us at ss_cold and 0.23 us at ff_hot_lowvdd, against 0.08 and 0.16 us with units of L=2. The L=2 units lose about 0.5% more of the gain at ff_hot_lowvdd over the row's points, so the units stay at L=4, and the 5 to 15 uA step now settles in 0.58 to 0.74 us on the extracted core.
+The DAC's 90 units of W=3.2 L=4 put about 10 pF on pgd. Alone, the DAC settles to 1% after its input steps from 5 to 15 uA in 0.14 us at ss_cold and 0.23 us at ff_hot_lowvdd, against 0.08 and 0.16 us with units of L=2. The L=2 units lose about 0.5% more of the gain at ff_hot_lowvdd over the row's points, so the units stay at L=4, and the 5 to 15 uA step now settles in 0.58 to 0.74 us on the extracted core.
 
 ### Loop margin after the mirror lost the DAC's gates
 The trim DAC's units no longer sit on the mirror's gate line, which took about 190 um2 of gate and the estimated 100 fF of wiring off the sum node. The sum-node pole moved up, and the 35 kohm zero no longer cancelled it. The extracted core gave 42.5 degrees at ss_cold and 20 uA. The zero was set on the extracted loop between that case and ss_cold_lowrc at 5 uA, which moves the other way: 30 kohm gave 55.2 and 48.0 degrees, 32 kohm 50.7 and 50.8 degrees, 35 kohm 42.5 and 54.6 degrees. The resistor is now W=0.35 L=32. The planted Miller fault (a 30 by 30 um capacitor) still fails settle_step, with 1.06 us at tt and 1.15 us at ss_cold on the extracted core.
 
+### Bit stacks
+A stack of units gives a few per cent less than its share of one unit (bit 0 from eight units read 7.5% low, bit 2 from two units 4% low at ff_hot_lowvdd), so with bits 3 and 4 built from single units the steps at codes 8 and 16 were 0.69% of reading against 0.46 to 0.52% elsewhere. Bits 3 and 4 are now columns of two-unit stacks like bit 2, and every code step of the cal bench's sweep lies between 0.46 and 0.52% of reading at the five corners.
+
 ### Results
-The figures below come from `signoff sim signoff/firmax.toml BENCH --corner CORNER -j 2` on the extracted core, run folders build/sim_x3_BENCH_CORNER (cal with `--samples 0`, trimdac in build/sim_x3b_trimdac_CORNER). The function figures are func.imax_error_pct with site 4 at 18 and 20 uA and the pin at 0 and 1.1 V, and the re-mirror change is the trimdac bench's largest change of gain from 10 to 20 uA and 0 to 1.1 V against 10 uA into 0.6 V.
+The figures below come from `signoff sim signoff/firmax.toml BENCH --corner CORNER -j 2` on the extracted core, run folders build/sim_x5_BENCH_CORNER (cal with `--samples 0`). The function figures are func.imax_error_pct with site 4 at 18 and 20 uA and the pin at 0 and 1.1 V, and the re-mirror change is the trimdac bench's largest change of gain from 10 to 20 uA and 0 to 1.1 V against 10 uA into 0.6 V.
 
 | Corner | func 18 uA 0 V | 18 uA 1.1 V | 20 uA 0 V | 20 uA 1.1 V | re-mirror change (%) | loop margin (deg) | settle_step (us) | overshoot_common (%) | transition error (% of 20 uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.34 | 0.49 | 0.42 | 0.57 | -0.24 | 63.5 | 0.69 | 0.12 | 0.64 |
-| ss_cold | 0.21 | 0.47 | 0.29 | 0.54 | -0.21 | 50.6 | 0.74 | 0.05 | 0.80 |
-| ff_hot | 0.92 | 1.03 | 1.03 | 1.13 | -0.46 | 56.7 | 0.64 | 0.00 | 0.49 |
-| ff_hot_lowvdd | 0.51 | 0.82 | 0.66 | 1.04 | -0.67 | 53.8 | 0.66 | 0.00 | 0.50 |
-| ss_cold_lowrc | 0.12 | 0.38 | 0.20 | 0.44 | -0.24 | 50.8 | 0.58 | 0.05 | 0.80 |
+| tt | 0.51 | 0.66 | 0.60 | 0.74 | -0.28 | 63.5 | 0.69 | 0.33 | 0.64 |
+| ss_cold | 0.13 | 0.38 | 0.21 | 0.45 | -0.23 | 50.6 | 0.74 | 0.26 | 0.80 |
+| ff_hot | 0.67 | 0.78 | 0.79 | 0.88 | -0.49 | 56.7 | 0.64 | 0.02 | 0.49 |
+| ff_hot_lowvdd | 0.72 | 1.02 | 0.87 | 1.24 | -0.69 | 53.8 | 0.66 | 0.02 | 0.50 |
+| ss_cold_lowrc | 0.04 | 0.29 | 0.11 | 0.35 | -0.25 | 50.8 | 0.58 | 0.27 | 0.80 |
+
+The supply at tt after calibration is 346.6 uW (306.4 uW before), because the re-mirror carries I twice more.
 
 ## Calibration comparator at the sf and fs crossings
 
