@@ -702,7 +702,8 @@ def write_agreement_decks(work, header, netlist, parameters, image=COSIM_IMAGE):
         else:
             lines = includes(header, netlist, ["firmax_logic"], ROOT)
             dut = instance_line("Ndut", MODEL_NODES, "firmax_va", parameters)
-            card, osdi = ".model firmax_va firmax_core", f"pre_osdi {OSDI}"
+            card = ".model firmax_va firmax_core"
+            osdi = f"pre_osdi {command_bench.local_copy(OSDI, folder, 'make model')}"
         deck = folder / "agree.sp"
         deck.write_text(AGREE_DECK.format(
             view=view, includes=lines, image=sim_image, model_card=card, sites=sites, dut=dut,
@@ -773,7 +774,8 @@ def write_check_deck(work, header, netlist, parameters, code):
     deck = folder / "check.sp"
     deck.write_text(CHECK_DECK.format(
         includes=includes(header, netlist, ["wta_core", "firmax_core"], ROOT), code=code,
-        logic=logic_levels(), views="\n\n".join(views), osdi=OSDI, control=CONTROL_START, points=points))
+        logic=logic_levels(), views="\n\n".join(views),
+        osdi=command_bench.local_copy(OSDI, folder, "make model"), control=CONTROL_START, points=points))
     return deck
 
 
@@ -794,7 +796,8 @@ def run_yield(work, nominal, sigma):
     vdd = float(command_bench.environment("SIGNOFF_VDD"))
     deck = folder / "yield.sp"
     deck.write_text(YIELD_DECK.format(
-        count=len(dies), vdd=vdd, dies="\n".join(lines), osdi=OSDI, vectors=" ".join(vectors),
+        count=len(dies), vdd=vdd, dies="\n".join(lines),
+        osdi=command_bench.local_copy(OSDI, folder, "make model"), vectors=" ".join(vectors),
         start=SWEEP[0], stop=SWEEP[1], increment=SWEEP[2], waveform="yield.txt"))
     (folder / "yield.txt").unlink(missing_ok=True)
     run_ngspice(deck, "yield_finished")

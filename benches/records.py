@@ -104,7 +104,7 @@ Rload_{k} load_{k} bias 1k
 
 SEARCH_DECK = """\
 records calibration: die {die}, site 1 on the reference with hold high
-.include {logic}
+.include "{logic}"
 .model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["{image}"]
 .model firmax_va firmax_core
 .param vdd={vdd}
@@ -206,7 +206,8 @@ def run_transfers(folder, parameters, vdd):
                      for bit in range(5))
     deck = folder / "linearity.sp"
     deck.write_text(SWEEP_DECK.format(
-        count=len(parameters), vdd=vdd, bits=bits, dies="\n".join(dies), osdi=OSDI, saves=saves,
+        count=len(parameters), vdd=vdd, bits=bits, dies="\n".join(dies),
+        osdi=command_bench.local_copy(OSDI, folder, "make model"), saves=saves,
         last=CODES - 1, writes=writes))
     for index in range(len(chunks)):
         (folder / f"transfer_{index:02d}.txt").unlink(missing_ok=True)
@@ -225,6 +226,7 @@ def calibration_folder(folder, image=COSIM_IMAGE):
     """Prepare the folder of the dies' searches; return the image's name for sim_args."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(command_bench.SPICEINIT)
+    command_bench.local_copy(OSDI, folder, "make model")
     return command_bench.cosim_image(image, folder)
 
 
@@ -238,7 +240,7 @@ def search_deck(folder, die, values, vdd, image=COSIM_IMAGE.name):
     deck = folder / f"die_{die:04d}.sp"
     deck.write_text(SEARCH_DECK.format(
         die=die, logic=LOGIC, image=image, vdd=vdd, sites=sites("", capacitors=True),
-        line=line, osdi=OSDI, stop=f"{SEARCH_STOP:g}", start=f"{GAIN_WINDOW[0]:g}",
+        line=line, osdi=OSDI.name, stop=f"{SEARCH_STOP:g}", start=f"{GAIN_WINDOW[0]:g}",
         end=f"{GAIN_WINDOW[1]:g}",
         half=vdd / 2, finds=finds, found=found))
     return deck

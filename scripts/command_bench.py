@@ -49,11 +49,11 @@ def signoff_run(progress):
 def includes(header, netlist, levels, root):
     """Return the include lines of a deck: models, cells, kit buffers if needed, levels."""
     cells = netlist.read_text()
-    lines = [f".include {header}", f".include {netlist}"]
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
     if not re.search(r"^\s*\.subckt\s+sky130_fd_sc_hd__buf_2\b", cells, re.IGNORECASE | re.MULTILINE):
         if not STANDARD_CELLS.is_file():
             raise BenchError(f"the kit's standard cells are missing at {STANDARD_CELLS}")
-        lines.append(f".include {STANDARD_CELLS}")
+        lines.append(f'.include "{STANDARD_CELLS}"')
     for level in levels:
         # skip a level that the run supplies as a listed cell (the drawn core)
         if re.search(rf"^\s*\.subckt\s+{level}\b", cells, re.IGNORECASE | re.MULTILINE):
@@ -61,25 +61,31 @@ def includes(header, netlist, levels, root):
         path = root / "spice" / f"{level}.spice"
         if not path.is_file():
             raise BenchError(f"missing SPICE level {path}")
-        lines.append(f".include {path}")
+        lines.append(f'.include "{path}"')
     if not re.search(r"^\s*\.param\b.*\bvdd\s*=", header.read_text(), re.IGNORECASE | re.MULTILINE):
         lines.append(f".param vdd={float(environment('SIGNOFF_VDD'))}")
     return "\n".join(lines)
 
 
-def cosim_image(image, folder):
-    """Copy the logic's image into a deck's folder and return its name for sim_args.
+def local_copy(path, folder, make):
+    """Copy a built file into a deck's folder and return its name for the deck.
 
-    ngspice lowercases an absolute sim_args path, so a checkout whose path
-    holds a capital letter would lose the image. The deck names the copy
-    relatively instead, and ngspice runs in the deck's folder.
+    ngspice lowercases an absolute sim_args path of d_cosim and does not take a
+    quoted pre_osdi path, so a checkout whose path holds a capital letter or a
+    space would lose the file. The deck names the copy relatively instead, and
+    ngspice runs in the deck's folder.
     """
-    image = Path(image)
-    if not image.is_file():
-        raise BenchError(f"missing {image}, run make rtl first")
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"missing {path}, run {make} first")
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(image, folder / image.name)
-    return image.name
+    shutil.copyfile(path, folder / path.name)
+    return path.name
+
+
+def cosim_image(image, folder):
+    """Copy the logic's image into a deck's folder and return its name for sim_args."""
+    return local_copy(image, folder, "make rtl")
 
 
 def run_ngspice(deck, log, finished, progress):

@@ -73,6 +73,14 @@ def test_model_decks_name_a_copy_in_each_folder(run):
         print("checking", view, deck)
         assert check_image_paths(deck) == ["firmax_cal.vvp"]
         assert (deck.parent / "firmax_cal.vvp").read_bytes() == IMAGE
+        for line in deck.read_text().splitlines():
+            if line.strip().lower().startswith("pre_osdi"):
+                name = line.split(None, 1)[1].strip()
+                assert not PurePosixPath(name).is_absolute() and "/" not in name, f"{deck} loads {name}"
+                assert (deck.parent / name).is_file(), f"{deck} loads {name}, which is not in its folder"
+            if line.strip().lower().startswith(".include"):
+                path = line.split(None, 1)[1].strip()
+                assert " " not in path or path.startswith('"'), f"{deck} includes {path} unquoted"
 
 
 def test_records_search_names_a_copy_in_its_folder(run):
