@@ -84,7 +84,7 @@ test: netlists rtl layout model
 # design benches that no row uses, and the all-four step on the schematic core, at every corner
 .PHONY: design plots
 design: netlists rtl
-	signoff sim signoff/firmax.toml ptat refdist sitesel calcmp trimdac --samples 0 --out build/sim_design
+	signoff sim signoff/firmax.toml ptat refdist corebias sitesel calcmp trimdac --samples 0 --out build/sim_design
 	signoff sim signoff/firmax.toml allstep --schematic --samples 0 --out build/sim_design_schematic
 
 # each block's shortest bench at the crossings outside the sign-off corners

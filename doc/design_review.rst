@@ -276,9 +276,21 @@ belongs to power-down, which is not built yet and stands in ``signoff/pending``.
        a space.
    * - D5
      - function_iout_range_fast was recorded as out of reach before the units'
-       overdrive was lowered. STACK_FIX_CASE
+       overdrive was lowered. At ff, 1.6 V, 125 C the lvt units at pg = 0.90 V
+       left the DAC's output cascode in triode (4.93% low with 20 uA into
+       1.1 V), and the core itself lost 1.9% from 10 to 20 uA.
      - serious
-     - STACK_FIX
+     - The trim DAC has its own re-mirror: a fifth output of pmirror into an
+       NMOS diode (lvt W=24 L=4 under a cascode, biased by an 11 kohm drop),
+       copied into a PMOS diode of 25 lvt units W=3.2 L=4, four times the
+       mirror unit's W/L, which the DAC's units copy at the same density with a
+       cascode bias from a replica unit. The core's loss came from the NMOS
+       feedback follower of the winning cell, which its comparator output
+       (1.28 V at 125 C and 20 uA) turned on into fb. The switch and its
+       detector are now lvt W=2 L=2 and the follower W=0.42 L=1, which leaves
+       5.5 nA there. The Miller zero resistor went from L=35 to L=32 for the
+       loop margin at ss_cold. The row is met, and the four earlier attempts
+       stay in doc/attempts as a record.
      - func (function_iout_range_fast at ff_hot_lowvdd, function_iout_range at
        ss_cold) with loop, step, allstep and xsel at the five corners; the trim
        DAC design bench.
@@ -303,7 +315,10 @@ belongs to power-down, which is not built yet and stands in ``signoff/pending``.
      - The delay of I_MAX to 50% of a 5 to 15 uA step was 274 to 455 ns, most of
        it the losing comparator slewing out of its clamp.
      - minor
-     - DELAY_FIX
+     - Not mended in this round. The 5 to 15 uA step still reaches 50% in
+       about 415 ns at tt. The switch and follower were resized for the output
+       range, and the loop margin at ss_cold (about 51 degrees) leaves little
+       room for a smaller comparator swing. The figure stays printed as an aim.
      - step (delay_rise_ns printed) at the five corners.
    * - E2
      - With corebias holding the cascode of the iref input, a reference left on
@@ -333,6 +348,8 @@ belongs to power-down, which is not built yet and stands in ``signoff/pending``.
      - pmirror's cascode bias taken from corebias would follow the site current
        only loosely and take compliance from the output at ff_hot.
      - serious
-     - PC_FIX
+     - pc comes from a replica of a mirror unit (lvt W=4 L=4, a fifth of a
+       unit, gate on the sum node) through an NMOS pair into the pc diode, so
+       its current is a fixed fraction of I at every corner.
      - func (function_iout_range, function_iout_range_fast) at ss_cold and
        ff_hot_lowvdd.

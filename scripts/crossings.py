@@ -24,7 +24,7 @@ CROSSINGS = [
     ("fs_cold", "fs, 1.6 V, -40 C, passives typical"),
     ("fs_hot", "fs, 1.6 V, 125 C, passives typical"),
 ]
-BENCHES = ["ptat", "sitesel", "refdist", "calcmp", "step", "allstep", "loop", "flags", "startup", "cal"]
+BENCHES = ["ptat", "sitesel", "refdist", "calcmp", "step", "allstep", "loop", "flags", "startup", "cal", "refseq", "corebias", "trimdac"]
 
 # block figures that no row judges, with the plan's target
 FIGURES = [
@@ -37,6 +37,9 @@ FIGURES = [
     ("calcmp", "delay_fall_ns", "calcmp delay, falling (ns)", "under 1000"),
     ("loop", "pm_1ua_deg", "phase margin at 1 uA (deg)", "datasheet figure"),
     ("flags", "tie_flags_us", "all tied flags high after (us)", "under 500"),
+    ("refdist", "refok_trip_ua", "refok threshold (uA)", "under 10"),
+    ("corebias", "bias_t95_us", "core bias start-up, 1 us ramp (us)", "under 20"),
+    ("trimdac", "remirror_change_pct", "trim DAC re-mirror change (%)", "-1 to 1"),
 ]
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")

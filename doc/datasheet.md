@@ -9,18 +9,19 @@ The site current is about 9.5 uA at 27 C on a typical die and rises with tempera
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.6 to 1.98 V |
-| iref | current in | 10 uA from your reference, into an NMOS diode at about 0.7 V |
+| iref | current in | 10 uA from your reference, into an NMOS diode at about 0.7 V, needed from the rising edge of `en` until `done` rises |
 | iout | current out | I_MAX, into a load between 0 and 1.1 V |
 | clk | in | 500 kHz calibration clock |
 | rst_n | in | asynchronous reset, active low, sets the trim code to 16 |
 | en | in | a rising edge starts a calibration (synchronised inside) |
 | hold | in | test input: the sites stay on the reference copies after the search |
 | done | out | high once a search has finished |
+| calfail | out | high when the last search failed, in which case the code from before that search is kept |
 | hot[4:1] | out | winner flags, high while a cell's switch conducts |
 
 ## Operation
 
-In normal operation each site current flows through its site selector into an input cell of the core. The input cell mirrors the current twice. One copy is compared with the common output of the collecting mirror, and the other is switched onto the mirror's input by the comparator. A cell whose current exceeds the common current switches its copy in, so the common current rises to the largest input and every other cell switches off. A copy of the common current, scaled by the trim DAC, leaves at `iout`.
+In normal operation each site current flows through its site selector into an input cell of the core. The input cell mirrors the current twice. One copy is compared with the common output of the collecting mirror, and the other is switched onto the mirror's input by the comparator. A cell whose current exceeds the common current switches its copy in, so the common current rises to the largest input and every other cell switches off. A fifth output of the collecting mirror carries a copy of the common current to the trim DAC. The DAC mirrors it again into units of four times the mirror unit's W/L, whose low overdrive leaves room for the unit, its cascode and the steering switch below 1.1 V on `iout` at 1.6 V, and its scaled output leaves at `iout`. A self-biased cell (corebias) gives the bias of the comparators and flag detectors and the reference distribution's cascodes, so the core runs without the reference.
 
 ## Winner flags
 
@@ -39,6 +40,16 @@ Assert `rst_n` low for at least one clock after power-up, then give `en` a risin
 | 4 | the core settles |
 | 5 to 9 | the comparator decides bits 4 down to 0 |
 | 10 | the output returns to `iout`, the sites return to their PTAT cells unless `hold` is high, and `done` rises |
+
+### The reference and a failed search
+
+The reference is needed only from the rising edge of `en` until `done` rises. The iref pin is a diode whenever vdd is up, whatever the state of the core, so a reference that arrives after the supply, or that is switched off after the calibration, never charges the pin above vdd. The core takes its bias from its own cell (corebias), not from iref, so I_MAX and the flags do not depend on the reference once the search is over.
+
+A detector in the reference distribution compares a copy of the iref current with a current from the core's bias, and its output refok is high while the reference is present. Its threshold lies between 3.35 uA (ss_cold) and 7.05 uA (ff_hot) in the refdist design bench at the five corners (`signoff sim signoff/firmax.toml refdist --corner CORNER` on commit fbed1a0), below 10 uA at every corner. The logic reads refok at every decision. A search fails when any decision is taken with refok low, or when its code ends at 0 or 31. The logic then restores the code that it had before the search and raises `calfail`, and `done` rises as usual. `calfail` falls at the end of the next search that succeeds. After a failed search the output keeps its previous gain, which is the untrimmed gain of code 16 if no search has succeeded since reset. Give `en` another rising edge once the reference is present.
+
+### During the search
+
+From clock edge 3 to edge 10 (14 us at 500 kHz) the trim DAC's output goes to the calibration comparator, so `iout` carries no current, and the sites carry the reference copies (site 1 10 uA, sites 2 to 4 1 uA), so `hot1` is high and the other flags are low. `done` is low and `calfail` keeps its value from the last search. At edge 10 the output returns to `iout` and the sites to their PTAT cells unless `hold` is high.
 
 The trim DAC gives (0.9225 + 0.005 code) of the core current in normal operation. While the search runs, a quarter-percent slice is dumped, so the search ends on the code nearest the reference. With `hold` high the sites stay on the reference copies after the search, so you can measure the trimmed gain at `iout` against the current you put into `iref`.
 
@@ -80,7 +91,7 @@ The model does not hold:
 
 ## Characteristics
 
-Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit 33d85fc), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. The transition rows are over 30 seeded mismatch samples at each corner.
+Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit cc31a43, which ended in SIGNOFF PASS), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. The transition rows are over 30 seeded mismatch samples at each corner.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -92,53 +103,66 @@ Unless a line says otherwise, the figures below are from `signoff run signoff/fi
 
 | Parameter | Condition | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | Limit | View |
 |---|---|---|---|---|---|---|---|---|
-| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.89% | 1.09% | 0.73% | 0.74% | 1.09% | 2.5% of 20 uA | extracted core |
-| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.49% | 0.42% | 0.85% | 1.16% | 0.42% | 2% | extracted core |
-| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.87% | | 4.93% (not met) | | 2% | extracted core |
-| Gain error after calibration | site 1 on the reference | 0.12% | 0.11% | 0.11% | 0.08% | 0.11% | 1% | extracted core |
-| Gain error after calibration, 10 mismatch samples | worst sample | 0.42% | | | | | 1% | extracted core |
-| Gain error before calibration | code 16 | 1.25% | 0.67% | 1.64% | 1.26% | 0.67% | reported | extracted core |
+| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.64% | 0.80% | 0.50% | 0.50% | 0.80% | 2.5% of 20 uA | extracted core |
+| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.59% | 0.26% | 0.73% | 0.78% | 0.17% | 2% | extracted core |
+| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.45% | | 1.24% | | 2% | extracted core |
+| Gain error after calibration | site 1 on the reference | 0.03% | 0.06% | 0.17% | 0.01% | 0.18% | 1% | extracted core |
+| Gain error after calibration, 10 mismatch samples | worst sample | 0.35% | | | | | 1% | extracted core |
+| Gain error before calibration | code 16 | 0.46% | 0.40% | 1.63% | 0.98% | 0.29% | reported | extracted core |
 | Calibration, en to done | 500 kHz clock | 10 cycles | 10 | 10 | 10 | 10 | 12 cycles | extracted core |
 | Search code against an exhaustive sweep | | 0 LSB | 0 | 0 | 0 | 0 | 1 LSB | extracted core |
-| Settling to 1% | one site 5 to 15 uA, another at 10 uA | 0.66 us | 0.74 us | 0.59 us | 0.62 us | 0.56 us | 1 us | extracted core |
-| Overshoot | all sites 10 to 20 uA | 0.3% | 0.0% | 2.3% | 3.4% | 5.6% | 20% | extracted core |
-| Settling to 1% | all sites 10 to 20 uA | 0.07 us | 0.07 us | 0.11 us | 0.12 us | 0.09 us | 1 us | extracted core |
-| Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 67.1 deg | 54.9 deg | 56.1 deg | 53.3 deg | 51.8 deg | 45 deg | extracted core |
-| Loop phase margin at 1 uA | four equal inputs | 50.1 deg | 56.9 deg | 51.3 deg | 60.8 deg | 44.3 deg | reported | extracted core |
+| I_MAX error after a late reference | reference 10 us after a 1 us supply ramp, source clamped at vdd, then calibration | 0.59% | 0.26% | 1.19% | 0.79% | 0.63% | 2% | extracted core |
+| I_MAX error with the reference gated off | after that calibration | 0.59% | 0.26% | 1.19% | 0.79% | 0.63% | 2% | extracted core |
+| iref pin below vdd | least margin, supply ramp to reference off | 0.90 V | 0.69 V | 1.08 V | 0.72 V | 0.69 V | above 0 V | extracted core |
+| Reference absent at en, or arriving in mid-search | calfail, code change, I_MAX shift | 1, 0 LSB, 0% | same | same | same | same | 1, 0 LSB, 0.1% | extracted core |
+| I_MAX error after such a failed search | code 16 kept, untrimmed | 0.08% | 0.71% | 0.72% | 0.19% | 0.63% | reported | extracted core |
+| Settling to 1%, rising step | one site 5 to 15 uA, another at 10 uA | 0.69 us | 0.74 us | 0.64 us | 0.66 us | 0.58 us | 1 us | extracted core |
+| Settling to 1%, falling step | the same site back from 15 to 5 uA | 0.73 us | 0.80 us | 0.70 us | 0.71 us | 0.61 us | 1 us | extracted core |
+| Delay to 50%, rising step | | 415 ns | 493 ns | 338 ns | 360 ns | 395 ns | 250 ns aim | extracted core |
+| Delay to 50%, falling step | | 79 ns | 67 ns | 101 ns | 101 ns | 67 ns | reported | extracted core |
+| Undershoot of the falling step | lowest I_MAX, below the held 10 uA | 5.12 uA | 4.99 uA | 6.20 uA | 5.89 uA | 4.86 uA | reported | extracted core |
+| Overshoot | all sites 10 to 20 uA | 0.3% | 0.3% | 0.0% | 0.0% | 0.3% | 20% | extracted core |
+| Settling to 1% | all sites 10 to 20 uA | 0.18 us | 0.16 us | 0.21 us | 0.22 us | 0.14 us | 1 us | extracted core |
+| Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 63.5 deg | 50.6 deg | 56.7 deg | 53.8 deg | 50.8 deg | 45 deg | extracted core |
 | PTAT start-up to 95% | 1 us supply ramp, slowest site | 2.9 us | 4.6 us | 2.1 us | 2.8 us | 4.3 us | 20 us | extracted core |
+| Core bias start-up to 95% | 1 us supply ramp | 2.9 us | 3.8 us | 2.3 us | 2.9 us | 3.6 us | 20 us | extracted core |
 | Site current | nominal die | 9.47 uA | 6.61 uA | 14.03 uA | 13.68 uA | 8.89 uA | 6 to 15 uA | extracted core |
-| Site current over mismatch | 30 samples, four sites each | | 6.12 uA least | 14.78 uA most | | | 6 to 15 uA | extracted core |
-| Time for all tied flags to rise | nominal die | 129 us | 203 us | 53 us | 51 us | 161 us | 500 us | extracted core |
-| Supply power after calibration | sites on their PTAT cells | 306 uW | | | | | 420 uW at tt | extracted core |
-| Model against transistors | I_MAX after calibration, site 4 at 10 uA | 0.0007% | 0.0010% | 0.0154% | 0.0145% | 0.0010% | 1% | model against extracted core |
-| Code found by the model and by the transistors | same calibration | 14, 14 | 15, 15 | 13, 13 | 14, 14 | 15, 15 | | model against extracted core |
+| Site current over mismatch | 30 samples, four sites each | | 6.21 uA least | 14.61 uA most | | | 6 to 15 uA | extracted core |
+| Time for all tied flags to rise | nominal die | 83 us | 131 us | 26 us | 43 us | 110 us | 500 us | extracted core |
+| Supply power after calibration | sites on their PTAT cells | 350 uW | | | | | 420 uW at tt | extracted core |
+| Model against transistors | I_MAX after calibration, site 4 at 10 uA | 0.051% | 0.037% | 0.074% | 0.054% | 0.036% | 1% | model against extracted core |
+| Model against transistors, site 4 at 6, 15 and 20 uA | at the calibrated code | 0.15, 0.13, 0.45% | 0.09, 0.07, 0.28% | 0.22, 0.24, 0.80% | 0.18, 0.21, 0.61% | 0.11, 0.09, 0.33% | 1% | model against extracted core |
+| Model against transistors, iout at 0 and 1.1 V | site 4 at 10 uA | 0.06, 0.06% | 0.07, 0.03% | 0.07, 0.08% | 0.06, 0.10% | 0.07, 0.03% | 1% | model against extracted core |
+| Model against transistors, every code | site 1 on the reference, largest | 0.05% | 0.04% | 0.06% | 0.04% | 0.04% | 1% | model against extracted core |
+| Code found by the model and by the transistors | same calibration | 15, 15 | 17, 17 | 13, 13 | 14, 14 | 17, 17 | | model against extracted core |
 | Model yield of the transition row | 1000 drawn dies within 10 uA +- 0.5 uA | 100% | 100% | 100% | 100% | 100% | 99% (stretch) | model |
+| Lower bound of that yield | normal tail at the upper 95% bound of the 30-sample sigma | 100.0% | 99.6% | 100.0% | 100.0% | 99.6% | reported | model |
 
-The output range at the fast, hot, low-supply corner is not met: with site 4 at 20 uA, I_MAX into 1.1 V on `iout` is 4.9% low at ff_hot_lowvdd. At 125 C on a fast die the mirror and DAC units need about 0.55 V of drain voltage, so the DAC's output cascode leaves saturation above about 0.9 V on `iout`, and the collecting mirror's output itself falls 1.7% between 10 and 20 uA there. Keep `iout` at or below 0.9 V where the die can be fast, hot and at 1.6 V at once. Four attempts to close it are recorded in the project (doc/attempts/), and the row stays printed as unmet.
+The model's yield is a normal tail: each die's transition is drawn from a normal spread with the mean and sigma of 30 mismatch samples of the core at that corner, not counted from transistor runs. The largest difference between the model and the transistors is at 20 uA (0.80% at ff_hot), because the model's gain is a straight line fitted from 5 to 17 uA and the transistors' gain curves above it.
 
-The loop margin at 1 uA is reported and not held to 45 degrees, and the lowest, 44.3 degrees at ss_cold_lowrc, lies just under it.
+The delay to 50% of the rising step exceeds the 250 ns of Table III in "A Modular Current-Mode High-Precision Winner-Take-All Circuit" at every corner, which this design takes as an aim. Most of it is the losing comparator of the stepped cell slewing out of its clamp before its switch turns on.
+
+The loop margin at 1 uA is reported and not held to 45 degrees.
 
 ### Model parameters
 
-The model bench's block runs in the same run give these parameters (printed by `scripts/model_table.py` from the run's logs). The spreads are over the bench's eight seeded mismatch samples, so each is itself uncertain by about a quarter; the transition row's own 30 samples give the transition error above.
+The model bench's block runs in the same run give these parameters (printed by `scripts/model_table.py` from the run's logs). The spreads are over the bench's 30 seeded mismatch samples of the core.
 
 | Parameter | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
 |---|---|---|---|---|---|
-| Core gain, sum over winning input | 1.0008 | 0.9973 | 0.9970 | 0.9939 | 0.9973 |
-| Core gain spread, one sigma (%) | 0.93 | 1.18 | 0.74 | 0.73 | 1.18 |
-| Transition offset (nA) | -2.9 | -2.9 | -4.9 | -6.8 | -2.9 |
-| Transition spread, one sigma (nA) | 125.5 | 155.2 | 101.4 | 101.4 | 155.2 |
-| DAC base (of the sum current) | 0.9245 | 0.9281 | 0.9275 | 0.9272 | 0.9281 |
-| DAC LSB, bit 0 (%) | 0.515 | 0.486 | 0.527 | 0.527 | 0.486 |
-| DAC bit 4 over 16 bit-0 steps | 1.058 | 1.049 | 1.081 | 1.081 | 1.049 |
-| Half-LSB slice (%) | 0.254 | 0.240 | 0.258 | 0.259 | 0.240 |
-| Site 1 reference copy | 1.0001 | 0.9997 | 1.0009 | 1.0005 | 0.9997 |
-| icmp sink copy | 1.0000 | 0.9999 | 1.0000 | 0.9999 | 0.9999 |
+| Core gain, sum over winning input | 1.0030 | 0.9974 | 1.0070 | 1.0027 | 0.9979 |
+| Core gain spread, one sigma (%) | 0.80 | 1.00 | 0.65 | 0.65 | 1.00 |
+| Transition offset (nA) | -2.9 | -2.9 | -8.8 | -6.8 | -2.9 |
+| Transition spread, one sigma (nA) | 109.6 | 137.5 | 88.0 | 87.6 | 137.4 |
+| DAC base (of its input current) | 0.9249 | 0.9234 | 0.9317 | 0.9301 | 0.9236 |
+| DAC LSB, bit 0 (%) | 0.473 | 0.469 | 0.467 | 0.467 | 0.469 |
+| DAC bit 4 over 16 bit-0 steps | 1.018 | 1.019 | 1.031 | 1.029 | 1.019 |
+| Half-LSB slice (%) | 0.235 | 0.231 | 0.232 | 0.231 | 0.231 |
+| Site 1 reference copy | 1.0002 | 0.9991 | 1.0013 | 1.0006 | 0.9994 |
+| icmp sink copy | 0.9999 | 0.9998 | 1.0000 | 0.9999 | 0.9998 |
 | Calibration comparator offset (nA) | 0.01 | 0.00 | -1.52 | 1.11 | 0.00 |
 | Calibration comparator input (V) | 0.724 | 0.677 | 0.751 | 0.658 | 0.677 |
-| Cell input voltage at 10 uA (V) | 0.732 | 0.771 | 0.689 | 0.689 | 0.771 |
-
-The DAC's bit 4 is 5 to 8% larger than sixteen bit-0 steps, because the bit-0 unit is a series stack of long devices that tracks the mirror's unit less well. The calibration absorbs this, and the records below show the DAC monotonic on every drawn die.
+| Cell input voltage at 10 uA (V) | 0.727 | 0.766 | 0.682 | 0.682 | 0.766 |
 
 ### Records on the model
 

@@ -144,7 +144,7 @@ The cause has two parts. The first is headroom. At this corner the pg units carr
 
 Four attempts were made, each recorded in its own page under doc/attempts/ (iout_range_fast_1.md to iout_range_fast_4.md): 1, own cascode bias; 2, copy into an NMOS mirror and a low-overdrive output stage; 3, bit units at the mirror's length; 4, unit-element output stage. Only attempt 2 was run through the func bench.
 
-The committed DAC is unchanged, and the row stays listed as missed. Attempt 4 is the closest, and it still needs a unit bias that gives about 0.3 V at 125 C and 0.25 V at -40 C. Even then the row keeps only about 0.3% of margin at 20 uA unless the mirror output's 1.7% loss between 10 and 20 uA at this corner is reduced in the core.
+The DAC was left unchanged after these four attempts and the row was listed as missed, until the redesign in the next section met it. Attempt 4 is the closest, and it still needs a unit bias that gives about 0.3 V at 125 C and 0.25 V at -40 C. Even then the row keeps only about 0.3% of margin at 20 uA unless the mirror output's 1.7% loss between 10 and 20 uA at this corner is reduced in the core.
 
 ## Output stack redesigned for the fast, hot, low-supply corner
 The row function_iout_range_fast is now met. The collecting mirror has a fifth output, idac, that feeds a trim DAC with its own re-mirror, the mirror and the DAC take their cascode biases from replica units, and the input cell's switch no longer drives its comparator's follower into conduction. The sections below give what was found on the way.
@@ -224,3 +224,6 @@ The design benches ptat and ptat_temp, which no row uses, loaded the PTAT cell w
 
 ## Block output cut by ngspice's notes
 In a mismatch run of the trim DAC deck a point's line read `icmp Note: Starting dynamic gmin stepping`, and the model bench failed on a garbled value. ngspice writes its notes unbuffered and its output buffered, so a note that lands in a shared log file can split an output line. The command benches now write ngspice's messages to a file of their own beside each log (`*.log.err`) and read the output lines from the log alone. Both files are still searched for errors.
+
+## Checkout path with a space
+A clone at a path with capitals and a space (`/work/Path Check/Firmax Clone`) failed the cal and model benches even with the logic's image copied into the run folder. ngspice split the unquoted `.include` path at the space, and it does not take a quoted `pre_osdi` path either. The command benches now quote every include path, and copy the model's OSDI file into each deck's folder and load it by its name, as they do the logic's image. The cal, model and func benches then met every row that they feed from that clone at tt.
