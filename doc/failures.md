@@ -224,3 +224,26 @@ The design benches ptat and ptat_temp, which no row uses, loaded the PTAT cell w
 
 ## Block output cut by ngspice's notes
 In a mismatch run of the trim DAC deck a point's line read `icmp Note: Starting dynamic gmin stepping`, and the model bench failed on a garbled value. ngspice writes its notes unbuffered and its output buffered, so a note that lands in a shared log file can split an output line. The command benches now write ngspice's messages to a file of their own beside each log (`*.log.err`) and read the output lines from the log alone. Both files are still searched for errors.
+
+## Delay to 50% of the rising step
+When site 1 steps from 5 to 15 uA with another site at 10 uA, I_MAX takes 337 to 493 ns to reach 12.5 uA, against a target of 250 ns. Most of that time the stepped cell's comparator output climbs from its losing rest near 0 V to the switch threshold through the Miller capacitor, driven by the 5 uA excess alone. No change met the target at every corner and kept the transition point, so the cell is unchanged.
+
+A loser clamp was drawn and simulated on the extracted core. An lvt NMOS (W=3 L=0.5) runs from fb to out, and its gate is biased by a 0.2 uA copy of the detector load into two diodes, a replica of the clamp (W=1 L=0.5) over a replica of the switch (W=2 L=2). A losing output then rests just below the switch threshold at every corner, where it rested near 0 V before. The core still signed off, and the delay met the target, but the transition rows failed. The clamp device works in weak inversion, so the losing output rises with the logarithm of the falling excess current. A cell within about 1 uA of the winner already passes current through its switch and the transition point moves down by 0.5 to 1 uA. The table gives the step bench's delay and the worst phase margin before and with the clamp, and the clamp's transition mean and sigma over 30 samples (before the clamp they were 0.15% and 0.49% at tt, 0.10% and 0.40% at ff_hot).
+
+| Corner | Delay before (ns) | Delay with clamp (ns) | Phase margin before (deg) | Phase margin with clamp (deg) | Transition mean with clamp (% of 20 uA) | Transition sigma with clamp (% of 20 uA) |
+|---|---|---|---|---|---|---|
+| tt | 414.6 | 222.8 | 63.5 | 62.0 | -3.29 | 0.90 |
+| ss_cold | 493.0 | 225.8 | 50.6 | 47.8 | -2.37 | 0.95 |
+| ff_hot | 337.6 | 234.7 | 56.7 | 60.9 | -4.76 | 0.89 |
+| ff_hot_lowvdd | 360.2 | 236.8 | 53.8 | 56.9 | -4.31 | 0.83 |
+| ss_cold_lowrc | 394.8 | 177.3 | 50.8 | 51.3 | -3.13 | 1.06 |
+
+With the clamp the four-site step, the flags and the output range at ss_cold and ff_hot_lowvdd stayed as before (overshoot at most 0.33%, iout error at most 1.23%). A clamp that keeps the delay gain must hold the losing output just below the threshold whatever the excess current, down to the last tenth of a microamp before a tie, because the transition goal leaves only a few tenths of a percent of 20 uA.
+
+The following changes were tried in the step deck with the extracted netlist edited, so they are not drawn (delays at tt, ss_cold, ff_hot, ff_hot_lowvdd and ss_cold_lowrc):
+- M8 as pfet_01v8_lvt lowers the losing fb by 0.3 to 0.4 V, which gives 289, 382, 200, 229 and 306 ns. The output still rests at 5 mV at ss_cold.
+- The same device at W=8 gives 270, 365, 179, 212 and 293 ns.
+- An lvt M8 with its body on fb gives 249 ns at tt and 347 ns at ss_cold, but at ff_hot a losing switch leaks 0.5 uA into sum.
+- An lvt M8 with a 0.78 pF Miller capacitor gives 235 ns at tt and 297 ns at ss_cold, and its loop margin was not simulated.
+
+The runs before the change are build/sim_d8_step_C, build/sim_d8_loop_C, build/sim_d8_allstep_C, build/sim_d8_flags_C, build/sim_d8_func_C and build/sim_d8_xsel_C, for each corner C that was run (func at ss_cold and ff_hot_lowvdd, xsel at tt and ff_hot). The runs with the clamp are build/sim_d8_clamp_step_C, build/sim_d8_clamp_loop_C, build/sim_d8_clamp_allstep_C, build/sim_d8_clamp_flags_C, build/sim_d8_clamp_func_C and build/sim_d8_clamp_xsel_C (func at ss_cold and ff_hot_lowvdd), and the clamp's edit to the cell and the core is build/sim_d8_clamp.diff. The edited decks are in build/sim_d8_try_m8lvt, build/sim_d8_try_m8lvtw8, build/sim_d8_try_m8lvtbs and build/sim_d8_try_m8lvt_c07.
