@@ -315,10 +315,13 @@ belongs to power-down, which is not built yet and stands in ``signoff/pending``.
      - The delay of I_MAX to 50% of a 5 to 15 uA step was 274 to 455 ns, most of
        it the losing comparator slewing out of its clamp.
      - minor
-     - Not mended in this round. The 5 to 15 uA step still reaches 50% in
-       about 415 ns at tt. The switch and follower were resized for the output
-       range, and the loop margin at ss_cold (about 51 degrees) leaves little
-       room for a smaller comparator swing. The figure stays printed as an aim.
+     - Not mended. The 5 to 15 uA step reaches 50% in 338 to 493 ns on the
+       present core. A clamp that holds a losing comparator's output just below
+       the switch threshold (lvt NMOS W=3 L=0.5 from fb to the output) gave 177
+       to 237 ns, but it works in weak inversion, so a loser within about 1 uA
+       of the winner already passes current, and the transition mean moved to
+       -4.8% of 20 uA at ff_hot against 2.5%. It was not kept (failures: Delay
+       to 50% of the rising step). The figure stays printed as an aim.
      - step (delay_rise_ns printed) at the five corners.
    * - E2
      - With corebias holding the cascode of the iref input, a reference left on
