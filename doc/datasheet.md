@@ -181,7 +181,7 @@ The model bench's block runs in the same run give these parameters (printed by `
 
 Each block's shortest bench was also run at seven crossings of the specification's ranges that the five corners leave out (slow and cold at 1.98 V, fast and hot with high passives at both supplies, and sf and fs at 1.6 V at both temperature ends), in the run of `make crossings` on commit a0e43b7 with the present circuits. Every row that the sign-off holds at every corner was met there. The power row, which the specification holds at the typical corner only, reads 534 uW at fast, hot, 1.98 V with high passives, and the trim DAC's re-mirror changes by 1.19% over 10 to 20 uA and 0 to 1.1 V at fs_hot (fast NMOS, slow PMOS, 1.6 V, 125 C), against the 1% that the design allows it at the five corners. The results are in [crossings.md](crossings.md).
 
-The output range is tightest at that crossing. The func bench at fs_hot with site 4 at 18 and 20 uA and `iout` at 0 and 1.1 V (`signoff sim signoff/crossings/firmax.toml func --corner fs_hot --samples 0 --out build/sim_fs_hot_func`, commit d3e7c9f) reads 1.29, 1.66, 1.53 and 2.00% (1.997%) against 2%, and 1.35% at 18 uA into 0.6 V. A die that is fast for NMOS and slow for PMOS at 125 C and 1.6 V meets the output range with no margin, so keep `iout` at or below 0.9 V at 20 uA where such a die is possible.
+The output range is tightest at that crossing. The func bench at fs_hot with site 4 at 18 and 20 uA and `iout` at 0 and 1.1 V (`signoff sim signoff/crossings/firmax.toml func --corner fs_hot --samples 0 --out build/sim_fs_hot_func`, commit d3e7c9f) reads 1.29, 1.66, 1.53 and 2.00% (1.997%) against 2%, and 1.35% at 18 uA into 0.6 V. A die that is fast for NMOS and slow for PMOS at 125 C and 1.6 V meets the output range with almost no margin into 1.1 V at 20 uA. The cause is the re-mirror figure above, and the next revision of the trim DAC takes it up.
 
 ## Curves
 
