@@ -166,16 +166,18 @@ The model bench's block runs in the same run give these parameters (printed by `
 
 ### Records on the model
 
-`make records` runs two records too long for CI on the model at the typical corner, with 1000 dies drawn from the block parameters and their spreads (the yield figure's dies). Its last run is in [records.md](records.md), which names its run folder and commit.
+`make records` runs two records too long for CI on the model at the typical corner, with 1000 dies drawn from the block parameters and their spreads over 30 mismatch samples (the yield figure's dies). Its last run, on the present circuits, is in [records.md](records.md), which names its run folder and commit (d3e7c9f).
 
 | Record | Figure | Value |
 |---|---|---|
-| Trim DAC linearity | DNL, worst of 1000 dies / 99th percentile | 0.71 / 0.58 LSB |
-| | INL, worst / 99th percentile | 0.36 / 0.32 LSB |
-| | dies monotonic | 100% |
-| Calibration with the logic in d_cosim | dies on their nearest code / within 1 LSB | 82.8% / 100% |
-| | gain error after calibration, mean and sigma | -0.02% and 0.20% of reading |
-| | largest gain error | 0.68% of reading (limit 1%) |
+| Trim DAC linearity | DNL, worst of 1000 dies / 99th percentile | 1.10 / 0.89 LSB |
+| | INL, worst / 99th percentile | 0.55 / 0.46 LSB |
+| | dies monotonic | 99.8% |
+| Calibration with the logic in d_cosim | dies on their nearest code / within 1 LSB | 68.1% / 99.8% |
+| | gain error after calibration, mean and sigma | 0.00% and 0.24% of reading |
+| | largest gain error | 0.92% of reading (limit 1%) |
+
+Two of the 1000 drawn dies have a trim DAC that falls at the carry into bit 4, and their searches end 2 LSB from the nearest code (16 against 14, 17 against 15), still within 1% of reading. The record draws each DAC step on its own from its spread, so it counts such dies only as well as 30 samples give the spread of each step.
 
 ## Crossings
 
@@ -185,7 +187,7 @@ The output range is tightest at that crossing. The func bench at fs_hot with sit
 
 ## Curves
 
-Every curve is drawn by `make plots` from fresh runs, and each picture carries the command and the run folders that made it: `signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots` for the transistor curves (extracted core, other blocks schematic, no mismatch), and `make records` for the model's calibration histogram. The figures quoted here are from the run of `make plots` on commit e4fa5c9.
+Every curve is drawn by `make plots` from fresh runs, and each picture carries the command and the run folders that made it: `signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots` for the transistor curves (extracted core, other blocks schematic, no mismatch), and `make records` for the model's calibration histogram. The figures quoted here are from the run of `make plots` on commit d3e7c9f, whose circuits are those of the CI run above.
 
 ![I_MAX against the swept input near the transition](transition.png)
 
@@ -193,11 +195,11 @@ Site 1 is held at 10 uA and site 2 swept from 9 to 11 uA in 10 nA steps, with co
 
 ![Site current against temperature](site_current.png)
 
-Each PTAT cell's current into its selector and cell input from -40 to 125 C (bench ptat_temp), at the process, supply and passives of each corner. It lies between 6.6 uA (slow, -40 C) and 14.1 uA. The highest nominal current is on a slow die with low passives at 125 C (14.08 uA, the ss_cold_lowrc curve at its hot end), which is not a sign-off corner; the fast, hot corner reads 14.03 uA, and its 30 mismatch samples reach 14.78 uA against 15 uA.
+Each PTAT cell's current into its selector and cell input from -40 to 125 C (bench ptat_temp), at the process, supply and passives of each corner. It lies between 6.6 uA (slow, -40 C) and 14.1 uA. The highest nominal current is on a slow die with low passives at 125 C (14.08 uA, the ss_cold_lowrc curve at its hot end), which is not a sign-off corner; the fast, hot corner reads 14.03 uA, and its 30 mismatch samples reach 14.61 uA against 15 uA in the CI run.
 
 ![I_MAX after a step of one site and of all four sites](steps.png)
 
-The step of one site from 5 to 15 uA settles in 0.56 to 0.74 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. All four sites stepped together settle in about 0.1 us. `make design` runs the same four-site step on the schematic core as well.
+Site 1 steps from 5 to 15 uA at 1 us with site 2 held at 10 uA, and back to 5 uA at 4 us. The rising step settles to 1% in 0.58 to 0.74 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. On the falling step I_MAX follows the falling site below the held 10 uA, to 4.9 to 6.2 uA, until the held cell's comparator switches it in, and settles in 0.61 to 0.80 us. All four sites stepped together settle in about 0.2 us. `make design` runs the same four-site step on the schematic core as well.
 
 ![Trim DAC transfer](trim.png)
 
@@ -205,7 +207,7 @@ The trim DAC's transfer is the exhaustive sweep of the cal bench, site 1 on the 
 
 ![Calibration of 1000 drawn dies on the model](calibration.png)
 
-The calibration record of `make records`: 1000 dies of the Verilog-A model, drawn at the typical corner from the block parameters and their mismatch spreads, each calibrated by the logic in d_cosim. Every die ends within 1 LSB of its nearest code and within 0.68% of reading.
+The calibration record of `make records`: 1000 dies of the Verilog-A model, drawn at the typical corner from the block parameters and their mismatch spreads, each calibrated by the logic in d_cosim. All but two dies end within 1 LSB of their nearest code (99.8%), and every die within 0.92% of reading.
 
 ![Worst DNL and INL of each drawn die](records_linearity.png)
 
@@ -215,7 +217,7 @@ The trim DAC's linearity over the same 1000 dies, from the same record.
 
 ![Layout of the WTA core](wta_core_layout.png)
 
-The WTA core (four input cells and the collecting mirror) is drawn by `layout/wta_core.tcl` with the kit's device generators. Within each input cell the input diode and its two copies are split in halves and interdigitated in one common-centroid row with dummies at both ends. The mirror's input and its four outputs, with their cascodes, sit in one common-centroid row with the input in the middle and dummies at both ends. Each Miller capacitor and zero resistor lies under its cell, and every matched row has its own tap ring. `signoff run signoff/wta_core.toml` holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and one row of its own.
+The WTA core (four input cells and the collecting mirror) is drawn by `layout/wta_core.tcl` with the kit's device generators. Within each input cell the input diode and its two copies are split in halves and interdigitated in one common-centroid row with dummies at both ends. The mirror's input, its four outputs and the trim DAC's output idac, with their cascodes, sit in one common-centroid row with the input in the middle and dummies at both ends, and the replica unit that biases the cascode gates lies in two short rows below. Each Miller capacitor and zero resistor lies under its cell, and every matched row has its own tap ring. `signoff run signoff/wta_core.toml` holds the drawn core to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and one row of its own.
 
 ## Notes and limits
 

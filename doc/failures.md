@@ -250,3 +250,6 @@ The following changes were tried in the step deck with the extracted netlist edi
 - An lvt M8 with a 0.78 pF Miller capacitor gives 235 ns at tt and 297 ns at ss_cold, and its loop margin was not simulated.
 
 The runs before the change are build/sim_d8_step_C, build/sim_d8_loop_C, build/sim_d8_allstep_C, build/sim_d8_flags_C, build/sim_d8_func_C and build/sim_d8_xsel_C, for each corner C that was run (func at ss_cold and ff_hot_lowvdd, xsel at tt and ff_hot). The runs with the clamp are build/sim_d8_clamp_step_C, build/sim_d8_clamp_loop_C, build/sim_d8_clamp_allstep_C, build/sim_d8_clamp_flags_C, build/sim_d8_clamp_func_C and build/sim_d8_clamp_xsel_C (func at ss_cold and ff_hot_lowvdd), and the clamp's edit to the cell and the core is build/sim_d8_clamp.diff. The edited decks are in build/sim_d8_try_m8lvt, build/sim_d8_try_m8lvtw8, build/sim_d8_try_m8lvtbs and build/sim_d8_try_m8lvt_c07.
+
+## Trim DAC carry in the model records
+With the re-mirrored trim DAC, the model records (`make records` on commit d3e7c9f) drew 2 dies of 1000 whose DAC falls at the carry into bit 4, so their searches end 2 LSB from the nearest code (worst DNL 1.10 LSB, 99.8% monotonic), where the earlier DAC gave 0.71 LSB and every die monotonic. The bits are stacks and columns of W=3.2 L=4 lvt units at low overdrive, whose current spread per unit is larger than that of the earlier long units. Every drawn die still ends within 0.92% of reading, and the sign-off's calibration rows hold at every corner and over ten mismatch samples at tt. Larger bit units, or a segmented bit 4, are the fix to try; the record stays as it is until then.

@@ -8,41 +8,43 @@ The trim DAC's full linearity and the calibration over many dies are too long fo
 signoff sim build/records/records.toml records --corner tt --out build/records/sim
 ```
 
-Every figure below comes from the run folder build/records/sim/spec/records/tt, made on commit e4fa5c9, and the bench's log is build/records/sim/spec/records/tt/command.log. The whole run took 2.4 minutes.
+Every figure below comes from the run folder build/records/sim/spec/records/tt, made on commit d3e7c9f with uncommitted changes, and the bench's log is build/records/sim/spec/records/tt/command.log. The whole run took 6.3 minutes.
 
 ## Drawn dies
 
-The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds 1001 to 1008, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed 2026, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from 8 samples is itself uncertain by about a quarter, so the tails below are estimates. The blocks and the draws took 47 s.
+The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds 1001 to 1030, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed 2026, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from 30 samples is itself uncertain by about 13%, so the tails below are estimates. The blocks and the draws took 237 s.
 
 ## Trim DAC linearity
 
-The code of every die is swept from 0 to 31 in one deck (folder linearity/), with site 1 on the 10 uA reference (sel_ref high, sel_cmp low) and iout held at 0.6 V through 1 kohm. Each die's LSB is (I31 - I0) / 31 from the pin currents at its own end points, and DNL and INL are taken against that line. The table gives the largest magnitude over the dies and the 99th percentile of each die's own largest magnitude. The sweep took 5 s.
+The code of every die is swept from 0 to 31 in one deck (folder linearity/), with site 1 on the 10 uA reference (sel_ref high, sel_cmp low) and iout held at 0.6 V through 1 kohm. Each die's LSB is (I31 - I0) / 31 from the pin currents at its own end points, and DNL and INL are taken against that line. The table gives the largest magnitude over the dies and the 99th percentile of each die's own largest magnitude. The sweep took 4 s.
 
 | Figure | Worst of 1000 dies | 99th percentile |
 |---|---|---|
-| DNL (LSB) | 0.707 | 0.579 |
-| INL (LSB) | 0.363 | 0.321 |
+| DNL (LSB) | 1.096 | 0.889 |
+| INL (LSB) | 0.548 | 0.456 |
 
-100.0% of the dies are monotonic, that is, the pin current rises at every code. The worst DNL and INL of each die, with their signs, are in build/records/sim/spec/records/tt/linearity.csv and plotted below.
+99.8% of the dies are monotonic, that is, the pin current rises at every code. The worst DNL and INL of each die, with their signs, are in build/records/sim/spec/records/tt/linearity.csv and plotted below.
 
 ![Worst DNL and INL of each drawn die](records_linearity.png)
 
 ## Calibration
 
-Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from 26 to 30 us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The 1000 searches took 92 s, two at a time.
+Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from 26 to 30 us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The 1000 searches took 135 s, two at a time.
 
 | Figure | Value |
 |---|---|
-| Dies on their nearest code | 82.8% |
-| Dies within 1 LSB of their nearest code | 100.0% |
+| Dies on their nearest code | 68.1% |
+| Dies within 1 LSB of their nearest code | 99.8% |
 | Dies within 1% of reading after calibration | 100.0% |
-| Largest code error | 1 LSB |
-| Gain error after calibration, mean and sigma | -0.024 and 0.201% of reading |
-| Largest gain error | 0.677% of reading |
+| Largest code error | 2 LSB |
+| Gain error after calibration, mean and sigma | 0.000 and 0.240% of reading |
+| Largest gain error | 0.924% of reading |
 | Runs that failed | 0 |
 
 The specification asks for the final code within 1 LSB of the exhaustive sweep and for a gain error of at most 1% of reading after calibration. Each die's result is in build/records/calibration.csv, with the columns die, code, nearest_code and gain_error_pct (signed, pin over reference less one). At each die's own code the search and the sweep differ by at most 0.00056% of reading, so both decks hold the same die.
 
 ## Failures
 
-Every die calibrated to within 1 LSB of its nearest code and within 1% of reading, every run finished, and every die's trim DAC is monotonic.
+0.2% of the dies end more than 1 LSB from their nearest code (search against nearest: 16 against 14, 17 against 15).
+
+0.2% of the dies have a trim DAC that is not monotonic.
