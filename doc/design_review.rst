@@ -216,7 +216,8 @@ The landing with the drawn core and the Verilog-A model was simulated by three
 more reviewers (cases D1 to D8, each shown by one bench or one small deck at one
 corner), and the plan's sections on bias, the reference and the output stack
 were read by one more (cases E2 to E5, by reading and arithmetic). Case E1
-belongs to power-down, which is not built yet and stands in ``signoff/pending``.
+belongs to power-down, which is not built yet; the specification has no row on
+it, so it is not in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
