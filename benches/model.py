@@ -93,6 +93,45 @@ option num_threads=1
 option itl1=500
 set numdgt=10"""
 
+# Bisection of one source's current for the point where a flag rises. Each
+# step solves the operating point afresh; the search fails unless the flag is
+# low at the low end and high at the high end.
+BISECTION = """\
+set low = {low}
+set high = {high}
+alter {source} dc = $low
+op
+let threshold = v(vdd) / 2
+set threshold = "$&threshold"
+if v({flag}) > $threshold
+  echo "error: {flag} already high at the low end"
+  quit 1
+end
+alter {source} dc = $high
+op
+if v({flag}) < $threshold
+  echo "error: {flag} never rises"
+  quit 1
+end
+set count = 0
+while $count < {steps}
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter {source} dc = $middle
+  op
+  if v({flag}) > $threshold
+    set high = $middle
+  else
+    set low = $middle
+  end
+  let count = $count + 1
+  set count = "$&count"
+end
+let middle = ($low + $high) / 2
+set middle = "$&middle"
+alter {source} dc = $middle
+op"""
+
 CORE_DECK = """\
 model core: wta_core with its bias and the trim DAC, site 4 swept
 {includes}
@@ -135,40 +174,7 @@ Vicmp icmp 0 {vout0}
 alter iin1 dc = 10u
 alter iin3 dc = 1u
 alter iin4 dc = 1u
-set low = 8e-6
-set high = 12e-6
-alter iin2 dc = $low
-op
-let threshold = v(vdd) / 2
-set threshold = "$&threshold"
-if v(hot2) > $threshold
-  echo "error: site 2 already wins at the low end"
-  quit 1
-end
-alter iin2 dc = $high
-op
-if v(hot2) < $threshold
-  echo "error: site 2 never wins"
-  quit 1
-end
-set count = 0
-while $count < 11
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alter iin2 dc = $middle
-  op
-  if v(hot2) > $threshold
-    set high = $middle
-  else
-    set low = $middle
-  end
-  let count = $count + 1
-  set count = "$&count"
-end
-let middle = ($low + $high) / 2
-set middle = "$&middle"
-alter iin2 dc = $middle
-op
+{trip_search}
 let i1 = i(vsense1)
 let i2 = i(vsense2)
 echo "core_trip low $low high $high i1 $&i1 i2 $&i2"
@@ -353,40 +359,7 @@ Vicmp icmp 0 {vcmp}
 alterparam selref=1
 alterparam iin=10u
 reset
-set low = 1e-6
-set high = 10e-6
-alter iref dc = $low
-op
-let threshold = v(vdd) / 2
-set threshold = "$&threshold"
-if v(refok) > $threshold
-  echo "error: refok high at the low end"
-  quit 1
-end
-alter iref dc = $high
-op
-if v(refok) < $threshold
-  echo "error: refok never rises"
-  quit 1
-end
-set count = 0
-while $count < 12
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alter iref dc = $middle
-  op
-  if v(refok) > $threshold
-    set high = $middle
-  else
-    set low = $middle
-  end
-  let count = $count + 1
-  set count = "$&count"
-end
-let middle = ($low + $high) / 2
-set middle = "$&middle"
-alter iref dc = $middle
-op
+{refok_search}
 let iin = i(vsenseref)
 echo "refok_trip iin $&iin"
 echo refdist_finished
@@ -614,7 +587,8 @@ def write_block_decks(folder, header, netlist, core_open, vdd):
                        for current in CORE_CURRENTS)
     (folder / "core.sp").write_text(CORE_DECK.format(
         includes=lines, logic=logic_levels(), bias=BIAS_BLOCK, core=CORE_BLOCK, vout0=VOUT0,
-        control=CONTROL_START, points=points))
+        control=CONTROL_START, points=points,
+        trip_search=BISECTION.format(source="iin2", flag="hot2", low="8e-6", high="12e-6", steps=11)))
 
     # trim DAC over its codes
     def bits(code):
@@ -653,7 +627,8 @@ def run_blocks(folder, header, netlist, core_open, vdd, core_only=False):
                        for selref, iin in ((1, "10u"), (1, "9u"), (0, "10u")))
     (folder / "refdist.sp").write_text(REFDIST_DECK.format(
         includes=lines, refdist=REFDIST_BLOCK, vsite=f"{core['vsite']:.6g}",
-        vcmp=f"{calcmp['vcmp']:.6g}", control=CONTROL_START, points=points))
+        vcmp=f"{calcmp['vcmp']:.6g}", control=CONTROL_START, points=points,
+        refok_search=BISECTION.format(source="iref", flag="refok", low="1e-6", high="10e-6", steps=12)))
     refdist = refdist_parameters(run_ngspice(folder / "refdist.sp", "refdist_finished"))
     return {**core, **dac, **calcmp, **bias, **refdist}
 
