@@ -1,5 +1,6 @@
 # Verilog-A model: gain and DAC slopes and the refok threshold
 
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -38,8 +39,10 @@ def run_model(tmp_path, current, gslope, dslope, irefok):
     """Return the pin current and refok of the model with code 16 (ratio 1) and the given slopes."""
     if not OSDI.is_file():
         pytest.fail(f"missing {OSDI}, run make model first")
+    # load a copy by its name, as the benches do, so a checkout path with a space still works
+    shutil.copyfile(OSDI, tmp_path / OSDI.name)
     deck = tmp_path / "model.sp"
-    deck.write_text(DECK.format(current=current, gslope=gslope, dslope=dslope, irefok=irefok, osdi=OSDI))
+    deck.write_text(DECK.format(current=current, gslope=gslope, dslope=dslope, irefok=irefok, osdi=OSDI.name))
     print("running", deck)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
