@@ -117,7 +117,7 @@ def main():
         view = ", ".join(sorted(views)) + (", worst sample" if sampled else "")
         # the model bench compares the Verilog-A model with the transistors,
         # or draws dies of the model from the block runs
-        if row["figure"] == "model.imax_error_pct":
+        if row["figure"] in ("model.imax_error_pct", "model.imax_error_max_pct"):
             view = f"Verilog-A model against {view}"
         elif bench == "model":
             view = f"Verilog-A model, parameters from {view}"

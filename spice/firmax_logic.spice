@@ -2,6 +2,8 @@
 
 * Every deck that uses this subcircuit defines the search's model itself:
 * .model firmax_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/firmax_cal.vvp"]
+* The command benches name a copy of the image in their run folder instead,
+* because ngspice lowercases an absolute sim_args path.
 
 .subckt firmax_logic vdd vss clk rst_n en hold cmp refok trim0 trim1 trim2 trim3 trim4 sel_ref sel_cmp done calfail
 

@@ -72,7 +72,7 @@ The table below is printed by `scripts/results_table.py` from the report of `sig
 | reference_absent_calfail | at least 1 | level | 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic |
 | reference_absent_code | at most 0 | LSB | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
 | reference_absent_imax | at most 0.1 | % of reading | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
-| model_agreement_unfitted | at most 1 | % of reading | 0.4516 | 0.2799 | 0.8012 | 0.6102 | 0.3288 | Verilog-A model, parameters from extracted core, other blocks schematic |
+| model_agreement_unfitted | at most 1 | % of reading | 0.4516 | 0.2799 | 0.8012 | 0.6102 | 0.3288 | Verilog-A model against extracted core, other blocks schematic |
 | transition error, abs(mean) + sigma | at most 2.5 (stretch 1.5) | % of 20 uA | 0.6398 | 0.7954 | 0.4991 | 0.5047 | 0.7959 | goal of the run |
 
 Every row holds at the five corners, and `signoff/pending` is empty. The output range at the fast, hot, low-supply corner (function_iout_range_fast) is met with 1.24% at 20 uA into 1.1 V, since the trim DAC has its own re-mirror of low-overdrive units. The rows late_reference, late_reference_pin, late_reference_calfail and gated_reference run the macro with the reference arriving 10 us after a 1 us supply ramp from a source clamped at vdd, then a calibration, then the reference switched off. The reference_absent rows run a search with the reference absent at `en`, arriving in mid-search (18 us) or after the search (40 us). bias_startup holds the start-up of the core's own bias cell, and settle_step_falling the settling after the hottest site falls from 15 to 5 uA.
