@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,17 +44,50 @@ class FlowError(Exception):
     pass
 
 
-def run_flow():
-    if WORK.exists():
+def space_free(path):
+    """Return path as the flow can take it: itself, or through a link to the root under /tmp.
+
+    The flow's makefiles and scripts split their paths at spaces, so a
+    checkout whose path holds one is reached through a link without any.
+    """
+    if " " not in str(ROOT):
+        return path
+    link = Path(tempfile.gettempdir()) / f"firmax_flow_{os.getpid()}"
+    if not link.is_symlink():
+        link.symlink_to(ROOT)
+    return link / path.relative_to(ROOT)
+
+
+def flow_work():
+    """Make build/flow empty and return the folder that the flow writes.
+
+    The flow's scripts resolve links, so in a checkout whose path holds a
+    space the flow writes a folder under /tmp, and build/flow links to it.
+    """
+    if WORK.is_symlink():
+        target = WORK.resolve()
+        WORK.unlink()
+        shutil.rmtree(target, ignore_errors=True)
+    elif WORK.exists():
         shutil.rmtree(WORK)
-    WORK.mkdir(parents=True)
+    if " " not in str(ROOT):
+        WORK.mkdir(parents=True)
+        return WORK
+    work = Path(tempfile.mkdtemp(prefix="firmax_flow_work_"))
+    WORK.parent.mkdir(parents=True, exist_ok=True)
+    WORK.symlink_to(work)
+    return work
+
+
+def run_flow():
+    work = flow_work()
     environment = dict(os.environ, TMPDIR="/tmp", PDK_ROOT=str(PDK_ROOT))
-    command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={WORK}", f"FLOW_HOME={FLOW_HOME}"]
+    command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={space_free(CONFIG)}",
+               f"WORK_HOME={work}", f"FLOW_HOME={FLOW_HOME}"]
     print("running the flow in", WORK.relative_to(ROOT), flush=True)
     stage = re.compile(r"(?:^Running \S+, stage (\w+)$)|(?:/logs/\S+/(\w+)\.log$)")
     with open(WORK / "flow.log", "w") as log:
-        process = subprocess.Popen(command, cwd=WORK, env=environment, text=True,
+        process = subprocess.Popen(command, cwd=work, env=environment, text=True,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         for line in process.stdout:
             log.write(line)
@@ -74,8 +108,9 @@ def check_derate():
 def read_slack(name, liberty):
     """Return (setup, hold) worst slack in ns of the routed design on one Liberty."""
     script = WORK / f"slack_{name.replace(' ', '_')}.tcl"
-    script.write_text(SLACK_SCRIPT.format(liberty=LIBERTY / liberty, results=RESULTS))
-    result = subprocess.run(["openroad", "-exit", "-no_init", str(script)], cwd=WORK,
+    work = WORK.resolve()
+    script.write_text(SLACK_SCRIPT.format(liberty=LIBERTY / liberty, results=work / RESULTS.relative_to(WORK)))
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(work / script.name)], cwd=work,
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise FlowError(f"timing at {name} failed: {result.stdout[-500:]}{result.stderr[-500:]}")

@@ -226,7 +226,7 @@ The design benches ptat and ptat_temp, which no row uses, loaded the PTAT cell w
 In a mismatch run of the trim DAC deck a point's line read `icmp Note: Starting dynamic gmin stepping`, and the model bench failed on a garbled value. ngspice writes its notes unbuffered and its output buffered, so a note that lands in a shared log file can split an output line. The command benches now write ngspice's messages to a file of their own beside each log (`*.log.err`) and read the output lines from the log alone. Both files are still searched for errors.
 
 ## Checkout path with a space
-A clone at a path with capitals and a space (`/work/Path Check/Firmax Clone`) failed the cal and model benches even with the logic's image copied into the run folder. ngspice split the unquoted `.include` path at the space, and it does not take a quoted `pre_osdi` path either. The command benches now quote every include path, and copy the model's OSDI file into each deck's folder and load it by its name, as they do the logic's image. The cal, model and func benches then met every row that they feed from that clone at tt.
+A clone at a path with capitals and a space (`/work/Path Check/Firmax Clone`) failed the cal and model benches even with the logic's image copied into the run folder. ngspice split the unquoted `.include` path at the space, and it does not take a quoted `pre_osdi` path either. The command benches now quote every include path, and copy the model's OSDI file into each deck's folder and load it by its name, as they do the logic's image. The cal, model and func benches then met every row that they feed from that clone at tt. A whole `.ci/run` from a clone at `/work/CI Check/Firmax Clone` then failed in the model's own unit test, which loaded the OSDI file by its absolute path; the test now copies it beside its deck too. The same run found two more: the step benches' post commands took the waveform's path unquoted, and the OpenROAD flow's makefiles split the design configuration's path at the space. The post commands now quote the path, and the flow bench reaches the checkout through a link under /tmp when its path holds a space.
 
 ## Delay to 50% of the rising step
 When site 1 steps from 5 to 15 uA with another site at 10 uA, I_MAX takes 337 to 493 ns to reach 12.5 uA, against a target of 250 ns. Most of that time the stepped cell's comparator output climbs from its losing rest near 0 V to the switch threshold through the Miller capacitor, driven by the 5 uA excess alone. No change met the target at every corner and kept the transition point, so the cell is unchanged.
