@@ -132,7 +132,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
 
-`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 18 minutes and 30 seconds on 8 cores (commit 4159691, which gave the same figures as the run of cc31a43 quoted above), nearly all of it in `signoff run`.
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 18 minutes and 30 seconds on 8 cores (commit 4159691, which gave the same figures as the run of cc31a43 quoted above), nearly all of it in `signoff run`. The whole of `.ci/run` also passed, with SIGNOFF PASS for both configurations, from a clean clone at `/work/CI Check/Firmax Clone` with an empty HOME (commit 2b605a5, 22 minutes and 58 seconds); there the lock check reads N/A, because that clone has no shared lock beside it.
 
 The command benches (cal, loop, model and records) copy the logic's Icarus image and the model's OSDI file into each run folder, name them relatively, and quote every include path, because ngspice lowercases an absolute d_cosim path and takes no quoted pre_osdi path. `tests/test_cosim_paths.py` fails on a generated deck that names an absolute image. The cal, model and func benches were run at tt from a clone at `/work/Path Check/Firmax Clone` (commit cc31a43, `signoff sim signoff/firmax.toml cal model func --corner tt -j 3 --out build/sim_paths`), and every row that they feed was met there.
 
