@@ -4,8 +4,8 @@ Reference distribution bench
 Vdd vdd 0 {vdd}
 Vbench vb 0 {vdd}
 
-* select input, 10 ns edges as from a logic buffer
-Vsel sel 0 pwl(0 0 5u 0 5.01u {vdd})
+* select input, 10 ns edges as from a logic buffer, high from 5 to 30 us
+Vsel sel 0 pwl(0 0 5u 0 5.01u {vdd} 30u {vdd} 30.01u 0)
 
 * bench reference, 10 uA with 1 Gohm and 0.5 pF
 Iref 0 src 10u
@@ -52,12 +52,29 @@ Vf3 f3 0 0.6
 Vf4 f4 0 0.6
 Vfcmp fcmp 0 0.5
 
+* third cell for the detector's thresholds, the reference ramped up and down
+Vdd3 vdd3 0 {vdd}
+Vsel3 sel3 0 {vdd}
+Iref3 0 src3 pwl(0 0 10u 0 50u 10u 90u 0)
+Rref3 src3 0 1G
+Cref3 src3 0 0.5p
+Vref3 src3 iref3 0
+Xb3 vdd3 0 ibias3 ncg3 corebias
+Cib3 ibias3 0 100f
+Cncg3 ncg3 0 100f
+X3 vdd3 0 iref3 sel3 g1 g2 g3 g4 gcmp ibias3 ncg3 ok3 refdist
+Vg1 g1 0 0.6
+Vg2 g2 0 0.6
+Vg3 g3 0 0.6
+Vg4 g4 0 0.6
+Vgcmp gcmp 0 0.6
+
 .control
 set num_threads=1
 option method=gear
 
-* enable transient, sel_ref rises at 5 us
-tran 10n 25u
+* enable transient, sel_ref rises at 5 us and falls at 30 us
+tran 10n 95u
 meas tran idd_low avg i(vdd) from=4u to=5u
 meas tran idd_high avg i(vdd) from=24u to=25u
 meas tran icore avg i(vbias) from=24u to=25u
@@ -88,8 +105,10 @@ let ibias_copy_ua = iunit*1e6
 let corebias_ua = icore*1e6
 let refok_deselected = refok_low / vdd_level
 let refok_selected = refok_high / vdd_level
+meas tran refok_least min v(refok) from=5u to=40u
+let refok_dip = refok_least / vdd_level
 print bias_low_ua bias_high_ua corebias_ua ical1_ua ical2_ua ical3_ua ical4_ua
-print refok_deselected refok_selected
+print refok_deselected refok_selected refok_dip
 print ical1_error_pct ical2_error_pct ical3_error_pct ical4_error_pct sink_load_error_pct ibias_copy_ua viref vical1
 
 * settling after sel_ref rises, to 0.1 %
@@ -100,6 +119,17 @@ meas tran t_ical1 when ical1_rel=1e-3 cross=last
 let settle_sink_us = (t_sink - 5.01u)*1e6
 let settle_ical1_us = (t_ical1 - 5.01u)*1e6
 print settle_sink_us settle_ical1_us
+
+* detector thresholds from the slow ramp, rising then falling
+let okhalf = vdd_level / 2
+meas tran ok_rise when v(ok3)=okhalf rise=1
+meas tran ok_fall when v(ok3)=okhalf fall=1
+let iref3 = i(vref3)
+meas tran refok_rise find iref3 at=ok_rise
+meas tran refok_fall find iref3 at=ok_fall
+let refok_rise_ua = refok_rise * 1e6
+let refok_fall_ua = refok_fall * 1e6
+print refok_rise_ua refok_fall_ua
 
 * sink against the current entering iref, and ical outputs at 0.6 V
 * The second cell's bias is checked, because an operating point can rest in the
@@ -135,16 +165,5 @@ op
 let sink_error_top_pct = (-i(vfcmp)/i(vref2) - 1)*100
 print sink_error_top_pct
 
-* reference detector threshold, iref swept up with the outputs at 0.6 V
-alter vfcmp dc=0.6
-alter vf1 dc=0.6
-alter vf2 dc=0.6
-alter vf3 dc=0.6
-alter vf4 dc=0.6
-dc iref2 0 10u 20n
-let half = v(vdd2)[0] / 2
-meas dc refok_trip when v(ok2)=half rise=1
-let refok_trip_ua = refok_trip * 1e6
-print refok_trip_ua
 .endc
 .end

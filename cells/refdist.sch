@@ -269,21 +269,33 @@ C {lab_pin.sym} 1380 2990 0 1 {name=l161 lab=refok}
 C {lab_pin.sym} 1340 3020 0 0 {name=l162 lab=sense}
 C {lab_pin.sym} 1380 3050 0 1 {name=l163 lab=vss}
 C {lab_pin.sym} 1380 3020 0 1 {name=l164 lab=vss}
-T {select inverter and pg pull-up} 0 3240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 3330 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 120 3300 0 1 {name=l165 lab=vdd}
-C {lab_pin.sym} 80 3330 0 0 {name=l166 lab=sel_ref}
-C {lab_pin.sym} 120 3360 0 1 {name=l167 lab=selb}
-C {lab_pin.sym} 120 3330 0 1 {name=l168 lab=vdd}
-T {sel_ref inverter} 190 3290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 3330 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 3300 0 1 {name=l169 lab=selb}
-C {lab_pin.sym} 500 3330 0 0 {name=l170 lab=sel_ref}
-C {lab_pin.sym} 540 3360 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 540 3330 0 1 {name=l172 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 940 3330 0 0 {name=MSU L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 960 3300 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 920 3330 0 0 {name=l174 lab=sel_ref}
-C {lab_pin.sym} 960 3360 0 1 {name=l175 lab=pg}
-C {lab_pin.sym} 960 3330 0 1 {name=l176 lab=vdd}
-T {long pull-up, low leakage at 125 C} 1030 3290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3190 0 0 {name=MNH L=20 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3160 0 1 {name=l165 lab=hyst}
+C {lab_pin.sym} 80 3190 0 0 {name=l166 lab=iref}
+C {lab_pin.sym} 120 3220 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 120 3190 0 1 {name=l168 lab=vss}
+T {half an input unit joins the sense pull-down while refok is high, so refok falls at two thirds of its rising threshold} 190 3150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3190 0 0 {name=MSH L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3160 0 1 {name=l169 lab=sense}
+C {lab_pin.sym} 500 3190 0 0 {name=l170 lab=refok}
+C {lab_pin.sym} 540 3220 0 1 {name=l171 lab=hyst}
+C {lab_pin.sym} 540 3190 0 1 {name=l172 lab=vss}
+T {hysteresis switch} 610 3150 0 0 0.2 0.2 {}
+T {select inverter and pg pull-up} 0 3410 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3500 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 3470 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 80 3500 0 0 {name=l174 lab=sel_ref}
+C {lab_pin.sym} 120 3530 0 1 {name=l175 lab=selb}
+C {lab_pin.sym} 120 3500 0 1 {name=l176 lab=vdd}
+T {sel_ref inverter} 190 3460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 3500 0 0 {name=MIN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 3470 0 1 {name=l177 lab=selb}
+C {lab_pin.sym} 500 3500 0 0 {name=l178 lab=sel_ref}
+C {lab_pin.sym} 540 3530 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 540 3500 0 1 {name=l180 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 940 3500 0 0 {name=MSU L=1 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 960 3470 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 920 3500 0 0 {name=l182 lab=sel_ref}
+C {lab_pin.sym} 960 3530 0 1 {name=l183 lab=pg}
+C {lab_pin.sym} 960 3500 0 1 {name=l184 lab=vdd}
+T {long pull-up, low leakage at 125 C} 1030 3460 0 0 0.2 0.2 {}

@@ -37,7 +37,9 @@ groups = [
    ('MNR', N, unit_n[0], unit_n[1], 'sense', 'iref', 'vss', 'vss', 'one input unit, 2 uA at the full reference'),
    ('MPR', PL, 2, 8, 'sense', 'ibias', 'vdd', 'vdd', 'ibias unit, so refok trips near half the reference'),
    ('MOP', P, 1, 1, 'refok', 'sense', 'vdd', 'vdd', 'long devices limit the crossover current while iref ramps'),
-   ('MON', N, 0.5, 1, 'refok', 'sense', 'vss', 'vss', '')]),
+   ('MON', N, 0.5, 1, 'refok', 'sense', 'vss', 'vss', ''),
+   ('MNH', N, unit_n[0] / 2, unit_n[1], 'hyst', 'iref', 'vss', 'vss', 'half an input unit joins the sense pull-down while refok is high, so refok falls at two thirds of its rising threshold'),
+   ('MSH', N, 0.42, 1, 'sense', 'refok', 'hyst', 'vss', 'hysteresis switch')]),
  ('select inverter and pg pull-up', [
    ('MIP', P, 1, 0.15, 'selb', 'sel_ref', 'vdd', 'vdd', 'sel_ref inverter'),
    ('MIN', N, 0.5, 0.15, 'selb', 'sel_ref', 'vss', 'vss', ''),
