@@ -66,10 +66,13 @@ SITES = {1: "5u", 2: "6u", 3: "7u", 4: "10u"}
 AGREE_STOP = 40e-6
 AGREE_WINDOW = (36e-6, 40e-6)
 
-# Check points, away from every block run: site 4 and the pin voltage
+# Check points, away from every block run: site 4, the pin voltage, and every
+# code with site 4 at 17 uA into 1.1 V, where no block run sweeps the codes
 CHECK_SITES = ["6u", "15u", "20u"]
 CHECK_OTHERS = ["2u", "3u", "4u"]
 CHECK_LOADS = [0, 1.1]
+SWEEP_SITE = "17u"
+SWEEP_LOAD = 1.1
 
 LOGIC_LEVELS = """\
 * logic levels through kit buffers, set by code, sel_cmp and sel_ref
@@ -496,7 +499,7 @@ let tpin = i(vpin_t)
 let tin = i({sense}_t)
 let mpin = i(vpin_m)
 let min = i({sense}_m)
-echo "check_point i4 {amps:g} vload {vload} sel_ref {selref} code {code} tpin $&tpin tin $&tin mpin $&mpin min $&min"
+echo "check_point part {part} i4 {amps:g} vload {vload} sel_ref {selref} code {code} tpin $&tpin tin $&tin mpin $&mpin min $&min"
 """
 
 YIELD_DECK = """\
@@ -634,7 +637,10 @@ def run_blocks(folder, header, netlist, core_open, vdd, core_only=False):
 
 
 def block_parameters(work, header, netlist, core_open, vdd, every_spread=True):
-    """Run the blocks of this die and the seeded mismatch runs; return the parameters and spreads.
+    """Run the blocks of this die and the seeded mismatch runs.
+
+    Return the nominal die's parameters, each parameter's spread, and the
+    samples' parameter vectors.
 
     Without every_spread the mismatch runs hold the core deck alone, which
     gives every spread that the transition needs.
@@ -657,7 +663,7 @@ def block_parameters(work, header, netlist, core_open, vdd, every_spread=True):
     transitions = np.array([sample["transition"] for sample in samples])
     progress(f"transition over {len(samples)} samples: mean {transitions.mean() * 1e9:.2f} nA, "
              f"sigma {transitions.std(ddof=1) * 1e9:.2f} nA")
-    return nominal, sigma
+    return nominal, sigma, samples
 
 
 def write_agreement_decks(work, header, netlist, parameters, image=COSIM_IMAGE):
@@ -719,12 +725,18 @@ def run_agreement(work, header, netlist, parameters):
 
 
 def check_points(code):
-    """Return the operating points of the check deck: sites, loads, then every code on the reference."""
+    """Return the operating points of the check deck: sites, loads, then every code.
+
+    part tells the three apart: 0 for site 4's currents at the calibrated
+    code, 1 for the pin voltages, 2 for the code sweep.
+    """
     others = {f"i{site}": current for site, current in zip((1, 2, 3), CHECK_OTHERS)}
-    points = [{"code": code, "selref": 0, "vload": VOUT0, **others, "i4": current}
+    points = [{"part": 0, "code": code, "selref": 0, "vload": VOUT0, **others, "i4": current}
               for current in CHECK_SITES]
-    points += [{"code": code, "selref": 0, "vload": vload, **others, "i4": "10u"} for vload in CHECK_LOADS]
-    points += [{"code": each, "selref": 1, "vload": VOUT0, **others, "i4": "0"} for each in range(32)]
+    points += [{"part": 1, "code": code, "selref": 0, "vload": vload, **others, "i4": "10u"}
+               for vload in CHECK_LOADS]
+    points += [{"part": 2, "code": each, "selref": 0, "vload": SWEEP_LOAD, **others, "i4": SWEEP_SITE}
+               for each in range(32)]
     return points
 
 
@@ -755,7 +767,11 @@ def write_check_deck(work, header, netlist, parameters, code):
 
 
 def run_yield(work, nominal, sigma):
-    """Draw the dies, sweep them together and return their transition points."""
+    """Draw the dies, sweep them together and return their transition points.
+
+    The dies take the nominal die's parameters, with the transition offset
+    about the given nominal["transition"] and every spread of sigma.
+    """
     dies = draw_dies(nominal, sigma, DIES, DIE_SEED)
     lines = []
     for k, die in enumerate(dies):
@@ -798,7 +814,8 @@ def main():
             if not path.is_file():
                 raise BenchError(f"missing {path}, run {make} first")
         core_open = open_core(subcircuit(netlist.read_text(), "wta_core"), progress)
-        nominal, sigma = block_parameters(work, header, netlist, core_open, vdd, every_spread=False)
+        nominal, sigma, samples = block_parameters(work, header, netlist, core_open, vdd, every_spread=False)
+        transition_mean = float(np.mean([sample["transition"] for sample in samples]))
 
         # calibrate both views at site 4 at 10 uA
         parameters = instance_parameters(nominal)
@@ -814,15 +831,16 @@ def main():
             progress(f"{name} = {value:.4f} at code {transistor_code}")
 
         # drawn dies
-        points = transition_points_checked(run_yield(work, nominal, sigma))
+        # drawn dies about the samples' mean transition, as the bound takes it
+        points = transition_points_checked(run_yield(work, {**nominal, "transition": transition_mean}, sigma))
         share = yield_pct(points)
-        bound = yield_bound_pct(nominal["transition"], sigma["transition"], len(MISMATCH_SEEDS))
+        bound = yield_bound_pct(transition_mean, sigma["transition"], len(samples))
     except (BenchError, CalibrationError, ModelError, OSError, ValueError) as error_raised:
         print(f"model bench failed: {error_raised}", file=sys.stderr)
         return 1
 
-    progress("the yield bound is a normal tail with the transition sigma at its upper 95% bound "
-             f"over {len(MISMATCH_SEEDS)} samples")
+    progress("the yield bound is a normal tail at 95% confidence on the mean and sigma of the "
+             f"transition together (Mood's joint region) over {len(MISMATCH_SEEDS)} samples")
     print(f"instance line: {instance_line('Ndut', MODEL_NODES, 'firmax_va', parameters)}")
     print(f"imax_error_pct = {error:.4f}")
     for name, value in checks.items():
@@ -831,6 +849,7 @@ def main():
     print(f"model_code = {model_code}")
     print(f"transistor_code = {transistor_code}")
     print(f"transition_offset_ua = {nominal['transition'] * 1e6:.4f}")
+    print(f"transition_mean_ua = {transition_mean * 1e6:.4f}")
     print(f"transition_sigma_ua = {sigma['transition'] * 1e6:.4f}")
     print(f"yield_pct = {share:.1f}")
     print(f"yield_bound_pct = {bound:.1f}")

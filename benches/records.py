@@ -23,7 +23,7 @@ from command_bench import BenchError, open_core, subcircuit  # noqa: E402
 from linearity import (  # noqa: E402
     LinearityError, calibration_shares, die_linearity, die_nearest_code, spread_summary,
     transfer_columns)
-from model_params import ModelError, draw_dies, instance_line, instance_parameters, read_points  # noqa: E402
+from model_params import ModelError, draw_joint, instance_line, instance_parameters, read_points  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "firmax.osdi"
 COSIM_IMAGE = ROOT / "build" / "rtl" / "firmax_cal.vvp"
@@ -49,7 +49,7 @@ cell = ["ptat", "sitesel", "wta_core", "trimdac", "calcmp", "refdist", "corebias
 minutes = 20
 """
 
-# Dies of the model bench's yield run, so both records and the yield share draws
+# As many dies as the model bench's yield run, with the same seed
 DIES = model.DIES
 DIE_SEED = model.DIE_SEED
 WORKERS = 2
@@ -301,9 +301,9 @@ def bench():
 
     # block parameters and their spreads, then the dies
     core_open = open_core(subcircuit(netlist.read_text(), "wta_core"), progress)
-    nominal, sigma = model.block_parameters(work, header, netlist, core_open, vdd)
-    parameters = [instance_parameters(die) for die in draw_dies(nominal, sigma, DIES, DIE_SEED)]
-    progress(f"drew {len(parameters)} dies with seed {DIE_SEED}")
+    _, _, samples = model.block_parameters(work, header, netlist, core_open, vdd)
+    parameters = [instance_parameters(die) for die in draw_joint(samples, DIES, DIE_SEED)]
+    progress(f"drew {len(parameters)} dies with seed {DIE_SEED} from the {len(samples)} sampled parameter vectors")
     blocks_done = time.monotonic()
 
     # sweep every die's code
@@ -508,7 +508,7 @@ Every figure below comes from the run folder {folder}, made on commit {made_on},
 
 ## Drawn dies
 
-The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds {seeds[0]} to {seeds[-1]}, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed {summary['die_seed']}, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from {len(seeds)} samples is itself uncertain by about {100 / math.sqrt(2 * (len(seeds) - 1)):.0f}%, so the tails below are estimates. The blocks and the draws took {seconds['blocks']:.0f} s.
+The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds {seeds[0]} to {seeds[-1]}, folders mismatch_*/) gives one parameter vector for each sample. The dies are drawn from these vectors with seed {summary['die_seed']}: each die is the samples' mean plus a normal combination of the samples' deviations from it, so the dies keep the samples' covariance. The DAC's steps share the re-mirror and move together on transistors, and they move together in the drawn dies as well. Note that a covariance taken from {len(seeds)} samples is itself uncertain (a spread by about {100 / math.sqrt(2 * (len(seeds) - 1)):.0f}%), so the tails below are estimates. The blocks and the draws took {seconds['blocks']:.0f} s.
 
 ## Trim DAC linearity
 

@@ -283,25 +283,28 @@ def _load_name(vload):
     return text.replace(".", "v") if "." in text else f"{text}v"
 
 
-def check_figures(lines, vout0=0.6):
+def check_figures(lines):
     """Return the agreement of model and transistors at the check deck's points.
 
-    check_point: i4 (site 4's nominal current), vload, sel_ref, code, and for
-    each view (t for transistors, m for the model) pin and in, the pin current
-    and the current entering the compared input (site 4, or iref with sel_ref
-    high). Each figure is the model's gain against the transistors' in
-    percent: one for each site-4 current into vout0, one for each other pin
-    voltage, and the largest over the code sweep with sel_ref high, which must
-    hold every code once.
+    check_point: part (0 for site 4's currents, 1 for the other pin voltages,
+    2 for the code sweep), i4 (site 4's nominal current), vload, sel_ref, code,
+    and for each view (t for transistors, m for the model) pin and in, the pin
+    current and the current entering the compared input (site 4, or iref with
+    sel_ref high). Each figure is the model's gain against the transistors' in
+    percent: one for each site-4 current, one for each pin voltage, and the
+    largest over the code sweep, which must hold every code once.
     """
     tag = "check_point"
     points = read_points(lines, tag)
-    sites = sorted((point for point in points if _field(point, "sel_ref", tag) == 0
-                    and abs(_field(point, "vload", tag) - vout0) < 1e-9),
-                   key=lambda point: _field(point, "i4", tag))
-    loads = sorted((point for point in points if _field(point, "sel_ref", tag) == 0
-                    and abs(point["vload"] - vout0) >= 1e-9), key=lambda point: point["vload"])
-    sweep = [point for point in points if point["sel_ref"] == 1]
+    parts = {0: [], 1: [], 2: []}
+    for point in points:
+        part = _field(point, "part", tag)
+        if part not in parts:
+            raise ModelError(f"a {tag} line has part {part}")
+        parts[part].append(point)
+    sites = sorted(parts[0], key=lambda point: _field(point, "i4", tag))
+    loads = sorted(parts[1], key=lambda point: _field(point, "vload", tag))
+    sweep = parts[2]
     if not sites or not loads:
         raise ModelError(f"the check deck printed {len(sites)} site points and {len(loads)} load points")
     codes = sorted(int(round(_field(point, "code", tag))) for point in sweep)
@@ -365,6 +368,28 @@ def draw_dies(nominal, sigma, count, seed):
     return dies
 
 
+def draw_joint(samples, count, seed, names=None):
+    """Draw dies from the sampled parameter vectors, keeping their correlations.
+
+    Each die is the sample mean plus a normal combination of the samples'
+    deviations from it, sum of z_k (x_k - mean) / sqrt(n - 1) with z_k
+    standard normal, so the dies have the samples' mean and covariance. The
+    DAC's steps, which share the re-mirror, move together as they do on
+    transistors. Parameters that a sample lacks are not drawn.
+    """
+    if len(samples) < 3:
+        raise ModelError(f"{len(samples)} mismatch samples are too few to draw from")
+    names = sorted(set.intersection(*(set(sample) for sample in samples))) if names is None else names
+    matrix = np.array([[sample[name] for name in names] for sample in samples], dtype=float)
+    if not np.all(np.isfinite(matrix)):
+        raise ModelError("a mismatch sample holds a value that is not finite")
+    mean = matrix.mean(axis=0)
+    deviations = (matrix - mean) / math.sqrt(len(samples) - 1)
+    weights = np.random.default_rng(seed).standard_normal((count, len(samples)))
+    drawn = mean + weights @ deviations
+    return [dict(zip(names, (float(value) for value in row))) for row in drawn]
+
+
 def transition_points(swept, flags, level):
     """Return, for each die's flag column, the swept current at its first rising crossing.
 
@@ -400,13 +425,16 @@ def yield_pct(points, held=INPUT, window=YIELD_WINDOW):
 
 
 def yield_bound_pct(mean, sigma, samples, held=INPUT, window=YIELD_WINDOW, confidence=0.95):
-    """Return the one-sided lower confidence bound of a normal yield, in percent.
+    """Return a lower bound of a normal yield at the given confidence, in percent.
 
-    The transition point is taken as normal about held + mean. Its sigma,
-    estimated from samples draws, is replaced by its upper confidence bound
-    sigma sqrt((n - 1) / chi2(1 - confidence, n - 1)), and the share of that
-    normal within held +- window is returned. The mean's own uncertainty is
-    left out.
+    mean and sigma are the sample mean (less held) and the sample standard
+    deviation of the transition point over samples draws. Mood's joint region
+    bounds both at once: sigma lies below sigma sqrt((n - 1) / chi2(a, n - 1))
+    and the true mean within z sigma_true / sqrt(n) of the sample mean, each
+    with probability sqrt(confidence). The two estimates of a normal sample
+    are independent, so the region holds with the given confidence, and the
+    bound is the least share within held +- window over that region: the
+    largest sigma with the mean at the edge farther from held.
     """
     from scipy.stats import chi2, norm
 
@@ -414,6 +442,9 @@ def yield_bound_pct(mean, sigma, samples, held=INPUT, window=YIELD_WINDOW, confi
         raise ModelError(f"{samples} samples give no spread")
     if not (math.isfinite(mean) and math.isfinite(sigma)) or sigma <= 0:
         raise ModelError(f"the transition spread must be positive and finite, got {sigma}")
-    upper = sigma * math.sqrt((samples - 1) / chi2.ppf(1 - confidence, samples - 1))
-    inside = norm.cdf((window - mean) / upper) - norm.cdf((-window - mean) / upper)
+    part = math.sqrt(confidence)
+    upper = sigma * math.sqrt((samples - 1) / chi2.ppf(1 - part, samples - 1))
+    shift = norm.ppf(0.5 + part / 2) * upper / math.sqrt(samples)
+    worst = abs(mean) + shift
+    inside = norm.cdf((window - worst) / upper) - norm.cdf((-window - worst) / upper)
     return 100.0 * float(inside)

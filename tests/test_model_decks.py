@@ -80,8 +80,11 @@ def test_check_deck_holds_both_views(decks, tmp_path):
     assert re.search(r"^Ndut_m vdd 0 msite1 .* firmax_va base=0.9225$", text, re.MULTILINE)
     points = echoes(text, "check_point")
     assert len(points) == len(model.CHECK_SITES) + len(model.CHECK_LOADS) + 32
-    assert text.count("alterparam code=17\nalterparam selref=0\n") == len(model.CHECK_SITES) + len(model.CHECK_LOADS)
-    assert text.count("let tin = i(vsenseref_t)") == 32
+    # the calibrated code at every site and load point, and once more in the sweep
+    assert text.count("alterparam code=17\nalterparam selref=0\n") == len(model.CHECK_SITES) + len(model.CHECK_LOADS) + 1
+    assert text.count("let tin = i(vsense4_t)") == len(model.CHECK_SITES) + len(model.CHECK_LOADS) + 32
+    assert text.count("alterparam vload=1.1\nalterparam i1=2u\nalterparam i2=3u\nalterparam i3=4u\n"
+                      "alterparam i4=17u\n") == 32
 
 
 def test_currents_in_microamperes():

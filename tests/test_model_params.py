@@ -15,7 +15,7 @@ import model  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 from model_params import (  # noqa: E402
     ModelError, calcmp_parameters, check_figures, core_parameters, corebias_parameters, dac_parameters,
-    draw_dies, instance_parameters, read_points, refdist_parameters, spreads, transition_points, yield_bound_pct,
+    draw_dies, draw_joint, instance_parameters, read_points, refdist_parameters, spreads, transition_points, yield_bound_pct,
     yield_pct)
 
 CORE_CURRENTS = [5e-6, 8e-6, 12e-6, 17e-6]
@@ -177,6 +177,26 @@ def test_spreads_and_draws():
     assert draw_dies({"gain": 1.0}, {"gain": 0.01}, 3, seed=7) == draw_dies({"gain": 1.0}, {"gain": 0.01}, 3, seed=7)
 
 
+def test_joint_draws_keep_the_correlation():
+    rng = np.random.default_rng(3)
+    common = rng.standard_normal(30)
+    samples = [{"step3": 0.04 + 1e-4 * (a + 0.1 * b), "step4": 0.08 + 1e-4 * (a - 0.1 * b), "gain": 1.0}
+               for a, b in zip(common, rng.standard_normal(30))]
+    dies = draw_joint(samples, 5000, seed=11)
+    drawn = np.array([[die["step3"], die["step4"]] for die in dies])
+    sampled = np.array([[sample["step3"], sample["step4"]] for sample in samples])
+    assert np.corrcoef(drawn.T)[0, 1] == pytest.approx(np.corrcoef(sampled.T)[0, 1], abs=0.03)
+    assert np.corrcoef(drawn.T)[0, 1] > 0.9
+    assert drawn.std(axis=0, ddof=1) == pytest.approx(sampled.std(axis=0, ddof=1), rel=0.05)
+    assert drawn.mean(axis=0) == pytest.approx(sampled.mean(axis=0), abs=1e-5)
+    assert all(die["gain"] == pytest.approx(1.0) for die in dies)
+    assert draw_joint(samples, 3, seed=7) == draw_joint(samples, 3, seed=7)
+    with pytest.raises(ModelError):
+        draw_joint(samples[:2], 3, seed=7)
+    with pytest.raises(ModelError):
+        draw_joint(samples[:5] + [{"step3": math.nan, "step4": 0.08, "gain": 1.0}], 3, seed=7)
+
+
 def test_transition_points_known_crossing():
     swept = np.linspace(9e-6, 11e-6, 201)
     rising = np.where(swept > 10.3e-6, 1.8, 0.0)
@@ -215,9 +235,14 @@ def test_mismatch_header(tmp_path):
 def test_yield_bound_known_answers():
     # with many samples the bound tends to the plain normal share: 2 sigma gives 95.45%
     assert yield_bound_pct(0.0, 0.25e-6, 10**7) == pytest.approx(95.45, abs=0.05)
-    # 30 samples widen sigma by sqrt(29 / chi2(0.05, 29)) = 1.2797
-    assert yield_bound_pct(0.0, 0.25e-6, 30) == pytest.approx(100 * (2 * 0.5 * (1 + math.erf(
-        2 / 1.2797 / math.sqrt(2))) - 1), abs=0.05)
+    # 30 samples: each half of the joint region holds with sqrt(0.95) = 0.97468, which
+    # widens sigma by sqrt(29 / chi2(0.02532, 29)) = 1.3432 and moves the mean by
+    # z(0.98734) = 2.2365 of the widened sigma over sqrt(30)
+    upper = 0.25 * 1.3432
+    shift = 2.2365 * upper / math.sqrt(30)
+    expected = 0.5 * (math.erf((0.5 - shift) / upper / math.sqrt(2)) + math.erf((0.5 + shift) / upper / math.sqrt(2)))
+    assert yield_bound_pct(0.0, 0.25e-6, 30) == pytest.approx(100 * expected, abs=0.02)
+    assert yield_bound_pct(0.0, 0.25e-6, 30) == pytest.approx(83.12, abs=0.02)
     # an offset mean lowers it, in either direction
     assert yield_bound_pct(0.1e-6, 0.2e-6, 30) == pytest.approx(yield_bound_pct(-0.1e-6, 0.2e-6, 30))
     assert yield_bound_pct(0.1e-6, 0.2e-6, 30) < yield_bound_pct(0.0, 0.2e-6, 30)
@@ -232,15 +257,15 @@ def check_lines(site_errors=(0.1, -0.2, 0.4), load_errors=(0.05, -0.3), code_err
     """Lines that the check deck would print, the model's gain off the transistors' by known percentages."""
     code_errors = code_errors if code_errors is not None else [0.01 * (code % 7) for code in range(32)]
 
-    def line(i4, vload, sel_ref, code, error, tin):
+    def line(part, i4, vload, code, error, tin):
         tpin = 1.01 * tin
         mpin = tpin * (1 + error / 100)
-        return (f"check_point i4 {i4!r} vload {vload} sel_ref {sel_ref} code {code} "
+        return (f"check_point part {part} i4 {i4!r} vload {vload} sel_ref 0 code {code} "
                 f"tpin {tpin!r} tin {tin!r} mpin {mpin!r} min {tin!r}")
 
-    lines = [line(i4, 0.6, 0, 17, error, i4) for i4, error in zip((6e-6, 15e-6, 20e-6), site_errors)]
-    lines += [line(10e-6, vload, 0, 17, error, 10e-6) for vload, error in zip((0, 1.1), load_errors)]
-    lines += [line(0, 0.6, 1, code, error, 9.9993e-6) for code, error in enumerate(code_errors)]
+    lines = [line(0, i4, 0.6, 17, error, i4) for i4, error in zip((6e-6, 15e-6, 20e-6), site_errors)]
+    lines += [line(1, 10e-6, vload, 17, error, 10e-6) for vload, error in zip((0, 1.1), load_errors)]
+    lines += [line(2, 17e-6, 1.1, code, error, 16.9993e-6) for code, error in enumerate(code_errors)]
     return lines
 
 
@@ -275,7 +300,9 @@ def test_check_figures_missing_or_garbled_fail():
     with pytest.raises(ModelError):
         check_figures(lines + [lines[-1]])
     with pytest.raises(ModelError):
-        check_figures([line for line in lines if " sel_ref 1 " in line])
+        check_figures([line for line in lines if " part 2 " in line])
+    with pytest.raises(ModelError):
+        check_figures([line.replace(" part 2 ", " part 3 ") for line in lines])
     with pytest.raises(ModelError):
         check_figures([line for line in lines if "vload 0.6" in line])
     with pytest.raises(ModelError):
