@@ -17,11 +17,11 @@ COSIM_IMAGE = ROOT / "build" / "rtl" / "firmax_cal.vvp"
 LEVELS = ["wta_core", "firmax_core", "firmax_logic", "firmax"]
 
 # Search timing, on a 2 us clock whose rising edges fall on even microseconds
-# The supply is read well after sel_ref falls at 36 us, because the core takes
-# over 10 us to return to its PTAT currents.
+# done rises at 26 us. The supply is read well after sel_ref falls at 38 us,
+# because the core takes over 10 us to return to its PTAT currents.
 SEARCH_STOP = 60e-6
-GAIN_WINDOW = (26e-6, 30e-6)
-HOLD_FALL = 31e-6
+GAIN_WINDOW = (28e-6, 32e-6)
+HOLD_FALL = 33e-6
 SUPPLY_WINDOW = (55e-6, 60e-6)
 
 SEARCH_DECK = """\

@@ -56,8 +56,8 @@ WORKERS = 2
 CHUNK = 100
 
 # Search timing as in the cal bench, hold high throughout
-SEARCH_STOP = 31e-6
-GAIN_WINDOW = (26e-6, 30e-6)
+SEARCH_STOP = 33e-6
+GAIN_WINDOW = (28e-6, 32e-6)
 
 # Largest difference between a die's search and its sweep at the same code
 AGREEMENT = 1e-3

@@ -17,7 +17,7 @@ SOURCES = [ROOT / "rtl" / "firmax_cal.sv", ROOT / "benches" / "rtl" / "firmax_ca
 PARAMETERS = ("base", "step0", "step1", "step2", "step3", "step4", "slice",
               "cmpos", "cmpres", "ksink", "kref1", "kout", "vcmp", "vout0")
 
-SUMMARY = re.compile(r"^summary: (\d+) checks, (\d+) failures, (\d+) unknown outputs$")
+SUMMARY = re.compile(r"^summary: (\d+) checks, (\d+) failures, (\d+) unknown outputs, (\d+) searches$")
 ECHO = re.compile(r"^model: (\w+) (\S+)$")
 
 DECLARATION = re.compile(r"\bparameter\s+real\s+(\w+)\b(.*)$")
@@ -91,17 +91,19 @@ def check_echo(lines, values):
 
 
 def read_summary(lines):
-    """Return (checks, failures, unknown_outputs) from the bench's output."""
+    """Return (checks, failures, unknown_outputs, searches) from the bench's output."""
     summaries = [SUMMARY.match(line.strip()) for line in lines if line.startswith("summary:")]
     if len(summaries) != 1 or summaries[0] is None:
         raise BenchError(f"expected one well-formed summary line, found {len(summaries)}")
-    checks, failures, unknown_outputs = (int(value) for value in summaries[0].groups())
+    checks, failures, unknown_outputs, searches = (int(value) for value in summaries[0].groups())
     if checks == 0:
         raise BenchError("the bench made no checks")
+    if searches == 0:
+        raise BenchError("the bench ran no search")
     reported = sum(1 for line in lines if line.startswith("FAIL"))
     if reported != failures:
         raise BenchError(f"summary counts {failures} failures but {reported} were reported")
-    return checks, failures, unknown_outputs
+    return checks, failures, unknown_outputs, searches
 
 
 def run(command):
@@ -139,12 +141,13 @@ def main(argv=None):
         # simulate
         lines = run(["vvp", "-n", image, *plusargs(values)])
         check_echo(lines, values)
-        checks, failures, unknown_outputs = read_summary(lines)
+        checks, failures, unknown_outputs, searches = read_summary(lines)
     except (BenchError, OSError) as error:
         print(f"rtl bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"checks made: {checks}")
+    print(f"searches = {searches}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown_outputs}")
     return 0

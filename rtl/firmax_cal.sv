@@ -18,16 +18,30 @@ module firmax_cal (
 
   localparam logic [4:0] ResetCode = 5'b10000;
 
+  typedef enum logic [2:0] {
+    Idle,
+    Settle,
+    Decide,
+    Collect,
+    Finish
+  } phase_t;
+
+  phase_t     phase;
   logic [1:0] en_sync;
   logic       en_last;
   logic [1:0] hold_sync;
   logic [1:0] refok_sync;
   logic       start;
-  logic       settling;
   logic [4:0] trial;
   logic [4:0] kept;
-  logic       missed;
+  logic       absent;
+  logic       armed;
+  logic       lose;
+  logic       lost;
+  logic       lost_sampled;
+  logic       lost_seen;
   logic       railed;
+  logic       failed;
 
   // synchronise en, hold and refok
   // The synchroniser resets to 0, so en held high through reset counts as a
@@ -48,10 +62,38 @@ module firmax_cal (
 
   assign start = en_sync[1] && !en_last;
 
-  // end codes of a failed search
-  assign railed = trim == 5'b00000 || trim == 5'b11111;
+  // flag a lost reference
+  // refok low at any time while armed sets the flag at once, without a clock,
+  // so a dropout between two edges is never missed. The flag is cleared only
+  // by the start of the next search, and reset wins over the set.
+  assign lose = armed && !refok;
 
-  // binary search
+  always_ff @(posedge clk or negedge rst_n or posedge lose) begin
+    if (!rst_n) lost <= 1'b0;
+    else if (lose) lost <= 1'b1;
+    else if (start) lost <= 1'b0;
+  end
+
+  // synchronise the flag
+  // The first stage samples at the collecting edge, which ends the armed
+  // window, and the second on the falling edge after it. Each stage has half
+  // a period to resolve, and a fall of refok up to edge 10 still reaches the
+  // verdict at edge 11.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) lost_sampled <= 1'b0;
+    else lost_sampled <= lost;
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) lost_seen <= 1'b0;
+    else lost_seen <= lost_sampled;
+  end
+
+  // verdict of the search
+  assign railed = trim == 5'b00000 || trim == 5'b11111;
+  assign failed = absent || lost_seen || railed;
+
+  // search sequence
   // cmp is sampled straight into the trial bit at the deciding edge, with no
   // synchroniser, because two more stages would cost two cycles a bit. calcmp
   // only hovers near its threshold when the trial code is at balance, where
@@ -59,39 +101,59 @@ module firmax_cal (
   // but the DAC, which has the whole next cycle to settle.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trim     <= ResetCode;
-      trial    <= 5'b00000;
-      kept     <= ResetCode;
-      missed   <= 1'b0;
-      settling <= 1'b0;
-      sel_ref  <= 1'b0;
-      sel_cmp  <= 1'b0;
-      done     <= 1'b0;
-      calfail  <= 1'b0;
+      phase   <= Idle;
+      trim    <= ResetCode;
+      trial   <= 5'b00000;
+      kept    <= ResetCode;
+      absent  <= 1'b0;
+      armed   <= 1'b0;
+      sel_ref <= 1'b0;
+      sel_cmp <= 1'b0;
+      done    <= 1'b0;
+      calfail <= 1'b0;
     end else if (start) begin
       // A restart in mid-search keeps the code from before the first search.
-      if (!settling && !sel_cmp) kept <= trim;
-      trim     <= ResetCode;
-      trial    <= ResetCode;
-      missed   <= 1'b0;
-      settling <= 1'b1;
-      sel_ref  <= 1'b1;
-      sel_cmp  <= 1'b1;
-      done     <= 1'b0;
-    end else if (settling) begin
-      settling <= 1'b0;
-    end else if (sel_cmp && trial != 5'b00000) begin
-      trim   <= (cmp ? trim & ~trial : trim) | (trial >> 1);
-      trial  <= trial >> 1;
-      missed <= missed || !refok_sync[1];
-    end else if (sel_cmp) begin
-      if (missed || railed) trim <= kept;
-      calfail <= missed || railed;
-      sel_cmp <= 1'b0;
-      sel_ref <= hold_sync[1];
-      done    <= 1'b1;
+      if (phase == Idle) kept <= trim;
+      phase   <= Settle;
+      trim    <= ResetCode;
+      trial   <= ResetCode;
+      absent  <= !refok_sync[1];
+      armed   <= 1'b1;
+      sel_ref <= 1'b1;
+      sel_cmp <= 1'b1;
+      done    <= 1'b0;
     end else begin
-      sel_ref <= sel_ref && hold_sync[1];
+      case (phase)
+        Settle: begin
+          absent <= absent || !refok_sync[1];
+          phase  <= Decide;
+        end
+
+        Decide: begin
+          trim  <= (cmp ? trim & ~trial : trim) | (trial >> 1);
+          trial <= trial >> 1;
+          if (trial[0]) phase <= Collect;
+        end
+
+        Collect: begin
+          armed <= 1'b0;
+          phase <= Finish;
+        end
+
+        Finish: begin
+          if (failed) trim <= kept;
+          calfail <= failed;
+          sel_cmp <= 1'b0;
+          sel_ref <= hold_sync[1];
+          done    <= 1'b1;
+          phase   <= Idle;
+        end
+
+        default: begin
+          sel_ref <= sel_ref && hold_sync[1];
+          phase   <= Idle;
+        end
+      endcase
     end
   end
 

@@ -89,6 +89,7 @@ def test_values_reach_the_bench(tmp_path, capsys):
     assert echoed == pytest.approx(KNOWN, rel=1e-12)
     assert figure(lines, "failures") == 0
     assert figure(lines, "unknown_outputs") == 0
+    assert figure(lines, "searches") > 1000
 
 
 def test_wrong_step_counts_failures(tmp_path, capsys):
@@ -118,27 +119,30 @@ def test_testbench_stops_without_a_parameter(tmp_path):
 # summary reader
 def test_counts_read_from_summary():
     lines = ["check 1 ok", "FAIL code 12 expected 13", "FAIL done late",
-             "summary: 5295 checks, 2 failures, 1 unknown outputs"]
-    assert rtl_bench.read_summary(lines) == (5295, 2, 1)
+             "summary: 5295 checks, 2 failures, 1 unknown outputs, 310 searches"]
+    assert rtl_bench.read_summary(lines) == (5295, 2, 1, 310)
 
 
 def test_clean_run():
-    assert rtl_bench.read_summary(["summary: 40 checks, 0 failures, 0 unknown outputs"]) == (40, 0, 0)
+    assert rtl_bench.read_summary(["summary: 40 checks, 0 failures, 0 unknown outputs, 3 searches"]) \
+        == (40, 0, 0, 3)
 
 
 def test_failure_count_must_match_reported_lines():
-    lines = ["FAIL one", "summary: 10 checks, 2 failures, 0 unknown outputs"]
+    lines = ["FAIL one", "summary: 10 checks, 2 failures, 0 unknown outputs, 1 searches"]
     with pytest.raises(rtl_bench.BenchError):
         rtl_bench.read_summary(lines)
 
 
 @pytest.mark.parametrize("lines", [
     [],
-    ["summary: ten checks, 0 failures, 0 unknown outputs"],
+    ["summary: ten checks, 0 failures, 0 unknown outputs, 4 searches"],
     ["summary: 10 checks, 0 failures"],
-    ["summary: 10 checks, 0 failures, 0 unknown outputs",
-     "summary: 10 checks, 0 failures, 0 unknown outputs"],
-    ["summary: 0 checks, 0 failures, 0 unknown outputs"],
+    ["summary: 10 checks, 0 failures, 0 unknown outputs"],
+    ["summary: 10 checks, 0 failures, 0 unknown outputs, 4 searches",
+     "summary: 10 checks, 0 failures, 0 unknown outputs, 4 searches"],
+    ["summary: 0 checks, 0 failures, 0 unknown outputs, 4 searches"],
+    ["summary: 10 checks, 0 failures, 0 unknown outputs, 0 searches"],
 ])
 def test_missing_garbled_or_empty_summary_fails(lines):
     with pytest.raises(rtl_bench.BenchError):

@@ -9,8 +9,23 @@ module firmax_cal_tb;
   localparam real Reference = 10e-6;
   localparam real OffsetSpread = 10e-9;
   localparam int  StepsPerLsb = 10;
-  localparam int  CyclesToDone = 10;
+  localparam int  CyclesToDone = 11;
+  localparam int  EdgesChecked = CyclesToDone + 3;
   localparam logic [4:0] ResetCode = 5'b10000;
+
+  // edges of a search counted from the rise of en
+  localparam int  StartEdge = 3;
+  localparam int  FirstDecision = 5;
+  localparam int  LastDecision = 9;
+  localparam int  CollectEdge = 10;
+
+  // reference path stepped on a 10 ns grid that never meets a clock edge
+  localparam real Tick = 10.0;
+  localparam real TickPhase = 5.0;
+
+  // dropout plans before and after a search, in periods from edge 0
+  localparam real AlreadyOff = -4.0;
+  localparam real StaysOff = 100.0;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -22,9 +37,12 @@ module firmax_cal_tb;
   logic       cmp_at_edge;
   logic       reference_on = 1'b1;
   logic       refok;
+  logic       refok_level = 1'b1;
   logic       refok_unknown = 1'b0;
   logic [1:0] refok_seen = 2'b00;
   logic       refok_at_edge;
+  logic [1:0] hold_seen = 2'b00;
+  logic       hold_at_edge;
   logic [4:0] trim;
   logic       sel_ref;
   logic       sel_cmp;
@@ -43,16 +61,49 @@ module firmax_cal_tb;
   real comparator_voltage;
   real pin_voltage;
 
+  // reference path timing in ns (see set_nominal_timing)
+  real refok_fall;
+  real refok_rise;
+  real sink_fall_tau;
+  real sink_delay;
+  real sink_rise_tau;
+  real copy_fall_tau;
+  real copy_dead;
+  real copy_rise_tau;
+
+  // state of the reference path
+  real sink_level = 1.0;
+  real copy_level = 1.0;
+  real reference_changed_at = 0.0;
+
+  // analog inputs as the DAC and the sink see them, SettleDelay after the logic
+  logic [4:0] dac_trim = ResetCode;
+  logic       dac_on = 1'b0;
+  logic       sink_on = 1'b0;
+
   real    gain = 1.0;
   real    offset = 0.0;
   integer random_seed = 1;
+  integer timing_seed = 7;
+  integer dropout_seed = 11;
   int     checks = 0;
   int     failures = 0;
+  int     searches = 0;
   logic [8:0] unknown_mask = 9'h000;
 
-  // reference level in the cycle after each edge of a calibration, set at
-  // 0.4 of the period after the edge (index 0 from the rise of en)
-  logic       reference_plan [0:CyclesToDone + 2];
+  // plan of the next search, back to its defaults after each one
+  real        drop_from = 0.0;
+  real        drop_to = 0.0;
+  real        hold_toggle_at = -1.0;
+  real        en_width = -1.0;
+  bit         restarting = 1'b0;
+  logic [4:0] restart_code;
+
+  // edges of the search under way and the bench's view of its verdict
+  bit         watching = 1'b0;
+  int         edge_count = 0;
+  bit         window_open = 1'b0;
+  bit         window_lost = 1'b0;
   logic       search_failed;
 
   firmax_cal dut (
@@ -97,6 +148,45 @@ module firmax_cal_tb;
     read_parameter("vout0", pin_voltage);
   endtask
 
+  // reference path timing
+  // Whole-circuit runs at tt, ss_cold and ff_hot_lowvdd, with the code fixed
+  // and the reference switched off for 0.2 to 3 us, gave these figures. refok
+  // falls 0.2 to 0.4 us after the reference and rises 0.15 to 0.55 us after it
+  // returns. The icmp sink falls at once, starts to rise about 0.1 us after
+  // the return and settles within about 1 us. The DAC's current into icmp,
+  // which follows the site-1 copy through the core, decays with a time
+  // constant of 0.6 to 1 us, goes on falling for 0.5 to 1 us after the return,
+  // and then settles within a quarter of an LSB 1.5 to 3 us after it. cmp is
+  // therefore high while the reference is missing and low while it recovers.
+  // The nominal set is the tt run.
+  task automatic set_nominal_timing();
+    refok_fall = 290.0;
+    refok_rise = 300.0;
+    sink_fall_tau = 150.0;
+    sink_delay = 100.0;
+    sink_rise_tau = 200.0;
+    copy_fall_tau = 800.0;
+    copy_dead = 600.0;
+    copy_rise_tau = 190.0;
+  endtask
+
+  // scale a draw of $random to the range from low to high
+  function automatic real scale(input integer draw, input real low, input real high);
+    return low + (high - low) * ((draw & 32'h7fffffff) / 2147483648.0);
+  endfunction
+
+  // draw a timing set from the spread of the three corners
+  task automatic draw_timing();
+    refok_fall = scale($random(timing_seed), 200.0, 400.0);
+    refok_rise = scale($random(timing_seed), 150.0, 550.0);
+    sink_fall_tau = scale($random(timing_seed), 100.0, 250.0);
+    sink_delay = scale($random(timing_seed), 50.0, 150.0);
+    sink_rise_tau = scale($random(timing_seed), 150.0, 250.0);
+    copy_fall_tau = scale($random(timing_seed), 500.0, 1000.0);
+    copy_dead = scale($random(timing_seed), 500.0, 1000.0);
+    copy_rise_tau = scale($random(timing_seed), 150.0, 300.0);
+  endtask
+
   // model the analog
   // gain is the core's, I_MAX over the current of site 1, which carries kref1
   // times the reference during the search. The pin is taken at vout0, while
@@ -118,32 +208,83 @@ module firmax_cal_tb;
            * (1.0 + output_slope * (comparator_voltage - pin_voltage));
   endfunction
 
+  // step one level of the reference path towards its target
+  function automatic real approach(input real level, input real target, input real tau);
+    real next;
+    next = target + (level - target) * $exp(-Tick / tau);
+    return (next - target < 1e-7 && target - next < 1e-7) ? target : next;
+  endfunction
+
+  function automatic bit path_settled();
+    real final_level;
+    final_level = reference_on === 1'b1 ? 1.0 : 0.0;
+    return sink_level == final_level && copy_level == final_level && refok_level === reference_on;
+  endfunction
+
+  task automatic step_path();
+    real since;
+    real sink_target;
+    real copy_target;
+    since = $realtime - reference_changed_at;
+    if (reference_on === 1'b1) begin
+      sink_target = since >= sink_delay ? 1.0 : 0.0;
+      copy_target = since >= copy_dead ? 1.0 : 0.0;
+      if (since >= refok_rise) refok_level = 1'b1;
+    end else begin
+      sink_target = 0.0;
+      copy_target = 0.0;
+      if (since >= refok_fall) refok_level = 1'b0;
+    end
+    sink_level = approach(sink_level, sink_target,
+                          sink_target > sink_level ? sink_rise_tau : sink_fall_tau);
+    copy_level = approach(copy_level, copy_target,
+                          copy_target > copy_level ? copy_rise_tau : copy_fall_tau);
+  endtask
+
+  always @(reference_on) reference_changed_at = $realtime;
+
+  // A short dropout that ends before refok_fall leaves refok high, as the
+  // detector's own delay does.
+  always begin
+    if (path_settled()) @(reference_on);
+    #(Tick - ($realtime - TickPhase - Tick * $floor(($realtime - TickPhase) / Tick)));
+    step_path();
+  end
+
+  // DAC and selects settle SettleDelay after the logic moves them
+  always @(trim) dac_trim <= #(SettleDelay) trim;
+  always @(sel_cmp) dac_on <= #(SettleDelay) sel_cmp === 1'b1;
+  always @(sel_ref) sink_on <= #(SettleDelay) sel_ref === 1'b1;
+
   // calcmp on the net current into icmp
   // Within the resolution of the trip point the output is no valid logic
-  // level, so the bench takes a seeded random one there. Without the
-  // reference both the site-1 copy and the sink carry nothing.
+  // level, so the bench takes a seeded random one there.
   function automatic logic comparator_level();
     real net;
-    real present;
-    present = reference_on === 1'b1 ? 1.0 : 0.0;
-    net = present * ((sel_cmp === 1'b1 ? icmp_current(trim, gain) : 0.0)
-                     - (sel_ref === 1'b1 ? sink_copy * Reference : 0.0)) - offset;
+    net = (dac_on ? icmp_current(dac_trim, gain) * copy_level : 0.0)
+          - (sink_on ? sink_copy * Reference * sink_level : 0.0) - offset;
     if (net > -resolution && net < resolution) return ($random(random_seed) & 1) != 0;
     return net > 0.0;
   endfunction
 
-  always @(trim, sel_cmp, sel_ref, gain, offset, reference_on)
-    model_cmp <= #(SettleDelay) comparator_level();
+  always @(dac_trim, dac_on, sink_on, gain, offset, sink_level, copy_level)
+    model_cmp = comparator_level();
 
   assign cmp = cmp_unknown ? 1'bx : model_cmp;
+  assign refok = refok_unknown ? 1'bx : refok_level;
 
-  // refok follows the reference, as refdist's detector does
-  assign refok = refok_unknown ? 1'bx : reference_on;
-
-  // two-stage view of refok, the level that a decision at an edge reads
+  // two-stage views of refok and hold, the levels that the design reads at an edge
   always @(posedge clk or negedge rst_n)
-    if (rst_n === 1'b0) refok_seen <= 2'b00;
-    else refok_seen <= {refok_seen[0], refok};
+    if (rst_n === 1'b0) begin
+      refok_seen <= 2'b00;
+      hold_seen <= 2'b00;
+    end else begin
+      refok_seen <= {refok_seen[0], refok};
+      hold_seen <= {hold_seen[0], hold};
+    end
+
+  // a fall of refok while the search is armed
+  always @(refok) if (window_open && refok !== 1'b1) window_lost = 1'b1;
 
   // DAC gain at which the pin matches the reference
   // Between codes the ideal position follows the codes' own outputs, and
@@ -248,92 +389,156 @@ module firmax_cal_tb;
   endtask
 
   // step to just after the next rising edge
-  // cmp only moves SettleDelay after an input of the model, never at an edge,
-  // so the level sampled here is the one that the design took.
+  // cmp and refok only move on the reference path's grid or SettleDelay after
+  // an output of the design, never at an edge, so the levels sampled here are
+  // the ones that the design took. The armed window of a search opens at its
+  // start edge and closes at the collecting edge.
   task automatic next_edge();
     @(posedge clk);
     cmp_at_edge = cmp;
     refok_at_edge = refok_seen[1];
+    hold_at_edge = hold_seen[1];
+    if (watching) begin
+      edge_count++;
+      if (edge_count == StartEdge) begin
+        window_open = 1'b1;
+        if (refok !== 1'b1) window_lost = 1'b1;
+      end
+      if (edge_count == CollectEdge) window_open = 1'b0;
+    end
     #10;
+    note_unknown_outputs();
   endtask
 
-  // keep the reference through the whole search
-  task automatic plan_reference_on();
-    for (int n = 0; n <= CyclesToDone + 2; n++) reference_plan[n] = 1'b1;
+  // plans for the next search
+  task automatic plan_dropout(input real from_period, input real to_period);
+    drop_from = from_period;
+    drop_to = to_period;
   endtask
 
-  // reference level n edges into the search: first low from edge first_low
-  // up to edge last_low, high otherwise
-  task automatic plan_reference_low(input int first_low, input int last_low);
-    for (int n = 0; n <= CyclesToDone + 2; n++)
-      reference_plan[n] = n < first_low || n > last_low;
+  task automatic plan_defaults();
+    drop_from = 0.0;
+    drop_to = 0.0;
+    hold_toggle_at = -1.0;
+    en_width = -1.0;
+    restarting = 1'b0;
   endtask
 
   // run one calibration
-  // en rises at phase (a fraction of the period) after a rising edge, and the
-  // reference follows reference_plan. The outputs are checked after every
-  // edge against the sequence, with each trial bit cleared or kept by the cmp
-  // level that the design sampled. A decision that reads refok low through its
-  // synchroniser, or an end code of 0 or 31, fails the search, which then
-  // restores the code from before it. result is the search's own end code and
+  // en rises at phase (a fraction of the period) after edge 0. The reference
+  // is off from drop_from to drop_to (in periods from edge 0), hold starts at
+  // hold_level and toggles at hold_toggle_at, and en falls after en_width ns.
+  // The outputs are checked after every edge against the sequence, with each
+  // trial bit cleared or kept by the cmp level that the design sampled. The
+  // search fails when refok reads low through its synchroniser at the two
+  // edges before the first decision, when refok is low at any time from the
+  // start edge to the collecting edge, or when its code ends at 0 or 31, and
+  // it then restores the code from before it. A restart (restarting set) is
+  // judged from edge 3 on and restores restart_code, the code before the
+  // search that it interrupted. result is the search's own end code and
   // search_failed its verdict.
   task automatic calibrate(input real core_gain, input real phase, input logic hold_level,
                            output logic [4:0] result);
     logic [4:0] expected;
     logic [4:0] code_before;
-    logic       ref_before;
+    logic       ref_expected;
     logic       done_before;
     logic       fail_before;
-    logic       missed;
+    logic       absent;
     logic       failed;
+    real        edge_zero;
     int         cycles;
     string      when;
 
     gain = core_gain;
-    hold = hold_level;
-    en = 1'b0;
-    repeat (3) next_edge();
-    ref_before = sel_ref;
+    if (!restarting) begin
+      en = 1'b0;
+      hold = hold_level;
+      reference_on = !(drop_from <= AlreadyOff && drop_to > AlreadyOff);
+      @(posedge clk);
+      #10;
+      edge_zero = $realtime - 10.0 + 4.0 * Period;
+      fork
+        begin
+          if (drop_to > drop_from && drop_from > AlreadyOff) begin
+            #(edge_zero + drop_from * Period - $realtime);
+            reference_on = 1'b0;
+          end
+          if (drop_to > drop_from && drop_to < StaysOff) begin
+            #(edge_zero + drop_to * Period - $realtime);
+            reference_on = 1'b1;
+          end
+        end
+      join_none
+      repeat (3) next_edge();
+    end
+
+    @(posedge clk);
+    watching = 1'b1;
+    edge_count = 0;
+    window_open = 1'b0;
+    window_lost = 1'b0;
+    #(phase * Period);
+    ref_expected = sel_ref;
     done_before = done;
     fail_before = calfail;
-    code_before = trim;
+    code_before = restarting ? restart_code : trim;
     expected = trim;
-    missed = 1'b0;
+    absent = 1'b0;
     failed = 1'b0;
-    @(posedge clk);
-    #(phase * Period);
     en = 1'b1;
-    reference_on = reference_plan[0];
+    if (en_width > 0.0) fork
+      begin
+        #(en_width);
+        en = 1'b0;
+      end
+    join_none
+    if (hold_toggle_at > 0.0) fork
+      begin
+        #((hold_toggle_at - phase) * Period);
+        hold = !hold;
+      end
+    join_none
 
     cycles = 0;
-    for (int edge_number = 1; edge_number <= CyclesToDone + 2; edge_number++) begin
+    for (int edge_number = 1; edge_number <= EdgesChecked; edge_number++) begin
       next_edge();
       when = $sformatf("gain %f edge %0d", core_gain, edge_number);
-      if (edge_number <= 2) begin
-        check_outputs(expected, ref_before, 1'b0, done_before, fail_before, when);
-      end else if (edge_number <= 4) begin
+      if (edge_number < StartEdge) begin
+        ref_expected = ref_expected && hold_at_edge;
+        if (restarting) fail_before = calfail;
+        else check_outputs(expected, ref_expected, 1'b0, done_before, fail_before, when);
+      end else if (edge_number < FirstDecision) begin
         expected = ResetCode;
+        ref_expected = 1'b1;
+        if (refok_at_edge !== 1'b1) absent = 1'b1;
         check_outputs(expected, 1'b1, 1'b1, 1'b0, fail_before, when);
-      end else if (edge_number <= 9) begin
-        if (cmp_at_edge === 1'b1) expected[9 - edge_number] = 1'b0;
-        if (edge_number < 9) expected[8 - edge_number] = 1'b1;
-        if (refok_at_edge !== 1'b1) missed = 1'b1;
+      end else if (edge_number <= LastDecision) begin
+        if (cmp_at_edge === 1'b1) expected[LastDecision - edge_number] = 1'b0;
+        if (edge_number < LastDecision) expected[LastDecision - 1 - edge_number] = 1'b1;
+        check_outputs(expected, 1'b1, 1'b1, 1'b0, fail_before, when);
+      end else if (edge_number < CyclesToDone) begin
         check_outputs(expected, 1'b1, 1'b1, 1'b0, fail_before, when);
       end else begin
         if (edge_number == CyclesToDone) begin
           result = expected;
-          failed = missed || expected == 5'd0 || expected == 5'd31;
+          failed = absent || window_lost || expected == 5'd0 || expected == 5'd31;
           if (failed) expected = code_before;
+          ref_expected = hold_at_edge;
+        end else begin
+          ref_expected = ref_expected && hold_at_edge;
         end
-        check_outputs(expected, hold_level, 1'b0, 1'b1, failed, when);
+        check_outputs(expected, ref_expected, 1'b0, 1'b1, failed, when);
       end
-      if (done === 1'b1 && cycles == 0 && edge_number > 2) cycles = edge_number;
-      #(0.4 * Period - 10);
-      reference_on = reference_plan[edge_number];
+      if (done === 1'b1 && cycles == 0 && edge_number >= StartEdge) cycles = edge_number;
     end
+    watching = 1'b0;
+    wait fork;
     check(cycles == CyclesToDone,
           $sformatf("gain %f: done after %0d cycles, expected %0d", core_gain, cycles, CyclesToDone));
     search_failed = failed;
+    searches++;
+    plan_defaults();
   endtask
 
   // hold a known level on the inputs
@@ -431,13 +636,36 @@ module firmax_cal_tb;
     $display("  %0d searches ended at 0 or 31 and restored the code before them", restored);
   endtask
 
-  // hold keeps the sites on the reference
-  task automatic test_hold();
+  // one search with its verdict and the code that it must leave
+  task automatic expect_search(input real position, input logic hold_level, input bit failing,
+                               input logic [4:0] code, input string what);
     logic [4:0] result;
+    calibrate(core_gain_at(position), 0.3, hold_level, result);
+    check(search_failed == failing && trim === code && calfail === failing && done === 1'b1,
+          $sformatf("%s: search %0d, trim %0d calfail %b done %b, expected trim %0d calfail %b",
+                    what, result, trim, calfail, done, code, failing));
+  endtask
+
+  // a good search that must end on an accepted code with calfail low
+  task automatic good_search(input real position, input real phase, input logic hold_level,
+                             input string what);
+    logic [4:0] result;
+    calibrate(core_gain_at(position), phase, hold_level, result);
+    check(!search_failed && calfail === 1'b0 && judge_code(trim, core_gain_at(position)) != 0,
+          $sformatf("%s at ideal code %.2f: trim %0d calfail %b, nearest %0d", what, position,
+                    trim, calfail, nearest_code(core_gain_at(position))));
+  endtask
+
+  // hold keeps the sites on the reference
+  // hold is read through two stages, so sel_ref takes the level that hold had
+  // at edge 9 when the search ends at edge 11, and falls at the third edge
+  // after hold falls. calibrate checks both at every edge.
+  task automatic test_hold();
     logic [4:0] kept;
+    int         toggles = 0;
 
     $display("hold: sel_ref stays high after the search");
-    calibrate(core_gain_at(15.3), 0.4, 1'b1, result);
+    good_search(15.3, 0.4, 1'b1, "search with hold high");
     kept = trim;
     repeat (20) begin
       next_edge();
@@ -451,20 +679,19 @@ module firmax_cal_tb;
                     $sformatf("edge %0d after hold falls", edge_number));
     end
 
-    $display("hold: raised during the search");
-    en = 1'b0;
-    repeat (3) next_edge();
-    gain = core_gain_at(13.2);
-    @(posedge clk);
-    #(0.6 * Period);
-    en = 1'b1;
-    repeat (5) next_edge();
-    hold = 1'b1;
-    repeat (CyclesToDone - 5) next_edge();
-    check_outputs(trim, 1'b1, 1'b0, 1'b1, 1'b0, "hold raised at edge 5");
-    hold = 1'b0;
-    repeat (4) next_edge();
-    check(sel_ref === 1'b0, "sel_ref still high after hold fell");
+    $display("hold: raised and dropped at every edge of the search, at two phases");
+    for (int level = 0; level <= 1; level++)
+      for (int edge_number = 1; edge_number <= CyclesToDone + 1; edge_number++)
+        for (int half = 0; half <= 1; half++) begin
+          hold_toggle_at = edge_number + (half ? 0.7 : 0.2);
+          good_search(8.4 + edge_number, 0.5, level[0],
+                      $sformatf("hold %s at edge %0d + %0.1f", level ? "dropped" : "raised",
+                                edge_number, half ? 0.7 : 0.2));
+          toggles++;
+          hold = 1'b0;
+          repeat (4) next_edge();
+        end
+    $display("  %0d searches with hold changed", toggles);
 
     $display("hold: raised after the search");
     hold = 1'b1;
@@ -526,6 +753,27 @@ module firmax_cal_tb;
         check_outputs(ResetCode, 1'b1, 1'b1, 1'b0, 1'b0, "edge 3 after reset with en high");
     end
     check(done === 1'b1 && sel_cmp === 1'b0, "no search after reset with en high");
+
+    $display("reset: during a search that has lost its reference");
+    en = 1'b0;
+    repeat (3) next_edge();
+    gain = core_gain_at(18.2);
+    @(posedge clk);
+    #(0.3 * Period);
+    en = 1'b1;
+    repeat (5) next_edge();
+    reference_on = 1'b0;
+    repeat (2) next_edge();
+    #(0.4 * Period);
+    rst_n = 1'b0;
+    #1;
+    check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "at once after reset with the reference lost");
+    en = 1'b0;
+    reference_on = 1'b1;
+    #(Period);
+    rst_n = 1'b1;
+    repeat (3) next_edge();
+    good_search(18.2, 0.6, 1'b0, "first search after a reset with the reference lost");
   endtask
 
   // outputs known after reset with unknown inputs
@@ -540,99 +788,183 @@ module firmax_cal_tb;
     rst_n = 1'b0;
     #1;
     note_unknown_outputs();
-    repeat (2) begin
-      next_edge();
-      note_unknown_outputs();
-    end
+    repeat (2) next_edge();
     check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "in reset with unknown inputs");
     en = 1'b0;
     hold = 1'b0;
     #(0.3 * Period);
     rst_n = 1'b1;
-    repeat (4) begin
-      next_edge();
-      note_unknown_outputs();
-    end
+    repeat (4) next_edge();
     check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "after reset, cmp and refok still unknown");
     cmp_unknown = 1'b0;
     refok_unknown = 1'b0;
+
+    // Every flop of the search must leave reset known, which shows at the end
+    // of the first search and of the first failed one.
+    $display("reset: first searches after reset with unknown inputs");
+    good_search(11.6, 0.4, 1'b0, "first search after reset with unknown inputs");
+    plan_dropout(AlreadyOff, StaysOff);
+    expect_search(21.6, 1'b0, 1'b1, trim, "first failed search after reset");
+    reference_on = 1'b1;
   endtask
 
-  // a search from 16 ends on an accepted code
-  task automatic test_restart(input real position, input real phase);
+  // start a search and drop en after some edges, for a restart
+  task automatic start_partial(input real position, input int high_edges);
+    gain = core_gain_at(position);
+    en = 1'b0;
+    hold = 1'b0;
+    repeat (4) next_edge();
+    restart_code = trim;
+    @(posedge clk);
+    #(0.3 * Period);
+    en = 1'b1;
+    repeat (high_edges) next_edge();
+    #(0.2 * Period);
+    en = 1'b0;
+  endtask
+
+  // a restart in mid-search starts the sequence again and keeps the code
+  // from before the first search
+  task automatic test_restart();
     logic [4:0] result;
-    calibrate(core_gain_at(position), phase, 1'b0, result);
-    check(judge_code(result, core_gain_at(position)) != 0,
-          $sformatf("search at ideal code %.1f gave %0d, nearest is %0d", position, result,
-                    nearest_code(core_gain_at(position))));
+    logic [4:0] good;
+    int         restarts = 0;
+
+    $display("restart: a second search starts from 16");
+    good_search(3.2, 0.7, 1'b0, "second search");
+    good_search(27.8, 0.2, 1'b0, "third search");
+    good = trim;
+
+    $display("restart: en raised again at each edge of a search, reference present");
+    for (int high_edges = 1; high_edges <= 7; high_edges++) begin
+      start_partial(25.2 - high_edges, high_edges);
+      restarting = 1'b1;
+      good_search(6.4 + high_edges, 0.4, 1'b0,
+                  $sformatf("restart after %0d edges", high_edges));
+      restarts++;
+    end
+    good = trim;
+
+    $display("restart: en raised again at each edge of a search, reference absent");
+    reference_on = 1'b0;
+    for (int high_edges = 1; high_edges <= 7; high_edges++) begin
+      start_partial(25.2, high_edges);
+      restarting = 1'b1;
+      calibrate(core_gain_at(4.2 + high_edges), 0.6, 1'b0, result);
+      check(search_failed && calfail === 1'b1 && trim === good,
+            $sformatf("failed restart after %0d edges: trim %0d calfail %b, expected the code %0d from before the first search",
+                      high_edges, trim, calfail, good));
+      restarts++;
+    end
+    reference_on = 1'b1;
+    good_search(12.2, 0.3, 1'b0, "good search after the failed restarts");
+    $display("  %0d restarts", restarts);
   endtask
 
-  // one search with its verdict and the code that it must leave
-  task automatic expect_search(input real position, input logic hold_level, input bit failing,
-                               input logic [4:0] code, input string what);
-    logic [4:0] result;
-    calibrate(core_gain_at(position), 0.3, hold_level, result);
-    check(search_failed == failing && trim === code && calfail === failing && done === 1'b1,
-          $sformatf("%s: search %0d, trim %0d calfail %b done %b, expected trim %0d calfail %b",
-                    what, result, trim, calfail, done, code, failing));
+  // en's least high time is one period, so that one edge surely samples it
+  task automatic test_enable_width();
+    logic [4:0] code_before;
+    logic       ref_before;
+    logic       done_before;
+    logic       fail_before;
+    int         pulses = 0;
+
+    $display("enable: pulses one period long at ten phases");
+    for (int index = 0; index < 10; index++) begin
+      en_width = Period + 1.0;
+      good_search(9.1 + 1.3 * index, 0.05 + 0.1 * index, 1'b0,
+                  $sformatf("en high for one period at phase %0.2f", 0.05 + 0.1 * index));
+      pulses++;
+    end
+
+    $display("enable: pulses of 0.8 us between two edges start no search");
+    for (int index = 0; index < 4; index++) begin
+      en = 1'b0;
+      repeat (3) next_edge();
+      code_before = trim;
+      ref_before = sel_ref;
+      done_before = done;
+      fail_before = calfail;
+      @(posedge clk);
+      #((0.1 + 0.1 * index) * Period);
+      en = 1'b1;
+      #(0.4 * Period);
+      en = 1'b0;
+      for (int edge_number = 1; edge_number <= EdgesChecked; edge_number++) begin
+        next_edge();
+        check_outputs(code_before, ref_before, 1'b0, done_before, fail_before,
+                      $sformatf("edge %0d after a short en pulse", edge_number));
+      end
+      pulses++;
+    end
+    $display("  %0d pulses", pulses);
   endtask
 
-  // a search without the reference at any decision fails and keeps the code
-  // The offset gives calcmp a known level without the reference: cmp stays
-  // high (the search runs to 0) for a negative offset and low (towards 31)
-  // for a positive one. Either is 0.08 LSB at the reference.
+  // the reference lost, arriving or missing around each edge
+  // The offset gives calcmp a known level once both currents have gone: cmp
+  // stays high (the search runs to 0) for a negative offset and low (towards
+  // 31) for a positive one. Either is 0.08 LSB at the reference.
   task automatic test_reference();
     logic [4:0] good;
-    logic [4:0] result;
-    int         decision;
-    int         change;
+    int         cases = 0;
     string      what;
 
+    set_nominal_timing();
     for (int sign = -1; sign <= 1; sign += 2) begin
       offset = sign * 2.0 * resolution;
-      $display("reference: lost, arriving and missing for one cycle at each decision, cmp %s without it",
+      $display("reference: lost, arriving and missing at each edge, cmp %s without it",
                sign < 0 ? "high" : "low");
-      plan_reference_on();
-      calibrate(core_gain_at(12.2), 0.3, 1'b0, result);
-      check(!search_failed && calfail === 1'b0 && judge_code(trim, core_gain_at(12.2)) != 0,
-            $sformatf("good search at ideal code 12.2 gave %0d with calfail %b", trim, calfail));
+      good_search(12.2, 0.3, 1'b0, "good search before the dropouts");
       good = trim;
 
-      for (int bit_number = 4; bit_number >= 0; bit_number--) begin
-        // A level set after edge n reaches the decision at edge n + 3 through
-        // the two-stage synchroniser.
-        decision = 9 - bit_number;
-        change = decision - 3;
-
-        what = $sformatf("reference lost before the decision of bit %0d", bit_number);
-        plan_reference_low(change, CyclesToDone + 2);
+      for (int edge_number = 1; edge_number <= CollectEdge; edge_number++) begin
+        what = $sformatf("reference lost 0.2 period before edge %0d", edge_number);
+        plan_dropout(edge_number - 0.2, StaysOff);
         expect_search(20.2, 1'b0, 1'b1, good, what);
 
-        what = $sformatf("reference missing at the decision of bit %0d alone", bit_number);
-        plan_reference_low(change, change);
+        what = $sformatf("reference off for 1 us across edge %0d", edge_number);
+        plan_dropout(edge_number - 0.25, edge_number + 0.25);
         expect_search(20.2, 1'b0, 1'b1, good, what);
 
-        what = $sformatf("reference arriving in time for the decision of bit %0d", bit_number);
-        plan_reference_low(0, change - 1);
-        if (bit_number == 4) begin
-          calibrate(core_gain_at(20.2), 0.3, 1'b0, result);
-          check(!search_failed && calfail === 1'b0 && judge_code(trim, core_gain_at(20.2)) != 0,
-                $sformatf("%s: trim %0d calfail %b", what, trim, calfail));
-          plan_reference_on();
-          expect_search(12.2, 1'b0, 1'b0, good, "good search after the reference arrived in time");
+        // Only a reference back before edge 1 has refok high at both checks,
+        // and the core then settles long before the first decision.
+        what = $sformatf("reference arriving 0.2 period before edge %0d", edge_number);
+        plan_dropout(AlreadyOff, edge_number - 0.2);
+        if (edge_number == 1) begin
+          good_search(20.2 - edge_number, 0.3, 1'b0, what);
+          good = trim;
         end else begin
           expect_search(20.2, 1'b0, 1'b1, good, what);
         end
+        cases += 3;
       end
-      plan_reference_on();
-      expect_search(12.2, 1'b0, 1'b0, good, "good search after the failures");
+
+      // cmp goes wrong within a few tens of ns, while refok falls only after
+      // the decision edge, so only the armed window up to the collecting edge
+      // sees a loss before the last decision.
+      $display("reference: lost 0.1 period before each decision, refok falling after it");
+      for (int edge_number = FirstDecision; edge_number <= LastDecision; edge_number++) begin
+        what = $sformatf("reference lost 0.1 period before edge %0d", edge_number);
+        plan_dropout(edge_number - 0.1, StaysOff);
+        expect_search(21.2, 1'b0, 1'b1, good, what);
+        cases++;
+      end
+
+      $display("reference: lost after the collecting edge and back before the first decision");
+      plan_dropout(CollectEdge + 0.1, StaysOff);
+      good_search(20.2, 0.3, 1'b0, "reference lost after the collecting edge");
+      plan_dropout(AlreadyOff, -0.5);
+      good_search(12.2, 0.3, 1'b0, "reference back 0.5 period before edge 0");
+      good = trim;
+      cases += 2;
     end
     offset = model_offset;
+    $display("  %0d searches", cases);
 
     $display("reference: absent through a whole search with hold high");
-    plan_reference_low(0, CyclesToDone + 2);
+    plan_dropout(AlreadyOff, StaysOff);
     expect_search(20.2, 1'b1, 1'b1, good, "reference absent with hold high");
-    plan_reference_on();
+    reference_on = 1'b1;
     repeat (3) next_edge();
     check_outputs(good, 1'b1, 1'b0, 1'b1, 1'b1, "hold still high after a failed search");
     hold = 1'b0;
@@ -646,9 +978,7 @@ module firmax_cal_tb;
     expect_search(33.0, 1'b0, 1'b1, good, "search above the span");
 
     $display("reference: a good search clears calfail and keeps its code");
-    calibrate(core_gain_at(9.2), 0.6, 1'b0, result);
-    check(!search_failed && calfail === 1'b0 && trim === result && judge_code(trim, core_gain_at(9.2)) != 0,
-          $sformatf("recovery at ideal code 9.2: trim %0d calfail %b", trim, calfail));
+    good_search(9.2, 0.6, 1'b0, "recovery");
     good = trim;
 
     $display("reference: gated after the search");
@@ -659,32 +989,81 @@ module firmax_cal_tb;
     end
     reference_on = 1'b1;
 
-    $display("reference: a restart in mid-search keeps the code from before it");
-    offset = -2.0 * resolution;
-    gain = core_gain_at(25.2);
-    en = 1'b0;
-    repeat (3) next_edge();
-    #(0.3 * Period);
-    en = 1'b1;
-    reference_on = 1'b0;
-    repeat (4) next_edge();
-    en = 1'b0;
-    next_edge();
-    en = 1'b1;
-    repeat (2) next_edge();
-    check(sel_cmp === 1'b1 && trim === 5'b00010, $sformatf("search at %b before the restart", trim));
-    repeat (CyclesToDone) next_edge();
-    check_outputs(good, 1'b0, 1'b0, 1'b1, 1'b1, "restarted search without the reference");
-    reference_on = 1'b1;
-    offset = model_offset;
-
     $display("reference: reset clears calfail and sets code 16");
+    plan_dropout(AlreadyOff, StaysOff);
+    expect_search(7.2, 1'b0, 1'b1, good, "search without the reference before reset");
+    reference_on = 1'b1;
     apply_reset();
     check_outputs(ResetCode, 1'b0, 1'b0, 1'b0, 1'b0, "after reset with calfail high");
-    plan_reference_low(0, CyclesToDone + 2);
+    plan_dropout(AlreadyOff, StaysOff);
     expect_search(7.2, 1'b0, 1'b1, ResetCode, "first search after reset without the reference");
-    plan_reference_on();
     expect_search(7.2, 1'b0, 1'b0, nearest_code(core_gain_at(7.2)), "recovery after reset");
+  endtask
+
+  // judge a search with a dropout
+  // A search fails where the bench saw refok low at its checks, and must then
+  // restore the code before it. Otherwise the dropout lay wholly outside the
+  // armed window and the code must be within 1 LSB of the nearest.
+  task automatic dropout_search(input real position, input real from_period, input real to_period,
+                                input real phase, inout int failed_count, inout int outside_count,
+                                input string what);
+    logic [4:0] code_before;
+    logic [4:0] result;
+    int         nearest;
+    int         error;
+
+    code_before = trim;
+    plan_dropout(from_period, to_period);
+    calibrate(core_gain_at(position), phase, 1'b0, result);
+    nearest = nearest_code(core_gain_at(position));
+    if (search_failed) begin
+      failed_count++;
+      check(trim === code_before && calfail === 1'b1,
+            $sformatf("%s: trim %0d calfail %b, expected the code %0d restored", what, trim, calfail, code_before));
+    end else begin
+      outside_count++;
+      error = int'(trim) - nearest;
+      check(calfail === 1'b0 && error >= -1 && error <= 1,
+            $sformatf("%s outside the armed window: trim %0d calfail %b, nearest %0d", what, trim,
+                      calfail, nearest));
+    end
+  endtask
+
+  // dropouts between edges and at random phases
+  task automatic test_dropouts();
+    int  failed_count = 0;
+    int  outside_count = 0;
+    real from_period;
+    real length;
+    real position;
+
+    $display("dropouts: 0.5 and 1 us between two edges, nominal timing");
+    set_nominal_timing();
+    for (int edge_number = -2; edge_number <= CyclesToDone; edge_number++) begin
+      dropout_search(9.3 + 0.5 * (edge_number + 2), edge_number + 0.15, edge_number + 0.65, 0.3,
+                     failed_count, outside_count,
+                     $sformatf("1 us from edge %0d + 0.15", edge_number));
+      dropout_search(22.7 - 0.5 * (edge_number + 2), edge_number + 0.45, edge_number + 0.7, 0.6,
+                     failed_count, outside_count,
+                     $sformatf("0.5 us from edge %0d + 0.45", edge_number));
+    end
+    $display("  %0d failed and restored, %0d outside the armed window", failed_count, outside_count);
+
+    $display("dropouts: 1 to 3 us at seeded phases, timing drawn from the corners' spread");
+    failed_count = 0;
+    outside_count = 0;
+    for (int index = 0; index < 400; index++) begin
+      draw_timing();
+      from_period = scale($random(dropout_seed), -3.5, CyclesToDone + 0.5);
+      length = scale($random(dropout_seed), 0.5, 1.5);
+      position = scale($random(dropout_seed), 2.0, 29.0);
+      dropout_search(position, from_period, from_period + length, scale($random(dropout_seed), 0.05, 0.95),
+                     failed_count, outside_count,
+                     $sformatf("dropout %0d from %.3f to %.3f periods", index, from_period,
+                               from_period + length));
+    end
+    $display("  %0d failed and restored, %0d outside the armed window", failed_count, outside_count);
+    set_nominal_timing();
   endtask
 
   initial begin
@@ -692,8 +1071,8 @@ module firmax_cal_tb;
     int  unknown_outputs;
 
     read_model();
+    set_nominal_timing();
     offset = model_offset;
-    plan_reference_on();
 
     test_unknown_inputs();
 
@@ -714,17 +1093,15 @@ module firmax_cal_tb;
 
     test_hold();
     test_reset_mid_search();
-
-    $display("restart: a second search starts from 16");
-    test_restart(3.2, 0.7);
-    test_restart(27.8, 0.2);
-
+    test_restart();
+    test_enable_width();
     test_reference();
+    test_dropouts();
 
     unknown_outputs = 0;
     for (int i = 0; i < 9; i++) unknown_outputs += unknown_mask[i];
-    $display("summary: %0d checks, %0d failures, %0d unknown outputs", checks, failures,
-             unknown_outputs);
+    $display("summary: %0d checks, %0d failures, %0d unknown outputs, %0d searches", checks, failures,
+             unknown_outputs, searches);
     $finish;
   end
 

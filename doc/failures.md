@@ -253,3 +253,17 @@ The runs before the change are build/sim_d8_step_C, build/sim_d8_loop_C, build/s
 
 ## Trim DAC carry in the model records
 With the re-mirrored trim DAC, the model records (`make records` on commit d3e7c9f) drew 2 dies of 1000 whose DAC falls at the carry into bit 4, so their searches end 2 LSB from the nearest code (worst DNL 1.10 LSB, 99.8% monotonic), where the earlier DAC gave 0.71 LSB and every die monotonic. The bits are stacks and columns of W=3.2 L=4 lvt units at low overdrive, whose current spread per unit is larger than that of the earlier long units. Every drawn die still ends within 0.92% of reading, and the sign-off's calibration rows hold at every corner and over ten mismatch samples at tt. Larger bit units, or a segmented bit 4, are the fix to try; the record stays as it is until then.
+
+## Reference lost just before the last decision
+With the reference switched off while the code is held, calcmp's output goes wrong within about 60 ns, because the icmp sink falls at once while the DAC's current into icmp decays over most of a microsecond. refok falls only 0.2 to 0.4 us after the reference (0.29 us at tt, 0.38 us at ss_cold, 0.20 us at ff_hot_lowvdd), and it rises again 0.15 to 0.55 us after the reference returns, while the DAC's current takes 1.5 to 3 us to settle within a quarter of an LSB. A lost-reference flag armed only up to the last decision therefore misses a reference lost in the last 0.2 to 0.4 us before edge 9, and the bit-0 decision is taken on a wrong cmp with calfail low. The flag stays armed up to the collecting edge (edge 10), which samples it, and its second synchroniser stage runs on the falling edge after that, so the verdict at edge 11 still sees it through two stages. In the logic bench a flag disarmed at edge 9, or a second stage on the rising edge, each fail 145 checks. Note that a dropout shorter than refok's own fall delay (0.2 us at tt and ss_cold) leaves refok high and is not seen at all, so the reference must stay on from the rise of en until done.
+
+## Restart and hold slips passed the logic bench
+A restart ignored in mid-search, hold taken straight from its pin into sel_ref at the end of the search, and hold taken from the first stage of its synchroniser there each passed the earlier logic bench with 0 failures. Its restart test looked at the code at one edge only, and its hold checks never changed hold within two edges of the end. The bench now restarts a search after each of 1 to 7 edges, with the reference present and absent, and checks every edge of the restarted sequence, and it raises and drops hold at two phases of every edge from 1 to 12 while it checks sel_ref at each edge against its own two-stage view of hold. Each slip is kept as a planted fault. Applied to a copy and run with `signoff sim signoff/firmax.toml rtl --corner tt`, the bench printed:
+
+| Planted fault | rtl.failures | First failure printed |
+|---|---|---|
+| `restart_ignored.patch` | 156 | edge 3: trim 01000 sel_ref 1 sel_cmp 1 done 0 calfail 0, expected 10000 1 1 0 0 |
+| `hold_unsynchronised.patch` | 16 | edge 11: trim 10001 sel_ref 1 sel_cmp 0 done 1 calfail 0, expected 10001 0 0 1 0 |
+| `hold_one_stage.patch` | 10 | edge 11: trim 10001 sel_ref 1 sel_cmp 0 done 1 calfail 0, expected 10001 0 0 1 0 |
+
+The same slips made in both places where sel_ref follows hold fail 32 checks (hold unsynchronised) and 17 checks (one stage, in either place or in the synchroniser itself).
