@@ -14,7 +14,7 @@ MODEL = ROOT / "model" / "firmax.va"
 SOURCES = [ROOT / "rtl" / "firmax_cal.sv", ROOT / "benches" / "rtl" / "firmax_cal_tb.sv"]
 
 # Parameters of the model's calibration path that the testbench takes
-PARAMETERS = ("base", "step0", "step1", "step2", "step3", "step4", "slice",
+PARAMETERS = ("base", "step0", "step1", "step2", "seg1", "seg2", "seg3", "slice",
               "cmpos", "cmpres", "ksink", "kref1", "kout", "vcmp", "vout0")
 
 SUMMARY = re.compile(r"^summary: (\d+) checks, (\d+) failures, (\d+) unknown outputs, (\d+) searches$")

@@ -58,15 +58,17 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   // relative change of every cell's gain per ampere of its input about inom (1/A)
   (*type="instance"*) parameter real gslope = 0.0;
 
-  // trim DAC: output over the sum current = base + the steps of the bits
-  // that are set (nominally lsb * code), less the half-LSB slice while sel_cmp
-  // is high; kout is its change with the pin voltage about vout0
+  // trim DAC: output over the sum current = base + the steps of bits 0 to 2
+  // that are set + the segments that trim[4:3] turns on (one, two or all
+  // three in thermometer code, nominally 8 LSB each), less the half-LSB slice
+  // while sel_cmp is high; kout is its change with the pin voltage about vout0
   (*type="instance"*) parameter real base = 0.924512 from (0:inf);
   (*type="instance"*) parameter real step0 = 0.00514545 from [0:inf);
   (*type="instance"*) parameter real step1 = 0.0105327 from [0:inf);
   (*type="instance"*) parameter real step2 = 0.021784 from [0:inf);
-  (*type="instance"*) parameter real step3 = 0.0435589 from [0:inf);
-  (*type="instance"*) parameter real step4 = 0.0871199 from [0:inf);
+  (*type="instance"*) parameter real seg1 = 0.0385 from [0:inf);
+  (*type="instance"*) parameter real seg2 = 0.0385 from [0:inf);
+  (*type="instance"*) parameter real seg3 = 0.0385 from [0:inf);
   (*type="instance"*) parameter real slice = 0.00253825 from [0:inf);
   // output change with the pin voltage (1/V), and the voltage of no change (V)
   (*type="instance"*) parameter real kout = -0.000617388;
@@ -106,7 +108,7 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);
 
   real supply, isite1, isite2, isite3, isite4, iin;
-  real sr, sc, bit0, bit1, bit2, bit3, bit4, gdac, gdump;
+  real sr, sc, bit0, bit1, bit2, bit3, bit4, on1, on2, on3, gdac, gdump;
   real x1, x2, x3, x4, y1, y2, y3, y4;
   real lo, hi, mid, f, fprime, level;
   real u1, u2, u3, u4, s1, s2, s3, s4;
@@ -201,7 +203,10 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
     V(hot4, vss) <+ supply * step(2 * (u4 + 1));
 
     // trim DAC and output steering
-    gdac = base + step0 * bit0 + step1 * bit1 + step2 * bit2 + step3 * bit3 + step4 * bit4;
+    on1 = bit3 + bit4 - bit3 * bit4;
+    on2 = bit4;
+    on3 = bit3 * bit4;
+    gdac = base + step0 * bit0 + step1 * bit1 + step2 * bit2 + seg1 * on1 + seg2 * on2 + seg3 * on3;
     ratio = 1 + dslope * (isum - inom);
     idac = (gdac - slice * sc) * ratio * isum;
     ipin = (1 - sc) * idac * (1 + kout * (V(iout, vss) - vout0));
@@ -222,7 +227,7 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
     I(site3, vss) <+ isite3;
     I(site4, vss) <+ isite4;
     I(iref, vss) <+ iin;
-    total = (base + step0 + step1 + step2 + step3 + step4 + slice) * ratio * isum;
+    total = (base + step0 + step1 + step2 + seg1 + seg2 + seg3 + slice) * ratio * isum;
     gdump = total - ipin;
     I(vdd, vss) <+ idd0 + gdump;
   end

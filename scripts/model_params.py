@@ -16,7 +16,8 @@ YIELD_WINDOW = 0.5e-6
 
 # Parameters of model/firmax.va that the block runs give
 CORE = ["vsite", "rsite", "gain", "gslope", "transition", "idd_core"]
-DAC = ["base", "step0", "step1", "step2", "step3", "step4", "slice", "kout", "dslope"]
+DAC = ["base", "step0", "step1", "step2", "seg1", "seg2", "seg3", "slice", "kout", "dslope"]
+STEPS = ["step0", "step1", "step2", "seg1", "seg2", "seg3"]
 CALCMP = ["cmpos", "vcmp", "idd_calcmp"]
 REFDIST = ["vref", "rref", "kref1", "kref2", "kref3", "kref4", "ksink", "irefok", "idd_refdist"]
 BIAS = ["idd_bias"]
@@ -120,11 +121,19 @@ def core_parameters(lines, inom=INPUT):
     }
 
 
+def _dac_columns(code):
+    """Return the fit's row for one code: one, bits 0 to 2 and the three segments."""
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    segments = [bits[3] | bits[4], bits[4], bits[3] & bits[4]]
+    return [1.0] + [float(value) for value in bits[:3] + segments]
+
+
 def dac_parameters(lines, inom=INPUT):
     """Return the trim DAC's parameters from the DAC deck's output.
 
     dac_point: code, sel_cmp, vload, iin (A entering the DAC's input), pin (A
-    into the load), icmp (A into the held icmp node). base and the five steps
+    into the load), icmp (A into the held icmp node). base, the steps of bits
+    0 to 2 and the three segments that trim[4:3] turns on in thermometer code
     are the least-squares fit over every code at 0.6 V; the slice is the pin
     against icmp at code 16; kout is the pin's change from 0.4 to 0.8 V, and
     dslope the ratio's change with the input current, both at code 16.
@@ -146,8 +155,7 @@ def dac_parameters(lines, inom=INPUT):
     codes = sorted(int(round(_field(point, "code", tag))) for point in sweep)
     if codes != list(range(32)):
         raise ModelError(f"the code sweep holds {len(codes)} points, expected codes 0 to 31 once each")
-    design = np.array([[1.0] + [float((int(round(point["code"])) >> bit) & 1) for bit in range(5)]
-                       for point in sweep])
+    design = np.array([_dac_columns(int(round(point["code"]))) for point in sweep])
     fit, *_ = np.linalg.lstsq(design, np.array([ratio(point, "pin") for point in sweep]), rcond=None)
 
     middle = _one(sweep, tag, code=16)
@@ -163,7 +171,7 @@ def dac_parameters(lines, inom=INPUT):
                             [ratio(point, "pin") for point in currents], inom)
     return {
         "base": float(fit[0]),
-        **{f"step{bit}": float(fit[bit + 1]) for bit in range(5)},
+        **{name: float(value) for name, value in zip(STEPS, fit[1:])},
         "slice": ratio(middle, "pin") - ratio(steered, "icmp"),
         "kout": (ratio(high, "pin") - ratio(low, "pin")) / (0.4 * ratio(middle, "pin")),
         "dslope": slope / level,
@@ -245,7 +253,7 @@ def instance_parameters(block, inom=INPUT):
     and slice of the DAC's input), the comparator, and refdist with sel_ref low
     less the bias cell that both decks hold.
     """
-    total_dac = (block["base"] + sum(block[f"step{bit}"] for bit in range(5)) + block["slice"])
+    total_dac = block["base"] + sum(block[name] for name in STEPS) + block["slice"]
     parameters = {
         "inom": inom, "vsite": block["vsite"], "rsite": block["rsite"],
         "vref": block["vref"], "rref": block["rref"],
@@ -260,8 +268,8 @@ def instance_parameters(block, inom=INPUT):
     for cell in range(1, 5):
         parameters[f"gain{cell}"] = block.get(f"gain{cell}", block["gain"])
         parameters[f"kref{cell}"] = block[f"kref{cell}"]
-    for bit in range(5):
-        parameters[f"step{bit}"] = block[f"step{bit}"]
+    for name in STEPS:
+        parameters[name] = block[name]
     if block["wres"] > 0:
         parameters["wres"] = block["wres"]
     return parameters

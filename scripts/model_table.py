@@ -24,7 +24,7 @@ ROWS = [
     ("Transition spread, one sigma (nA)", "transition", "spread", 1e9, 1),
     ("DAC base (of the sum current)", "base", "block", 1, 4),
     ("DAC LSB, bit 0 (%)", "step0", "block", 100, 3),
-    ("DAC bit 4 over 16 bit-0 steps", None, "ratio", 1, 3),
+    ("DAC segment 2 over 8 bit-0 steps", None, "ratio", 1, 3),
     ("Half-LSB slice (%)", "slice", "block", 100, 3),
     ("Site 1 reference copy", "kref1", "block", 1, 4),
     ("icmp sink copy", "ksink", "block", 1, 4),
@@ -60,7 +60,7 @@ def read_log(path):
 
 def cell(block, spread, parameter, kind, scale, digits):
     if kind == "ratio":
-        return f"{block['step4'] / (16 * block['step0']):.{digits}f}"
+        return f"{block['seg2'] / (8 * block['step0']):.{digits}f}"
     source = block if kind == "block" else spread
     if parameter not in source:
         raise TableError(f"the log has no {kind} value of {parameter}")

@@ -33,12 +33,16 @@ def core_lines(gain=0.98, slope=-2e3, vsite=0.73, rsite=12e3, idd=8e-5, currents
     return lines
 
 
-def dac_lines(base=0.92, steps=(0.005, 0.0101, 0.0199, 0.04, 0.081), slice_=0.0025, kout=-0.01,
-              slope=1e3, iin=10e-6):
-    """Lines that the DAC deck would print for a DAC of known, unequal bit weights."""
+def dac_lines(base=0.92, steps=(0.005, 0.0101, 0.0199), segments=(0.0398, 0.0405, 0.0401), slice_=0.0025,
+              kout=-0.01, slope=1e3, iin=10e-6):
+    """Lines that the DAC deck would print for a DAC of known, unequal bit and segment weights.
+
+    trim[4:3] turns on segment 1 for 01, segments 1 and 2 for 10, and all three for 11.
+    """
 
     def ratio(code, current):
         level = base + sum(step for bit, step in enumerate(steps) if code >> bit & 1)
+        level += sum(segments[:code >> 3])
         return level * (1 + slope * (current - 10e-6))
 
     lines = [f"dac_point code {code} sel_cmp 0 vload 0.6 iin {iin!r} pin {ratio(code, iin) * iin!r} icmp 0"
@@ -89,8 +93,10 @@ def test_core_parameters_missing_point_fails():
 def test_dac_parameters_known_answer():
     found = dac_parameters(dac_lines())
     assert found["base"] == pytest.approx(0.92)
-    for bit, step in enumerate((0.005, 0.0101, 0.0199, 0.04, 0.081)):
+    for bit, step in enumerate((0.005, 0.0101, 0.0199)):
         assert found[f"step{bit}"] == pytest.approx(step)
+    for segment, step in enumerate((0.0398, 0.0405, 0.0401), start=1):
+        assert found[f"seg{segment}"] == pytest.approx(step)
     assert found["slice"] == pytest.approx(0.0025)
     assert found["kout"] == pytest.approx(-0.01)
     assert found["dslope"] == pytest.approx(1e3)
@@ -180,11 +186,11 @@ def test_spreads_and_draws():
 def test_joint_draws_keep_the_correlation():
     rng = np.random.default_rng(3)
     common = rng.standard_normal(30)
-    samples = [{"step3": 0.04 + 1e-4 * (a + 0.1 * b), "step4": 0.08 + 1e-4 * (a - 0.1 * b), "gain": 1.0}
+    samples = [{"seg1": 0.04 + 1e-4 * (a + 0.1 * b), "seg2": 0.04 + 1e-4 * (a - 0.1 * b), "gain": 1.0}
                for a, b in zip(common, rng.standard_normal(30))]
     dies = draw_joint(samples, 5000, seed=11)
-    drawn = np.array([[die["step3"], die["step4"]] for die in dies])
-    sampled = np.array([[sample["step3"], sample["step4"]] for sample in samples])
+    drawn = np.array([[die["seg1"], die["seg2"]] for die in dies])
+    sampled = np.array([[sample["seg1"], sample["seg2"]] for sample in samples])
     assert np.corrcoef(drawn.T)[0, 1] == pytest.approx(np.corrcoef(sampled.T)[0, 1], abs=0.03)
     assert np.corrcoef(drawn.T)[0, 1] > 0.9
     assert drawn.std(axis=0, ddof=1) == pytest.approx(sampled.std(axis=0, ddof=1), rel=0.05)
@@ -194,7 +200,7 @@ def test_joint_draws_keep_the_correlation():
     with pytest.raises(ModelError):
         draw_joint(samples[:2], 3, seed=7)
     with pytest.raises(ModelError):
-        draw_joint(samples[:5] + [{"step3": math.nan, "step4": 0.08, "gain": 1.0}], 3, seed=7)
+        draw_joint(samples[:5] + [{"seg1": math.nan, "seg2": 0.04, "gain": 1.0}], 3, seed=7)
 
 
 def test_transition_points_known_crossing():

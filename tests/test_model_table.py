@@ -25,7 +25,7 @@ def write_logs(folder, names):
 
 
 def test_known_values(tmp_path):
-    names = {"gain": 0.9939, "transition": -6.8e-9, "base": 0.9272, "step0": 0.005, "step4": 0.084,
+    names = {"gain": 0.9939, "transition": -6.8e-9, "base": 0.9272, "step0": 0.005, "seg2": 0.042,
              "slice": 0.0025, "kref1": 1.0005, "ksink": 0.9999, "cmpos": 1.11e-9, "vcmp": 0.658,
              "vsite": 0.689}
     write_logs(tmp_path, names)
@@ -42,7 +42,7 @@ def test_known_values(tmp_path):
     text = model_table.table(tmp_path)
     assert "| Core gain, sum over winning input | 0.9939 |" in text
     assert "| Transition spread, one sigma (nA) | 125.5 |" in text
-    assert "| DAC bit 4 over 16 bit-0 steps | 1.050 |" in text
+    assert "| DAC segment 2 over 8 bit-0 steps | 1.050 |" in text
     assert "| Calibration comparator offset (nA) | 1.11 |" in text
 
 

@@ -23,7 +23,7 @@ I4 0 s4 {current}
 Iref 0 iref 10u
 Vpin iout load 0
 Ndut vdd 0 s1 s2 s3 s4 iref iout low low low low high low low cmp refok h1 h2 h3 h4 firmax_va
-+ gain1=1 gain2=1 gain3=1 gain4=1 base=0.92 step0=0 step1=0 step2=0 step3=0 step4=0.08 slice=0
++ gain1=1 gain2=1 gain3=1 gain4=1 base=0.92 step0=0 step1=0 step2=0 seg1=0.04 seg2=0.04 seg3=0.5 slice=0
 + kout=0 wres=1e-9 gslope={gslope} dslope={dslope} irefok={irefok}
 .control
 pre_osdi {osdi}

@@ -12,8 +12,8 @@ SPEC = importlib.util.spec_from_file_location("rtl_bench", ROOT / "benches" / "r
 rtl_bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(rtl_bench)
 
-KNOWN = {"base": 0.9201, "step0": 0.0051, "step1": 0.0099, "step2": 0.0202, "step3": 0.0398,
-         "step4": 0.0801, "slice": 0.0026, "cmpos": 2e-9, "cmpres": 3e-9, "ksink": 0.9996,
+KNOWN = {"base": 0.9201, "step0": 0.0051, "step1": 0.0099, "step2": 0.0202, "seg1": 0.0398,
+         "seg2": 0.0403, "seg3": 0.0403, "slice": 0.0026, "cmpos": 2e-9, "cmpres": 3e-9, "ksink": 0.9996,
          "kref1": 1.002, "kout": 0.01, "vcmp": 0.62, "vout0": 0.6}
 
 
@@ -59,7 +59,7 @@ def test_garbled_numbers_fail(text):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("rtl_model_missing.va", "no parameter step3"),
+    ("rtl_model_missing.va", "no parameter seg2"),
     ("rtl_model_garbled.va", "parameter base"),
     ("rtl_model_twice.va", "slice is declared twice"),
     ("rtl_model_absent.va", "cannot read the model"),

@@ -51,7 +51,8 @@ module firmax_cal_tb;
 
   // calibration path of the Verilog-A model, one plusarg each
   real dac_base;
-  real dac_step [5];
+  real dac_step [3];
+  real dac_segment [3];
   real dac_slice;
   real model_offset;
   real resolution;
@@ -132,12 +133,13 @@ module firmax_cal_tb;
   task automatic read_model();
     read_parameter("base", dac_base);
     // Icarus 13 crashes when a loop index selects the array element of an output
-    // argument, so the steps are read one by one.
+    // argument, so the steps and segments are read one by one.
     read_parameter("step0", dac_step[0]);
     read_parameter("step1", dac_step[1]);
     read_parameter("step2", dac_step[2]);
-    read_parameter("step3", dac_step[3]);
-    read_parameter("step4", dac_step[4]);
+    read_parameter("seg1", dac_segment[0]);
+    read_parameter("seg2", dac_segment[1]);
+    read_parameter("seg3", dac_segment[2]);
     read_parameter("slice", dac_slice);
     read_parameter("cmpos", model_offset);
     read_parameter("cmpres", resolution);
@@ -194,8 +196,13 @@ module firmax_cal_tb;
   function automatic real dac_gain(input logic [4:0] code);
     real total;
     total = dac_base;
-    for (int k = 0; k < 5; k++)
+    for (int k = 0; k < 3; k++)
       if (code[k]) total += dac_step[k];
+
+    // trim[4:3] turns on one, two or three segments
+    if (code[3] || code[4]) total += dac_segment[0];
+    if (code[4]) total += dac_segment[1];
+    if (code[3] && code[4]) total += dac_segment[2];
     return total;
   endfunction
 

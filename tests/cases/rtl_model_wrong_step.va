@@ -1,4 +1,4 @@
-// Calibration path with the top step halved
+// Calibration path with the top segment halved
 
 `include "disciplines.vams"
 
@@ -16,8 +16,9 @@ module firmax_core(vdd, vss);
   parameter real step0 = 5.1m from [0:inf);
   parameter real step1 = 0.0099 from [0:inf);
   parameter real step2 = 0.0202 from [0:inf);
-  parameter real step3 = 0.0398 from [0:inf);
-  parameter real step4 = 4.005e-2 from [0:inf);
+  parameter real seg1 = 0.0398 from [0:inf);
+  parameter real seg2 = 0.0403 from [0:inf);
+  parameter real seg3 = 2.005e-2 from [0:inf);
   parameter real slice = 0.0026 from [0:inf);
   parameter real kout = 0.01;               // (1/V)
   parameter real vout0 = 0.6;
