@@ -3,13 +3,20 @@ HEAD = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\
 PINS = {'n': {'d': (20, -30), 'g': (-20, 0), 's': (20, 30), 'b': (20, 0)},
         'p': {'s': (20, -30), 'g': (-20, 0), 'd': (20, 30), 'b': (20, 0)}}
 
+# pin offsets of the kit's standard-cell symbols (sky130_stdcells)
+CELL_PINS = {1: {'A': (-40, 0), 'X': (40, 0), 'Y': (40, 0)},
+             2: {'A': (-60, -20), 'B': (-60, 20), 'X': (60, 0), 'Y': (60, 0)}}
+CELL_SUPPLIES = 'VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__'
+
 def fmt(v):
     return ('%g' % v)
 
 def schematic(path, title, ports, groups, columns=4):
     """ports: list of (name, kind); groups: list of (label, [devices]);
     device: (name, model, W, L, d, g, s, b, note). A resistor takes its two ends
-    in d and g and its body in s; a capacitor its two plates in d and g."""
+    in d and g and its body in s; a capacitor its two plates in d and g. A kit
+    standard cell is (name, cell, {pin: net}, note), with cell such as or2_1,
+    powered from vdd and vss."""
     out = [HEAD.rstrip('\n')]
     out.append('T {%s} 0 -520 0 0 0.4 0.4 {}' % title)
     generator = path.rsplit('/', 1)[-1].replace('.sch', '_gen.py')
@@ -24,9 +31,20 @@ def schematic(path, title, ports, groups, columns=4):
     y0 = 0
     for glabel, devices in groups:
         out.append('T {%s} 0 %d 0 0 0.3 0.3 {}' % (glabel, y0 - 90))
-        for k, (name, model, w, l, d, g, s, b, note) in enumerate(devices):
+        for k, device in enumerate(devices):
             x = 100 + (k % columns) * 420
             y = y0 + (k // columns) * 170
+            if len(device) == 4:
+                name, cell, pins, note = device
+                out.append('C {sky130_stdcells/%s.sym} %d %d 0 0 {name=%s %s}' % (cell, x, y, name, CELL_SUPPLIES))
+                offsets = CELL_PINS[len([pin for pin in pins if pin in 'AB'])]
+                for pin, net in pins.items():
+                    dx, dy = offsets[pin]
+                    lab(x + dx, y + dy, net, dx > 0)
+                if note:
+                    out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (note, x + 90, y - 40))
+                continue
+            name, model, w, l, d, g, s, b, note = device
             if model.startswith('res_'):
                 # resistor: d and g name the P and M ends, s the body
                 out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {name=%s W=%s L=%s model=%s spiceprefix=X mult=1}'

@@ -11,25 +11,35 @@ N, P, NL, PL = 'nfet_01v8', 'pfet_01v8', 'nfet_01v8_lvt', 'pfet_01v8_lvt'
 # Every PMOS branch is built from one unit, so that the diode, the base and the
 # bits share one width and current density over the corners. The diode holds
 # 25 units (W/L 20, four times the collecting mirror unit), so a unit is 4% of I.
+# The units are standard Vt. With lvt units the diode's cascode had no room
+# left at 125 C and 1.6 V, and their mismatch constant is nearly twice as large.
 UNIT = (3.2, 4)
+UNIT_MODEL = P
 DIODE_UNITS = 25
 BASE_UNITS = 23
 # One cascode width per unit. The cascodes run in weak inversion, where a few
 # per cent of density error moves their gate voltage by well under a millivolt.
 CASCODE_W, CASCODE_L = 12.8, 2
 
-# name, parallel columns, series units, weight. The two upper bits are columns
-# of two units in series like bit 2, because a stack gives a few per cent less
-# than its share of a single unit, and the steps at codes 8 and 16 would then
-# be about 0.2% of reading too large.
+# name, parallel columns, series units, weight. Bits and segments are columns
+# of series units, because a stack gives a few per cent less than its share of
+# a single unit and each carry must compare stacks with stacks. trim[4:3]
+# selects three equal segments of 8 LSB (thermometer code), so each carry into
+# a segment compares one segment with bits 2 to 0. The segments (3 x 3, 2.25
+# times the units of 2 x 2) and bit 2 (2 x 4, four times 1 x 2) hold the
+# carries' sigma near 0.08 LSB at ss_cold.
 BRANCHES = [
     ('slice', 1, 16, 'half LSB, 0.25%, dumped while sel_cmp is high'),
     ('b0', 1, 8, 'bit 0, 0.5%'),
     ('b1', 1, 4, 'bit 1, 1%'),
-    ('b2', 1, 2, 'bit 2, 2%'),
-    ('b3', 2, 2, 'bit 3, 4%'),
-    ('b4', 4, 2, 'bit 4, 8%'),
+    ('b2', 2, 4, 'bit 2, 2%'),
+    ('s1', 3, 3, 'segment 1, 4%'),
+    ('s2', 3, 3, 'segment 2, 4%'),
+    ('s3', 3, 3, 'segment 3, 4%'),
 ]
+
+# steering signal of each branch, with its complement
+SELECTS = {'b0': 'trim0', 'b1': 'trim1', 'b2': 'trim2', 's1': 'seg1', 's2': 'seg2', 's3': 'seg3'}
 
 count = [0]
 
@@ -41,7 +51,7 @@ def name():
 
 def units(drain, units_in_parallel, note):
     """Units of one branch in parallel, gates on pgd."""
-    return [(name(), PL, *UNIT, drain, 'pgd', 'vdd', 'vdd', note if index == 0 else '')
+    return [(name(), UNIT_MODEL, *UNIT, drain, 'pgd', 'vdd', 'vdd', note if index == 0 else '')
             for index in range(units_in_parallel)]
 
 
@@ -51,8 +61,8 @@ def cascode(drain, source, units_served, note=''):
 
 # input diode and its copy into the PMOS diode
 re_mirror = [
-    ('R1', 'res_high_po', 0.35, 12, 'idac', 'ngate', 'vss', '',
-     'about 11 kohm: the drop sets the units 0.2 to 0.35 V and needs no bias'),
+    ('R1', 'res_high_po', 0.35, 8, 'idac', 'ngate', 'vss', '',
+     'about 7.3 kohm: holds the input units at 0.13 to 0.28 V, so the copy cascode keeps 80 mV below pgd at ss_cold and 20 uA'),
     (name(), NL, 24, 4, 'nd', 'ngate', 'vss', 'vss', 'input units, lvt keeps idac near the fb lines'),
     (name(), NL, 96, 2, 'ngate', 'idac', 'nd', 'vss', 'cascode, wide and L=2 so its drain voltage barely moves it'),
     (name(), NL, 24, 4, 'nc', 'ngate', 'vss', 'vss', 'copy, the same pair'),
@@ -60,15 +70,15 @@ re_mirror = [
 ]
 
 # PMOS diode, gates on its cascode drain
-diode = units('da', DIODE_UNITS, 'diode units, lvt W/L 20 for a knee near 0.25 V')
+diode = units('da', DIODE_UNITS, 'diode units, W/L 20 for a knee near 0.25 V')
 diode.append(cascode('pgd', 'da', DIODE_UNITS))
 
 # cascode bias from a replica unit
 replica = [
-    (name(), PL, *UNIT, 'nr', 'pgd', 'vdd', 'vdd', 'replica unit, 4% of I, so pcd follows the knee as I moves'),
+    (name(), UNIT_MODEL, *UNIT, 'nr', 'pgd', 'vdd', 'vdd', 'replica unit, 4% of I, so pcd follows the knee as I moves'),
     (name(), NL, 4, 4, 'nr', 'nr', 'vss', 'vss', ''),
     (name(), NL, 4, 4, 'pcd', 'nr', 'vss', 'vss', ''),
-    (name(), PL, 0.7, 4, 'pcd', 'pcd', 'vdd', 'vdd', 'leaves the units 0.2 to 0.37 V over the corners and currents'),
+    (name(), PL, 0.7, 4, 'pcd', 'pcd', 'vdd', 'vdd', 'leaves the units 0.2 to 0.41 V over the corners and currents'),
 ]
 
 # base and binary branches
@@ -81,18 +91,27 @@ for branch, parallel, series, weight in BRANCHES:
         for part in range(series):
             drain = f'{branch}_a' if part == series - 1 else f'{branch}_c{column}s{part}'
             note = weight if column == 0 and part == 0 else ''
-            bits.append((name(), PL, *UNIT, drain, 'pgd', source, 'vdd', note))
+            bits.append((name(), UNIT_MODEL, *UNIT, drain, 'pgd', source, 'vdd', note))
             source = drain
     bits.append(cascode(branch, f'{branch}_a', max(1, parallel // series)))
 
-# steering of the trim bits and of the slice
+# segment decoder, kit cells
+decoder = [
+    ('x1', 'or2_1', {'A': 'trim3', 'B': 'trim4', 'X': 'seg1'}, 'thermometer code of trim[4:3]'),
+    ('x2', 'nor2_1', {'A': 'trim3', 'B': 'trim4', 'Y': 'seg1_b'}, ''),
+    ('x3', 'buf_1', {'A': 'trim4', 'X': 'seg2'}, ''),
+    ('x4', 'inv_1', {'A': 'trim4', 'Y': 'seg2_b'}, ''),
+    ('x5', 'and2_1', {'A': 'trim3', 'B': 'trim4', 'X': 'seg3'}, ''),
+    ('x6', 'nand2_1', {'A': 'trim3', 'B': 'trim4', 'Y': 'seg3_b'}, ''),
+]
+
+# steering of the bits, the segments and the slice
 steering = []
-for index in range(5):
-    bit = f'b{index}'
+for index, (branch, select) in enumerate(SELECTS.items()):
     steering += [
-        (name(), N, 0.42, 0.5, 'bus', f'trim{index}', bit, 'vss', 'L=0.5 keeps leakage low at 125 C' if index == 0 else ''),
-        (name(), PL, 0.42, 0.35, 'bus', f'trim{index}_b', bit, 'vdd', ''),
-        (name(), N, 0.42, 0.5, bit, f'trim{index}_b', 'vss', 'vss', 'dump'),
+        (name(), N, 0.42, 0.5, 'bus', select, branch, 'vss', 'L=0.5 keeps leakage low at 125 C' if index == 0 else ''),
+        (name(), PL, 0.42, 0.35, 'bus', f'{select}_b', branch, 'vdd', ''),
+        (name(), N, 0.42, 0.5, branch, f'{select}_b', 'vss', 'vss', 'dump'),
     ]
 steering += [
     (name(), N, 0.42, 0.5, 'bus', 'sel_cmp_b', 'slice', 'vss', 'slice joins the bus in normal operation'),
@@ -112,7 +131,7 @@ output = [
 
 # complements of the logic inputs
 inverters = []
-for signal in [f'trim{index}' for index in range(5)] + ['sel_cmp']:
+for signal in ['trim0', 'trim1', 'trim2', 'sel_cmp']:
     inverters += [
         (name(), P, 0.84, 0.15, f'{signal}_b', signal, 'vdd', 'vdd', ''),
         (name(), N, 0.42, 0.15, f'{signal}_b', signal, 'vss', 'vss', ''),
@@ -123,8 +142,9 @@ groups = [
     ('PMOS diode, low-voltage cascode', diode),
     ('cascode bias pcd', replica),
     ('base branch', base),
-    ('bits and half-LSB slice, units in parallel or in series', bits),
-    ('bit and slice steering, transmission gate to the bus, nfet dump', steering),
+    ('bits, segments and half-LSB slice, columns of series units', bits),
+    ('segment decoder', decoder),
+    ('steering, transmission gate to the bus, nfet dump', steering),
     ('output steering', output),
     ('complements of the logic inputs', inverters),
 ]

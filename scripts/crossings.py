@@ -21,10 +21,16 @@ CROSSINGS = [
     ("ff_hot_lowvdd_highrc", "ff, 1.6 V, 125 C, passives high"),
     ("sf_cold", "sf, 1.6 V, -40 C, passives typical"),
     ("sf_hot", "sf, 1.6 V, 125 C, passives typical"),
+    ("ss_hot", "ss, 1.6 V, 125 C, passives typical"),
     ("fs_cold", "fs, 1.6 V, -40 C, passives typical"),
     ("fs_hot", "fs, 1.6 V, 125 C, passives typical"),
 ]
 BENCHES = ["ptat", "sitesel", "refdist", "calcmp", "step", "allstep", "loop", "flags", "startup", "cal", "refseq", "corebias", "trimdac"]
+
+# output range: the func bench once more at full scale into the highest pin voltage
+RANGE_BENCH = "func"
+RANGE_POINT = ["--at", "isite4=20u", "--at", "vload=1.1"]
+RANGE_SUFFIX = "_isite4_20u_vload_1.1"
 
 # block figures that no row judges, with the plan's target
 FIGURES = [
@@ -40,28 +46,35 @@ FIGURES = [
     ("refdist", "refok_trip_ua", "refok threshold (uA)", "under 10"),
     ("corebias", "bias_t95_us", "core bias start-up, 1 us ramp (us)", "under 20"),
     ("trimdac", "remirror_change_pct", "trim DAC re-mirror change (%)", "-1 to 1"),
+    ("func", "imax_error_pct", "output range, 20 uA into 1.1 V (% of reading)", "under 1.5"),
 ]
 
-FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) (\w+)(?: [\w.=]+)*: (.*)$")
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
-def run_crossing(corner, out):
-    out.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", corner,
-               "--samples", "0", "--out", str(out / corner), "-j", "2"]
+def run_sim(name, arguments, out):
+    """Run signoff sim into out/name and keep its log as out/name.log."""
+    command = ["signoff", "sim", CONFIG, *arguments, "--samples", "0", "--out", str(out / name), "-j", "2"]
     print(f"crossings: {' '.join(command)}", flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (out / f"{corner}.log").write_text(log)
+    (out / f"{name}.log").write_text(log)
     return result.returncode, log
 
 
-def read_figures(folder, corner):
+def run_crossing(corner, out):
+    out.mkdir(parents=True, exist_ok=True)
+    returncode, log = run_sim(corner, [*BENCHES, "--corner", corner], out)
+    range_returncode, range_log = run_sim(f"{corner}_range", [RANGE_BENCH, "--corner", corner, *RANGE_POINT], out)
+    return returncode, log, range_returncode, range_log
+
+
+def read_figures(folder, corner, benches=BENCHES, suffix=""):
     figures = {}
-    for bench in BENCHES:
-        logs = [folder / "spec" / bench / corner / name for name in ("run.log", "command.log")]
+    for bench in benches:
+        logs = [folder / "spec" / bench / f"{corner}{suffix}" / name for name in ("run.log", "command.log")]
         text = "\n".join(log.read_text(errors="replace") for log in logs if log.exists())
         for line in text.splitlines():
             match = PRINTED.match(line.strip())
@@ -70,7 +83,7 @@ def read_figures(folder, corner):
     return figures
 
 
-def parse(log):
+def parse(log, benches=BENCHES):
     rows, problems = {}, []
     for line in log.splitlines():
         row = ROW_LINE.match(line)
@@ -78,7 +91,7 @@ def parse(log):
             rows[row.group(1)] = (row.group(2), row.group(3))
             continue
         match = FIGURE_LINE.match(line)
-        if match and match.group(1) in BENCHES and "=" not in match.group(3).split(", ")[0]:
+        if match and match.group(1) in benches and "=" not in match.group(3).split(", ")[0]:
             problems.append(f"{match.group(1)}: {match.group(3)}")
     return rows, problems
 
@@ -114,7 +127,8 @@ def write_doc(results, path, from_logs=False):
         f"These are the results of `make crossings`, run on {today}"
         f"{' (this report rewritten from the logs of that run)' if from_logs else ''}. It runs "
         f"`signoff sim {CONFIG}` with the benches {', '.join(BENCHES)} at each crossing "
-        "below with no mismatch, one crossing after another. The WTA core is simulated from its "
+        "below with no mismatch, one crossing after another, and the func bench once more "
+        f"with `{' '.join(RANGE_POINT)}` for the output range. The WTA core is simulated from its "
         "extraction and the other blocks from their schematics (signoff labels such runs "
         "\"on the schematic\"). "
         "The crossings lie inside the specification's ranges but outside the five "
@@ -186,12 +200,21 @@ def main():
         if from_logs:
             # rewrite the report from the logs of an earlier run
             log = (out / f"{corner}.log").read_text()
+            range_log = (out / f"{corner}_range.log").read_text()
             returncode = 1 if re.search(r"^row \w+, missed", log, re.MULTILINE) else 0
-            print(f"crossings: reading {out / corner}.log", flush=True)
+            range_returncode = 0
+            print(f"crossings: reading {out / corner}.log and {out / corner}_range.log", flush=True)
         else:
-            returncode, log = run_crossing(corner, out)
+            returncode, log, range_returncode, range_log = run_crossing(corner, out)
         rows, problems = parse(log)
         figures = read_figures(out / corner, corner)
+
+        # keep the range run's figure and problems, not its rows, which hold one point only
+        problems += parse(range_log, [RANGE_BENCH])[1]
+        figures.update(read_figures(out / f"{corner}_range", corner, [RANGE_BENCH], RANGE_SUFFIX))
+        if (RANGE_BENCH, "imax_error_pct") not in figures:
+            problems.append(f"{RANGE_BENCH}: no output range figure at {' '.join(RANGE_POINT)}"
+                            f" (signoff sim exited {range_returncode})")
         results[corner] = {"returncode": returncode, "figures": figures,
                            "rows": rows, "problems": problems}
         print(f"crossings: {corner} done, {len(rows)} rows, exit {returncode}", flush=True)

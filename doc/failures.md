@@ -253,3 +253,17 @@ The runs before the change are build/sim_d8_step_C, build/sim_d8_loop_C, build/s
 
 ## Trim DAC carry in the model records
 With the re-mirrored trim DAC, the model records (`make records` on commit d3e7c9f) drew 2 dies of 1000 whose DAC falls at the carry into bit 4, so their searches end 2 LSB from the nearest code (worst DNL 1.10 LSB, 99.8% monotonic), where the earlier DAC gave 0.71 LSB and every die monotonic. The bits are stacks and columns of W=3.2 L=4 lvt units at low overdrive, whose current spread per unit is larger than that of the earlier long units. Every drawn die still ends within 0.92% of reading, and the sign-off's calibration rows hold at every corner and over ten mismatch samples at tt. Larger bit units, or a segmented bit 4, are the fix to try; the record stays as it is until then.
+
+## Re-mirror diode side at 125 C and 1.6 V
+With lvt units the PMOS diode of the trim DAC's re-mirror had no room at 125 C and 1.6 V. At fs, 1.6 V and 125 C the unit's gate to source voltage was only about 0.1 V above its drain voltage, so the diode's own cascode sat in triode, the re-mirror's gain moved -1.19% from 10 to 20 uA (the budget is 1%) and the main function at 20 uA into 1.1 V read 1.997% against 2%. Every PMOS unit of the DAC (diode, replica, base, bits and segments) is now pfet_01v8, and the cascodes, the pcd diode and the steering stay lvt. The diode's cascode then keeps 0.59 to 1.0 V over the corners and currents.
+
+The standard-Vt diode leaves pgd at only 0.32 V at ss_cold and 20 uA. With the 11 kohm bias resistor of the NMOS input the copy's cascode had 29 mV across it there, and it was in triode. The resistor is now W=0.35 L=8 (about 7.3 kohm), which holds the NMOS units at 0.13 to 0.28 V and leaves the copy's cascode 83 mV at that point. A lower resistor helped ss_cold further but cost the hot corners, because the input units then sit nearer their knee where the cascodes' different drain voltages move the copy (L=5.5 gave -0.69% at ff_hot against -0.44% with L=12). The trimdac bench (`signoff sim signoff/crossings/firmax.toml trimdac --samples 0`) now reads a re-mirror change of -0.59% at fs_hot, -0.54% at sf_hot and -0.54% at ss_hot, and the func bench at 20 uA into 1.1 V reads 1.17%, 0.99% and 0.84% there.
+
+## Segmented trim DAC
+The trim DAC's bit 4 was four columns switched together, so the carry from code 15 to code 16 compared eight units with the seven below it, with a sigma of 0.24 LSB at ss_cold. trim[4:3] now drives three equal segments of 8 LSB through kit cells (or2, nor2, buf, inv, and2 and nand2 of sky130_fd_sc_hd) inside the DAC, so every carry into a segment compares one segment with bits 2 to 0.
+
+Segments of today's size (two columns of two units) with standard-Vt units spread the carries by 0.11 to 0.15 LSB over 30 samples at ss_cold, with a worst DNL of 0.38 LSB. The unit's current spread fell only from about 3.2% to 2.9%, not by the ratio of the kit's threshold mismatch constants. The segments are now three columns of three units and bit 2 two columns of four, which takes the carries' sigma to 0.067 to 0.086 LSB and the worst DNL over the same 30 samples to 0.21 LSB. The gate line pgd carries 112 units instead of 91, and the 5 to 15 uA step settles 4 to 35 ns later than before (0.78 us at ss_cold).
+
+The deeper stacks give up more of their share as the current rises. From 10 to 20 uA at tt the two segments that are on at code 16 lose 4.2% of their current against the base, where two-unit stacks lost 2.8%, so the re-mirror change at ff_hot is -0.69% against -0.49% before.
+
+A segment whose units are drawn 10% wide is not caught by the DNL row, since the kit's model gives this standard-Vt unit only 2 to 8% more current for 10% more width, and the DNL reads 0.34 to 0.39 LSB over the five corners. The planted fault of the DNL row therefore draws the segment's units 10% short, which adds about 12% to its current at every corner.
