@@ -7,13 +7,9 @@
 //
 // Parameters come from block runs of the transistor circuit at one corner
 // (the model bench writes them into the instance line). The defaults are the
-// typical corner's: the instance line that the model bench printed at tt in
-// the clean-clone CI runs of commits 5edff3d and 33d85fc (the same line),
-// rounded to six digits, except the comparator offsets os1..os4, which
-// default to zero (that line gives os2 = 2.93 nA, the transition offset of
-// -2.9 nA), and gslope, dslope and irefok, which that line did not hold.
-// Their defaults give no change of gain with current and refok at half of
-// inom.
+// typical corner's: scripts/model_defaults.py sets them from the instance line
+// of a model bench run at tt, rounded to six digits, and keeps that line in
+// model/firmax_tt.txt with the run that printed it.
 // Every parameter is an instance parameter, so that one .model card serves
 // many drawn dies.
 
@@ -31,60 +27,60 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
 
   // inputs: each site pin and the reference pin as a diode, linear about 10 uA
   // current at which the pin voltages are given (A)
-  (*type="instance"*) parameter real inom = 10e-6;
+  (*type="instance"*) parameter real inom = 1e-05;
   // cell input voltage at inom (V)
-  (*type="instance"*) parameter real vsite = 0.732108 from (0:inf);
+  (*type="instance"*) parameter real vsite = 0.726792 from (0:inf);
   // cell input resistance about inom (ohm)
-  (*type="instance"*) parameter real rsite = 12307.1 from (0:inf);
+  (*type="instance"*) parameter real rsite = 10271.8 from (0:inf);
   // reference pin voltage at inom (V)
-  (*type="instance"*) parameter real vref = 0.761441 from (0:inf);
+  (*type="instance"*) parameter real vref = 0.761655 from (0:inf);
   // reference pin resistance about inom (ohm)
-  (*type="instance"*) parameter real rref = 12289.1 from (0:inf);
+  (*type="instance"*) parameter real rref = 12408.1 from (0:inf);
 
   // maximum operator: each cell's output gain (sum over input) and the offset
   // added to the current that its comparator sees; the step's width is the
   // core comparator's resolution
-  (*type="instance"*) parameter real gain1 = 1.00076 from (0:inf);
-  (*type="instance"*) parameter real gain2 = 1.00076 from (0:inf);
-  (*type="instance"*) parameter real gain3 = 1.00076 from (0:inf);
-  (*type="instance"*) parameter real gain4 = 1.00076 from (0:inf);
+  (*type="instance"*) parameter real gain1 = 1.00331 from (0:inf);
+  (*type="instance"*) parameter real gain2 = 1.00331 from (0:inf);
+  (*type="instance"*) parameter real gain3 = 1.00331 from (0:inf);
+  (*type="instance"*) parameter real gain4 = 1.00331 from (0:inf);
   // comparator offsets (A)
-  (*type="instance"*) parameter real os1 = 0.0;
-  (*type="instance"*) parameter real os2 = 0.0;
-  (*type="instance"*) parameter real os3 = 0.0;
-  (*type="instance"*) parameter real os4 = 0.0;
+  (*type="instance"*) parameter real os1 = 0;
+  (*type="instance"*) parameter real os2 = 2.93e-09;
+  (*type="instance"*) parameter real os3 = 0;
+  (*type="instance"*) parameter real os4 = 0;
   // resolution (A)
   (*type="instance"*) parameter real wres = 1.95e-09 from (0:inf);
   // relative change of every cell's gain per ampere of its input about inom (1/A)
-  (*type="instance"*) parameter real gslope = 0.0;
+  (*type="instance"*) parameter real gslope = -519.087;
 
   // trim DAC: output over the sum current = base + the steps of bits 0 to 2
   // that are set + the segments that trim[4:3] turns on (one, two or all
   // three in thermometer code, nominally 8 LSB each), less the half-LSB slice
   // while sel_cmp is high; kout is its change with the pin voltage about vout0
-  (*type="instance"*) parameter real base = 0.924512 from (0:inf);
-  (*type="instance"*) parameter real step0 = 0.00514545 from [0:inf);
-  (*type="instance"*) parameter real step1 = 0.0105327 from [0:inf);
-  (*type="instance"*) parameter real step2 = 0.021784 from [0:inf);
-  (*type="instance"*) parameter real seg1 = 0.0385 from [0:inf);
-  (*type="instance"*) parameter real seg2 = 0.0385 from [0:inf);
-  (*type="instance"*) parameter real seg3 = 0.0385 from [0:inf);
-  (*type="instance"*) parameter real slice = 0.00253825 from [0:inf);
+  (*type="instance"*) parameter real base = 0.923318 from (0:inf);
+  (*type="instance"*) parameter real step0 = 0.00518332 from [0:inf);
+  (*type="instance"*) parameter real step1 = 0.010158 from [0:inf);
+  (*type="instance"*) parameter real step2 = 0.0203043 from [0:inf);
+  (*type="instance"*) parameter real seg1 = 0.0402657 from [0:inf);
+  (*type="instance"*) parameter real seg2 = 0.0402655 from [0:inf);
+  (*type="instance"*) parameter real seg3 = 0.040265 from [0:inf);
+  (*type="instance"*) parameter real slice = 0.00264016 from [0:inf);
   // output change with the pin voltage (1/V), and the voltage of no change (V)
-  (*type="instance"*) parameter real kout = -0.000617388;
+  (*type="instance"*) parameter real kout = -0.000523018;
   (*type="instance"*) parameter real vout0 = 0.6;
   // relative change of the DAC's ratio per ampere of its input about inom (1/A)
-  (*type="instance"*) parameter real dslope = 0.0;
+  (*type="instance"*) parameter real dslope = -868.905;
 
   // reference distribution: copies of the current entering iref
   // site 1 copy
-  (*type="instance"*) parameter real kref1 = 1.00009 from [0:inf);
+  (*type="instance"*) parameter real kref1 = 1.0002 from [0:inf);
   // sites 2 to 4
-  (*type="instance"*) parameter real kref2 = 0.100096 from [0:inf);
-  (*type="instance"*) parameter real kref3 = 0.100096 from [0:inf);
-  (*type="instance"*) parameter real kref4 = 0.100096 from [0:inf);
+  (*type="instance"*) parameter real kref2 = 0.100632 from [0:inf);
+  (*type="instance"*) parameter real kref3 = 0.100632 from [0:inf);
+  (*type="instance"*) parameter real kref4 = 0.100632 from [0:inf);
   // icmp sink
-  (*type="instance"*) parameter real ksink = 0.999973 from [0:inf);
+  (*type="instance"*) parameter real ksink = 0.999938 from [0:inf);
 
   // calibration comparator: net current into its input at which cmp turns,
   // its resolution, and the voltage at which it holds its input
@@ -98,12 +94,12 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   // reference detector: refok is high while the current entering iref
   // exceeds irefok
   // threshold (A)
-  (*type="instance"*) parameter real irefok = 5e-6 from (0:inf);
+  (*type="instance"*) parameter real irefok = 4.77311e-06 from (0:inf);
   // width of the threshold (A)
   (*type="instance"*) parameter real okres = 0.1e-6 from (0:inf);
 
   // supply current of the core, comparators and references, without the trim DAC (A)
-  (*type="instance"*) parameter real idd0 = 7.23235e-05 from [0:inf);
+  (*type="instance"*) parameter real idd0 = 9.78624e-05 from [0:inf);
   // width of a logic input's threshold (V)
   (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);
 
