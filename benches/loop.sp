@@ -1,4 +1,4 @@
-loop: phase margin of the collecting loop with four equal inputs
+loop: phase and gain margins of the collecting loop with four equal inputs
 
 * firmax_core is laid out flat here so that the sum node can be opened
 * between the cells and the mirror. benches/loop.py adds the includes and

@@ -12,17 +12,17 @@ groups = [
    ('M1', N, 12, 6, 'in', 'in', 'vss', 'vss', 'diode, 72 um2 for about 0.6% ratio sigma'),
    ('M2', N, 12, 6, 'fb', 'in', 'vss', 'vss', 'copy A to fb, unit of the diode'),
    ('M3', N, 13.2, 6, 'src', 'in', 'vss', 'vss', 'copy B, 10% wider so the winner regulates through its switch'),
-   ('M4', NL, 2, 2, 'sum', 'out', 'src', 'vss', 'switch, L=2 keeps g_on low; lvt keeps its gate drive inside the dead zone at 20 uA and 125 C')]),
+   ('M4', NL, 0.5, 0.5, 'sum', 'out', 'src', 'vss', 'switch, W/L=1 keeps g_on low, and the small gate keeps the load on out and the loop gain above crossover low; lvt keeps its gate drive inside the dead zone at 20 uA and 125 C')]),
  ('current comparator', [
-   ('M5', PL, 1, 0.75, 'out', 'fb', 'vdd', 'vdd', 'lvt inverter, Vtn + |Vtp| = 1.18 V at ss, -40 C, L=0.75 keeps the loop fast at 5 uA'),
-   ('M6', NL, 1, 0.75, 'out', 'fb', 'vss', 'vss', ''),
+   ('M5', PL, 1.25, 0.75, 'out', 'fb', 'vdd', 'vdd', 'lvt inverter, Vtn + |Vtp| = 1.18 V at ss, -40 C; W=1.25 L=0.75 gives the gm that keeps the zero below crossover at 5 uA cold, within the power row'),
+   ('M6', NL, 1.25, 0.75, 'out', 'fb', 'vss', 'vss', ''),
    ('M7', N, 0.42, 1, 'vdd', 'out', 'fb', 'vss', 'weak follower: a regulating winner sits near its threshold at 125 C, and its current would add to copy A'),
    ('M8', P, 2, 0.5, 'vss', 'out', 'fb', 'vdd', 'standard Vt so a losing output clamps near vss and its switch stays off')]),
  ('Miller network, sized over both passive corners', [
-   ('C1', 'cap_mim_m3_1', 20, 28, 'fb', 'zero', '', '', '1.12 pF'),
-   ('R1', 'res_high_po', 0.35, 32, 'zero', 'out', 'vss', '', '32 kohm zero, set on the extracted core between ss_cold at 20 uA and ss_cold_lowrc at 5 uA')]),
+   ('C1', 'cap_mim_m3_1', 22, 28, 'fb', 'zero', '', '', '1.23 pF'),
+   ('R1', 'res_high_po', 0.35, 23, 'zero', 'out', 'vss', '', '23 kohm zero, set on the extracted core for 10 dB of gain margin at 20 uA at ss, -40 C on either supply, and 45 deg at 5 uA at ss_cold_lowrc')]),
  ('switch detector and flag', [
-   ('M9', NL, 2, 2, 'det', 'out', 'vss', 'vss', 'detector, the switch type and length'),
+   ('M9', NL, 0.5, 0.5, 'det', 'out', 'vss', 'vss', 'detector, the switch type and size'),
    ('M10', PL, 0.42, 8, 'det', 'ibias', 'vdd', 'vdd', 'load, 0.2 uA from the ibias line'),
    ('M11', P, 0.42, 4, 'hot', 'det', 'vdd', 'vdd', 'long-channel flag inverter'),
    ('M12', N, 0.42, 4, 'hot', 'det', 'vss', 'vss', '')]),

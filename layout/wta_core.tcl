@@ -5,17 +5,17 @@ set size {
     wta_cell.M1  {12 6}
     wta_cell.M2  {12 6}
     wta_cell.M3  {13.2 6}
-    wta_cell.M4  {2 2}
-    wta_cell.M5  {1 0.75}
-    wta_cell.M6  {1 0.75}
+    wta_cell.M4  {0.5 0.5}
+    wta_cell.M5  {1.25 0.75}
+    wta_cell.M6  {1.25 0.75}
     wta_cell.M7  {0.42 1}
     wta_cell.M8  {2 0.5}
-    wta_cell.M9  {2 2}
+    wta_cell.M9  {0.5 0.5}
     wta_cell.M10 {0.42 8}
     wta_cell.M11 {0.42 4}
     wta_cell.M12 {0.42 4}
-    wta_cell.C1  {20 28}
-    wta_cell.R1  {0.35 32}
+    wta_cell.C1  {22 28}
+    wta_cell.R1  {0.35 23}
     pmirror.M1   {20 4}
     pmirror.M2   {20 0.5}
     pmirror.M3   {20 4}

@@ -36,6 +36,8 @@ FIGURES = [
     ("calcmp", "delay_rise_ns", "calcmp delay, rising (ns)", "under 1000"),
     ("calcmp", "delay_fall_ns", "calcmp delay, falling (ns)", "under 1000"),
     ("loop", "pm_1ua_deg", "phase margin at 1 uA (deg)", "datasheet figure"),
+    ("loop", "gm_1ua_db", "gain margin at 1 uA (dB)", "datasheet figure"),
+    ("loop", "gm_20ua_db", "gain margin at 20 uA (dB)", "at least 10"),
     ("flags", "tie_flags_us", "all tied flags high after (us)", "under 500"),
     ("refdist", "refok_trip_ua", "refok threshold (uA)", "under 10"),
     ("corebias", "bias_t95_us", "core bias start-up, 1 us ramp (us)", "under 20"),
@@ -94,10 +96,12 @@ def restricted_rows():
 
 
 def outside_target(value, target):
-    """True where a printed figure lies outside its target ("under N" or "A to B")."""
+    """True where a printed figure lies outside its target ("under N", "at least N" or "A to B")."""
     numbers = [float(number) for number in re.findall(r"[-+]?\d+(?:\.\d+)?", target)]
     if target.startswith("under") and numbers:
         return float(value) >= numbers[0]
+    if target.startswith("at least") and numbers:
+        return float(value) < numbers[0]
     if " to " in target and len(numbers) == 2:
         return not numbers[0] <= float(value) <= numbers[1]
     return False

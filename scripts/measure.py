@@ -311,13 +311,8 @@ def rise_time_to(t, y, fraction, reference, t_start=0.0):
 
 # Loop stability
 
-def phase_margin_deg(freq, loop_real, loop_imag):
-    """Least of 180 + phase of T where |T| crosses 1, phase unwrapped from the lowest frequency.
-
-    T is the return ratio of a negative-feedback loop, so T is near positive real at low frequency
-    and a stable loop has a positive margin. Every crossing counts, because a loop whose gain
-    peaks back above 1 can have its least margin at a later crossing.
-    """
+def _return_ratio(freq, loop_real, loop_imag):
+    # Check a return ratio and give its frequency, magnitude in dB and phase unwrapped from the lowest frequency
     freq, loop_real = _pair("frequency", freq, "real part", loop_real)
     _, loop_imag = _pair("frequency", freq, "imaginary part", loop_imag)
     _increasing("frequency", freq)
@@ -335,19 +330,93 @@ def phase_margin_deg(freq, loop_real, loop_imag):
     if abs(phase[0]) >= 90:
         raise ValueError(f"the loop gain has phase {phase[0]:.1f} deg at {freq[0]:g} Hz, near 0 is expected "
                          f"for a return ratio (check the sign of T)")
+    gain_db = 20 * np.log10(magnitude)
+    if gain_db[-1] >= 0 or not np.any(gain_db < 0):
+        raise ValueError(f"|T| never falls through 1 (from {magnitude[0]:g} to {magnitude[-1]:g}), "
+                         f"extend the sweep")
+    return freq, gain_db, phase
+
+
+def phase_margin_deg(freq, loop_real, loop_imag):
+    """Least of 180 + phase of T where |T| crosses 1, phase unwrapped from the lowest frequency.
+
+    T is the return ratio of a negative-feedback loop, so T is near positive real at low frequency
+    and a stable loop has a positive margin. Every crossing counts, because a loop whose gain
+    peaks back above 1 can have its least margin at a later crossing.
+    """
+    freq, gain_db, phase = _return_ratio(freq, loop_real, loop_imag)
 
     # Find the unity-gain crossings
     log_freq = np.log10(freq)
-    gain_db = 20 * np.log10(magnitude)
     crossings = np.concatenate([_crossings(log_freq, gain_db, 0.0, rising=False),
                                 _crossings(log_freq, gain_db, 0.0, rising=True)])
-    if crossings.size == 0 or gain_db[-1] >= 0:
-        raise ValueError(f"|T| never falls through 1 (from {magnitude[0]:g} to {magnitude[-1]:g}), "
-                         f"extend the sweep")
     margins = 180.0 + np.interp(crossings, log_freq, phase)
     if np.any(margins > 180):
         raise ValueError(f"phase lead of {margins.max() - 180:.1f} deg at crossover (is T conjugated?)")
     return float(margins.min())
+
+
+class GainMargin:
+    """A gain margin in dB, the frequency where it was read, and whether a -180 deg crossing gave it."""
+
+    def __init__(self, margin_db, freq, phase_crossing):
+        self.margin_db = margin_db
+        self.freq = freq
+        self.phase_crossing = phase_crossing
+
+    def describe(self):
+        if self.phase_crossing:
+            return f"{self.margin_db:.2f} dB where the phase crosses -180 deg at {self.freq:.4g} Hz"
+        return (f"{self.margin_db:.2f} dB, no -180 deg crossing above crossover up to {self.freq:.4g} Hz, "
+                f"so this is the least 1/|T| above crossover")
+
+
+def gain_margin(freq, loop_real, loop_imag):
+    """Least 1/|T| in dB where the phase of T crosses -180 deg (mod 360) above the first crossover.
+
+    The phase is unwrapped from the lowest frequency, and a crossing of any odd multiple of 180 deg
+    in either direction counts, since T is then negative real. Crossings below crossover are left
+    out (conditional stability), except the last one where the phase at crossover is already past
+    -180 deg, which gives an unstable loop its negative margin. A loop whose phase never gets there
+    within the sweep gets the least 1/|T| from the crossover to the highest frequency swept, which
+    is at most 0 dB, so that a sweep cut short never reads as a margin.
+    """
+    freq, gain_db, phase = _return_ratio(freq, loop_real, loop_imag)
+    log_freq = np.log10(freq)
+    if gain_db[0] <= 0:
+        raise ValueError(f"|T| is {10 ** (gain_db[0] / 20):g} at {freq[0]:g} Hz, the sweep must start below "
+                         f"crossover")
+
+    # Start at the first crossover
+    first = int(np.flatnonzero((gain_db[:-1] > 0) & (gain_db[1:] <= 0))[0])
+    share = gain_db[first] / (gain_db[first] - gain_db[first + 1])
+    crossover = log_freq[first] + share * (log_freq[first + 1] - log_freq[first])
+
+    # Find every crossing of an odd multiple of 180 deg
+    crossings = []
+    for index in range(freq.size - 1):
+        start, end = phase[index], phase[index + 1]
+        if start == end:
+            continue
+        low, high = min(start, end), max(start, end)
+        for turn in range(math.ceil((low - 180) / 360), math.floor((high - 180) / 360) + 1):
+            fraction = (180 + 360 * turn - start) / (end - start)
+            crossings.append(log_freq[index] + fraction * (log_freq[index + 1] - log_freq[index]))
+    crossings = np.array(crossings)
+
+    # Keep those above crossover, and the one before it where the phase there is already past -180 deg
+    kept = crossings[crossings > crossover]
+    below = crossings[crossings <= crossover]
+    if np.interp(crossover, log_freq, phase) < -180 and below.size:
+        kept = np.append(kept, below.max())
+    if kept.size:
+        margins = -np.interp(kept, log_freq, gain_db)
+        least = int(np.argmin(margins))
+        return GainMargin(float(margins[least]), float(10 ** kept[least]), True)
+
+    # Fall back on the least 1/|T| above crossover
+    above = gain_db[log_freq > crossover]
+    return GainMargin(min(0.0, -float(above.max())), float(freq[-1]), False)
 
 
 # Operating point

@@ -124,7 +124,7 @@ def parse_running(text, count):
 def loop(options):
     gated = parse_labels(options.currents)
     extra = parse_labels(options.extra) if options.extra else []
-    margins = {}
+    margins, gains = {}, {}
     for label in extra + gated:
         # Check the operating point first, because a margin taken around an impossible one means nothing
         op_path = Path(options.folder) / f"loop_op_{label}.txt"
@@ -140,18 +140,27 @@ def loop(options):
         data = load(Path(options.folder) / f"loop_{label}.txt", ["re", "im"])
         try:
             margin = measure.phase_margin_deg(data["x"], data["re"], data["im"])
+            gain = measure.gain_margin(data["x"], data["re"], data["im"])
         except ValueError as error:
             raise ValueError(f"{label}: {error}") from None
         progress(f"{label}: low-frequency loop gain {abs(complex(data['re'][0], data['im'][0])):.4g}, "
-                 f"margin {margin:.2f} deg")
+                 f"phase margin {margin:.2f} deg, gain margin {gain.describe()}")
         margins[label] = margin
+        gains[label] = gain
 
     # Report every current, then the least of the gated ones
     for label in extra + gated:
         figure(f"pm_{label.lower()}a_deg", margins[label])
+        figure(f"gm_{label.lower()}a_db", gains[label].margin_db)
     worst = min(gated, key=lambda label: margins[label])
-    progress(f"least margin at {worst}")
+    progress(f"least phase margin at {worst}")
     figure("phase_margin_deg", margins[worst])
+    worst = min(gated, key=lambda label: gains[label].margin_db)
+    if not gains[worst].phase_crossing:
+        progress(f"{worst}: the phase never crosses -180 deg above crossover, so the least gain margin is "
+                 f"the least 1/|T| above crossover")
+    progress(f"least gain margin at {worst}")
+    figure("gain_margin_db", gains[worst].margin_db)
 
 
 def parse_labels(text):
@@ -195,7 +204,7 @@ def parser():
     command.add_argument("--running", required=True, help="running currents A1,A2,A3,A4 (A)")
     command.set_defaults(run=startup)
 
-    command = benches.add_parser("loop", help="phase margin of the collecting loop at several currents")
+    command = benches.add_parser("loop", help="phase and gain margins of the collecting loop at several currents")
     command.add_argument("folder", help="folder of loop_LABEL.txt (re im of T) and loop_op_LABEL.txt (print all)")
     command.add_argument("--currents", required=True, help="labels of the gated currents, e.g. 5u,10u,20u")
     command.add_argument("--extra", help="labels reported but not gated, e.g. 1u")

@@ -319,6 +319,85 @@ def test_phase_margin_gain_below_one():
         measure.phase_margin_deg(freq, loop.real, loop.imag)
 
 
+# Gain margin
+
+def bode(log_freq, gain_db, phase_deg):
+    # Return ratio with a given Bode plot, as frequency, real and imaginary parts
+    loop = 10 ** (np.asarray(gain_db) / 20) * np.exp(1j * np.radians(phase_deg))
+    return 10 ** log_freq, loop.real, loop.imag
+
+
+def test_gain_margin_three_poles():
+    # Three equal poles reach -180 deg at sqrt(3) times the pole, where |T| is A / 8
+    pole = 2 * math.pi * 1e5
+    freq = np.logspace(2, 9, 1401)
+    for gain, expected in ((4.0, 20 * math.log10(2)), (16.0, -20 * math.log10(2))):
+        print(f"three poles, low-frequency gain {gain:g}, expected {expected:.3f} dB")
+        loop = loop_response(freq, gain, [pole, pole, pole])
+        margin = measure.gain_margin(freq, loop.real, loop.imag)
+        assert margin.phase_crossing
+        assert margin.margin_db == pytest.approx(expected, abs=0.05)
+        assert margin.freq == pytest.approx(math.sqrt(3) * 1e5, rel=0.01)
+
+
+# Phase crossings at log f = 3.857, 4.5 and 5.333, and -540 deg at 8.5
+PHASE_POINTS = ([0, 3, 4, 5, 6, 7, 8, 9], [-1, -120, -190, -170, -200, -300, -520, -560])
+
+
+@pytest.mark.parametrize("bump_at, expected_at", [(None, 3.857), (5.333, 5.333), (8.5, 8.5)])
+def test_gain_margin_least_of_several_crossings(bump_at, expected_at):
+    print(f"several -180 deg crossings, |T| raised near log f = {bump_at}")
+    log_freq = np.linspace(0, 9, 3601)
+    phase = np.interp(log_freq, *PHASE_POINTS)
+    gain_db = 60 - 20 * log_freq
+    if bump_at is not None:
+        gain_db = gain_db + (30 + 20 * (bump_at - 5)) * np.exp(-(((log_freq - bump_at) / 0.2) ** 2))
+    margin = measure.gain_margin(*bode(log_freq, gain_db, phase))
+    expected = -np.interp(expected_at, log_freq, gain_db)
+    assert margin.phase_crossing
+    assert math.log10(margin.freq) == pytest.approx(expected_at, abs=0.01)
+    assert margin.margin_db == pytest.approx(expected, abs=0.2)
+    assert 5 < margin.margin_db < 25
+
+
+def test_gain_margin_ignores_crossings_below_crossover():
+    print("a -180 deg crossing where |T| is still above 1 is not a margin")
+    log_freq = np.linspace(0, 9, 3601)
+    phase = np.interp(log_freq, [0, 0.5, 1, 2, 3, 4, 5, 9], [-1, -150, -200, -100, -120, -190, -170, -200])
+    gain_db = 60 - 20 * log_freq
+    margin = measure.gain_margin(*bode(log_freq, gain_db, phase))
+    assert margin.margin_db == pytest.approx(-np.interp(3.857, log_freq, gain_db), abs=0.2)
+
+
+def test_gain_margin_without_a_phase_crossing():
+    print("a two-pole loop never reaches -180 deg, and must not read as a margin")
+    freq = np.logspace(0, 9, 901)
+    loop = loop_response(freq, 1000.0, [2 * math.pi * 1e3, 2 * math.pi * 2e6])
+    margin = measure.gain_margin(freq, loop.real, loop.imag)
+    assert not margin.phase_crossing
+    assert margin.margin_db <= 0
+    assert margin.freq == pytest.approx(1e9)
+    assert "no -180 deg crossing" in margin.describe()
+
+
+def test_gain_margin_failures():
+    print("garbled return ratios must fail")
+    pole = 2 * math.pi * 1e5
+    freq = np.logspace(2, 9, 1401)
+    loop = loop_response(freq, 4.0, [pole, pole, pole])
+    with pytest.raises(ValueError, match="sign of T"):
+        measure.gain_margin(freq, -loop.real, -loop.imag)
+    with pytest.raises(ValueError, match="samples"):
+        measure.gain_margin(freq, loop.real[:-1], loop.imag)
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.gain_margin(freq, np.where(freq > 1e6, np.nan, loop.real), loop.imag)
+    with pytest.raises(ValueError, match="never falls"):
+        measure.gain_margin(freq[:300], loop.real[:300], loop.imag[:300])
+    with pytest.raises(ValueError, match="below crossover"):
+        measure.gain_margin(*bode(np.linspace(0, 9, 901), np.interp(np.linspace(0, 9, 901), [0, 3, 9], [-3, 10, -60]),
+                                  -10 * np.linspace(0, 9, 901)))
+
+
 # Step levels and operating points
 
 def test_value_before_step():

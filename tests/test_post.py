@@ -244,6 +244,60 @@ def test_loop_missing_current_fails(tmp_path, capsys):
     assert figures == {}
 
 
+def three_pole_folder(folder, gains):
+    # Three equal poles at 1 MHz for each current: gain margin 20 log10(8 / A)
+    freq = np.logspace(2, 9, 1401)
+    pole = 2 * math.pi * 1e6
+    for label, gain in gains.items():
+        loop = loop_response(freq, gain, [pole, pole, pole])
+        write_pairs(folder / f"loop_{label}.txt", freq, loop.real, loop.imag)
+        (folder / f"loop_op_{label}.txt").write_text("vdd = 1.8\nsumc = 0.6\n")
+    return {label: 20 * math.log10(8 / gain) for label, gain in gains.items()}
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_loop_least_gain_margin(tmp_path, capsys, order):
+    gains = np.array([3.5, 1.6, 2.4, 2.0])[order]
+    expected = three_pole_folder(tmp_path, dict(zip(["1u", "5u", "10u", "20u"], gains)))
+    code, figures = run(capsys, "loop", tmp_path, *LOOP)
+    assert code == 0
+    for label, margin in expected.items():
+        assert figures[f"gm_{label}a_db"] == pytest.approx(margin, abs=0.05)
+    # the 1 uA margin is reported but not gated
+    assert figures["gain_margin_db"] == pytest.approx(min(expected[label] for label in ["5u", "10u", "20u"]),
+                                                      abs=0.05)
+    worst_gated = 2.4 if order[0] == 0 else 3.5
+    assert figures["gain_margin_db"] == pytest.approx(20 * math.log10(8 / worst_gated), abs=0.05)
+
+
+def test_loop_without_phase_crossing_reads_no_margin(tmp_path, capsys):
+    # Two-pole loops never reach -180 deg, so the least gain margin is at most 0 dB
+    loop_folder(tmp_path, {"1u": 1e6, "5u": 3e6, "10u": 1e6, "20u": 2e6})
+    code = post.main(["loop", str(tmp_path), *LOOP])
+    captured = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert code == 0
+    assert float(figures["gain_margin_db"]) <= 0
+    assert "never crosses -180 deg" in captured.err
+
+
+@pytest.mark.parametrize("damage", ["garbled", "empty", "missing"])
+def test_loop_bad_return_ratio_fails(tmp_path, capsys, damage):
+    three_pole_folder(tmp_path, {"1u": 2.0, "5u": 2.0, "10u": 2.0, "20u": 2.0})
+    path = tmp_path / "loop_10u.txt"
+    if damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[700] = lines[700].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    elif damage == "empty":
+        path.write_text("")
+    else:
+        path.unlink()
+    code, figures = run(capsys, "loop", tmp_path, *LOOP)
+    assert code != 0
+    assert figures == {}
+
+
 # Bad inputs
 
 @pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_one_row.txt",

@@ -253,3 +253,33 @@ The runs before the change are build/sim_d8_step_C, build/sim_d8_loop_C, build/s
 
 ## Trim DAC carry in the model records
 With the re-mirrored trim DAC, the model records (`make records` on commit d3e7c9f) drew 2 dies of 1000 whose DAC falls at the carry into bit 4, so their searches end 2 LSB from the nearest code (worst DNL 1.10 LSB, 99.8% monotonic), where the earlier DAC gave 0.71 LSB and every die monotonic. The bits are stacks and columns of W=3.2 L=4 lvt units at low overdrive, whose current spread per unit is larger than that of the earlier long units. Every drawn die still ends within 0.92% of reading, and the sign-off's calibration rows hold at every corner and over ten mismatch samples at tt. Larger bit units, or a segmented bit 4, are the fix to try; the record stays as it is until then.
+
+## Gain margin of the collecting loop
+With four equal sites at 20 uA the loop bench gave a gain margin of 8.2 dB at tt, 6.6 dB at ss_cold and 4.6 dB at ss, 1.98 V, -40 C (passives high), from a Miller network of 32 kohm and 1.12 pF, a switch of W=2 L=2 and a comparator inverter of W=1 L=0.75. The phase crosses -180 degrees once, at 62 to 85 MHz. Above the zero the comparator is a transimpedance of about R1 less 1/gm of its inverter, and it resonates between fb and out near 100 MHz, so the loop gain there rises with R1 and with the load on out. The effective zero resistance R1 - 1/gm also sets the zero, which moves up at ss_cold_lowrc, where R1, C1 and gm are all low, and costs the phase margin at 5 uA there.
+
+The trials below were run in the loop bench, and for the promising ones in the step bench, on the extracted core with its netlist edited. Margins are the least over 5 to 20 uA at the five corners and ss, 1.98 V, -40 C.
+
+| Change | Least phase margin (deg) | Gain margin at ss, 1.98 V, -40 C (dB) | Other result |
+|---|---|---|---|
+| R1 24 kohm | 38.9 (ss_cold_lowrc) | 8.5 | |
+| R1 20 kohm | 30.5 (ss_cold_lowrc) | 10.9 | |
+| R1 20 kohm, C1 1.8 pF | 44.2 (ss_cold_lowrc) | 11.1 | |
+| R1 20 kohm, C1 2.24 pF | 50.7 | 11.1 | settle_step 1.33 us at ss_cold |
+| switch and detector W=1 L=1 | 52.8 | 6.6 | |
+| the same, R1 24 kohm, C1 1.44 pF | 47.9 | 10.3 | settle_step_falling 0.99 us |
+| the same, inverter W=2, R1 20 kohm, C1 1.23 pF | 50.9 | 11.0 | power 450 uW at tt against 420 |
+| switch W=0.7 L=0.7, inverter W=1, R1 21 kohm, C1 1.23 pF | 38.5 (ss_cold_lowrc) | 12.4 | |
+| switch W=0.5 L=0.5, inverter W=1.25, R1 23 kohm, C1 1.23 pF | 49.4 | 11.3 | kept |
+
+The wider inverter raises gm, so that R1 - 1/gm moves less over the corners. With W=2 the four comparators at trip draw about 57 uA more than before at tt with four equal PTAT sites, so the power row failed, and W=1.25 costs 25 uW (375.9 uW). A switch of the same W/L with a smaller gate takes load off out, and its leakage at ff_hot (85 pA at Vgs = 0) is the same as that of W=2 L=2. The detector follows the switch's size. The cell is now R1 = 23 kohm (W=0.35 L=23), C1 = 1.23 pF (W=22 L=28), M4 and M9 W=0.5 L=0.5, M5 and M6 W=1.25 L=0.75.
+
+| Corner | Phase margin (deg) | Gain margin (dB) | settle_step (us) | settle_step_falling (us) |
+|---|---|---|---|---|
+| tt | 63.2 | 13.8 | 0.755 | 0.796 |
+| ss_cold | 68.7 | 13.5 | 0.837 | 0.888 |
+| ff_hot | 53.1 | 15.7 | 0.686 | 0.744 |
+| ff_hot_lowvdd | 50.8 | 16.6 | 0.713 | 0.763 |
+| ss_cold_lowrc | 49.4 | 18.2 | 0.660 | 0.688 |
+| ss, 1.98 V, -40 C | 76.4 | 11.3 | 0.822 | 0.884 |
+
+The redrawn core changes the order of the devices in its extraction, and with it the mismatch draw that each device gets from a fixed seed. The transition error over 30 samples therefore moved from 0.80% to 0.87% of 20 uA at ss_cold. With the old sizes put back into the new extraction, the same 30 samples gave a mean of -0.0594% and a sigma of 0.8051% at ss_cold, against -0.0597% and 0.8065% with the new sizes, so the resizing itself moves the transition by less than 0.002% of 20 uA. The planted Miller fault (30 x 30 um, 1.46 times the area) still fails settle_step with 1.07 us at tt and 1.19 us at ss_cold.
