@@ -283,3 +283,16 @@ The wider inverter raises gm, so that R1 - 1/gm moves less over the corners. Wit
 | ss, 1.98 V, -40 C | 76.4 | 11.3 | 0.822 | 0.884 |
 
 The redrawn core changes the order of the devices in its extraction, and with it the mismatch draw that each device gets from a fixed seed. The transition error over 30 samples therefore moved from 0.80% to 0.87% of 20 uA at ss_cold. With the old sizes put back into the new extraction, the same 30 samples gave a mean of -0.0594% and a sigma of 0.8051% at ss_cold, against -0.0597% and 0.8065% with the new sizes, so the resizing itself moves the transition by less than 0.002% of 20 uA. The planted Miller fault (30 x 30 um, 1.46 times the area) still fails settle_step with 1.07 us at tt and 1.19 us at ss_cold.
+
+## Loser clamp referenced to a replica of the switch
+After the Miller network was re-centred, the delay to 50% of the rising step (site 1 from 5 to 15 uA, site 2 at 10 uA) was 451 ns at tt, 551 ns at ss_cold, 356 ns at ff_hot, 380 ns at ff_hot_lowvdd and 440 ns at ss_cold_lowrc, against the 250 ns of the reference paper. A clamp was tried on the extracted core with its netlist edited, so it is not drawn. In each cell an lvt NMOS (W=0.5 L=1) runs from fb to out with its gate on a shared line vcl. One 0.2 uA unit of the ibias line feeds vcl through a replica of the clamp 40 times wider (W=20 L=1) stacked on a replica of the switch (W=0.5 L=0.5). A losing output then rests a fixed number of decades of the switch current below the switch's 0.2 uA gate voltage, and fb stays near the trip point, where it rested a threshold above out before.
+
+| Corner | Delay to 50% (ns) | At the trim DAC's input idac (ns) | Transition mean, 30 samples, before and with the clamp (% of 20 uA) | Supply with one winner and three losers, before and with the clamp (uA) |
+|---|---|---|---|---|
+| tt | 307 | 222 | -0.055, -0.087 | 111.9, 127.9 |
+| ss_cold | 310 | 227 | -0.060, -0.075 | 92.2, 101.0 |
+| ff_hot | 324 | 231 | -0.058, -0.123 | 175.9, 181.1 |
+| ff_hot_lowvdd | 329 | | | 121.7, 126.0 |
+| ss_cold_lowrc | 241 | | | 93.2, 102.4 |
+
+The transition sigma was unchanged, the loop margins moved by less than 1.2 degrees and 0.05 dB over 5 to 20 uA, settle_step fell to at most 0.66 us and the four-site step was unchanged. A replica only 10 times wider gave 290 to 309 ns but moved the transition mean by 0.12% of 20 uA at tt, because the clamp works in weak inversion and a losing output rises with the logarithm of the falling excess current. The clamp was not kept. The delay stays above 250 ns, since 66 to 98 ns of it is the trim DAC's re-mirror charging the gate line pgd (about 10 pF of units). Every loser also holds fb near its inverter's trip point and draws its crowbar current there, about 16 uA more at tt with three losers, which the power row does not see, because its four PTAT sites tie.
