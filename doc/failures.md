@@ -295,4 +295,4 @@ After the Miller network was re-centred, the delay to 50% of the rising step (si
 | ff_hot_lowvdd | 329 | | | 121.7, 126.0 |
 | ss_cold_lowrc | 241 | | | 93.2, 102.4 |
 
-The transition sigma was unchanged, the loop margins moved by less than 1.2 degrees and 0.05 dB over 5 to 20 uA, settle_step fell to at most 0.66 us and the four-site step was unchanged. A replica only 10 times wider gave 290 to 309 ns but moved the transition mean by 0.12% of 20 uA at tt, because the clamp works in weak inversion and a losing output rises with the logarithm of the falling excess current. The clamp was not kept. The delay stays above 250 ns, since 66 to 98 ns of it is the trim DAC's re-mirror charging the gate line pgd (about 10 pF of units). Every loser also holds fb near its inverter's trip point and draws its crowbar current there, about 16 uA more at tt with three losers, which the power row does not see, because its four PTAT sites tie.
+The transition sigma was unchanged, the least loop margins at each corner moved by at most 1.1 degrees and 0.03 dB, settle_step fell to at most 0.66 us, and the four-site step, run at three corners, was unchanged. A replica only 10 times wider gave 290 to 309 ns but moved the transition mean by 0.12% of 20 uA at tt, because the clamp works in weak inversion and a losing output rises with the logarithm of the falling excess current. The clamp was not kept. The delay stays above 250 ns, since 66 to 98 ns of it is the trim DAC's re-mirror charging the gate line pgd (about 10 pF of units). Every loser also holds fb near its inverter's trip point and draws its crowbar current there, about 16 uA more at tt with three losers. The power row, whose four nominal PTAT sites are equal, would not show that cost.
