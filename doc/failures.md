@@ -281,3 +281,46 @@ Segments of today's size (two columns of two units) with standard-Vt units sprea
 The deeper stacks give up more of their share as the current rises. From 10 to 20 uA at tt the two segments that are on at code 16 lose 4.2% of their current against the base, where two-unit stacks lost 2.8%, so the re-mirror change at ff_hot is -0.69% against -0.49% before.
 
 A segment whose units are drawn 10% wide is not caught by the DNL row, since the kit's model gives this standard-Vt unit only 2 to 8% more current for 10% more width, and the DNL reads 0.34 to 0.39 LSB over the five corners. The planted fault of the DNL row therefore draws the segment's units 10% short, which adds about 12% to its current at every corner.
+
+## Gain margin of the collecting loop
+With four equal sites at 20 uA the loop bench gave a gain margin of 8.2 dB at tt, 6.6 dB at ss_cold and 4.6 dB at ss, 1.98 V, -40 C (passives high), from a Miller network of 32 kohm and 1.12 pF, a switch of W=2 L=2 and a comparator inverter of W=1 L=0.75. The phase crosses -180 degrees once, at 62 to 85 MHz. Above the zero the comparator is a transimpedance of about R1 less 1/gm of its inverter, and it resonates between fb and out near 100 MHz, so the loop gain there rises with R1 and with the load on out. The effective zero resistance R1 - 1/gm also sets the zero, which moves up at ss_cold_lowrc, where R1, C1 and gm are all low, and costs the phase margin at 5 uA there.
+
+The trials below were run in the loop bench, and for the promising ones in the step bench, on the extracted core with its netlist edited. Margins are the least over 5 to 20 uA at the five corners and ss, 1.98 V, -40 C.
+
+| Change | Least phase margin (deg) | Gain margin at ss, 1.98 V, -40 C (dB) | Other result |
+|---|---|---|---|
+| R1 24 kohm | 38.9 (ss_cold_lowrc) | 8.5 | |
+| R1 20 kohm | 30.5 (ss_cold_lowrc) | 10.9 | |
+| R1 20 kohm, C1 1.8 pF | 44.2 (ss_cold_lowrc) | 11.1 | |
+| R1 20 kohm, C1 2.24 pF | 50.7 | 11.1 | settle_step 1.33 us at ss_cold |
+| switch and detector W=1 L=1 | 52.8 | 6.6 | |
+| the same, R1 24 kohm, C1 1.44 pF | 47.9 | 10.3 | settle_step_falling 0.99 us |
+| the same, inverter W=2, R1 20 kohm, C1 1.23 pF | 50.9 | 11.0 | power 450 uW at tt against 420 |
+| switch W=0.7 L=0.7, inverter W=1, R1 21 kohm, C1 1.23 pF | 38.5 (ss_cold_lowrc) | 12.4 | |
+| switch W=0.5 L=0.5, inverter W=1.25, R1 23 kohm, C1 1.23 pF | 49.4 | 11.3 | kept |
+
+The wider inverter raises gm, so that R1 - 1/gm moves less over the corners. With W=2 the four comparators at trip draw about 57 uA more than before at tt with four equal PTAT sites, so the power row failed, and W=1.25 costs 25 uW (375.9 uW). A switch of the same W/L with a smaller gate takes load off out, and its leakage at ff_hot (85 pA at Vgs = 0) is the same as that of W=2 L=2. The detector follows the switch's size. The cell is now R1 = 23 kohm (W=0.35 L=23), C1 = 1.23 pF (W=22 L=28), M4 and M9 W=0.5 L=0.5, M5 and M6 W=1.25 L=0.75.
+
+| Corner | Phase margin (deg) | Gain margin (dB) | settle_step (us) | settle_step_falling (us) |
+|---|---|---|---|---|
+| tt | 63.2 | 13.8 | 0.755 | 0.796 |
+| ss_cold | 68.7 | 13.5 | 0.837 | 0.888 |
+| ff_hot | 53.1 | 15.7 | 0.686 | 0.744 |
+| ff_hot_lowvdd | 50.8 | 16.6 | 0.713 | 0.763 |
+| ss_cold_lowrc | 49.4 | 18.2 | 0.660 | 0.688 |
+| ss, 1.98 V, -40 C | 76.4 | 11.3 | 0.822 | 0.884 |
+
+The redrawn core changes the order of the devices in its extraction, and with it the mismatch draw that each device gets from a fixed seed. The transition error over 30 samples therefore moved from 0.80% to 0.87% of 20 uA at ss_cold. With the old sizes put back into the new extraction, the same 30 samples gave a mean of -0.0594% and a sigma of 0.8051% at ss_cold, against -0.0597% and 0.8065% with the new sizes, so the resizing itself moves the transition by less than 0.002% of 20 uA. The planted Miller fault (30 x 30 um, 1.46 times the area) still fails settle_step with 1.07 us at tt and 1.19 us at ss_cold.
+
+## Loser clamp referenced to a replica of the switch
+After the Miller network was re-centred, the delay to 50% of the rising step (site 1 from 5 to 15 uA, site 2 at 10 uA) was 451 ns at tt, 551 ns at ss_cold, 356 ns at ff_hot, 380 ns at ff_hot_lowvdd and 440 ns at ss_cold_lowrc, against the 250 ns of the reference paper. A clamp was tried on the extracted core with its netlist edited, so it is not drawn. In each cell an lvt NMOS (W=0.5 L=1) runs from fb to out with its gate on a shared line vcl. One 0.2 uA unit of the ibias line feeds vcl through a replica of the clamp 40 times wider (W=20 L=1) stacked on a replica of the switch (W=0.5 L=0.5). A losing output then rests a fixed number of decades of the switch current below the switch's 0.2 uA gate voltage, and fb stays near the trip point, where it rested a threshold above out before.
+
+| Corner | Delay to 50% (ns) | At the trim DAC's input idac (ns) | Transition mean, 30 samples, before and with the clamp (% of 20 uA) | Supply with one winner and three losers, before and with the clamp (uA) |
+|---|---|---|---|---|
+| tt | 307 | 222 | -0.055, -0.087 | 111.9, 127.9 |
+| ss_cold | 310 | 227 | -0.060, -0.075 | 92.2, 101.0 |
+| ff_hot | 324 | 231 | -0.058, -0.123 | 175.9, 181.1 |
+| ff_hot_lowvdd | 329 | | | 121.7, 126.0 |
+| ss_cold_lowrc | 241 | | | 93.2, 102.4 |
+
+The transition sigma was unchanged, the least loop margins at each corner moved by at most 1.1 degrees and 0.03 dB, settle_step fell to at most 0.66 us, and the four-site step, run at three corners, was unchanged. A replica only 10 times wider gave 290 to 309 ns but moved the transition mean by 0.12% of 20 uA at tt, because the clamp works in weak inversion and a losing output rises with the logarithm of the falling excess current. The clamp was not kept. The delay stays above 250 ns, since 66 to 98 ns of it is the trim DAC's re-mirror charging the gate line pgd (about 10 pF of units). Every loser also holds fb near its inverter's trip point and draws its crowbar current there, about 16 uA more at tt with three losers. The power row, whose four nominal PTAT sites are equal, would not show that cost.
