@@ -40,10 +40,10 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   // maximum operator: each cell's output gain (sum over input) and the offset
   // added to the current that its comparator sees; the step's width is the
   // core comparator's resolution
-  (*type="instance"*) parameter real gain1 = 1.00331 from (0:inf);
-  (*type="instance"*) parameter real gain2 = 1.00331 from (0:inf);
-  (*type="instance"*) parameter real gain3 = 1.00331 from (0:inf);
-  (*type="instance"*) parameter real gain4 = 1.00331 from (0:inf);
+  (*type="instance"*) parameter real gain1 = 1.00321 from (0:inf);
+  (*type="instance"*) parameter real gain2 = 1.00321 from (0:inf);
+  (*type="instance"*) parameter real gain3 = 1.00321 from (0:inf);
+  (*type="instance"*) parameter real gain4 = 1.00321 from (0:inf);
   // comparator offsets (A)
   (*type="instance"*) parameter real os1 = 0;
   (*type="instance"*) parameter real os2 = 2.93e-09;
@@ -52,7 +52,7 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   // resolution (A)
   (*type="instance"*) parameter real wres = 1.95e-09 from (0:inf);
   // relative change of every cell's gain per ampere of its input about inom (1/A)
-  (*type="instance"*) parameter real gslope = -519.087;
+  (*type="instance"*) parameter real gslope = -519.549;
 
   // trim DAC: output over the sum current = base + the steps of bits 0 to 2
   // that are set + the segments that trim[4:3] turns on (one, two or all
@@ -99,7 +99,7 @@ module firmax_core(vdd, vss, site1, site2, site3, site4, iref, iout,
   (*type="instance"*) parameter real okres = 0.1e-6 from (0:inf);
 
   // supply current of the core, comparators and references, without the trim DAC (A)
-  (*type="instance"*) parameter real idd0 = 9.78624e-05 from [0:inf);
+  (*type="instance"*) parameter real idd0 = 0.000102202 from [0:inf);
   // width of a logic input's threshold (V)
   (*type="instance"*) parameter real vlogic = 0.05 from (0:inf);
 
