@@ -65,13 +65,15 @@ First review
      - serious
      - A 50 kohm res_high_po in series with a 0.8 pF Miller capacitor puts a zero
        on the sum-node pole, so a small capacitor serves both. The network is now
-       32 kohm with 1.12 pF (C2).
+       23 kohm with 1.23 pF (C2, F6).
      - step, allstep and loop at every corner.
    * - R7
      - A standard PMOS collecting mirror leaves the sum node near 0.25 V at ss,
        -40 C.
      - moderate
-     - pmirror, trimdac and the output steering use pfet_01v8_lvt.
+     - pmirror and the output steering use pfet_01v8_lvt. The trim DAC's
+       units, which copy their own re-mirror and not the collecting mirror,
+       are pfet_01v8 since F5.
      - every row at ss_cold; func at ss_cold with iout at 0 V and 1.1 V.
    * - R8
      - A beta multiplier in strong inversion gives 19.4 uA at ff_hot.
@@ -357,3 +359,229 @@ it, so it is not in ``signoff/pending``.
        its current is a fixed fraction of I at every corner.
      - func (function_iout_range, function_iout_range_fast) at ss_cold and
        ff_hot_lowvdd.
+
+Review of the bias, the reference detector, the re-mirrored output and the guarded search
+-----------------------------------------------------------------------------------------
+
+The landing with corebias, refok and calfail and the re-mirrored trim DAC was
+simulated by three more reviewers (cases F1 to F13, each shown by one bench or a
+small deck at one corner, or by the logic bench in Icarus), and the plan's
+sections on the guarded search and the trim DAC were read by one more (cases G2
+and G4, by reading and arithmetic). Case F3 belongs to power-down, which is not
+built yet; the specification has no row on it, so it is not in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The reference off for 1 us across the bit-1 decision edge left calfail
+       low with the code 2 LSB off (I_MAX 1.53% low at tt). Each decision read
+       refok from two edges earlier through the synchroniser, so the bit-1 and
+       bit-0 decisions were never covered.
+     - serious
+     - A lost-reference flag is armed from the start edge (edge 3) to the
+       collecting edge (edge 10) and set without a clock whenever refok is low
+       while armed. It passes a two-stage synchroniser (edge 10, then the
+       falling edge after it), and edge 11 ends the search, restoring the code
+       and raising calfail if the flag is set. The window reaches edge 10, one
+       edge past the last decision, because refok falls 0.2 to 0.4 us after
+       the reference while calcmp's output goes wrong within about 60 ns.
+       done rises at edge 11 (11 cycles).
+     - rtl (logic_bench: the reference dropped across each decision edge,
+       between edges and for 1 to 3 us at 400 seeded phases, calfail with the
+       code restored or a code within 1 LSB of the nearest); refdrop
+       (reference_dropout_calfail, reference_dropout_code with the reference
+       off from 22.5 to 23.5 us, across the last decision edge) at the five
+       corners. The earlier logic fails both rows at tt (code 14, calfail
+       low).
+   * - F2
+     - refok was sampled at clock edges only, so a 1 us dropout that ended
+       before the next edge passed unseen and the site-1 copy, still
+       recovering, moved the code by 1 LSB with calfail low. A reference
+       rising over 30 us ended 3 LSB high.
+     - serious
+     - The flag of F1 is set at any time in its window. refok must read high
+       through its synchroniser at the two edges before the first decision
+       (edges 3 and 4), with no wait, so a search without a reference still
+       ends on time (case G4). The datasheet states that iref must be settled
+       before en rises and must stay on until done. A dropout shorter than
+       refok's own fall delay (about 0.2 us at tt and ss_cold) does not pull
+       refok low, and the datasheet says so.
+     - rtl (logic_bench, dropouts between edges); refdrop with the reference
+       off from 17.3 to 18.3 us, between the decision edges at 17 and 19 us,
+       at the five corners. The earlier logic ends that search on code 15 with
+       calfail low at tt.
+   * - F3
+     - A clock stopped in mid-search leaves the sites on their reference
+       copies and iout at zero until the clock runs again or rst_n falls.
+     - serious
+     - Not mended yet. Power-down, with pd as the way out of a search without
+       a clock, is the next piece of work. The datasheet states that clk must
+       run from en until done.
+     - None yet.
+   * - F4
+     - Bit 4's units drawn 10% wide gave a DNL of +1.20 LSB at the 15-to-16
+       carry, and every row still passed.
+     - serious
+     - The trimdac bench sweeps all 32 codes at DC and prints monotonicity and
+       the worst DNL, and a row holds the worst DNL. The model's unfitted
+       points moved off every block run's operating point: every code with
+       site 4 at 17 uA into 1.1 V, where no block run sweeps the codes.
+     - trimdac (trimdac_dnl at the five corners, trimdac_dnl_mismatch over 30
+       samples at ss_cold); the planted fault
+       ``tests/faults/segment_unit_short.patch`` (segment 2's units drawn with
+       L=3.6 in place of 4, 0.74 to 0.85 LSB at the five corners, caught by
+       trimdac_dnl). A segment drawn 10% wide reads only 0.34 to 0.39 LSB,
+       because the kit's model gives this standard-Vt unit 2 to 8% more
+       current for 10% more width, so the planted slip is the shorter length.
+   * - F5
+     - At 125 C and 1.6 V the re-mirror's lvt diode side had no room: its own
+       cascode sat in triode, the re-mirror's gain moved 1.19% from 10 to
+       20 uA at fs_hot, and the output range at 20 uA into 1.1 V read 1.997%.
+     - serious
+     - Every PMOS unit of the trim DAC (the re-mirror's diode, the replica,
+       the base, the bits and the segments) is pfet_01v8 W=3.2 L=4, whose
+       higher threshold gives the diode's cascode 0.59 to 1.0 V over the
+       corners. The NMOS input's bias resistor went from 11 to 7.3 kohm, so
+       the NMOS copy's cascode keeps 83 mV below pgd at ss_cold and 20 uA.
+     - The crossings at fs, ss and sf at 1.6 V and 125 C (fs_hot, ss_hot,
+       sf_hot): output range at 20 uA into 1.1 V 1.17, 0.84 and 0.99% (within
+       1.5%), re-mirror change from 10 to 20 uA -0.59, -0.55 and -0.54%
+       (within 1%), recorded in doc/crossings.md; function_iout_range_fast at
+       ff_hot_lowvdd.
+   * - F6
+     - With four equal sites at 20 uA the loop's gain margin was 6.8 dB at
+       ss_cold and 5.0 dB at ss, 1.98 V, -40 C, and halving C1 oscillated. No
+       row looked at gain margin.
+     - moderate
+     - R1 and C1 were re-centred on the extraction at both ss_cold supplies:
+       R1 23 kohm (was 32) and C1 1.23 pF (was 1.12). The switch and its
+       detector are lvt W=0.5 L=0.5 (W/L 1 as before, with a quarter of the
+       gate), which lightens the comparator output, and the comparator's
+       inverter is W=1.25 L=0.75 (was 1), whose higher gm keeps the zero in
+       place over the corners. The inverter costs about 25 uW at tt. The
+       loop bench prints the gain margin beside the phase margin: the least
+       1/abs(T) where the phase crosses -180 degrees above crossover. Every
+       trial is in doc/failures.md.
+     - loop (loop_gain_margin, at least 10 dB, and loop_phase_margin) at the
+       five corners; the crossing ss_cold_highvdd (ss, 1.98 V, -40 C) reads
+       11.3 dB and 76 degrees at 20 uA in
+       ``signoff sim signoff/crossings/firmax.toml loop --corner
+       ss_cold_highvdd`` on commit 5e0643e; settle_step, overshoot_common,
+       settle_common and the transition rows at the five corners.
+   * - F7
+     - The printed 95% bound on the model yield took the nominal die's
+       transition as an exactly known mean, while the mean comes from the 30
+       samples.
+     - moderate
+     - The model bench draws its dies about the 30 samples' mean transition
+       and prints a bound on mean and sigma together: Mood's joint region, a
+       chi-square bound on sigma and a normal bound on the mean at the raised
+       sigma, each at sqrt(0.95), with the mean at the edge farther from
+       10 uA. The datasheet says which bound it is.
+     - model (model_yield, yield_bound_pct printed) at the five corners; unit
+       tests of the bound with known answers.
+   * - F8
+     - The records drew each DAC step on its own, while on transistors the
+       steps are correlated through the shared re-mirror, which inflated the
+       carry's spread and made 2 non-monotonic dies of 1000.
+     - moderate
+     - The records draw each die from the 30 sampled parameter vectors (the
+       samples' mean plus a normal combination of their deviations), which
+       keeps the samples' covariance. The segmented DAC (case G2) is
+       monotonic by construction.
+     - records (``make records``, doc/records.md); trimdac_dnl and
+       trimdac_dnl_mismatch; a unit test that the drawn dies keep the
+       samples' correlation.
+   * - F9
+     - The Verilog-A defaults and the datasheet's transfer described the trim
+       DAC before its re-mirror, and the logic bench modelled the analog with
+       those stale defaults.
+     - moderate
+     - ``scripts/model_defaults.py`` sets the defaults from the instance line
+       of a model bench run at tt and keeps that line in
+       ``model/firmax_tt.txt`` with the run that printed it. The model's DAC
+       has three segments in place of bits 3 and 4. The datasheet's transfer
+       comes from the same run.
+     - ``tests/test_model_defaults.py`` (the defaults against the kept line);
+       rtl (logic_bench) on the new defaults.
+   * - F10
+     - refok's threshold follows corebias from 3.3 to 7.05 uA, and at
+       ff_hot_lowvdd refok dropped for 0.3 us after sel_ref fell with the
+       full reference present, and chattered near threshold when sel_ref
+       rose.
+     - moderate
+     - Half an input unit joins the detector's pull-down while refok is high,
+       so refok falls at about two thirds of its rising threshold. The
+       datasheet gives the window.
+     - refdist (refok_rise_ua and refok_fall_ua from a slow ramp: rising 3.42
+       to 6.85 uA, falling 2.09 to 4.62 uA, and refok_dip over the select
+       edges) at the five corners; refdrop with no dropout, in which refok
+       stays above 99.9% of vdd from 5 to 40 us at the five corners (a run of that deck with the dropout moved past its end and the window of refok_least widened to 5 to 40 us, outside the sign-off).
+   * - F11
+     - en high for 0.8 us between two clock edges is ignored.
+     - minor
+     - The datasheet gives en's least high time: one clock period plus the
+       synchroniser's setup time, and en low at an earlier edge.
+     - rtl (logic_bench: pulses of 2 us + 1 ns at 10 phases start a search,
+       pulses of 0.8 us between edges start none).
+   * - F12
+     - The delay to 50% of the rising step was 338 to 493 ns, about 300 ns of
+       it the 5 uA excess recharging C1 across the loser's and the winner's
+       comparator states and 65 to 103 ns the re-mirror's output path.
+     - minor
+     - Not mended, an aim that gates nothing. With the network of F6 the delay
+       is 356 to 551 ns. A loser clamp (lvt W=0.5 L=1 from fb to the
+       comparator output) biased from a replica of the switch 40 times wider,
+       fed by 0.2 uA of ibias, gave 241 to 329 ns and moved the transition
+       mean by at most 0.065% of 20 uA with the margins unchanged, but it
+       still misses 250 ns at four corners, and it holds each loser's
+       inverter at its trip point, which draws about 16 uA more at tt with
+       three losers. With a replica 10 times wider the delay was 290 to
+       309 ns and the mean moved 0.12%. The remaining 66 to 98 ns is the
+       re-mirror charging 112 units of gate on pgd, which sits near 0.3 V at
+       ss_cold and 20 uA and leaves no room for a follower that would drive
+       the gate line from the diode. Neither change
+       was kept (doc/failures.md).
+     - step (delay_rise_ns printed) at the five corners.
+   * - F13
+     - The plan said that corebias biases the comparators and calcmp and
+       cascodes the icmp sink, while in the circuit the comparators and calcmp
+       are self-biased, corebias feeds the hot detectors, refok and refdist's
+       pcg line, and the sink's cascode gate sits on the iref pin.
+     - minor
+     - The plan states what is built, and so do the datasheet and README.
+     - None needed.
+   * - G2
+     - Bit 4 drawn as segments switched together changes nothing: the 15-to-16
+       carry keeps its 0.24 LSB sigma at ss_cold, and a 0.5 LSB DNL row over
+       30 samples would fail for most seeds. Three decoded segments of the
+       old units still fail about 15%.
+     - serious
+     - trim[4:3] drives three equal 8-LSB segments in thermometer code through
+       kit cells inside the DAC (or2, nor2, buf, inv, and2, nand2 of
+       sky130_fd_sc_hd), so the logic's 5-bit code stays. Each segment is
+       three columns of three units (2.25 times the old bit 3) and bit 2 two
+       columns of four (four times its old area). The gate line pgd carries
+       112 units in place of 91.
+     - trimdac_dnl_mismatch over 30 samples at ss_cold: carries 7-8, 15-16
+       and 23-24 with sigmas of 0.086, 0.067 and 0.076 LSB, worst DNL
+       0.21 LSB, every sample monotonic; trimdac_dnl at the five corners
+       (0.04 to 0.12 LSB).
+   * - G4
+     - A first decision that waits for refok to be high for two cycles would
+       never come without a reference, so done and calfail would stay low and
+       iout at zero.
+     - moderate
+     - The check at edges 3 and 4 is fixed in time: refok low there fails the
+       search at its end, which comes at edge 11 as always.
+     - refabsent (reference_absent_calfail, reference_absent_code,
+       reference_absent_imax with the reference arriving at 18 and 40 us) at
+       the five corners; rtl (logic_bench).

@@ -9,11 +9,11 @@ The site current is about 9.5 uA at 27 C on a typical die and rises with tempera
 | Pin | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.6 to 1.98 V |
-| iref | current in | 10 uA from your reference, into an NMOS diode at about 0.7 V, needed from the rising edge of `en` until `done` rises |
+| iref | current in | 10 uA from your reference, into an NMOS diode at about 0.7 V, settled before `en` rises and on until `done` rises |
 | iout | current out | I_MAX, into a load between 0 and 1.1 V |
 | clk | in | 500 kHz calibration clock |
 | rst_n | in | asynchronous reset, active low, sets the trim code to 16 |
-| en | in | a rising edge starts a calibration (synchronised inside) |
+| en | in | a rising edge starts a calibration (synchronised inside); high for at least one clock period |
 | hold | in | test input: the sites stay on the reference copies after the search |
 | done | out | high once a search has finished |
 | calfail | out | high when the last search failed, in which case the code from before that search is kept |
@@ -21,7 +21,7 @@ The site current is about 9.5 uA at 27 C on a typical die and rises with tempera
 
 ## Operation
 
-In normal operation each site current flows through its site selector into an input cell of the core. The input cell mirrors the current twice. One copy is compared with the common output of the collecting mirror, and the other is switched onto the mirror's input by the comparator. A cell whose current exceeds the common current switches its copy in, so the common current rises to the largest input and every other cell switches off. A fifth output of the collecting mirror carries a copy of the common current to the trim DAC. The DAC mirrors it again into units of four times the mirror unit's W/L, whose low overdrive leaves room for the unit, its cascode and the steering switch below 1.1 V on `iout` at 1.6 V, and its scaled output leaves at `iout`. A self-biased cell (corebias) gives the bias of the comparators and flag detectors and the reference distribution's cascodes, so the core runs without the reference.
+In normal operation each site current flows through its site selector into an input cell of the core. The input cell mirrors the current twice. One copy is compared with the common output of the collecting mirror, and the other is switched onto the mirror's input by the comparator. A cell whose current exceeds the common current switches its copy in, so the common current rises to the largest input and every other cell switches off. A fifth output of the collecting mirror carries a copy of the common current to the trim DAC. The DAC mirrors it again into standard-Vt units of four times the mirror unit's W/L, whose low overdrive leaves room for the unit, its cascode and the steering switch below 1.1 V on `iout` at 1.6 V, and its scaled output leaves at `iout`. Bits 0 to 2 of the trim code switch binary branches, and trim[4:3] switches three equal segments of 8 LSB in thermometer code through kit logic cells inside the DAC, so the DAC is monotonic by construction. The comparators and the calibration comparator are self-biased. A self-biased cell (corebias) feeds the flag detectors' loads, the reference detector and the reference distribution's cascode line, so the core runs without the reference.
 
 ## Winner flags
 
@@ -31,31 +31,41 @@ At a tie the flags depend on history. A losing comparator sees no input differen
 
 ## Calibration
 
-Assert `rst_n` low for at least one clock after power-up, then give `en` a rising edge with the clock running. The search takes 10 clock cycles:
+Assert `rst_n` low for at least one clock after power-up, then give `en` a rising edge with the clock running. `en` must have been low at an earlier clock edge and must then stay high for at least one clock period plus the synchroniser's setup time (0.34 ns at ss, -40 C, 1.6 V), so that a rising clock edge samples it high. A shorter pulse between two edges is ignored. The clock must run from the rising edge of `en` until `done` rises. The search takes 11 clock cycles:
 
 | Clock edge after en rises | Action |
 |---|---|
 | 1, 2 | en passes the two-stage synchroniser |
-| 3 | the sites take the reference copies (site 1 10 uA, sites 2 to 4 1 uA), the output goes to the calibration comparator, code 10000 |
-| 4 | the core settles |
+| 3 | the sites take the reference copies (site 1 10 uA, sites 2 to 4 1 uA), the output goes to the calibration comparator, code 10000, refok is checked high and the lost-reference flag is armed |
+| 4 | the core settles, refok is checked high again |
 | 5 to 9 | the comparator decides bits 4 down to 0 |
-| 10 | the output returns to `iout`, the sites return to their PTAT cells unless `hold` is high, and `done` rises |
+| 10 | the lost-reference flag is disarmed and enters its synchroniser |
+| 11 | the output returns to `iout`, the sites return to their PTAT cells unless `hold` is high, and `done` rises, or the code from before the search is restored and `calfail` rises |
 
 ### The reference and a failed search
 
-The reference is needed only from the rising edge of `en` until `done` rises. The iref pin is a diode whenever vdd is up, whatever the state of the core, so a reference that arrives after the supply, or that is switched off after the calibration, never charges the pin above vdd. The core takes its bias from its own cell (corebias), not from iref, so I_MAX and the flags do not depend on the reference once the search is over.
+The reference must be settled before `en` rises and must stay on until `done` rises. The search is ratiometric, so a reference that is wrong, or that still rises slowly through the detector's threshold during the search, cannot be told from a good one, and its accuracy and settling are yours to provide. The iref pin is a diode whenever vdd is up, whatever the state of the core, so a reference that arrives after the supply, or that is switched off after the calibration, never charges the pin above vdd. The core takes its bias from its own cell (corebias), not from iref, so I_MAX and the flags do not depend on the reference once the search is over.
 
-A detector in the reference distribution compares a copy of the iref current with a current from the core's bias, and its output refok is high while the reference is present. Its threshold lies between 3.35 uA (ss_cold) and 7.05 uA (ff_hot) in the refdist design bench at the five corners (`signoff sim signoff/firmax.toml refdist --corner CORNER` on commit fbed1a0), below 10 uA at every corner. The logic reads refok at every decision. A search fails when any decision is taken with refok low, or when its code ends at 0 or 31. The logic then restores the code that it had before the search and raises `calfail`, and `done` rises as usual. `calfail` falls at the end of the next search that succeeds. After a failed search the output keeps its previous gain, which is the untrimmed gain of code 16 if no search has succeeded since reset. Give `en` another rising edge once the reference is present.
+A detector in the reference distribution compares a copy of the iref current with a current from the core's bias, and its output refok is high while the reference is present. Its threshold follows the bias current and has hysteresis, so it neither chatters near threshold nor drops when the selects switch:
+
+| Threshold | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
+|---|---|---|---|---|---|
+| refok rises at | 4.73 uA | 3.42 uA | 6.71 uA | 6.85 uA | 4.54 uA |
+| refok falls at | 3.08 uA | 2.09 uA | 4.62 uA | 4.52 uA | 2.92 uA |
+
+These come from a slow ramp of the reference up and down in the refdist bench (`signoff sim signoff/firmax.toml refdist --corner CORNER` on commit 16eaeb2). A reference of 10 uA is at least 1.46 times the rising threshold at every corner.
+
+A search fails when refok reads low at edge 3 or 4, when refok falls at any time from edge 3 to edge 10, or when the code ends at 0 or 31. A fall of refok between two clock edges sets a flag at once, without the clock, so it is never missed. The logic then restores the code that it had before the search and raises `calfail`, and `done` rises as usual at edge 11. `calfail` falls at the end of the next search that succeeds. After a failed search the output keeps its previous gain, which is the untrimmed gain of code 16 if no search has succeeded since reset. Give `en` another rising edge once the reference is present. Note that refok falls about 0.2 to 0.4 us after the reference, so a dropout shorter than about 0.2 us does not pull refok low, while the calibration comparator's reading can stay wrong for 1.5 to 3 us after it (probe runs of the whole circuit at tt and ss_cold, outside the sign-off). Such a dropout can move the code with `calfail` low, which is why the reference must stay on until `done`.
 
 ### During the search
 
-From clock edge 3 to edge 10 (14 us at 500 kHz) the trim DAC's output goes to the calibration comparator, so `iout` carries no current, and the sites carry the reference copies (site 1 10 uA, sites 2 to 4 1 uA), so `hot1` is high and the other flags are low. `done` is low and `calfail` keeps its value from the last search. At edge 10 the output returns to `iout` and the sites to their PTAT cells unless `hold` is high.
+From clock edge 3 to edge 11 (16 us at 500 kHz) the trim DAC's output goes to the calibration comparator, so `iout` carries no current, and the sites carry the reference copies (site 1 10 uA, sites 2 to 4 1 uA), so `hot1` is high and the other flags are low. `done` is low and `calfail` keeps its value from the last search. At edge 11 the output returns to `iout` and the sites to their PTAT cells unless `hold` is high.
 
-The trim DAC gives (0.9225 + 0.005 code) of the core current in normal operation. While the search runs, a quarter-percent slice is dumped, so the search ends on the code nearest the reference. With `hold` high the sites stay on the reference copies after the search, so you can measure the trimmed gain at `iout` against the current you put into `iref`.
+The trim DAC gives (0.9233 + 0.00505 code) of the core current in normal operation at tt, from the DAC's base and mean step in the model's parameter run at tt (model/firmax_tt.txt, the model bench on commit 6115469), which sets the model's defaults. Its span is 0.923 to 1.080 of the core current there. While the search runs, a quarter-percent slice is dumped, so the search ends on the code nearest the reference. With `hold` high the sites stay on the reference copies after the search, so you can measure the trimmed gain at `iout` against the current you put into `iref`.
 
 ## Simulating firmax with its Verilog-A model
 
-`model/firmax.va` describes `firmax_core`, the analog part of firmax, as its equations: each site current through its selector, the maximum operator I = sum of I_i U(I_i - I) with a smooth step as wide as the core comparator's resolution, each cell's gain to the collecting mirror and its change with the cell's current, each comparator's offset, the trim DAC (base plus the step of each set bit, less the half-LSB slice while `sel_cmp` is high, and its change with the pin voltage and with its own input current), the calibration comparator's offset, the reference copies, the reference detector's threshold and the supply current. Its ports are those of `firmax_core`, and the logic's signals are voltages. It is continuous in time and has no dynamics: I_MAX, `cmp` and the flags follow their inputs at once.
+`model/firmax.va` describes `firmax_core`, the analog part of firmax, as its equations: each site current through its selector, the maximum operator I = sum of I_i U(I_i - I) with a smooth step as wide as the core comparator's resolution, each cell's gain to the collecting mirror and its change with the cell's current, each comparator's offset, the trim DAC (base plus the steps of bits 0 to 2 that are set and the segments that trim[4:3] turns on, less the half-LSB slice while `sel_cmp` is high, and its change with the pin voltage and with its own input current), the calibration comparator's offset, the reference copies, the reference detector's rising threshold and the supply current. Its ports are those of `firmax_core`, and the logic's signals are voltages. It is continuous in time and has no dynamics: I_MAX, `cmp` and the flags follow their inputs at once.
 
 Compile it with OpenVAF (`make model` writes `build/model/firmax.osdi`, or `openvaf model/firmax.va -o firmax.osdi`), load the OSDI file before the circuit is read, and place one instance:
 
@@ -68,26 +78,29 @@ Nfirmax vdd vss site1 site2 site3 site4 iref iout trim0 trim1 trim2 trim3 trim4
 + sel_ref sel_cmp cmp refok hot1 hot2 hot3 hot4 firmax_va
 ```
 
-Without parameters on the instance line the model is the typical corner's. For another corner, copy the parameters from the instance line that the model bench prints at that corner (`signoff sim signoff/firmax.toml model --corner CORNER`, in its run folder's `command.log`). The search logic is `rtl/firmax_cal.sv`; `spice/firmax_logic.spice` runs it in ngspice through d_cosim and kit buffers, as the function and model benches do. The PTAT cells are not in the model: feed the site pins with currents, or place `ptat` from `cells/`.
+Without parameters on the instance line the model is the typical corner's nominal die: its defaults are the instance line of a model bench run at tt, kept with that run's name in `model/firmax_tt.txt` and set by `scripts/model_defaults.py`, and a unit test holds them equal. For another corner, copy the parameters from the instance line that the model bench prints at that corner (`signoff sim signoff/firmax.toml model --corner CORNER`, in its run folder's `command.log`). The search logic is `rtl/firmax_cal.sv`; `spice/firmax_logic.spice` runs it in ngspice through d_cosim and kit buffers, as the function and model benches do. The PTAT cells are not in the model: feed the site pins with currents, or place `ptat` from `cells/`.
 
 The model bench takes every parameter from runs of the blocks at the run's corner, each under its own conditions and with the drawn core's extraction:
 
 | Block run | Conditions | Parameters |
 |---|---|---|
 | Core with its bias and the trim DAC as load | site 4 at 5, 8, 12 and 17 uA, the others at half of it; site 2 swept past site 1 at 10 uA | gain and its slope, site input, transition offset, supply |
-| Trim DAC | every code on a 10 uA input into 0.6 V; code 16 steered to `icmp`, into 0.4 and 0.8 V, and on 5 and 17 uA | base, steps, slice, output slope, slope with the input current |
+| Trim DAC | every code on a 10 uA input into 0.6 V; code 16 steered to `icmp`, into 0.4 and 0.8 V, and on 5 and 17 uA | base, steps of bits 0 to 2, the three segments, slice, output slope, slope with the input current |
 | Calibration comparator | balanced 10 uA source and sink, swept apart | offset, input voltage, supply |
-| Reference distribution | 9 and 10 uA with `sel_ref` high, 10 uA with it low, and `iref` swept for `refok` | copies, sink, pin, refok threshold, idle supply |
+| Reference distribution | 9 and 10 uA with `sel_ref` high, 10 uA with it low, and a bisection of operating points of `iref` for `refok` | copies, sink, pin, refok threshold, idle supply |
 | Bias cell | alone | supply |
 
-It calibrates the model and the transistors with the same logic and site currents and compares I_MAX with site 4 at 10 uA. It then compares both, at the transistors' code, where no block run looked: site 4 at 6, 15 and 20 uA with the others at 2, 3 and 4 uA, `iout` at 0 and 1.1 V with site 4 at 10 uA, and every code with site 1 on the reference (the cal bench's sweep). It also runs the core deck over 30 seeded mismatch samples, draws 1000 dies of the model from the spread of each of the core's parameters, and counts the dies whose transition point lies within 10 uA +- 0.5 uA. Beside that yield it prints a lower bound, the share of a normal transition within the window with its sigma raised to the upper 95% bound that 30 samples allow. Both are normal tails, not counts of transistor runs.
+It calibrates the model and the transistors with the same logic and site currents and compares I_MAX with site 4 at 10 uA. It then compares both, at the transistors' code, where no block run looked: site 4 at 6, 15 and 20 uA with the others at 2, 3 and 4 uA, `iout` at 0 and 1.1 V with site 4 at 10 uA, and every code with site 4 at 17 uA into 1.1 V, where no block run sweeps the codes. It also runs the core deck over 30 seeded mismatch samples, draws 1000 dies of the model from the spread of each of the core's parameters, and counts the dies whose transition point lies within 10 uA +- 0.5 uA. The dies' transitions are drawn about the mean of the 30 samples with their sigma. Beside that yield it prints a lower bound at 95% confidence on mean and sigma together (Mood's joint region): sigma at its chi-square bound and the mean moved away from 10 uA by its normal bound at that sigma, each at a confidence of sqrt(0.95), and the share of that normal within the window. Both are normal tails, not counts of transistor runs.
+
+The unfitted points check the model's structure away from its fitted points: the straight-line gain and DAC slopes, the DAC's step and segment sums at another current and pin voltage, and the pin slope. They cannot see a slip inside a block that the block runs measure, because the model is refitted from the slipped circuit and follows it. Such a slip is caught by that block's own row: a trim DAC unit drawn short, for example, by the DNL rows of the trimdac bench, and a cell's copy ratio by the transition and copy rows.
 
 The model does not hold:
 - settling, overshoot and the loop's stability, which the transistor benches give;
 - the loss of output current near 1.1 V on `iout` at the fast, hot, low-supply corner, beyond its linear term about 0.6 V;
 - the curvature of the gain over the site current, beyond the straight lines fitted from 5 to 17 uA;
 - the history of the flags at a tie: the model raises every tied flag at once;
-- noise, and the site selectors' own errors (it steers the site currents without loss).
+- noise, and the site selectors' own errors (it steers the site currents without loss);
+- the hysteresis of the reference detector: its refok has one threshold, the rising one of the block run.
 
 ## Characteristics
 

@@ -252,7 +252,7 @@ The following changes were tried in the step deck with the extracted netlist edi
 The runs before the change are build/sim_d8_step_C, build/sim_d8_loop_C, build/sim_d8_allstep_C, build/sim_d8_flags_C, build/sim_d8_func_C and build/sim_d8_xsel_C, for each corner C that was run (func at ss_cold and ff_hot_lowvdd, xsel at tt and ff_hot). The runs with the clamp are build/sim_d8_clamp_step_C, build/sim_d8_clamp_loop_C, build/sim_d8_clamp_allstep_C, build/sim_d8_clamp_flags_C, build/sim_d8_clamp_func_C and build/sim_d8_clamp_xsel_C (func at ss_cold and ff_hot_lowvdd), and the clamp's edit to the cell and the core is build/sim_d8_clamp.diff. The edited decks are in build/sim_d8_try_m8lvt, build/sim_d8_try_m8lvtw8, build/sim_d8_try_m8lvtbs and build/sim_d8_try_m8lvt_c07.
 
 ## Trim DAC carry in the model records
-With the re-mirrored trim DAC, the model records (`make records` on commit d3e7c9f) drew 2 dies of 1000 whose DAC falls at the carry into bit 4, so their searches end 2 LSB from the nearest code (worst DNL 1.10 LSB, 99.8% monotonic), where the earlier DAC gave 0.71 LSB and every die monotonic. The bits are stacks and columns of W=3.2 L=4 lvt units at low overdrive, whose current spread per unit is larger than that of the earlier long units. Every drawn die still ends within 0.92% of reading, and the sign-off's calibration rows hold at every corner and over ten mismatch samples at tt. Larger bit units, or a segmented bit 4, are the fix to try; the record stays as it is until then.
+With the re-mirrored trim DAC, the model records (`make records` on commit d3e7c9f) drew 2 dies of 1000 whose DAC fell at the carry into bit 4, so their searches ended 2 LSB from the nearest code (worst DNL 1.10 LSB, 99.8% monotonic). The cause was the draw, not only the units: the records drew each DAC step on its own from its spread, while on transistors neighbouring steps are correlated through the shared re-mirror, so the independent draw inflated the spread of the carry. The records now draw each die from the 30 sampled parameter vectors, keeping their covariance. On the same DAC (the records bench on commit 2aa3a1a, outside the sign-off) that gave a worst DNL of 0.71 LSB, every die monotonic, and 99.9% of the dies within 1 LSB of their nearest code. The segmented DAC then took the record to a worst DNL of 0.40 LSB, every die monotonic and every die within 1 LSB (doc/records.md).
 
 ## Reference lost just before the last decision
 With the reference switched off while the code is held, calcmp's output goes wrong within about 60 ns, because the icmp sink falls at once while the DAC's current into icmp decays over most of a microsecond. refok falls only 0.2 to 0.4 us after the reference (0.29 us at tt, 0.38 us at ss_cold, 0.20 us at ff_hot_lowvdd), and it rises again 0.15 to 0.55 us after the reference returns, while the DAC's current takes 1.5 to 3 us to settle within a quarter of an LSB. A lost-reference flag armed only up to the last decision therefore misses a reference lost in the last 0.2 to 0.4 us before edge 9, and the bit-0 decision is taken on a wrong cmp with calfail low. The flag stays armed up to the collecting edge (edge 10), which samples it, and its second synchroniser stage runs on the falling edge after that, so the verdict at edge 11 still sees it through two stages. In the logic bench a flag disarmed at edge 9, or a second stage on the rising edge, each fail 145 checks. Note that a dropout shorter than refok's own fall delay (0.2 us at tt and ss_cold) leaves refok high and is not seen at all, so the reference must stay on from the rise of en until done.
@@ -324,3 +324,6 @@ After the Miller network was re-centred, the delay to 50% of the rising step (si
 | ss_cold_lowrc | 241 | | | 93.2, 102.4 |
 
 The transition sigma was unchanged, the least loop margins at each corner moved by at most 1.1 degrees and 0.03 dB, settle_step fell to at most 0.66 us, and the four-site step, run at three corners, was unchanged. A replica only 10 times wider gave 290 to 309 ns but moved the transition mean by 0.12% of 20 uA at tt, because the clamp works in weak inversion and a losing output rises with the logarithm of the falling excess current. The clamp was not kept. The delay stays above 250 ns, since 66 to 98 ns of it is the trim DAC's re-mirror charging the gate line pgd (about 10 pF of units). Every loser also holds fb near its inverter's trip point and draws its crowbar current there, about 16 uA more at tt with three losers. The power row, whose four nominal PTAT sites are equal, would not show that cost.
+
+## Reference detector without hysteresis
+refok compared one input unit of iref with one ibias unit, with no hysteresis. Its threshold followed corebias from 3.3 to 7.05 uA, and at ff_hot_lowvdd refok dropped for about 0.3 us after sel_ref fell with the full reference present, and chattered near threshold while sel_ref rose. With the lost-reference flag now set by any fall of refok during a search, such a drop would fail a good calibration. Half an input unit now joins the detector's pull-down through a switch gated by refok, so refok falls at about two thirds of its rising threshold (rising 3.42 to 6.85 uA, falling 2.09 to 4.62 uA in the refdist bench at the five corners on commit 16eaeb2). In the whole circuit refok then stays above 99.9% of vdd through a calibration and both select edges at the five corners (a run of the refdrop deck with no dropout and refok's minimum taken from 5 to 40 us, outside the sign-off).

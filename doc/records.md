@@ -8,11 +8,11 @@ The trim DAC's full linearity and the calibration over many dies are too long fo
 signoff sim build/records/records.toml records --corner tt --out build/records/sim
 ```
 
-Every figure below comes from the run folder build/records/sim/spec/records/tt, made on commit d3e7c9f with uncommitted changes, and the bench's log is build/records/sim/spec/records/tt/command.log. The whole run took 6.3 minutes.
+Every figure below comes from the run folder build/records/sim/spec/records/tt, made on commit 9fd77db with uncommitted changes, and the bench's log is build/records/sim/spec/records/tt/command.log. The whole run took 7.9 minutes.
 
 ## Drawn dies
 
-The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds 1001 to 1030, folders mismatch_*/) gives each parameter's spread. The dies are drawn from these with seed 2026, so they are the dies of the model bench's yield figure. Each parameter is drawn on its own, normal about its nominal value. Note that a spread taken from 30 samples is itself uncertain by about 13%, so the tails below are estimates. The blocks and the draws took 237 s.
+The bench runs the blocks of the calibration path on transistors through the run's header and netlist with the model bench's own code (folder blocks/), and turns them into model parameters. A seeded mismatch run of the same blocks (seeds 1001 to 1030, folders mismatch_*/) gives one parameter vector for each sample. The dies are drawn from these vectors with seed 2026: each die is the samples' mean plus a normal combination of the samples' deviations from it, so the dies keep the samples' covariance. The DAC's steps share the re-mirror and move together on transistors, and they move together in the drawn dies as well. Note that a covariance taken from 30 samples is itself uncertain (a spread by about 13%), so the tails below are estimates. The blocks and the draws took 309 s.
 
 ## Trim DAC linearity
 
@@ -20,31 +20,29 @@ The code of every die is swept from 0 to 31 in one deck (folder linearity/), wit
 
 | Figure | Worst of 1000 dies | 99th percentile |
 |---|---|---|
-| DNL (LSB) | 1.096 | 0.889 |
-| INL (LSB) | 0.548 | 0.456 |
+| DNL (LSB) | 0.396 | 0.284 |
+| INL (LSB) | 0.222 | 0.185 |
 
-99.8% of the dies are monotonic, that is, the pin current rises at every code. The worst DNL and INL of each die, with their signs, are in build/records/sim/spec/records/tt/linearity.csv and plotted below.
+100.0% of the dies are monotonic, that is, the pin current rises at every code. The worst DNL and INL of each die, with their signs, are in build/records/sim/spec/records/tt/linearity.csv and plotted below.
 
 ![Worst DNL and INL of each drawn die](records_linearity.png)
 
 ## Calibration
 
-Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from 26 to 30 us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The 1000 searches took 135 s, two at a time.
+Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from 28 to 32 us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The 1000 searches took 154 s, two at a time.
 
 | Figure | Value |
 |---|---|
-| Dies on their nearest code | 68.1% |
-| Dies within 1 LSB of their nearest code | 99.8% |
+| Dies on their nearest code | 72.6% |
+| Dies within 1 LSB of their nearest code | 100.0% |
 | Dies within 1% of reading after calibration | 100.0% |
-| Largest code error | 2 LSB |
-| Gain error after calibration, mean and sigma | 0.000 and 0.240% of reading |
-| Largest gain error | 0.924% of reading |
+| Largest code error | 1 LSB |
+| Gain error after calibration, mean and sigma | -0.054 and 0.230% of reading |
+| Largest gain error | 0.703% of reading |
 | Runs that failed | 0 |
 
 The specification asks for the final code within 1 LSB of the exhaustive sweep and for a gain error of at most 1% of reading after calibration. Each die's result is in build/records/calibration.csv, with the columns die, code, nearest_code and gain_error_pct (signed, pin over reference less one). At each die's own code the search and the sweep differ by at most 0.00056% of reading, so both decks hold the same die.
 
 ## Failures
 
-0.2% of the dies end more than 1 LSB from their nearest code (search against nearest: 16 against 14, 17 against 15).
-
-0.2% of the dies have a trim DAC that is not monotonic.
+Every die calibrated to within 1 LSB of its nearest code and within 1% of reading, every run finished, and every die's trim DAC is monotonic.
