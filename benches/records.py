@@ -525,7 +525,7 @@ The code of every die is swept from 0 to 31 in one deck (folder linearity/), wit
 
 ## Calibration
 
-Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from 26 to 30 us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The {dies} searches took {seconds['calibration']:.0f} s, two at a time.
+Each die calibrates in a deck of its own (folder calibration/, die_NNNN.sp), with the calibration logic build/rtl/firmax_cal.vvp in d_cosim. The wrapper spice/firmax_logic_model.spice is for the model records only. It drives the model's logic inputs from dac_bridge with 10 ns edges, without the kit buffers of spice/firmax_logic.spice. Site 1 is on the reference with hold high, as in the cal bench, and the gain is the pin current over the current entering iref, both averaged from {GAIN_WINDOW[0] * 1e6:g} to {GAIN_WINDOW[1] * 1e6:g} us. The search's code is compared with the die's nearest code, the code whose pin current in the sweep above lies nearest the current entering iref. The {dies} searches took {seconds['calibration']:.0f} s, two at a time.
 
 | Figure | Value |
 |---|---|

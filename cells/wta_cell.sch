@@ -50,12 +50,12 @@ C {lab_pin.sym} 540 280 0 1 {name=l21 lab=out}
 C {lab_pin.sym} 500 310 0 0 {name=l22 lab=fb}
 C {lab_pin.sym} 540 340 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 540 310 0 1 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 310 0 0 {name=M7 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 310 0 0 {name=M7 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 960 280 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 920 310 0 0 {name=l26 lab=out}
 C {lab_pin.sym} 960 340 0 1 {name=l27 lab=fb}
 C {lab_pin.sym} 960 310 0 1 {name=l28 lab=vss}
-T {weak follower: a regulating winner sits near its threshold at 125 C, and its current would add to copy A} 1030 270 0 0 0.2 0.2 {}
+T {weak follower, L=4: a regulating winner drives out to about a threshold above fb at 125 C and 1.6 V, and the follower current would add to copy A} 1030 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 310 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 280 0 1 {name=l29 lab=fb}
 C {lab_pin.sym} 1340 310 0 0 {name=l30 lab=out}

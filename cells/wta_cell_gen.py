@@ -16,7 +16,7 @@ groups = [
  ('current comparator', [
    ('M5', PL, 1.25, 0.75, 'out', 'fb', 'vdd', 'vdd', 'lvt inverter, Vtn + |Vtp| = 1.18 V at ss, -40 C; W=1.25 L=0.75 gives the gm that keeps the zero below crossover at 5 uA cold, within the power row'),
    ('M6', NL, 1.25, 0.75, 'out', 'fb', 'vss', 'vss', ''),
-   ('M7', N, 0.42, 1, 'vdd', 'out', 'fb', 'vss', 'weak follower: a regulating winner sits near its threshold at 125 C, and its current would add to copy A'),
+   ('M7', N, 0.42, 4, 'vdd', 'out', 'fb', 'vss', 'weak follower, L=4: a regulating winner drives out to about a threshold above fb at 125 C and 1.6 V, and the follower current would add to copy A'),
    ('M8', P, 2, 0.5, 'vss', 'out', 'fb', 'vdd', 'standard Vt so a losing output clamps near vss and its switch stays off')]),
  ('Miller network, sized over both passive corners', [
    ('C1', 'cap_mim_m3_1', 22, 28, 'fb', 'zero', '', '', '1.23 pF'),

@@ -8,7 +8,7 @@ set size {
     wta_cell.M4  {0.5 0.5}
     wta_cell.M5  {1.25 0.75}
     wta_cell.M6  {1.25 0.75}
-    wta_cell.M7  {0.42 1}
+    wta_cell.M7  {0.42 4}
     wta_cell.M8  {2 0.5}
     wta_cell.M9  {0.5 0.5}
     wta_cell.M10 {0.42 8}

@@ -107,9 +107,13 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `miller_cap_oversized.patch` | the Miller capacitor drawn 30 x 30 um instead of 20 x 28 um, in schematic and layout | settle_step |
-| `site_dump_gate.patch` | the site selector's site-to-dump NMOS gated by the inverted select, so the dump diode takes part of each site current in normal operation | model_agreement: the model, whose parameter runs leave the selectors out, keeps I_MAX at 10 uA while the transistors fall to 5.4 uA, and model.imax_error_pct moves from 0.0007% to about 86% at tt |
+| `miller_cap_oversized.patch` | the Miller capacitor drawn 30 x 30 um instead of 22 x 28 um, in schematic and layout | settle_step |
+| `site_dump_gate.patch` | the site selector's site-to-dump NMOS gated by the inverted select, so the dump diode takes part of each site current in normal operation | model_agreement: the model, whose parameter runs leave the selectors out, keeps I_MAX at 10 uA while the transistors fall to about 5.4 uA |
+| `segment_unit_short.patch` | the nine units of the trim DAC's segment 2 typed with L=3.6 instead of 4 | trimdac_dnl (0.74 to 0.85 LSB against 0.5 LSB at the five corners) |
 | `cmp_sense_inverted.patch` | the search logic reads cmp inverted | logic_bench |
+| `restart_ignored.patch` | a rising edge of en in mid-search is ignored | logic_bench |
+| `hold_unsynchronised.patch` | hold taken straight from its pin into sel_ref at the end of the search | logic_bench |
+| `hold_one_stage.patch` | hold through one synchroniser stage instead of two | logic_bench |
 | `mirror_cascode_gate.patch` (drawn core) | the mirror's cascode gates wired to its gate line sum in the layout | LVS of `signoff/wta_core.toml` |
 
 

@@ -327,3 +327,16 @@ The transition sigma was unchanged, the least loop margins at each corner moved 
 
 ## Reference detector without hysteresis
 refok compared one input unit of iref with one ibias unit, with no hysteresis. Its threshold followed corebias from 3.3 to 7.05 uA, and at ff_hot_lowvdd refok dropped for about 0.3 us after sel_ref fell with the full reference present, and chattered near threshold while sel_ref rose. With the lost-reference flag now set by any fall of refok during a search, such a drop would fail a good calibration. Half an input unit now joins the detector's pull-down through a switch gated by refok, so refok falls at about two thirds of its rising threshold (rising 3.42 to 6.85 uA, falling 2.09 to 4.62 uA in the refdist bench at the five corners on commit 16eaeb2). In the whole circuit refok then stays above 99.9% of vdd through a calibration and both select edges at the five corners (a run of the refdrop deck with no dropout and refok's minimum taken from 5 to 40 us, outside the sign-off).
+
+## Output range at 125 C after the smaller switch
+The smaller switch of the re-centred Miller network (lvt W=0.5 L=0.5) needs more gate drive than the W=2 L=2 switch it replaced, so a winning comparator at 125 C and 1.6 V drives its output about a threshold above fb, where the weak NMOS follower M7 (W=0.42 L=1) conducts into fb and adds to copy A. At ss, 1.6 V, 125 C the output range at 20 uA into 1.1 V rose from 0.85% to 1.51% against the 1.5% that the crossings allow (`make crossings` on commit 9fd77db), and 1.45% of it was already there into 0.6 V. Putting the W=2 L=2 switch back gave 0.85%, and a wider inverter made no difference, which located the cause. Trials at ss_hot (output range into 1.1 V, then the least gain margin of ss_cold, ss_cold_highvdd and ss_cold_lowrc):
+
+| Change | Output range | Gain margin |
+|---|---|---|
+| M7 L=2 | 1.38% | 11.3 dB |
+| M7 L=4 | 1.15% | 11.1 dB |
+| M7 L=8 | 1.03% | 10.9 dB |
+| switch and detector W=0.6 L=0.5 | 0.97% | 10.4 dB |
+| M7 L=4, switch and detector W=0.55 L=0.5 | 0.96% | 10.7 dB |
+
+M7 is now L=4. Its gate adds to the load on the comparator output, which is why the longer followers and the wider switches cost gain margin. With it the 5 to 15 uA step settles in at most 0.87 us and falls back in at most 0.92 us (ss_cold), and fs_hot and sf_hot read 1.28% and 1.04%.
