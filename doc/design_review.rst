@@ -452,10 +452,12 @@ built yet; the specification has no row on it, so it is not in
        corners. The NMOS input's bias resistor went from 11 to 7.3 kohm, so
        the NMOS copy's cascode keeps 83 mV below pgd at ss_cold and 20 uA.
      - The crossings at fs, ss and sf at 1.6 V and 125 C (fs_hot, ss_hot,
-       sf_hot): output range at 20 uA into 1.1 V 1.17, 0.84 and 0.99% (within
-       1.5%), re-mirror change from 10 to 20 uA -0.59, -0.55 and -0.54%
-       (within 1%), recorded in doc/crossings.md; function_iout_range_fast at
-       ff_hot_lowvdd.
+       sf_hot) in ``make crossings`` on commit a01a727: output range at 20 uA
+       into 1.1 V 1.28, 1.15 and 1.04% (within 1.5%), re-mirror change from
+       10 to 20 uA -0.59, -0.54 and -0.54% (within 1%), recorded in
+       doc/crossings.md; function_iout_range_fast at ff_hot_lowvdd. The
+       smaller switch of F6 first raised the output range at ss_hot to 1.51%,
+       which the follower M7 at L=4 mended (doc/failures.md).
    * - F6
      - With four equal sites at 20 uA the loop's gain margin was 6.8 dB at
        ss_cold and 5.0 dB at ss, 1.98 V, -40 C, and halving C1 oscillated. No
@@ -466,16 +468,18 @@ built yet; the specification has no row on it, so it is not in
        detector are lvt W=0.5 L=0.5 (W/L 1 as before, with a quarter of the
        gate), which lightens the comparator output, and the comparator's
        inverter is W=1.25 L=0.75 (was 1), whose higher gm keeps the zero in
-       place over the corners. The inverter costs about 25 uW at tt. The
+       place over the corners, and the follower M7 is L=4 (was 1), so that a
+       winner's higher gate drive at 125 C does not turn it on into fb. The
+       inverter costs about 25 uW at tt. The
        loop bench prints the gain margin beside the phase margin: the least
        1/abs(T) where the phase crosses -180 degrees above crossover. Every
        trial is in doc/failures.md.
      - loop (loop_gain_margin, at least 10 dB, and loop_phase_margin) at the
        five corners; the crossing ss_cold_highvdd (ss, 1.98 V, -40 C) reads
-       11.3 dB and 76 degrees at 20 uA in
-       ``signoff sim signoff/crossings/firmax.toml loop --corner
-       ss_cold_highvdd`` on commit 5e0643e; settle_step, overshoot_common,
-       settle_common and the transition rows at the five corners.
+       11.1 dB and 76 degrees in ``make crossings`` on commit a01a727, where
+       the other crossings read 12.4 dB or more; settle_step,
+       overshoot_common, settle_common and the transition rows at the five
+       corners.
    * - F7
      - The printed 95% bound on the model yield took the nominal die's
        transition as an exactly known mean, while the mean comes from the 30

@@ -19,28 +19,28 @@ These are the results of `make crossings`, run on 2026-12-25. It runs `signoff s
 
 | Row | ss_cold_highvdd | ff_hot_highrc | ff_hot_lowvdd_highrc | sf_cold | sf_hot | ss_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|
-| bias_startup | 2.601438 us | 2.305566 us | 3.088751 us | 3.575084 us | 3.182144 us | 3.436233 us | 3.626827 us | 3.262422 us |
+| bias_startup | 2.601479 us | 2.305439 us | 3.088495 us | 3.574489 us | 3.18228 us | 3.436228 us | 3.626797 us | 3.262458 us |
 | cal_code | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB | 0 LSB |
 | cal_cycles | 11 cycles | 11 cycles | 11 cycles | 11 cycles | 11 cycles | 11 cycles | 11 cycles | 11 cycles |
-| gain_error | 0.0328 % of reading | 0.0413 % of reading | 0.1436 % of reading | 0.0597 % of reading | 0.1322 % of reading | 0.1484 % of reading | 0.0232 % of reading | 0.0481 % of reading |
-| gain_error_untrimmed | 0.505 % of reading (measured on the schematic) | 1.4713 % of reading (measured on the schematic) | 0.8513 % of reading (measured on the schematic) | 0.437 % of reading (measured on the schematic) | 0.5891 % of reading (measured on the schematic) | 0.6056 % of reading (measured on the schematic) | 0.0232 % of reading (measured on the schematic) | 0.9478 % of reading (measured on the schematic) |
-| gated_reference | 1.103995 % of reading | 0.9912652 % of reading | 1.009488 % of reading | 0.8030908 % of reading | 0.8775931 % of reading | 1.40223 % of reading | 0.9544895 % of reading | 1.017657 % of reading |
+| gain_error | 0.0328 % of reading | 0.0413 % of reading | 0.1433 % of reading | 0.0597 % of reading | 0.1358 % of reading | 0.1505 % of reading | 0.0232 % of reading | 0.0479 % of reading |
+| gain_error_untrimmed | 0.505 % of reading (measured on the schematic) | 1.4713 % of reading (measured on the schematic) | 0.8523 % of reading (measured on the schematic) | 0.437 % of reading (measured on the schematic) | 0.5921 % of reading (measured on the schematic) | 0.6086 % of reading (measured on the schematic) | 0.0232 % of reading (measured on the schematic) | 0.9488 % of reading (measured on the schematic) |
+| gated_reference | 0.6297513 % of reading | 0.9909874 % of reading | 0.9951542 % of reading | 0.8030352 % of reading | 1.232497 % of reading | 1.25739 % of reading | 0.4706333 % of reading | 0.5034674 % of reading |
 | hot_flags_equal | 4 flags | 4 flags | 4 flags | 4 flags | 4 flags | 4 flags | 4 flags | 4 flags |
 | hot_flags_losers | 0 flags | 0 flags | 0 flags | 0 flags | 0 flags | 0 flags | 0 flags | 0 flags |
 | hot_flags_winner | 1 flags | 1 flags | 1 flags | 1 flags | 1 flags | 1 flags | 1 flags | 1 flags |
-| late_reference | 1.104051 % of reading | 0.9912096 % of reading | 1.009433 % of reading | 0.8030908 % of reading | 0.8771486 % of reading | 1.400619 % of reading | 0.9544895 % of reading | 1.017602 % of reading |
+| late_reference | 0.6297513 % of reading | 0.9909318 % of reading | 0.9950987 % of reading | 0.8030352 % of reading | 1.232053 % of reading | 1.255779 % of reading | 0.4706889 % of reading | 0.5034674 % of reading |
 | late_reference_calfail | 0 level | 0 level | 0 level | 0 level | 0 level | 0 level | 0 level | 0 level |
-| late_reference_pin | 1.060193 V | 1.083857 V | 0.7233969 V | 0.7350985 V | 0.7407658 V | 0.7066437 V | 0.6778393 V | 0.6897792 V |
-| loop_gain_margin | 11.3194 dB | 12.478 dB | 13.0781 dB | 14.1152 dB | 16.0001 dB | 17.4569 dB | 12.9545 dB | 16.0403 dB |
-| loop_phase_margin | 76.3538 deg | 69.3203 deg | 67.1587 deg | 64.2023 deg | 59.2862 deg | 56.0914 deg | 60.3523 deg | 54.661 deg |
-| overshoot_common | 0.000302527 % | 0.00045139 % | 0.000448219 % | 0.000266772 % | 0.000455414 % | 0.000478998 % | 0.000285322 % | 0.000470743 % |
-| power | 340.41 uW | 582.88 uW (missed on the schematic) | 350.68 uW | 208.18 uW | 352.08 uW | 348.08 uW | 242.13 uW | 378.93 uW |
-| ptat_current_max | 6.899681 uA | 10.47906 uA | 10.22137 uA | 7.435526 uA | 11.81069 uA | 11.98453 uA | 7.462448 uA | 11.82256 uA |
-| ptat_current_min | 6.899681 uA | 10.47906 uA | 10.22137 uA | 7.435526 uA | 11.81069 uA | 11.98453 uA | 7.462448 uA | 11.82256 uA |
-| ptat_startup | 2.81562 us | 2.234222 us | 2.996686 us | 4.450708 us | 3.011462 us | 3.237318 us | 4.090104 us | 3.142105 us |
-| settle_common | 0.200875 us | 0.239295 us | 0.24027 us | 0.210218 us | 0.238557 us | 0.240173 us | 0.195609 us | 0.233908 us |
-| settle_step | 0.852822 us | 0.870065 us | 0.904887 us | 0.771177 us | 0.854403 us | 0.879518 us | 0.737282 us | 0.827627 us |
-| settle_step_falling | 0.912761 us | 0.910347 us | 0.94034 us | 0.821144 us | 0.891422 us | 0.909539 us | 0.77404 us | 0.847328 us |
+| late_reference_pin | 1.060315 V | 1.083833 V | 0.723358 V | 0.7350509 V | 0.7407549 V | 0.7065091 V | 0.6778069 V | 0.6897733 V |
+| loop_gain_margin | 11.1461 dB | 12.3533 dB | 12.9448 dB | 13.9316 dB | 15.8631 dB | 17.3095 dB | 12.8147 dB | 15.9282 dB |
+| loop_phase_margin | 76.1165 deg | 69.2779 deg | 67.1078 deg | 64.0964 deg | 59.219 deg | 56.0226 deg | 60.2835 deg | 54.6009 deg |
+| overshoot_common | 0.000302559 % | 0.000451371 % | 0.000448218 % | 0.000266778 % | 0.000455413 % | 0.000479001 % | 0.000285297 % | 0.000470737 % |
+| power | 340.39 uW | 582.88 uW (missed on the schematic) | 350.67 uW | 208.18 uW | 351.92 uW | 348.02 uW | 242.13 uW | 378.93 uW |
+| ptat_current_max | 6.899681 uA | 10.47906 uA | 10.22137 uA | 7.435527 uA | 11.81069 uA | 11.98453 uA | 7.462448 uA | 11.82256 uA |
+| ptat_current_min | 6.899681 uA | 10.47906 uA | 10.22137 uA | 7.435527 uA | 11.81069 uA | 11.98453 uA | 7.462448 uA | 11.82256 uA |
+| ptat_startup | 2.815653 us | 2.234378 us | 2.997041 us | 4.450139 us | 3.01125 us | 3.237215 us | 4.090081 us | 3.142137 us |
+| settle_common | 0.200865 us | 0.239282 us | 0.240258 us | 0.210209 us | 0.238553 us | 0.240173 us | 0.195604 us | 0.233909 us |
+| settle_step | 0.852811 us | 0.870078 us | 0.905083 us | 0.77113 us | 0.855508 us | 0.880505 us | 0.73723 us | 0.827757 us |
+| settle_step_falling | 0.912658 us | 0.910326 us | 0.940372 us | 0.821044 us | 0.891685 us | 0.90975 us | 0.773931 us | 0.84735 us |
 | trimdac_dnl | 0.04089017 LSB | 0.115622 LSB | 0.1167447 LSB | 0.04875453 LSB | 0.1152879 LSB | 0.1123506 LSB | 0.04137835 LSB | 0.1139219 LSB |
 
 ## Block figures
@@ -54,19 +54,19 @@ These are the results of `make crossings`, run on 2026-12-25. It runs `signoff s
 | icmp sink error (%) | under 0.15 | -0.026 | -0.02072 | -0.02168 | -0.01984 | -0.0214 | -0.03232 | -0.02816 | -0.03195 |
 | calcmp delay, rising (ns) | under 1000 | 497.5 | 127.1 | 261 | 507.1 | 258.2 | 436.6 | 839.6 | 745.2 |
 | calcmp delay, falling (ns) | under 1000 | 684.7 | 202.7 | 150.1 | 775.4 | 380.8 | 343.6 | 349.7 | 82.97 |
-| phase margin at 1 uA (deg) | datasheet figure | 65.5 | 59.42 | 68.54 | 57.61 | 53.4 | 54.27 | 53.62 | 48.09 |
-| gain margin at 1 uA (dB) | datasheet figure | 34.94 | 35.7 | 37.16 | 37.34 | 37.6 | 38.42 | 35.38 | 36.98 |
-| gain margin at 20 uA (dB) | at least 10 | 11.32 | 12.48 | 13.08 | 14.12 | 16 | 17.46 | 12.95 | 16.04 |
-| all tied flags high after (us) | under 500 | 135.3 | 38.68 | 58.92 | 125.7 | 64.79 | 72.4 | 130.9 | 49.15 |
+| phase margin at 1 uA (deg) | datasheet figure | 65.47 | 59.4 | 68.52 | 57.56 | 53.36 | 54.24 | 53.59 | 48.05 |
+| gain margin at 1 uA (dB) | datasheet figure | 34.8 | 35.7 | 37.13 | 37.1 | 37.55 | 38.29 | 35.31 | 36.94 |
+| gain margin at 20 uA (dB) | at least 10 | 11.15 | 12.35 | 12.94 | 13.93 | 15.86 | 17.31 | 12.81 | 15.93 |
+| all tied flags high after (us) | under 500 | 135.3 | 38.71 | 59.07 | 125.7 | 66.76 | 73.79 | 130.9 | 49.22 |
 | refok threshold, rising (uA) | under 10 | 3.286 | 4.991 | 5.064 | 3.81 | 5.886 | 5.981 | 3.832 | 5.974 |
 | refok threshold, falling (uA) | at least 1 | 2.176 | 3.382 | 3.313 | 2.374 | 3.828 | 3.917 | 2.449 | 3.911 |
 | core bias start-up, 1 us ramp (us) | under 20 | 2.648 | 2.38 | 3.133 | 3.589 | 3.229 | 3.484 | 3.68 | 3.303 |
 | trim DAC re-mirror change (%) | -1 to 1 | -0.3475 | -0.5836 | -0.5492 | -0.2884 | -0.5399 | -0.5448 | -0.2512 | -0.5871 |
-| output range, 20 uA into 1.1 V (% of reading) | under 1.5 | 0.7454 | 1.129 | 1.257 | 0.4671 | 1.357 | 1.512 | 0.5761 | 1.315 |
+| output range, 20 uA into 1.1 V (% of reading) | under 1.5 | 0.7454 | 1.129 | 1.223 | 0.467 | 1.037 | 1.146 | 0.5761 | 1.277 |
 
 ## Misses
 
-- ss_hot: output range, 20 uA into 1.1 V (% of reading) is 1.512, outside its target (under 1.5)
+No row was missed and every bench printed its figures.
 
 Rows that the specification holds at fewer corners were run here as well. Where they miss, the miss is outside their corners:
 

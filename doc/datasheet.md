@@ -61,7 +61,7 @@ A search fails when refok reads low at edge 3 or 4, when refok falls at any time
 
 From clock edge 3 to edge 11 (16 us at 500 kHz) the trim DAC's output goes to the calibration comparator, so `iout` carries no current, and the sites carry the reference copies (site 1 10 uA, sites 2 to 4 1 uA), so `hot1` is high and the other flags are low. `done` is low and `calfail` keeps its value from the last search. At edge 11 the output returns to `iout` and the sites to their PTAT cells unless `hold` is high.
 
-The trim DAC gives (0.9233 + 0.00505 code) of the core current in normal operation at tt, from the DAC's base and mean step in the model's parameter run at tt (model/firmax_tt.txt, the model bench on commit 6115469), which sets the model's defaults. Its span is 0.923 to 1.080 of the core current there. While the search runs, a quarter-percent slice is dumped, so the search ends on the code nearest the reference. With `hold` high the sites stay on the reference copies after the search, so you can measure the trimmed gain at `iout` against the current you put into `iref`.
+The trim DAC gives (0.9233 + 0.00505 code) of the core current in normal operation at tt, from the DAC's base and mean step in the model's parameter run at tt (model/firmax_tt.txt, the model bench on commit a01a727), which sets the model's defaults. Its span is 0.923 to 1.080 of the core current there. While the search runs, a quarter-percent slice is dumped, so the search ends on the code nearest the reference. With `hold` high the sites stay on the reference copies after the search, so you can measure the trimmed gain at `iout` against the current you put into `iref`.
 
 ## Simulating firmax with its Verilog-A model
 
