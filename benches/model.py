@@ -54,6 +54,9 @@ MISMATCH_SEEDS = [1001 + sample for sample in range(30)]
 DIES = 1000
 DIE_SEED = 2026
 WORKERS = 2
+# The 30 mismatch runs of the core deck are the bench's longest part, so they
+# take four ngspice runs at once.
+SAMPLE_WORKERS = 4
 
 # Block operating points
 CORE_CURRENTS = ["5u", "8u", "12u", "17u"]
@@ -655,7 +658,7 @@ def block_parameters(work, header, netlist, core_open, vdd, every_spread=True):
         return run_blocks(folder, mismatch_header(header, seed, folder), netlist, core_open, vdd,
                           core_only=not every_spread)
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=SAMPLE_WORKERS) as pool:
         samples = list(pool.map(sample, MISMATCH_SEEDS))
     sigma = spreads(samples, CORE + DAC + CALCMP + REFDIST + BIAS if every_spread else CORE)
     for name in sorted(sigma):

@@ -542,7 +542,7 @@ built yet; the specification has no row on it, so it is not in
        comparator states and 65 to 103 ns the re-mirror's output path.
      - minor
      - Not mended, an aim that gates nothing. With the network of F6 the delay
-       is 356 to 551 ns. A loser clamp (lvt W=0.5 L=1 from fb to the
+       is 351 to 574 ns. A loser clamp (lvt W=0.5 L=1 from fb to the
        comparator output) biased from a replica of the switch 40 times wider,
        fed by 0.2 uA of ibias, gave 241 to 329 ns and moved the transition
        mean by at most 0.065% of 20 uA with the margins unchanged, but it
