@@ -28,56 +28,61 @@ The project's sign-off is the command `signoff` (`signoff run signoff/firmax.tom
 
 ## Results
 
-The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` in the run of `.ci/run` on a clean clone of commit cc31a43, which ended in SIGNOFF PASS for both configurations, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The logic rows come from the RTL in Icarus, around the calibration path of the Verilog-A model, and from the OpenROAD flow. The model rows compare the Verilog-A model, with its parameters from block runs at the same corner, against the transistors, and draw 1000 dies of the model.
+The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` in the run of `.ci/run` on a clean clone of commit @@CI@@, which ended in SIGNOFF PASS for both configurations, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The trim DAC rows run the DAC alone from its schematic, fed from a source of 1 Gohm and 0.5 pF and driven through kit buffers. The logic rows come from the RTL in Icarus, around the calibration path of the Verilog-A model, and from the OpenROAD flow. The model rows compare the Verilog-A model, with its parameters from block runs at the same corner, against the transistors, and draw 1000 dies of the model.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | View |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | at most 2 | % of reading | 0.5894 |  |  |  |  | extracted core, other blocks schematic |
-| function | at most 2 | % of reading | 0.5894 | 0.2567 | 0.7276 | 0.7842 | 0.169 | extracted core, other blocks schematic |
-| transition_mean | -2.5 to 2.5 | % of 20 uA | 0.1513 | 0.1966 | 0.1018 | 0.1096 | 0.1972 | extracted core, other blocks schematic |
-| transition_sigma | at most 2.5 | % of 20 uA | 0.4885 | 0.5988 | 0.3974 | 0.3951 | 0.5987 | extracted core, other blocks schematic |
-| gain_error | at most 1 | % of reading | 0.0336 | 0.0637 | 0.17 | 0.0108 | 0.1766 | extracted core, other blocks schematic |
-| gain_error_untrimmed (stretch) | reported | % of reading | 0.4606 | 0.4035 | 1.63 | 0.9833 | 0.2911 | extracted core, other blocks schematic |
-| cal_cycles | at most 12 | cycles | 10 | 10 | 10 | 10 | 10 | extracted core, other blocks schematic |
+| function_tt | at most 2 | % of reading | 0.5121 |  |  |  |  | extracted core, other blocks schematic |
+| function | at most 2 | % of reading | 0.5121 | 0.2805 | 0.9153 | 0.9407 | 0.2565 | extracted core, other blocks schematic |
+| transition_mean | -2.5 to 2.5 | % of 20 uA | -0.1782 | -0.2153 | -0.1594 | -0.1538 | -0.2153 | extracted core, other blocks schematic |
+| transition_sigma | at most 2.5 | % of 20 uA | 0.5728 | 0.7038 | 0.4656 | 0.4638 | 0.7038 | extracted core, other blocks schematic |
+| gain_error | at most 1 | % of reading | 0.2081 | 0.1015 | 0.125 | 0.0628 | 0.1077 | extracted core, other blocks schematic |
+| gain_error_untrimmed (stretch) | reported | % of reading | 0.6717 | 0.394 | 1.64 | 0.9333 | 0.3878 | extracted core, other blocks schematic |
+| cal_cycles | at most 12 | cycles | 11 | 11 | 11 | 11 | 11 | extracted core, other blocks schematic |
 | cal_code | at most 1 | LSB | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
-| power | at most 420 | uW | 350.4 |  |  |  |  | extracted core, other blocks schematic |
-| settle_step | at most 1 | us | 0.6879 | 0.7436 | 0.6415 | 0.6617 | 0.5817 | extracted core, other blocks schematic |
-| overshoot_common | at most 20 | % | 0.3292 | 0.2581 | 0.01784 | 0.02428 | 0.2674 | extracted core, other blocks schematic |
-| settle_common | at most 1 | us | 0.179 | 0.1577 | 0.2135 | 0.2162 | 0.1433 | extracted core, other blocks schematic |
-| loop_phase_margin | at least 45 | deg | 63.48 | 50.63 | 56.67 | 53.75 | 50.76 | extracted core, other blocks schematic |
-| ptat_startup | at most 20 | us | 2.937 | 4.593 | 2.118 | 2.805 | 4.293 | extracted core, other blocks schematic |
-| model_agreement | at most 1 | % of reading | 0.0505 | 0.0367 | 0.0741 | 0.0539 | 0.0364 | Verilog-A model against extracted core, other blocks schematic |
+| power | at most 420 | uW | 375.2 |  |  |  |  | extracted core, other blocks schematic |
+| settle_step | at most 1 | us | 0.779 | 0.8691 | 0.6897 | 0.7165 | 0.6903 | extracted core, other blocks schematic |
+| overshoot_common | at most 20 | % | 0.0003933 | 0.0002889 | 0.0004463 | 0.0004437 | 0.0002879 | extracted core, other blocks schematic |
+| settle_common | at most 1 | us | 0.2129 | 0.2129 | 0.228 | 0.2315 | 0.1986 | extracted core, other blocks schematic |
+| loop_phase_margin | at least 45 | deg | 63.12 | 68.58 | 53.03 | 50.7 | 49.31 | extracted core, other blocks schematic |
+| ptat_startup | at most 20 | us | 2.938 | 4.593 | 2.119 | 2.806 | 4.292 | extracted core, other blocks schematic |
+| model_agreement | at most 1 | % of reading | 0.0515 | 0.0376 | 0.0746 | 0.0553 | 0.0371 | Verilog-A model against extracted core, other blocks schematic |
 | model_yield (stretch) | at least 99 | % | 100 | 100 | 100 | 100 | 100 | Verilog-A model, parameters from extracted core, other blocks schematic |
 | logic_bench | at most 0 | checks | 0 |  |  |  |  | configured |
 | logic_reset | at most 0 | outputs | 0 |  |  |  |  | configured |
-| flow_setup | at least 0 | ns | 1597 |  |  |  |  | configured |
-| flow_hold | at least 0 | ns | 0.2169 |  |  |  |  | configured |
+| flow_setup | at least 0 | ns | 600 |  |  |  |  | configured |
+| flow_hold | at least 0 | ns | 0.2066 |  |  |  |  | configured |
 | flow_route | at most 0 | violations | 0 |  |  |  |  | configured |
 | ptat_current_min | at least 6 | uA | 9.472 | 6.605 | 14.03 | 13.68 | 8.89 | extracted core, other blocks schematic |
 | ptat_current_max | at most 15 | uA | 9.472 | 6.605 | 14.03 | 13.68 | 8.89 | extracted core, other blocks schematic |
 | ptat_current_min_mismatch | at least 6 | uA |  | 6.207 |  |  |  | extracted core, other blocks schematic, worst sample |
 | ptat_current_max_mismatch | at most 15 | uA |  |  | 14.61 |  |  | extracted core, other blocks schematic, worst sample |
-| bias_startup | at most 20 | us | 2.932 | 3.834 | 2.279 | 2.945 | 3.638 | extracted core, other blocks schematic |
+| bias_startup | at most 20 | us | 2.933 | 3.828 | 2.279 | 2.945 | 3.634 | extracted core, other blocks schematic |
 | hot_flags_equal | at least 4 | flags | 4 | 4 | 4 | 4 | 4 | extracted core, other blocks schematic |
 | hot_flags_winner | at least 1 | flags | 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic |
 | hot_flags_losers | at most 0 | flags | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
-| function_iout_range | at most 2 | % of reading |  | 0.4496 |  |  |  | extracted core, other blocks schematic |
-| function_iout_range_fast | at most 2 | % of reading |  |  |  | 1.239 |  | extracted core, other blocks schematic |
-| settle_step_falling | at most 1 | us | 0.7292 | 0.7974 | 0.7011 | 0.7136 | 0.612 | extracted core, other blocks schematic |
-| gain_error_mismatch | at most 1 | % of reading | 0.3526 |  |  |  |  | extracted core, other blocks schematic, worst sample |
-| late_reference | at most 2 | % of reading | 0.5909 | 0.2586 | 1.187 | 0.7866 | 0.6291 | extracted core, other blocks schematic |
-| late_reference_pin | at least 0 | V | 0.8962 | 0.6933 | 1.08 | 0.72 | 0.6933 | extracted core, other blocks schematic |
+| function_iout_range | at most 2 | % of reading |  | 0.4044 |  |  |  | extracted core, other blocks schematic |
+| function_iout_range_fast | at most 2 | % of reading |  |  |  | 1.163 |  | extracted core, other blocks schematic |
+| settle_step_falling | at most 1 | us | 0.8181 | 0.9227 | 0.7148 | 0.7412 | 0.7325 | extracted core, other blocks schematic |
+| loop_gain_margin | at least 10 | dB | 13.65 | 13.35 | 15.63 | 16.53 | 18 | extracted core, other blocks schematic |
+| gain_error_mismatch | at most 1 | % of reading | 0.2393 |  |  |  |  | extracted core, other blocks schematic, worst sample |
+| late_reference | at most 2 | % of reading | 0.5136 | 0.2825 | 1.421 | 0.9433 | 0.7304 | extracted core, other blocks schematic |
+| late_reference_pin | at least 0 | V | 0.8995 | 0.6954 | 1.084 | 0.7235 | 0.6956 | extracted core, other blocks schematic |
 | late_reference_calfail | at most 0 | level | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
-| gated_reference | at most 2 | % of reading | 0.5909 | 0.2586 | 1.187 | 0.7866 | 0.629 | extracted core, other blocks schematic |
+| gated_reference | at most 2 | % of reading | 0.5136 | 0.2824 | 1.421 | 0.9433 | 0.7304 | extracted core, other blocks schematic |
 | reference_absent_calfail | at least 1 | level | 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic |
 | reference_absent_code | at most 0 | LSB | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
 | reference_absent_imax | at most 0.1 | % of reading | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
-| model_agreement_unfitted | at most 1 | % of reading | 0.4516 | 0.2799 | 0.8012 | 0.6102 | 0.3288 | Verilog-A model against extracted core, other blocks schematic |
-| transition error, abs(mean) + sigma | at most 2.5 (stretch 1.5) | % of 20 uA | 0.6398 | 0.7954 | 0.4991 | 0.5047 | 0.7959 | goal of the run |
+| reference_dropout_calfail | at least 1 | level | 1 | 1 | 1 | 1 | 1 | extracted core, other blocks schematic |
+| reference_dropout_code | at most 0 | LSB | 0 | 0 | 0 | 0 | 0 | extracted core, other blocks schematic |
+| trimdac_dnl | at most 0.5 | LSB | 0.08465 | 0.04356 | 0.1154 | 0.1167 | 0.04363 | schematic |
+| trimdac_dnl_mismatch | at most 0.5 | LSB |  | 0.214 |  |  |  | schematic, worst sample |
+| model_agreement_unfitted | at most 1 | % of reading | 0.5708 | 0.3684 | 0.7368 | 0.5649 | 0.3786 | Verilog-A model against extracted core, other blocks schematic |
+| transition error, abs(mean) + sigma | at most 2.5 (stretch 1.5) | % of 20 uA | 0.751 | 0.9191 | 0.6249 | 0.6176 | 0.9191 | goal of the run |
 
-Every row holds at the five corners, and `signoff/pending` is empty. The output range at the fast, hot, low-supply corner (function_iout_range_fast) is met with 1.24% at 20 uA into 1.1 V, since the trim DAC has its own re-mirror of low-overdrive units. The rows late_reference, late_reference_pin, late_reference_calfail and gated_reference run the macro with the reference arriving 10 us after a 1 us supply ramp from a source clamped at vdd, then a calibration, then the reference switched off. The reference_absent rows run a search with the reference absent at `en`, arriving in mid-search (18 us) or after the search (40 us). bias_startup holds the start-up of the core's own bias cell, and settle_step_falling the settling after the hottest site falls from 15 to 5 uA.
+Every row holds at the five corners, and `signoff/pending` is empty. The output range at the fast, hot, low-supply corner (function_iout_range_fast) is met with 1.16% at 20 uA into 1.1 V. The rows late_reference, late_reference_pin, late_reference_calfail and gated_reference run the macro with the reference arriving 10 us after a 1 us supply ramp from a source clamped at vdd, then a calibration, then the reference switched off. The reference_absent rows run a search with the reference absent at `en`, arriving in mid-search (18 us) or after the search (40 us). The reference_dropout rows switch the reference off for 1 us in mid-search, once across the last decision edge (from 22.5 us) and once between the decision edges of bits 3 and 2 (from 17.3 us), and each search ends with `calfail` high and the code from before it kept. bias_startup holds the start-up of the core's own bias cell, and settle_step_falling the settling after the hottest site falls from 15 to 5 uA. loop_gain_margin holds the least gain margin of the loop with four equal sites at 5, 10 and 20 uA. trimdac_dnl holds the trim DAC's worst DNL over its 32 codes, nominally and over 30 mismatch samples at ss_cold.
 
-The model rows check two things. model_agreement compares I_MAX of the model and of the transistors after the same calibration with site 4 at 10 uA. model_agreement_unfitted compares them at points that no block run of the model's parameters uses (site 4 at 6, 15 and 20 uA, `iout` at 0 and 1.1 V, and all 32 codes with site 1 on the reference), so that an error in a block shows there. model_yield draws each die's transition from a normal spread with the mean and sigma of 30 mismatch samples of the core, so it is a normal tail; the bench prints a lower bound beside it (99.6% at ss_cold and ss_cold_lowrc). The transition error is at most 0.80%, within the stretch goal of 1.5% at every corner. The delay to 50% of the rising step (338 to 493 ns) is above the 250 ns that the design aims for; the datasheet gives it with the falling step's undershoot. The transition, the site current over temperature, the step responses, the trim DAC's transfer, the model's calibration histogram and the layout are plotted in the datasheet. The all-four step on the schematic core, as the specification states it, is run by `make design`.
+The model rows check two things. model_agreement compares I_MAX of the model and of the transistors after the same calibration with site 4 at 10 uA. model_agreement_unfitted compares them at points that no block run of the model's parameters uses (site 4 at 6, 15 and 20 uA, `iout` at 0 and 1.1 V, and all 32 codes with site 4 at 17 uA into 1.1 V). It sees the model's structure away from its fitted points (the straight-line slopes, the sums of the DAC's steps and segments, the pin slope). It cannot see a slip inside a block that the block runs measure, because the model is refitted from the slipped circuit and follows it, so such a slip is caught by that block's own row (a trim DAC unit drawn short, for example, by trimdac_dnl). model_yield draws each die's transition from a normal spread with the mean and sigma of 30 mismatch samples of the core, so it is a normal tail. The bench prints beside it a lower bound at 95% confidence on the mean and sigma together (Mood's joint region), which reads 98.0% at ss_cold and ss_cold_lowrc and 99.6% to 100% elsewhere. The transition error is at most 0.92%, within the stretch goal of 1.5% at every corner. The delay to 50% of the rising step (351 to 574 ns) is above the 250 ns that the design aims for; the datasheet gives it with the falling step's undershoot. The transition, the site current over temperature, the step responses, the trim DAC's transfer, the model's calibration histogram and the layout are plotted in the datasheet. The all-four step on the schematic core, as the specification states it, is run by `make design`.
 
 ## Drawn core
 
@@ -87,11 +92,11 @@ The WTA core (four `wta_cell` and `pmirror`) is drawn by one Magic script, `layo
 
 Each input cell is a column of rows, with the Miller capacitor and its zero resistor at the bottom. Cells 1 and 2 are drawn mirrored, so that every cell turns its port spines towards the collecting mirror. In the matched row the input diode M1 and its copies M2 (copy A) and M3 (copy B) are each split in two halves and interdigitated about the centre (M3 M1 M2 M2 M1 M3), with a dummy at each end. The collecting mirror sits above a channel of horizontal lines that join it to the cells. Its units and cascodes are split the same way and placed about the centre with the input in the middle (sum, then outputs 1 to 4 and the trim DAC's output idac outward), with dummies at both ends. The replica unit that biases the cascode gate line pc, with its NMOS pair and the pc diode, sits in two short rows below. Every row has its own tap ring, a substrate ring around NMOS rows and an n-well ring around PMOS rows. Nets leave each device upward or downward to horizontal metal2 tracks, and each net's tracks are joined by one vertical metal3 spine.
 
-`signoff run signoff/wta_core.toml` checks the drawn core on its own and ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `build/netlist/wta_core.spice`, the capacitance extraction, one bench on the extracted netlist at the five corners (row copy_error), and a planted layout fault (`tests/faults/mirror_cascode_gate.patch`, the mirror's cascode gates wired to its gate line sum, caught by LVS). In the clean-clone CI run of commit cc31a43 the core covers 48,284 um2 (figure wta_core.area_um2). The row copy_error (an output copy of the extracted core against the current entering site 1, limit 1% of reading) reads:
+`signoff run signoff/wta_core.toml` checks the drawn core on its own and ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `build/netlist/wta_core.spice`, the capacitance extraction, one bench on the extracted netlist at the five corners (row copy_error), and a planted layout fault (`tests/faults/mirror_cascode_gate.patch`, the mirror's cascode gates wired to its gate line sum, caught by LVS). In the clean-clone CI run of commit @@CI@@ the core covers 48,053 um2 (figure wta_core.area_um2). The row copy_error (an output copy of the extracted core against the current entering site 1, limit 1% of reading) reads:
 
 | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
 |---|---|---|---|---|
-| 0.29% | -0.15% | 0.62% | 0.21% | -0.15% |
+| 0.28% | -0.18% | 0.62% | 0.21% | -0.18% |
 
 In `signoff/firmax.toml` wta_core is listed with its layout, so every bench of the macro simulates its extraction. The loop bench opens the sum node inside whichever netlist of the core the run supplies.
 
@@ -99,7 +104,9 @@ In `signoff/firmax.toml` wta_core is listed with its layout, so every bench of t
 
 `signoff run signoff/firmax.toml` and `signoff run signoff/wta_core.toml` end in SIGNOFF PASS, and `signoff/pending` is empty. The four earlier attempts at the output range, made before the trim DAC had its own re-mirror, are kept in `doc/attempts/` as a record. Power-down and the drawing of the blocks other than the WTA core are not part of the specification and are not built yet.
 
-The crossing runs outside CI are recorded in [doc/crossings.md](doc/crossings.md).
+The delay to 50% of the rising step stays above the 250 ns aim (351 to 574 ns). A loser clamp biased from a replica of the switch reached 241 to 329 ns without moving the transition, but it still missed the aim and held every loser's inverter at its trip point, so it was not kept (doc/failures.md). A dropout of the reference shorter than about 0.2 us does not pull refok low and can move the code with `calfail` low, so the datasheet asks for the reference to stay on from `en` until `done`.
+
+The crossing runs outside CI are recorded in [doc/crossings.md](doc/crossings.md) (`make crossings` on commit a01a727). Every row that the sign-off holds at every corner was met there, and at 1.6 V and 125 C on fs, ss and sf dies the output range at 20 uA into 1.1 V reads 1.28, 1.15 and 1.04%, within the 1.5% that the design allows there.
 
 ## Planted faults
 
@@ -136,7 +143,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
 
-`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone with an empty HOME, the whole of `.ci/run` took 18 minutes and 30 seconds on 8 cores (commit 4159691, which gave the same figures as the run of cc31a43 quoted above), nearly all of it in `signoff run`. The whole of `.ci/run` also passed, with SIGNOFF PASS for both configurations, from a clean clone at `/work/CI Check/Firmax Clone` with an empty HOME (commit 2b605a5, 22 minutes and 58 seconds); there the lock check reads N/A, because that clone has no shared lock beside it.
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone at `/work/CI Run/Firmax Clone` (a path with capitals and a space) with an empty HOME, the whole of `.ci/run` took @@TIME@@ on 8 cores (commit @@CI@@), nearly all of it in `signoff run`; the lock check reads N/A there, because that clone has no shared lock beside it.
 
 The command benches (cal, loop, model and records) copy the logic's Icarus image and the model's OSDI file into each run folder, name them relatively, and quote every include path, because ngspice lowercases an absolute d_cosim path and takes no quoted pre_osdi path. `tests/test_cosim_paths.py` fails on a generated deck that names an absolute image. The cal, model and func benches were run at tt from a clone at `/work/Path Check/Firmax Clone` (commit cc31a43, `signoff sim signoff/firmax.toml cal model func --corner tt -j 3 --out build/sim_paths`), and every row that they feed was met there.
 
@@ -150,7 +157,7 @@ The command benches (cal, loop, model and records) copy the logic's Icarus image
 |---|---|
 | `cells/` | xschem leaf cells and symbols. `wta_cell`, `pmirror`, `trimdac`, `refdist`, `corebias`, `sitesel` and `calcmp` are typed out by the `*_gen.py` scripts beside them; `ptat` is written directly. |
 | `layout/` | The Magic script that draws the WTA core |
-| `model/` | The Verilog-A model of `firmax_core` |
+| `model/` | The Verilog-A model of `firmax_core`, and the tt instance line that sets its defaults (`firmax_tt.txt`, written by `scripts/model_defaults.py`) |
 | `spice/` | The hand-written levels `wta_core`, `firmax_core` and `firmax`, and the logic's bridge `firmax_logic` |
 | `rtl/` | The calibration logic `firmax_cal`, its d_cosim wrapper and the flow settings |
 | `benches/` | ngspice decks and command benches |

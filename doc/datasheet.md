@@ -27,7 +27,7 @@ In normal operation each site current flows through its site selector into an in
 
 The flag `hot` of a cell is high while its switch conducts. What is guaranteed is the flag of a clear winner: when one site rises above the others (by 2 uA in the flags bench), its flag is high and the other three are low. The flags bench reads them 40 us after the change at every corner, and in its records they have switched within about 0.3 us.
 
-At a tie the flags depend on history. A losing comparator sees no input difference at a tie, so it keeps its state, and only the flag of the cell that won last is high at first. The other flags rise as the sharing between the cells drifts. On the nominal die the flags bench reaches two such ties, the end of a calibration and a winner falling back from 12 to 10 uA, and all four flags are high within 52 to 203 us (203 us at ss_cold), and at every corner 500 us after the tie. On a real die the mismatch of the cells (the transition error below) decides which of several sites within about 0.2 uA of each other read high. Use `iout` for the temperature and the flags only as an indication of where the hot spot is.
+At a tie the flags depend on history. A losing comparator sees no input difference at a tie, so it keeps its state, and only the flag of the cell that won last is high at first. The other flags rise as the sharing between the cells drifts. On the nominal die the flags bench reaches two such ties, the end of a calibration and a winner falling back from 12 to 10 uA, and all four flags are high within 37 to 153 us of either tie over the five corners (153 us at ss_cold), and at every corner 500 us after the tie. On a real die the mismatch of the cells (the transition error below) decides which of several sites within about 0.2 uA of each other read high. Use `iout` for the temperature and the flags only as an indication of where the hot spot is.
 
 ## Calibration
 
@@ -104,7 +104,7 @@ The model does not hold:
 
 ## Characteristics
 
-Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit cc31a43, which ended in SIGNOFF PASS), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. The transition rows are over 30 seeded mismatch samples at each corner.
+Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit @@CI@@, which ended in SIGNOFF PASS), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. "Schematic" means the trim DAC alone from its schematic. The transition rows are over 30 seeded mismatch samples at each corner.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -116,44 +116,48 @@ Unless a line says otherwise, the figures below are from `signoff run signoff/fi
 
 | Parameter | Condition | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | Limit | View |
 |---|---|---|---|---|---|---|---|---|
-| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.64% | 0.80% | 0.50% | 0.50% | 0.80% | 2.5% of 20 uA | extracted core |
-| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.59% | 0.26% | 0.73% | 0.78% | 0.17% | 2% | extracted core |
-| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.45% | | 1.24% | | 2% | extracted core |
-| Gain error after calibration | site 1 on the reference | 0.03% | 0.06% | 0.17% | 0.01% | 0.18% | 1% | extracted core |
-| Gain error after calibration, 10 mismatch samples | worst sample | 0.35% | | | | | 1% | extracted core |
-| Gain error before calibration | code 16 | 0.46% | 0.40% | 1.63% | 0.98% | 0.29% | reported | extracted core |
-| Calibration, en to done | 500 kHz clock | 10 cycles | 10 | 10 | 10 | 10 | 12 cycles | extracted core |
+| Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.75% | 0.92% | 0.62% | 0.62% | 0.92% | 2.5% of 20 uA | extracted core |
+| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.51% | 0.28% | 0.92% | 0.94% | 0.26% | 2% | extracted core |
+| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.40% | | 1.16% | | 2% | extracted core |
+| Gain error after calibration | site 1 on the reference | 0.21% | 0.10% | 0.13% | 0.06% | 0.11% | 1% | extracted core |
+| Gain error after calibration, 10 mismatch samples | worst sample | 0.24% | | | | | 1% | extracted core |
+| Gain error before calibration | code 16 | 0.67% | 0.39% | 1.64% | 0.93% | 0.39% | reported | extracted core |
+| Calibration, en to done | 500 kHz clock | 11 cycles | 11 | 11 | 11 | 11 | 12 cycles | extracted core |
 | Search code against an exhaustive sweep | | 0 LSB | 0 | 0 | 0 | 0 | 1 LSB | extracted core |
-| I_MAX error after a late reference | reference 10 us after a 1 us supply ramp, source clamped at vdd, then calibration | 0.59% | 0.26% | 1.19% | 0.79% | 0.63% | 2% | extracted core |
-| I_MAX error with the reference gated off | after that calibration | 0.59% | 0.26% | 1.19% | 0.79% | 0.63% | 2% | extracted core |
-| iref pin below vdd | least margin, supply ramp to reference off | 0.90 V | 0.69 V | 1.08 V | 0.72 V | 0.69 V | above 0 V | extracted core |
+| Trim DAC, worst DNL | 32 codes at 10 uA into 0.6 V | 0.08 LSB | 0.04 LSB | 0.12 LSB | 0.12 LSB | 0.04 LSB | 0.5 LSB | schematic |
+| Trim DAC, worst DNL over 30 mismatch samples | worst sample | | 0.21 LSB | | | | 0.5 LSB | schematic |
+| I_MAX error after a late reference | reference 10 us after a 1 us supply ramp, source clamped at vdd, then calibration | 0.51% | 0.28% | 1.42% | 0.94% | 0.73% | 2% | extracted core |
+| I_MAX error with the reference gated off | after that calibration | 0.51% | 0.28% | 1.42% | 0.94% | 0.73% | 2% | extracted core |
+| iref pin below vdd | least margin, supply ramp to reference off | 0.90 V | 0.70 V | 1.08 V | 0.72 V | 0.70 V | above 0 V | extracted core |
 | Reference absent at en, or arriving in mid-search | calfail, code change, I_MAX shift | 1, 0 LSB, 0% | same | same | same | same | 1, 0 LSB, 0.1% | extracted core |
-| I_MAX error after such a failed search | code 16 kept, untrimmed | 0.08% | 0.71% | 0.72% | 0.19% | 0.63% | reported | extracted core |
-| Settling to 1%, rising step | one site 5 to 15 uA, another at 10 uA | 0.69 us | 0.74 us | 0.64 us | 0.66 us | 0.58 us | 1 us | extracted core |
-| Settling to 1%, falling step | the same site back from 15 to 5 uA | 0.73 us | 0.80 us | 0.70 us | 0.71 us | 0.61 us | 1 us | extracted core |
-| Delay to 50%, rising step | | 415 ns | 493 ns | 338 ns | 360 ns | 395 ns | 250 ns aim | extracted core |
-| Delay to 50%, falling step | | 79 ns | 67 ns | 101 ns | 101 ns | 67 ns | reported | extracted core |
-| Undershoot of the falling step | lowest I_MAX, below the held 10 uA | 5.12 uA | 4.99 uA | 6.20 uA | 5.89 uA | 4.86 uA | reported | extracted core |
-| Overshoot | all sites 10 to 20 uA | 0.3% | 0.3% | 0.0% | 0.0% | 0.3% | 20% | extracted core |
-| Settling to 1% | all sites 10 to 20 uA | 0.18 us | 0.16 us | 0.21 us | 0.22 us | 0.14 us | 1 us | extracted core |
-| Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 63.5 deg | 50.6 deg | 56.7 deg | 53.8 deg | 50.8 deg | 45 deg | extracted core |
+| Reference off for 1 us in mid-search | across the last decision edge, or between two decision edges: calfail, code change | 1, 0 LSB | same | same | same | same | 1, 0 LSB | extracted core |
+| I_MAX error after such a failed search | code 16 kept, untrimmed | 0.03% | 0.75% | 0.55% | 0.03% | 0.73% | reported | extracted core |
+| Settling to 1%, rising step | one site 5 to 15 uA, another at 10 uA | 0.78 us | 0.87 us | 0.69 us | 0.72 us | 0.69 us | 1 us | extracted core |
+| Settling to 1%, falling step | the same site back from 15 to 5 uA | 0.82 us | 0.92 us | 0.71 us | 0.74 us | 0.73 us | 1 us | extracted core |
+| Delay to 50%, rising step | | 461 ns | 574 ns | 352 ns | 377 ns | 465 ns | 250 ns aim | extracted core |
+| Delay to 50%, falling step | | 82 ns | 74 ns | 96 ns | 97 ns | 73 ns | reported | extracted core |
+| Undershoot of the falling step | lowest I_MAX, below the held 10 uA | 5.28 uA | 5.13 uA | 5.82 uA | 5.57 uA | 5.08 uA | reported | extracted core |
+| Overshoot | all sites 10 to 20 uA | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 20% | extracted core |
+| Settling to 1% | all sites 10 to 20 uA | 0.21 us | 0.21 us | 0.23 us | 0.23 us | 0.20 us | 1 us | extracted core |
+| Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 63.1 deg | 68.6 deg | 53.0 deg | 50.7 deg | 49.3 deg | 45 deg | extracted core |
+| Loop gain margin | four equal inputs, least of 5, 10 and 20 uA | 13.7 dB | 13.4 dB | 15.6 dB | 16.5 dB | 18.0 dB | 10 dB | extracted core |
 | PTAT start-up to 95% | 1 us supply ramp, slowest site | 2.9 us | 4.6 us | 2.1 us | 2.8 us | 4.3 us | 20 us | extracted core |
 | Core bias start-up to 95% | 1 us supply ramp | 2.9 us | 3.8 us | 2.3 us | 2.9 us | 3.6 us | 20 us | extracted core |
 | Site current | nominal die | 9.47 uA | 6.61 uA | 14.03 uA | 13.68 uA | 8.89 uA | 6 to 15 uA | extracted core |
 | Site current over mismatch | 30 samples, four sites each | | 6.21 uA least | 14.61 uA most | | | 6 to 15 uA | extracted core |
-| Time for all tied flags to rise | nominal die | 83 us | 131 us | 26 us | 43 us | 110 us | 500 us | extracted core |
-| Supply power after calibration | sites on their PTAT cells | 350 uW | | | | | 420 uW at tt | extracted core |
-| Model against transistors | I_MAX after calibration, site 4 at 10 uA | 0.051% | 0.037% | 0.074% | 0.054% | 0.036% | 1% | model against extracted core |
-| Model against transistors, site 4 at 6, 15 and 20 uA | at the calibrated code | 0.15, 0.13, 0.45% | 0.09, 0.07, 0.28% | 0.22, 0.24, 0.80% | 0.18, 0.21, 0.61% | 0.11, 0.09, 0.33% | 1% | model against extracted core |
-| Model against transistors, iout at 0 and 1.1 V | site 4 at 10 uA | 0.06, 0.06% | 0.07, 0.03% | 0.07, 0.08% | 0.06, 0.10% | 0.07, 0.03% | 1% | model against extracted core |
-| Model against transistors, every code | site 1 on the reference, largest | 0.05% | 0.04% | 0.06% | 0.04% | 0.04% | 1% | model against extracted core |
+| Time for all tied flags to rise | nominal die | 102 us | 153 us | 37 us | 54 us | 128 us | 500 us | extracted core |
+| Supply power after calibration | sites on their PTAT cells | 375 uW | | | | | 420 uW at tt | extracted core |
+| Model against transistors | I_MAX after calibration, site 4 at 10 uA | 0.052% | 0.038% | 0.075% | 0.055% | 0.037% | 1% | model against extracted core |
+| Model against transistors, site 4 at 6, 15 and 20 uA | at the calibrated code | 0.18, 0.14, 0.52% | 0.11, 0.06, 0.26% | 0.16, 0.20, 0.74% | 0.13, 0.15, 0.52% | 0.11, 0.07, 0.28% | 1% | model against extracted core |
+| Model against transistors, iout at 0 and 1.1 V | site 4 at 10 uA | 0.05, 0.05% | 0.05, 0.04% | 0.07, 0.08% | 0.06, 0.07% | 0.05, 0.04% | 1% | model against extracted core |
+| Model against transistors, every code | site 4 at 17 uA into 1.1 V, largest | 0.57% | 0.37% | 0.68% | 0.56% | 0.38% | 1% | model against extracted core |
 | Code found by the model and by the transistors | same calibration | 15, 15 | 17, 17 | 13, 13 | 14, 14 | 17, 17 | | model against extracted core |
 | Model yield of the transition row | 1000 drawn dies within 10 uA +- 0.5 uA | 100% | 100% | 100% | 100% | 100% | 99% (stretch) | model |
-| Lower bound of that yield | normal tail at the upper 95% bound of the 30-sample sigma | 100.0% | 99.6% | 100.0% | 100.0% | 99.6% | reported | model |
+| Lower bound of that yield | 95% confidence on mean and sigma together | 99.6% | 98.0% | 100.0% | 100.0% | 98.0% | reported | model |
 
-The model's yield is a normal tail: each die's transition is drawn from a normal spread with the mean and sigma of 30 mismatch samples of the core at that corner, not counted from transistor runs. The largest difference between the model and the transistors is at 20 uA (0.80% at ff_hot), because the model's gain is a straight line fitted from 5 to 17 uA and the transistors' gain curves above it.
+The model's yield is a normal tail: each die's transition is drawn from a normal spread with the mean and sigma of 30 mismatch samples of the core at that corner, not counted from transistor runs. Its lower bound takes the uncertainty of both the mean and the sigma of those 30 samples into account, and at ss_cold it reads 98.0%, below the 99% that the stretch row asks of the yield itself. The largest difference between the model and the transistors is at 20 uA (0.74% at ff_hot), because the model's gain is a straight line fitted from 5 to 17 uA and the transistors' gain curves above it, and over the code sweep at 17 uA into 1.1 V (0.68% at ff_hot), where the DAC's deeper stacks give up a little of their share as the pin voltage rises.
 
-The delay to 50% of the rising step exceeds the 250 ns of Table III in "A Modular Current-Mode High-Precision Winner-Take-All Circuit" at every corner, which this design takes as an aim. Most of it is the losing comparator of the stepped cell slewing out of its clamp before its switch turns on.
+The delay to 50% of the rising step exceeds the 250 ns of Table III in "A Modular Current-Mode High-Precision Winner-Take-All Circuit" at every corner, which this design takes as an aim. Most of it is the losing comparator of the stepped cell slewing out of its clamp before its switch turns on, and 66 to 98 ns of it is the trim DAC's re-mirror charging its gate line.
 
 The loop margin at 1 uA is reported and not held to 45 degrees.
 
@@ -163,14 +167,14 @@ The model bench's block runs in the same run give these parameters (printed by `
 
 | Parameter | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
 |---|---|---|---|---|---|
-| Core gain, sum over winning input | 1.0030 | 0.9974 | 1.0070 | 1.0027 | 0.9979 |
-| Core gain spread, one sigma (%) | 0.80 | 1.00 | 0.65 | 0.65 | 1.00 |
-| Transition offset (nA) | -2.9 | -2.9 | -8.8 | -6.8 | -2.9 |
-| Transition spread, one sigma (nA) | 109.6 | 137.5 | 88.0 | 87.6 | 137.4 |
-| DAC base (of its input current) | 0.9249 | 0.9234 | 0.9317 | 0.9301 | 0.9236 |
-| DAC LSB, bit 0 (%) | 0.473 | 0.469 | 0.467 | 0.467 | 0.469 |
-| DAC bit 4 over 16 bit-0 steps | 1.018 | 1.019 | 1.031 | 1.029 | 1.019 |
-| Half-LSB slice (%) | 0.235 | 0.231 | 0.232 | 0.231 | 0.231 |
+| Core gain, sum over winning input | 1.0032 | 0.9977 | 1.0072 | 1.0029 | 0.9980 |
+| Core gain spread, one sigma (%) | 0.97 | 1.19 | 0.79 | 0.78 | 1.19 |
+| Transition offset (nA) | -2.9 | -2.9 | -6.8 | -6.8 | -2.9 |
+| Transition spread, one sigma (nA) | 114.7 | 142.7 | 92.6 | 92.9 | 142.7 |
+| DAC base (of the sum current) | 0.9233 | 0.9215 | 0.9260 | 0.9238 | 0.9209 |
+| DAC LSB, bit 0 (%) | 0.518 | 0.497 | 0.537 | 0.536 | 0.497 |
+| DAC segment 2 over 8 bit-0 steps | 0.971 | 0.984 | 0.962 | 0.961 | 0.984 |
+| Half-LSB slice (%) | 0.264 | 0.251 | 0.276 | 0.275 | 0.251 |
 | Site 1 reference copy | 1.0002 | 0.9991 | 1.0013 | 1.0006 | 0.9994 |
 | icmp sink copy | 0.9999 | 0.9998 | 1.0000 | 0.9999 | 0.9998 |
 | Calibration comparator offset (nA) | 0.01 | 0.00 | -1.52 | 1.11 | 0.00 |
@@ -179,28 +183,28 @@ The model bench's block runs in the same run give these parameters (printed by `
 
 ### Records on the model
 
-`make records` runs two records too long for CI on the model at the typical corner, with 1000 dies drawn from the block parameters and their spreads over 30 mismatch samples (the yield figure's dies). Its last run, on the present circuits, is in [records.md](records.md), which names its run folder and commit (d3e7c9f).
+`make records` runs two records too long for CI on the model at the typical corner, with 1000 dies drawn from the 30 sampled parameter vectors of the block runs (each die the samples' mean plus a normal combination of their deviations, so the dies keep the samples' covariance, and the DAC's steps, which share the re-mirror, move together as on transistors). Its last run is in [records.md](records.md), which names its run folder and commit (a01a727, the present circuits).
 
 | Record | Figure | Value |
 |---|---|---|
-| Trim DAC linearity | DNL, worst of 1000 dies / 99th percentile | 1.10 / 0.89 LSB |
-| | INL, worst / 99th percentile | 0.55 / 0.46 LSB |
-| | dies monotonic | 99.8% |
-| Calibration with the logic in d_cosim | dies on their nearest code / within 1 LSB | 68.1% / 99.8% |
-| | gain error after calibration, mean and sigma | 0.00% and 0.24% of reading |
-| | largest gain error | 0.92% of reading (limit 1%) |
+| Trim DAC linearity | DNL, worst of 1000 dies / 99th percentile | 0.40 / 0.28 LSB |
+| | INL, worst / 99th percentile | 0.22 / 0.19 LSB |
+| | dies monotonic | 100% |
+| Calibration with the logic in d_cosim | dies on their nearest code / within 1 LSB | 72.4% / 100% |
+| | gain error after calibration, mean and sigma | -0.05% and 0.23% of reading |
+| | largest gain error | 0.72% of reading (limit 1%) |
 
-Two of the 1000 drawn dies have a trim DAC that falls at the carry into bit 4, and their searches end 2 LSB from the nearest code (16 against 14, 17 against 15), still within 1% of reading. The record draws each DAC step on its own from its spread, so it counts such dies only as well as 30 samples give the spread of each step.
+Every drawn die's trim DAC is monotonic and every die ends within 1 LSB of its nearest code. An earlier record drew each DAC step on its own and counted 2 dies of 1000 that fell at the carry into bit 4; that draw ignored the steps' correlation, and the segmented DAC has no such carry (doc/failures.md, Trim DAC carry in the model records).
 
 ## Crossings
 
-Each block's shortest bench was also run at seven crossings of the specification's ranges that the five corners leave out (slow and cold at 1.98 V, fast and hot with high passives at both supplies, and sf and fs at 1.6 V at both temperature ends), in the run of `make crossings` on commit a0e43b7 with the present circuits. Every row that the sign-off holds at every corner was met there. The power row, which the specification holds at the typical corner only, reads 534 uW at fast, hot, 1.98 V with high passives, and the trim DAC's re-mirror changes by 1.19% over 10 to 20 uA and 0 to 1.1 V at fs_hot (fast NMOS, slow PMOS, 1.6 V, 125 C), against the 1% that the design allows it at the five corners. The results are in [crossings.md](crossings.md).
+Each block's shortest bench was also run at eight crossings of the specification's ranges that the five corners leave out (slow and cold at 1.98 V, fast and hot with high passives at both supplies, sf and fs at 1.6 V at both temperature ends, and ss at 1.6 V and 125 C), in the run of `make crossings` on commit a01a727 with the present circuits. Every row that the sign-off holds at every corner was met there. The power row, which the specification holds at the typical corner only, reads 583 uW at fast, hot, 1.98 V with high passives. The results are in [crossings.md](crossings.md).
 
-The output range is tightest at that crossing. The func bench at fs_hot with site 4 at 18 and 20 uA and `iout` at 0 and 1.1 V (`signoff sim signoff/crossings/firmax.toml func --corner fs_hot --samples 0 --out build/sim_fs_hot_func`, commit d3e7c9f) reads 1.29, 1.66, 1.53 and 2.00% (1.997%) against 2%, and 1.35% at 18 uA into 0.6 V. A die that is fast for NMOS and slow for PMOS at 125 C and 1.6 V meets the output range with almost no margin into 1.1 V at 20 uA. The cause is the re-mirror figure above, and the next revision of the trim DAC takes it up.
+The output range is tightest at 1.6 V and 125 C. With site 4 at 20 uA into 1.1 V, the func bench reads 1.28% on an fs die, 1.15% on an ss die and 1.04% on an sf die there, within the 1.5% that the design allows at these crossings, and the trim DAC's re-mirror changes by -0.59, -0.54 and -0.54% from 10 to 20 uA (within 1%). The gain margin of the loop is least at ss, 1.98 V, -40 C (11.1 dB at 20 uA, with 76 degrees of phase margin).
 
 ## Curves
 
-Every curve is drawn by `make plots` from fresh runs, and each picture carries the command and the run folders that made it: `signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots` for the transistor curves (extracted core, other blocks schematic, no mismatch), and `make records` for the model's calibration histogram. The figures quoted here are from the run of `make plots` on commit d3e7c9f, whose circuits are those of the CI run above.
+Every curve is drawn by `make plots` from fresh runs, and each picture carries the command and the run folders that made it: `signoff sim signoff/firmax.toml step allstep cal xcurve ptat_temp --samples 0 -j 2 --out build/sim_plots` for the transistor curves (extracted core, other blocks schematic, no mismatch), and `make records` for the model's calibration histogram. The figures quoted here are from the run of `make plots` on commit a01a727, whose circuits are those of the CI run above.
 
 ![I_MAX against the swept input near the transition](transition.png)
 
@@ -212,15 +216,15 @@ Each PTAT cell's current into its selector and cell input from -40 to 125 C (ben
 
 ![I_MAX after a step of one site and of all four sites](steps.png)
 
-Site 1 steps from 5 to 15 uA at 1 us with site 2 held at 10 uA, and back to 5 uA at 4 us. The rising step settles to 1% in 0.58 to 0.74 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. On the falling step I_MAX follows the falling site below the held 10 uA, to 4.9 to 6.2 uA, until the held cell's comparator switches it in, and settles in 0.61 to 0.80 us. All four sites stepped together settle in about 0.2 us. `make design` runs the same four-site step on the schematic core as well.
+Site 1 steps from 5 to 15 uA at 1 us with site 2 held at 10 uA, and back to 5 uA at 4 us. The rising step settles to 1% in 0.69 to 0.87 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. On the falling step I_MAX follows the falling site below the held 10 uA, to 5.1 to 5.8 uA, until the held cell's comparator switches it in, and settles in 0.71 to 0.92 us. All four sites stepped together settle in about 0.2 us. `make design` runs the same four-site step on the schematic core as well.
 
 ![Trim DAC transfer](trim.png)
 
-The trim DAC's transfer is the exhaustive sweep of the cal bench, site 1 on the reference. It is monotonic at every corner, and its span covers the untrimmed gain error at each corner.
+The trim DAC's transfer is the exhaustive sweep of the cal bench, site 1 on the reference. It is monotonic at every corner, with no step at the carries into the segments (codes 8, 16 and 24), and its span covers the untrimmed gain error at each corner.
 
 ![Calibration of 1000 drawn dies on the model](calibration.png)
 
-The calibration record of `make records`: 1000 dies of the Verilog-A model, drawn at the typical corner from the block parameters and their mismatch spreads, each calibrated by the logic in d_cosim. All but two dies end within 1 LSB of their nearest code (99.8%), and every die within 0.92% of reading.
+The calibration record of `make records`: 1000 dies of the Verilog-A model, drawn at the typical corner from the sampled parameter vectors, each calibrated by the logic in d_cosim. Every die ends within 1 LSB of its nearest code and within 0.72% of reading.
 
 ![Worst DNL and INL of each drawn die](records_linearity.png)
 
