@@ -28,7 +28,7 @@ The project's sign-off is the command `signoff` (`signoff run signoff/firmax.tom
 
 ## Results
 
-The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` in the run of `.ci/run` on a clean clone of commit @@CI@@, which ended in SIGNOFF PASS for both configurations, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The trim DAC rows run the DAC alone from its schematic, fed from a source of 1 Gohm and 0.5 pF and driven through kit buffers. The logic rows come from the RTL in Icarus, around the calibration path of the Verilog-A model, and from the OpenROAD flow. The model rows compare the Verilog-A model, with its parameters from block runs at the same corner, against the transistors, and draw 1000 dies of the model.
+The table below is printed by `scripts/results_table.py` from the report of `signoff run signoff/firmax.toml` in the run of `.ci/run` on a clean clone of commit 8e777c0, which ended in SIGNOFF PASS for both configurations, and gives the worst value of each row at each corner. Every analog figure comes from ngspice 45 with the WTA core simulated from the netlist that Magic extracts from its layout (capacitance only) and the other blocks from their schematics, with junction areas and estimated wire loads between the blocks; the View column says so. The report labels these runs "schematic" because most blocks are schematics, and the table reads each run's netlist to show that the core in it was the extraction. The transition rows are the mean and sigma over 30 seeded mismatch samples at each corner, and their last line is the error that the specification bounds. The trim DAC rows run the DAC alone from its schematic, fed from a source of 1 Gohm and 0.5 pF and driven through kit buffers. The logic rows come from the RTL in Icarus, around the calibration path of the Verilog-A model, and from the OpenROAD flow. The model rows compare the Verilog-A model, with its parameters from block runs at the same corner, against the transistors, and draw 1000 dies of the model.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | View |
 |---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ The WTA core (four `wta_cell` and `pmirror`) is drawn by one Magic script, `layo
 
 Each input cell is a column of rows, with the Miller capacitor and its zero resistor at the bottom. Cells 1 and 2 are drawn mirrored, so that every cell turns its port spines towards the collecting mirror. In the matched row the input diode M1 and its copies M2 (copy A) and M3 (copy B) are each split in two halves and interdigitated about the centre (M3 M1 M2 M2 M1 M3), with a dummy at each end. The collecting mirror sits above a channel of horizontal lines that join it to the cells. Its units and cascodes are split the same way and placed about the centre with the input in the middle (sum, then outputs 1 to 4 and the trim DAC's output idac outward), with dummies at both ends. The replica unit that biases the cascode gate line pc, with its NMOS pair and the pc diode, sits in two short rows below. Every row has its own tap ring, a substrate ring around NMOS rows and an n-well ring around PMOS rows. Nets leave each device upward or downward to horizontal metal2 tracks, and each net's tracks are joined by one vertical metal3 spine.
 
-`signoff run signoff/wta_core.toml` checks the drawn core on its own and ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `build/netlist/wta_core.spice`, the capacitance extraction, one bench on the extracted netlist at the five corners (row copy_error), and a planted layout fault (`tests/faults/mirror_cascode_gate.patch`, the mirror's cascode gates wired to its gate line sum, caught by LVS). In the clean-clone CI run of commit @@CI@@ the core covers 48,053 um2 (figure wta_core.area_um2). The row copy_error (an output copy of the extracted core against the current entering site 1, limit 1% of reading) reads:
+`signoff run signoff/wta_core.toml` checks the drawn core on its own and ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `build/netlist/wta_core.spice`, the capacitance extraction, one bench on the extracted netlist at the five corners (row copy_error), and a planted layout fault (`tests/faults/mirror_cascode_gate.patch`, the mirror's cascode gates wired to its gate line sum, caught by LVS). In the clean-clone CI run of commit 8e777c0 the core covers 48,053 um2 (figure wta_core.area_um2). The row copy_error (an output copy of the extracted core against the current entering site 1, limit 1% of reading) reads:
 
 | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc |
 |---|---|---|---|---|
@@ -143,7 +143,7 @@ The PDK is sky130A under `PDK_ROOT` (default `/opt/pdk`).
 
 `make` builds the netlists from the schematics and the Icarus image of the logic, then runs the main job: the whole circuit (func bench) at the typical corner, printing its figures.
 
-`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone at `/work/CI Run/Firmax Clone` (a path with capitals and a space) with an empty HOME, the whole of `.ci/run` took @@TIME@@ on 8 cores (commit @@CI@@), nearly all of it in `signoff run`; the lock check reads N/A there, because that clone has no shared lock beside it.
+`make test` runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails unless the last line of each run is `SIGNOFF PASS` or `SIGNOFF OPEN`. CI (`.ci/run`) installs the Python packages, checks that the tools are there and calls `make test`. On a clean clone at `/work/CI Run/Firmax Clone` (a path with capitals and a space) with an empty HOME, the whole of `.ci/run` took 30 minutes and 3 seconds on 8 cores (commit 8e777c0), at the 30 minutes that CI aims at, nearly all of it in `signoff run` (17 minutes for the rows and 12 for the planted faults, most of that the model bench rerun at each corner for `site_dump_gate.patch`); the lock check reads N/A there, because that clone has no shared lock beside it.
 
 The command benches (cal, loop, model and records) copy the logic's Icarus image and the model's OSDI file into each run folder, name them relatively, and quote every include path, because ngspice lowercases an absolute d_cosim path and takes no quoted pre_osdi path. `tests/test_cosim_paths.py` fails on a generated deck that names an absolute image. The cal, model and func benches were run at tt from a clone at `/work/Path Check/Firmax Clone` (commit cc31a43, `signoff sim signoff/firmax.toml cal model func --corner tt -j 3 --out build/sim_paths`), and every row that they feed was met there.
 

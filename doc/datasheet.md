@@ -104,7 +104,7 @@ The model does not hold:
 
 ## Characteristics
 
-Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit @@CI@@, which ended in SIGNOFF PASS), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. "Schematic" means the trim DAC alone from its schematic. The transition rows are over 30 seeded mismatch samples at each corner.
+Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit 8e777c0, which ended in SIGNOFF PASS), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. "Schematic" means the trim DAC alone from its schematic. The transition rows are over 30 seeded mismatch samples at each corner.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
