@@ -589,3 +589,10 @@ built yet; the specification has no row on it, so it is not in
      - refabsent (reference_absent_calfail, reference_absent_code,
        reference_absent_imax with the reference arriving at 18 and 40 us) at
        the five corners; rtl (logic_bench).
+   * - H1
+     - Sites 2 to 4 exceed 2% I_MAX error on mismatch samples; a code kept
+       across temperature exceeds 1% gain error; a site just below the held
+       one slows falling-step settling past 1 us.
+     - moderate
+     - Datasheet states them.
+     - None needed.

@@ -2,7 +2,7 @@
 
 firmax reports the hottest of four sites on a SKY130 die as a current. You place one PTAT cell at each site and the core near them. The core passes the largest site current to `iout`, so a single ADC channel or comparator on `iout` sees the hottest spot at all times, including short local hot spots that a multiplexed scan would miss.
 
-The site current is about 9.5 uA at 27 C on a typical die and rises with temperature (6.6 uA at -40 C on a slow die with high passives, 14.0 to 14.1 uA at 125 C with low passives). After calibration the gain from the hottest site current to `iout` is one, within the limits below.
+The site current is about 9.5 uA at 27 C on a typical die and rises with temperature (6.6 uA at -40 C on a slow die with high passives, 14.0 to 14.1 uA at 125 C with low passives). After calibration the gain from the current of site 1 to `iout` is one, within the limits below, at the temperature and supply at which the search ran (Calibration). The gain from sites 2 to 4 differs from it by the mismatch of the core's cells (Operation).
 
 ## Pins
 
@@ -23,6 +23,8 @@ The site current is about 9.5 uA at 27 C on a typical die and rises with tempera
 
 In normal operation each site current flows through its site selector into an input cell of the core. The input cell mirrors the current twice. One copy is compared with the common output of the collecting mirror, and the other is switched onto the mirror's input by the comparator. A cell whose current exceeds the common current switches its copy in, so the common current rises to the largest input and every other cell switches off. A fifth output of the collecting mirror carries a copy of the common current to the trim DAC. The DAC mirrors it again into standard-Vt units of four times the mirror unit's W/L, whose low overdrive leaves room for the unit, its cascode and the steering switch below 1.1 V on `iout` at 1.6 V, and its scaled output leaves at `iout`. Bits 0 to 2 of the trim code switch binary branches, and trim[4:3] switches three equal segments of 8 LSB in thermometer code through kit logic cells inside the DAC, so the DAC is monotonic by construction. The comparators and the calibration comparator are self-biased. A self-biased cell (corebias) feeds the flag detectors' loads, the reference detector and the reference distribution's cascode line, so the core runs without the reference.
 
+The search trims the path through site 1 alone. Each cell's copy mirrors and its output of the collecting mirror carry their own mismatch, so on a real die the gain from sites 2 to 4 differs from that of site 1 by an amount of the order of the core gain spread in the model parameter table below, and on some mismatch samples the I_MAX error from those sites fails the 2% limit of the I_MAX error rows, which are for the nominal die.
+
 ## Winner flags
 
 The flag `hot` of a cell is high while its switch conducts. What is guaranteed is the flag of a clear winner: when one site rises above the others (by 2 uA in the flags bench), its flag is high and the other three are low. The flags bench reads them 40 us after the change at every corner, and in its records they have switched within about 0.3 us.
@@ -41,6 +43,8 @@ Assert `rst_n` low for at least one clock after power-up, then give `en` a risin
 | 5 to 9 | the comparator decides bits 4 down to 0 |
 | 10 | the lost-reference flag is disarmed and enters its synchroniser |
 | 11 | the output returns to `iout`, the sites return to their PTAT cells unless `hold` is high, and `done` rises, or the code from before the search is restored and `calfail` rises |
+
+The code is kept until the next search, and at a fixed code the gain of the path moves with temperature and supply, so the gain figures after calibration hold at the temperature and supply at which the search ran: a typical die calibrated at one end of the temperature range and used at the other fails the 1% gain figure. Give `en` another rising edge after the die's temperature or supply has moved, to trim again; `iout` carries no current while that search runs.
 
 ### The reference and a failed search
 
@@ -104,7 +108,7 @@ The model does not hold:
 
 ## Characteristics
 
-Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit 8e777c0, which ended in SIGNOFF PASS), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. "Schematic" means the trim DAC alone from its schematic. The transition rows are over 30 seeded mismatch samples at each corner.
+Unless a line says otherwise, the figures below are from `signoff run signoff/firmax.toml` as CI runs it (`.ci/run` on a clean clone of commit 8e777c0, which ended in SIGNOFF PASS), in ngspice 45. The View column says what each figure was simulated on. "Extracted core" means the WTA core from the netlist that Magic extracts from its layout (capacitance only), with the other blocks from their schematics with junction areas and estimated wire loads between the blocks. "Model" means the Verilog-A model with its parameters from block runs of that view at the same corner. "Schematic" means the trim DAC alone from its schematic. The transition rows are over 30 seeded mismatch samples at each corner, a row that names samples or drawn dies is over them, and every other row, the I_MAX error rows among them, is on the nominal die.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -117,8 +121,8 @@ Unless a line says otherwise, the figures below are from `signoff run signoff/fi
 | Parameter | Condition | tt | ss_cold | ff_hot | ff_hot_lowvdd | ss_cold_lowrc | Limit | View |
 |---|---|---|---|---|---|---|---|---|
 | Transition error, abs(mean) + sigma | site 2 swept past site 1 at 10 uA, 30 samples | 0.75% | 0.92% | 0.62% | 0.62% | 0.92% | 2.5% of 20 uA | extracted core |
-| I_MAX error after calibration | sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.51% | 0.28% | 0.92% | 0.94% | 0.26% | 2% | extracted core |
-| I_MAX error, iout at 0 V and 1.1 V | site 4 at 18 and 20 uA, worst case | | 0.40% | | 1.16% | | 2% | extracted core |
+| I_MAX error after calibration | nominal die, sites 1 to 3 on PTAT cells, site 4 at 18 uA, iout at 0.6 V | 0.51% | 0.28% | 0.92% | 0.94% | 0.26% | 2% | extracted core |
+| I_MAX error, iout at 0 V and 1.1 V | nominal die, site 4 at 18 and 20 uA, worst case | | 0.40% | | 1.16% | | 2% | extracted core |
 | Gain error after calibration | site 1 on the reference | 0.21% | 0.10% | 0.13% | 0.06% | 0.11% | 1% | extracted core |
 | Gain error after calibration, 10 mismatch samples | worst sample | 0.24% | | | | | 1% | extracted core |
 | Gain error before calibration | code 16 | 0.67% | 0.39% | 1.64% | 0.93% | 0.39% | reported | extracted core |
@@ -132,11 +136,11 @@ Unless a line says otherwise, the figures below are from `signoff run signoff/fi
 | Reference absent at en, or arriving in mid-search | calfail, code change, I_MAX shift | 1, 0 LSB, 0% | same | same | same | same | 1, 0 LSB, 0.1% | extracted core |
 | Reference off for 1 us in mid-search | across the last decision edge, or between two decision edges: calfail, code change | 1, 0 LSB | same | same | same | same | 1, 0 LSB | extracted core |
 | I_MAX error after such a failed search | code 16 kept, untrimmed | 0.03% | 0.75% | 0.55% | 0.03% | 0.73% | reported | extracted core |
-| Settling to 1%, rising step | one site 5 to 15 uA, another at 10 uA | 0.78 us | 0.87 us | 0.69 us | 0.72 us | 0.69 us | 1 us | extracted core |
-| Settling to 1%, falling step | the same site back from 15 to 5 uA | 0.82 us | 0.92 us | 0.71 us | 0.74 us | 0.73 us | 1 us | extracted core |
-| Delay to 50%, rising step | | 461 ns | 574 ns | 352 ns | 377 ns | 465 ns | 250 ns aim | extracted core |
-| Delay to 50%, falling step | | 82 ns | 74 ns | 96 ns | 97 ns | 73 ns | reported | extracted core |
-| Undershoot of the falling step | lowest I_MAX, below the held 10 uA | 5.28 uA | 5.13 uA | 5.82 uA | 5.57 uA | 5.08 uA | reported | extracted core |
+| Settling to 1%, rising step | site 1 5 to 15 uA, site 2 at 10 uA, sites 3 and 4 at 1 uA, code 16 | 0.78 us | 0.87 us | 0.69 us | 0.72 us | 0.69 us | 1 us | extracted core |
+| Settling to 1%, falling step | site 1 back from 15 to 5 uA, site 2 at 10 uA, sites 3 and 4 at 1 uA, code 16 | 0.82 us | 0.92 us | 0.71 us | 0.74 us | 0.73 us | 1 us | extracted core |
+| Delay to 50%, rising step | the rising step above, sites 3 and 4 at 1 uA, code 16 | 461 ns | 574 ns | 352 ns | 377 ns | 465 ns | 250 ns aim | extracted core |
+| Delay to 50%, falling step | the falling step above, sites 3 and 4 at 1 uA, code 16 | 82 ns | 74 ns | 96 ns | 97 ns | 73 ns | reported | extracted core |
+| Undershoot of the falling step | the falling step above, sites 3 and 4 at 1 uA, code 16: lowest I_MAX, below the held 10 uA | 5.28 uA | 5.13 uA | 5.82 uA | 5.57 uA | 5.08 uA | reported | extracted core |
 | Overshoot | all sites 10 to 20 uA | 0.0% | 0.0% | 0.0% | 0.0% | 0.0% | 20% | extracted core |
 | Settling to 1% | all sites 10 to 20 uA | 0.21 us | 0.21 us | 0.23 us | 0.23 us | 0.20 us | 1 us | extracted core |
 | Loop phase margin | four equal inputs, least of 5, 10 and 20 uA | 63.1 deg | 68.6 deg | 53.0 deg | 50.7 deg | 49.3 deg | 45 deg | extracted core |
@@ -216,7 +220,7 @@ Each PTAT cell's current into its selector and cell input from -40 to 125 C (ben
 
 ![I_MAX after a step of one site and of all four sites](steps.png)
 
-Site 1 steps from 5 to 15 uA at 1 us with site 2 held at 10 uA, and back to 5 uA at 4 us. The rising step settles to 1% in 0.69 to 0.87 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. On the falling step I_MAX follows the falling site below the held 10 uA, to 5.1 to 5.8 uA, until the held cell's comparator switches it in, and settles in 0.71 to 0.92 us. All four sites stepped together settle in about 0.2 us. `make design` runs the same four-site step on the schematic core as well.
+Site 1 steps from 5 to 15 uA at 1 us with site 2 held at 10 uA, sites 3 and 4 at 1 uA and code 16, and back to 5 uA at 4 us. The rising step settles to 1% in 0.69 to 0.87 us. The pause near 13 uA is the new winner's comparator slewing across its Miller capacitor. On the falling step I_MAX follows the falling site below the held 10 uA, to 5.1 to 5.8 uA, until the held cell's comparator switches it in, and settles in 0.71 to 0.92 us. When another site lies just below the held one, the falling step settles more slowly, beyond 1 us. All four sites stepped together settle in about 0.2 us. `make design` runs the same four-site step on the schematic core as well.
 
 ![Trim DAC transfer](trim.png)
 
