@@ -367,9 +367,10 @@ The landing with corebias, refok and calfail and the re-mirrored trim DAC was
 simulated by three more reviewers (cases F1 to F13, each shown by one bench or a
 small deck at one corner, or by the logic bench in Icarus), and the plan's
 sections on the guarded search and the trim DAC were read by one more (cases G2
-and G4, by reading and arithmetic). Case F3 belongs to power-down, which is not
-built yet; the specification has no row on it, so it is not in
-``signoff/pending``.
+and G4, by reading and arithmetic). Case H1 was shown by runs of the whole
+macro outside the sign-off, and its fix is in the datasheet alone. Case F3
+belongs to power-down, which is not built yet; the specification has no row on
+it, so it is not in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
